@@ -1,0 +1,80 @@
+`timescale 1ps/1ps
+
+module gavia_logic (
+    input  logic       clk20,
+    input  logic       rst_n,
+    input  logic       calen,
+    input  logic [5:0] rctrim,
+    input  logic       test,
+    input  logic       sclk,
+    input  logic [2:0] thermometer,
+    input  logic       cal,
+    output logic       ckq,
+    output logic       w1,
+    output logic       w2,
+    output logic       chg,
+    output logic       crst,
+    output logic       irst,
+    output logic [5:0] trim,
+    output logic       ten,
+    output logic       tapsel,
+    output logic [1:0] dout,
+    output logic       dclk,
+    output logic       sdo,
+    output logic       pass,
+    output logic       tdone
+);
+
+    logic        irst_request;
+    logic        charge_request;
+    logic        replica_reset_request;
+    logic [9:0]  sum_positive;
+    logic [9:0]  sum_negative;
+    logic [26:0] result;
+    logic [4:0]  shift_index;
+
+    gavia_phases phases (
+        .clk20                 (clk20),
+        .rst_n                 (rst_n),
+        .irst_request          (irst),
+        .charge_request        (charge_request),
+        .replica_reset_request (replica_reset_request),
+        .ckq                   (ckq),
+        .w1                    (w1),
+        .w2                    (w2),
+        .chg                   (chg),
+        .crst                  (crst),
+        .dclk                  (dclk)
+    );
+
+    gavia_control control (
+        .dclk                  (dclk),
+        .rst_n                 (rst_n),
+        .calen                 (calen),
+        .rctrim                (rctrim),
+        .test                  (test),
+        .thermometer           (thermometer),
+        .cal                   (cal),
+        .irst                  (irst),
+        .charge_request        (charge_request),
+        .replica_reset_request (replica_reset_request),
+        .trim                  (trim),
+        .ten                   (ten),
+        .tapsel                (tapsel),
+        .dout                  (dout),
+        .sum_positive          (sum_positive),
+        .sum_negative          (sum_negative),
+        .pass                  (pass),
+        .tdone                 (tdone)
+    );
+
+    // test result, MSB first on sclk once tdone is high
+    assign result = {sum_positive, sum_negative, pass, trim};
+
+    always_ff @(posedge sclk or negedge tdone)
+        if (!tdone)                    shift_index <= '0;
+        else if (shift_index != 5'd26) shift_index <= shift_index + 5'd1;
+
+    assign sdo = tdone & result[5'd26 - shift_index];
+
+endmodule

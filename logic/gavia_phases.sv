@@ -1,0 +1,71 @@
+`timescale 1ps/1ps
+
+module gavia_phases (
+    input  logic clk20,
+    input  logic rst_n,
+    input  logic irst_request,
+    input  logic charge_request,
+    input  logic replica_reset_request,
+    output logic ckq,
+    output logic w1,
+    output logic w2,
+    output logic chg,
+    output logic crst,
+    output logic dclk
+);
+
+    logic [1:0] reset_sync;
+    logic       running;
+    logic [9:0] johnson;
+    logic [9:0] johnson_next;
+    logic       period_start;
+    logic       irst_held;
+    logic       charge_held;
+    logic       replica_reset_held;
+    logic       irst_next;
+    logic       charge_next;
+    logic       replica_reset_next;
+
+    always_ff @(posedge clk20 or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign running = reset_sync[1];
+
+    // ten-stage johnson counter, one tick is T/20
+    assign johnson_next = {johnson[8:0], ~johnson[9]};
+    assign period_start = (johnson_next == 10'd0);
+
+    // requests from the dclk domain change at tick 10 and are taken at tick 0,
+    // so they hold still through every window of the period
+    assign irst_next          = period_start ? irst_request          : irst_held;
+    assign charge_next        = period_start ? charge_request        : charge_held;
+    assign replica_reset_next = period_start ? replica_reset_request : replica_reset_held;
+
+    // bit k of the counter is high for ticks k+1 to k+10
+    always_ff @(posedge clk20 or negedge running)
+        if (!running) begin
+            johnson            <= '0;
+            irst_held          <= 1'b1;
+            charge_held        <= 1'b0;
+            replica_reset_held <= 1'b0;
+            ckq                <= 1'b0;
+            w1                 <= 1'b0;
+            w2                 <= 1'b0;
+            chg                <= 1'b0;
+            crst               <= 1'b0;
+            dclk               <= 1'b0;
+        end else begin
+            johnson            <= johnson_next;
+            irst_held          <= irst_next;
+            charge_held        <= charge_next;
+            replica_reset_held <= replica_reset_next;
+            ckq                <= ~johnson_next[9];
+            w1                 <= (johnson_next[1] | johnson_next[4]) & ~irst_next;
+            w2                 <= (johnson_next[1] | johnson_next[6]) & ~irst_next;
+            chg                <= (johnson_next[0] | johnson_next[6]) & charge_next;
+            crst               <= (johnson_next[0] | johnson_next[6]) & replica_reset_next;
+            dclk               <= johnson_next[9];
+        end
+
+endmodule
