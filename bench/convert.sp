@@ -1,0 +1,49 @@
+convert: whole modulator from reset, mean of 128 codes at a dc input
+.include whole_chip.spice
+
+.param dc_fs = 0.6
+
+* dc input through 50 ohm, with seeded white noise over the clock rate
+vinp inp_src 0 dc {0.30 + 0.25*dc_fs} trrandom(2 31.25n 0 170u 0)
+vinn inn_src 0 dc {0.30 - 0.25*dc_fs}
+rinp inp_src inp 50
+rinn inn_src inn 50
+
+vtest test_a 0 0
+vsclk sclk_a 0 0
+
+* the input as a node, for the measurement
+vfullscale fullscale 0 {dc_fs}
+rfullscale fullscale 0 1meg
+
+.tran 50p 5.2u 0 100p
+.control
+set num_threads=1
+save v(fullscale) v(irst) v(dout1) v(dout0) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+run
+let period = 31.25e-9
+meas tran input_fs find v(fullscale) at=0
+meas tran release when v(irst)=0.6 fall=1
+let k = 17
+let total = 0
+while k < 145
+  let instant = release + (k + 0.25)*period
+  meas tran bit1 find v(dout1) at=$&instant
+  meas tran bit0 find v(dout0) at=$&instant
+  let total = total + 4*(bit1 > 0.6) + 2*(bit0 > 0.6) - 3
+  let k = k + 1
+end
+let mean_code = total/128
+let error_fs_pct = abs(mean_code/3 - input_fs)*100
+let start = release + 17*period
+let stop = release + 145*period
+meas tran first_max max v(xdut.o1p)-v(xdut.o1n) from=$&start to=$&stop
+meas tran first_min min v(xdut.o1p)-v(xdut.o1n) from=$&start to=$&stop
+meas tran second_max max v(xdut.o2p)-v(xdut.o2n) from=$&start to=$&stop
+meas tran second_min min v(xdut.o2p)-v(xdut.o2n) from=$&start to=$&stop
+let swing_v = max(max(abs(first_max), abs(first_min)), max(abs(second_max), abs(second_min)))
+print mean_code
+print error_fs_pct
+print swing_v
+.endc
+.end

@@ -1,0 +1,111 @@
+impulse: open-loop loop filter, one clock of dac pulses after calibration
+.include ../circuit/loop_coefficients.spice
+.include ../circuit/loopfilter.spice
+.include logic_hookup.spice
+
+.param calen_level = {dvdd}
+.param dac1_on = 1
+.param dac2_on = 1
+.param pulse_frame = 781.25n
+.param tick = 1.5625n
+
+* supplies through package resistance
+vavdd avdd_pin 0 {vdd}
+ravdd avdd_pin avdd 0.5
+vdvdd dvdd_pin 0 {dvdd}
+rdvdd dvdd_pin dvdd 0.5
+cavdd avdd 0 100p
+cdvdd dvdd 0 100p
+
+vref vref_pin 0 0.6
+rref vref_pin vref 10
+
+* input held at its common mode
+vin in_src 0 0.30
+rinp in_src inp 50
+rinn in_src inn 50
+
+* pins
+vrst rst_n_a 0 pwl(0 0 20n 0 20.1n {dvdd})
+vcalen calen_a 0 {calen_level}
+vr0 rctrim0_a 0 0
+vr1 rctrim1_a 0 0
+vr2 rctrim2_a 0 0
+vr3 rctrim3_a 0 0
+vr4 rctrim4_a 0 0
+vr5 rctrim5_a 0 {dvdd}
+vtest test_a 0 0
+vsclk sclk_a 0 0
+
+* code +1 held on both dacs, one window each from the bench
+vt2 tb2_src 0 0
+vt1 tb1_src 0 {dvdd}
+vt0 tb0_src 0 {dvdd}
+rt2 tb2_src tb2 1k
+rt1 tb1_src tb1 1k
+rt0 tb0_src tb0 1k
+vw1 wb1_src 0 pwl(0 0 {pulse_frame+2*tick} 0 {pulse_frame+2*tick+100p} {dac1_on*dvdd} {pulse_frame+15*tick} {dac1_on*dvdd} {pulse_frame+15*tick+100p} 0)
+vw2 wb2_src 0 pwl(0 0 {pulse_frame+2*tick} 0 {pulse_frame+2*tick+100p} {dac2_on*dvdd} {pulse_frame+17*tick} {dac2_on*dvdd} {pulse_frame+17*tick+100p} 0)
+rw1b wb1_src wb1 1k
+rw2b wb2_src wb2 1k
+
+* the frame start as a node, for the measurement
+vframe frame 0 {pulse_frame}
+rframe frame 0 1meg
+
+xref vref vbp avdd 0 refcell
+xmux inp inn vref ten tapsel s1p s1n avdd 0 inmux
+xloop s1p s1n o1p o1n o2p o2n vref vbp irst d0 d1 d2 d3 d4 d5 tb2 tb1 tb0 wb1 wb2 avdd 0 dvdd loopfilter
++ r2_scale={r2_scale} iu2_scale={iu2_scale}
+xquant o2p o2n ckq irst vbp t2 t1 t0 avdd 0 quantizer
+xcal vref vbp chg crst ckq d0 d1 d2 d3 d4 d5 cal avdd 0 rccal
+cw_vbp vbp 0 60f
+cw_vref vref 0 60f
+ct2 t2 0 20f
+ct1 t1 0 20f
+ct0 t0 0 20f
+ccal cal 0 20f
+
+.tran 50p {pulse_frame + 3.5*31.25n} 0 100p
+.control
+set num_threads=1
+save v(frame) v(irst) v(ckq) v(o2p) v(o2n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+run
+let period = 31.25e-9
+meas tran start find v(frame) at=0
+meas tran release when v(irst)=0.6 fall=1
+let look = start - 2n
+meas tran edge when v(ckq)=0.6 rise=1 td=$&look
+let skew = edge - start
+if (start - release) < period
+  echo "Error: the pulse period starts before the integrators leave reset"
+end
+if abs(skew) > 0.5n
+  echo "Error: the pulse period is not aligned with the quantizer clock"
+end
+let instant = start
+meas tran level0 find v(o2p,o2n) at=$&instant
+let instant = start + period
+meas tran level1 find v(o2p,o2n) at=$&instant
+let instant = start + 2*period
+meas tran level2 find v(o2p,o2n) at=$&instant
+let instant = start + 3*period
+meas tran level3 find v(o2p,o2n) at=$&instant
+meas tran code_d0 find v(d0) at=$&start
+meas tran code_d1 find v(d1) at=$&start
+meas tran code_d2 find v(d2) at=$&start
+meas tran code_d3 find v(d3) at=$&start
+meas tran code_d4 find v(d4) at=$&start
+meas tran code_d5 find v(d5) at=$&start
+let trim_code = (code_d0 > 0.6) + 2*(code_d1 > 0.6) + 4*(code_d2 > 0.6) + 8*(code_d3 > 0.6) + 16*(code_d4 > 0.6) + 32*(code_d5 > 0.6)
+let sample1 = (level1 - level0)/0.06
+let sample2 = (level2 - level0)/0.06
+let sample3 = (level3 - level0)/0.06
+let error_peak_pct = 100*max(max(abs(sample1 - 2), abs(sample2 - 3)), abs(sample3 - 4))/4
+let second = v(o2p) - v(o2n)
+wrdata impulse_second.txt second
+print trim_code
+print sample1 sample2 sample3
+print error_peak_pct
+.endc
+.end

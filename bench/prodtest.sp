@@ -1,0 +1,57 @@
+prodtest: production test at both divider taps, result shifted out on sdo
+.include whole_chip.spice
+
+.param sclk_start = 10.2u
+
+* signal inputs idle at the common mode
+vin in_src 0 0.30
+rinp in_src inp 50
+rinn in_src inn 50
+
+* test asserted once the modulator runs, then 27 shift clocks at 50 MHz
+vtest test_a 0 pwl(0 0 700n 0 700.1n {dvdd})
+vsclk sclk_a 0 pulse(0 {dvdd} {sclk_start} 100p 100p 9.9n 20n 27)
+
+* the shift start as a node, for the measurement
+vshift shift 0 {sclk_start}
+rshift shift 0 1meg
+
+.tran 50p {sclk_start + 560n} 0 100p
+.control
+set num_threads=1
+save v(shift) v(tdone) v(sdo) v(pass) v(irst)
+run
+meas tran shift_start find v(shift) at=0
+meas tran done_at when v(tdone)=0.6 rise=1
+if done_at > shift_start
+  echo "Error: tdone rose after the shift clock started"
+end
+let bits = vector(27)
+let k = 0
+while k < 27
+  let instant = shift_start + k*20n - 1n
+  meas tran level find v(sdo) at=$&instant
+  let bits[k] = level > 0.6
+  let k = k + 1
+end
+let sum_p = 0
+let sum_n = 0
+let k = 0
+while k < 10
+  let sum_p = 2*sum_p + bits[k]
+  let sum_n = 2*sum_n + bits[k + 10]
+  let k = k + 1
+end
+if sum_p > 511
+  let sum_p = sum_p - 1024
+end
+if sum_n > 511
+  let sum_n = sum_n - 1024
+end
+let pass = bits[20]
+let trim_code = 32*bits[21] + 16*bits[22] + 8*bits[23] + 4*bits[24] + 2*bits[25] + bits[26]
+meas tran pass_pin find v(pass) at=$&shift_start
+print sum_p sum_n trim_code
+print pass
+.endc
+.end

@@ -1,0 +1,20 @@
+.include loop_coefficients.spice
+.include loopfilter.spice
+
+.subckt gavia INP INN VREF CKQ W1 W2 CHG CRST IRST D0 D1 D2 D3 D4 D5 TEN TAPSEL T2 T1 T0 CAL AVDD AVSS DVDD
+
+xref VREF VBP AVDD AVSS refcell
+xmux INP INN VREF TEN TAPSEL s1p s1n AVDD AVSS inmux
+xloop s1p s1n o1p o1n o2p o2n VREF VBP IRST D0 D1 D2 D3 D4 D5 T2 T1 T0 W1 W2 AVDD AVSS DVDD loopfilter
++ r2_scale={r2_scale} iu2_scale={iu2_scale}
+xquant o2p o2n CKQ IRST VBP T2 T1 T0 AVDD AVSS quantizer
+xcal VREF VBP CHG CRST CKQ D0 D1 D2 D3 D4 D5 CAL AVDD AVSS rccal
+
+* estimated wiring
+cw_vbp VBP AVSS 60f
+cw_vref VREF AVSS 60f
+cw_t2 T2 AVSS 20f
+cw_t1 T1 AVSS 20f
+cw_t0 T0 AVSS 20f
+
+.ends

@@ -1,0 +1,20 @@
+.subckt loopfilter S1P S1N O1P O1N O2P O2N VREF VBP IRST D0 D1 D2 D3 D4 D5 T2 T1 T0 W1 W2 AVDD AVSS DVDD params: r2_scale=1 iu2_scale=1
+
+xint1 S1P S1N O1P O1N VREF VBP IRST D0 D1 D2 D3 D4 D5 AVDD AVSS integrator1
+xint2 O1P O1N s2p s2n O2P O2N VREF VBP IRST D0 D1 D2 D3 D4 D5 AVDD AVSS integrator2 r2_scale={r2_scale}
+
+* feedback, a high code takes current from the positive side
+xdac1 S1N S1P T2 T1 T0 W1 VBP AVDD AVSS DVDD dac1
+xdac2 s2n s2p T2 T1 T0 W2 VBP AVDD AVSS DVDD dac2 iu2_scale={iu2_scale}
+
+* estimated wiring
+cw_s1p S1P AVSS 30f
+cw_s1n S1N AVSS 30f
+cw_o1p O1P AVSS 40f
+cw_o1n O1N AVSS 40f
+cw_s2p s2p AVSS 30f
+cw_s2n s2n AVSS 30f
+cw_o2p O2P AVSS 40f
+cw_o2n O2N AVSS 40f
+
+.ends

@@ -1,0 +1,90 @@
+"""Runs the project's decks in ngspice at one corner, outside sign-off, for the block fits."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LEAVES = ["ota1", "ota2", "capbank", "comparator", "dac1", "dac2", "refcell", "inmux"]
+CORNERS = {
+    "tt": dict(process="tt", res="typ", cap="typ", vdd=1.2, temp=27),
+    "slow_cold": dict(process="ss", res="wcs", cap="wcs", vdd=1.08, temp=0),
+    "fast_hot": dict(process="ff", res="bcs", cap="bcs", vdd=1.32, temp=100),
+}
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    folder = Path(root, "ihp-sg13g2", "libs.tech", "ngspice")
+    if not folder.is_dir():
+        raise SpiceError(f"{folder} does not exist")
+    return folder
+
+
+def header(corner):
+    setting = CORNERS[corner]
+    models = kit_models() / "models"
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{setting['process']}",
+        f".lib {models}/cornerRES.lib res_{setting['res']}",
+        f".lib {models}/cornerCAP.lib cap_{setting['cap']}",
+        f".temp {setting['temp']}",
+        f".param vdd={setting['vdd']} dvdd={setting['vdd']}",
+        ".option reltol=1e-4 method=gear",
+    ]
+    return "\n".join(lines)
+
+
+def spiceinit(folder):
+    osdi = sorted((kit_models() / "osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def body(deck):
+    """The deck without its title and .end, with project paths made absolute."""
+    deck = Path(deck)
+    lines = deck.read_text().split("\n")[1:]
+    text = "\n".join(line for line in lines if line.strip().lower() != ".end")
+    text = re.sub(r"\$ROOT\b", str(ROOT), text)
+
+    def absolute(match):
+        return f"{match[1]}{(deck.parent / match[2]).resolve()}"
+
+    return re.sub(r"(?im)^(\.include\s+)(\S+)", absolute, text)
+
+
+def compose(deck, corner, parameters=None):
+    cells = "\n".join(f".include {ROOT / 'circuit' / (leaf + '.spice')}" for leaf in LEAVES)
+    overrides = "\n".join(f".param {name}={value}" for name, value in (parameters or {}).items())
+    return f"* {Path(deck).stem} at {corner}\n{header(corner)}\n{cells}\n{body(deck)}\n{overrides}\n.end\n"
+
+
+def start(deck, corner, folder, name, parameters=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(compose(deck, corner, parameters))
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT), folder / f"{name}.log"
+
+
+def finish(process, log, minutes=60):
+    try:
+        code = process.wait(timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise SpiceError(f"{log}: ngspice ran past {minutes} minutes") from None
+    text = Path(log).read_text(errors="replace")
+    problems = [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    if code != 0 or problems:
+        raise SpiceError(f"{log}: ngspice failed: {(problems or [f'exit code {code}'])[0].strip()}")
+    return text
