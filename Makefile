@@ -4,10 +4,11 @@ CORNER ?= tt
 
 LOGIC = logic/gavia_phases.sv logic/gavia_control.sv logic/gavia_logic.sv
 COSIM = build/logic/gavia_cosim
+export STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all logic logic-bench test signoff convert coefficients clean
+.PHONY: all logic logic-bench logic-power test check signoff convert coefficients clean
 
-all: logic
+all: logic logic-power
 
 logic: $(COSIM)
 
@@ -22,11 +23,27 @@ logic-bench: $(LOGIC) logic/bench/gavia_logic_bench.sv logic/bench/gavia_reset_b
 	vvp -n build/logic/logic_bench
 	vvp -n build/logic/reset_bench
 
+build/logic/gavia_logic_gates.v: $(LOGIC) logic/power/synth.tcl
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c logic/power/synth.tcl
+
+build/logic/convert_activity.vcd: build/logic/gavia_logic_gates.v logic/power/gavia_power_bench.sv
+	iverilog -g2012 -o build/logic/power_bench $^
+	vvp -n build/logic/power_bench
+
+build/logic/power.txt: build/logic/convert_activity.vcd logic/power/power.tcl
+	sta -no_init -exit logic/power/power.tcl > $@.tmp
+	mv $@.tmp $@
+
+logic-power: build/logic/power.txt
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/gavia.toml
+
+check: test signoff
 
 convert: all
 	signoff sim signoff/gavia.toml convert --corner $(CORNER) --at dc_fs=$(DC_FS)
