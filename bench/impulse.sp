@@ -72,6 +72,7 @@ set num_threads=1
 save v(frame) v(irst) v(ckq) v(o2p) v(o2n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 run
 let period = 31.25e-9
+let second = v(o2p) - v(o2n)
 meas tran start find v(frame) at=0
 meas tran release when v(irst)=0.6 fall=1
 let look = start - 2n
@@ -84,13 +85,13 @@ if abs(skew) > 0.5n
   echo "Error: the pulse period is not aligned with the quantizer clock"
 end
 let instant = start
-meas tran level0 find v(o2p,o2n) at=$&instant
+meas tran level0 find second at=$&instant
 let instant = start + period
-meas tran level1 find v(o2p,o2n) at=$&instant
+meas tran level1 find second at=$&instant
 let instant = start + 2*period
-meas tran level2 find v(o2p,o2n) at=$&instant
+meas tran level2 find second at=$&instant
 let instant = start + 3*period
-meas tran level3 find v(o2p,o2n) at=$&instant
+meas tran level3 find second at=$&instant
 meas tran code_d0 find v(d0) at=$&start
 meas tran code_d1 find v(d1) at=$&start
 meas tran code_d2 find v(d2) at=$&start
@@ -102,7 +103,6 @@ let sample1 = (level1 - level0)/0.06
 let sample2 = (level2 - level0)/0.06
 let sample3 = (level3 - level0)/0.06
 let error_peak_pct = 100*max(max(abs(sample1 - 2), abs(sample2 - 3)), abs(sample3 - 4))/4
-let second = v(o2p) - v(o2n)
 wrdata impulse_second.txt second
 print trim_code
 print sample1 sample2 sample3

@@ -1,0 +1,88 @@
+ota1 loop gain inside the first integrator
+vdd avdd 0 {vdd}
+vsup avdd avo 0
+vcm vcm 0 dc 0.6 ac 0
+vic vic 0 0.3
+vs2 vs2 0 0.6
+
+* bias line from 30 uA into six reference units
+ibias vbp 0 30u
+xr1 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
+xr2 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
+xr3 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
+xr4 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
+xr5 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
+xr6 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
+
+xota ip in op on vcm vbp 0 avo 0 ota1
+
+* loop broken at the input gates, closed at dc through the inductors
+bfp fp 0 v=0.3-0.5*(v(op)-v(on))
+bfn fn 0 v=0.3+0.5*(v(op)-v(on))
+lfp fp ip 1e9
+lfn fn in 1e9
+cip ip acp 1
+cin in acn 1
+vacp acp 0 dc 0 ac 0.5
+vacn acn 0 dc 0 ac -0.5
+
+* integrating capacitors at code 32 into the summing nodes
+vhi hi 0 {vdd}
+rhi hi d5 1k
+rlo lo 0 1k
+xcp on sp lo lo lo lo lo d5 avdd 0 capbank cnom=4.7p
+xcn op sn lo lo lo lo lo d5 avdd 0 capbank cnom=4.7p
+
+* summing nodes: r1 from the input, with estimates for the input switch,
+* dac1 drains, reset switch, wiring and the ota gates left behind by the break
+r1p sp vic 20k
+r1n sn vic 20k
+csp sp 0 200f
+csn sn 0 200f
+
+* outputs: reset switch and wiring estimate, then r2 into the second summing
+* nodes, taken as held at 0.60 V by the second integrator
+cop op 0 60f
+con on 0 60f
+xr2p op s2p 0 rsil w=1u l=207.2u b=9
+xr2n on s2n 0 rsil w=1u l=207.2u b=9
+cs2p s2p 0 100f
+cs2n s2n 0 100f
+rs2p s2p vs2 1
+rs2n s2n vs2 1
+
+.control
+set num_threads=1
+op
+let ota1_idd_ua = i(vsup)*1e6
+print ota1_idd_ua v(op) v(on) v(sp) v(xota.n1p) v(xota.tail) v(xota.cmc)
+
+ac dec 40 10 10g
+let a = (v(op)-v(on))/(v(ip)-v(in))
+let t = -(v(sp)-v(sn))/(v(ip)-v(in))
+let adb = db(a)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac gain_db find adb at=10
+meas ac ugb when adb=0
+meas ac tcross when tdb=0 fall=1
+meas ac tphase find tph at=tcross
+let ugb_mhz = ugb/1e6
+let pm_deg = 180+tphase
+print gain_db ugb_mhz pm_deg
+
+alter @vacp[acmag] = 0
+alter @vacn[acmag] = 0
+alter @vcm[acmag] = 1
+ac dec 40 10 10g
+let tc = v(xota.cms)/(v(vcm)-v(xota.cms))
+let tcdb = db(tc)
+let tcph = 180/pi*cph(tc)
+meas ac cmfb_dc_db find tcdb at=10
+meas ac cmcross when tcdb=0
+meas ac cmphase find tcph at=cmcross
+let cmfb_ugb_mhz = cmcross/1e6
+let cmfb_pm_deg = 180+cmphase
+print cmfb_ugb_mhz cmfb_pm_deg
+.endc
+.end

@@ -1,0 +1,27 @@
+.subckt integrator1 SP SN OP ON VCM VBP IRST D0 D1 D2 D3 D4 D5 AVDD AVSS
+xota SP SN OP ON VCM VBP rst AVDD AVSS ota1
+
+* integrating banks, summing node on the switched side
+xcp ON SP D0 D1 D2 D3 D4 D5 AVDD AVSS capbank cnom=4.7p
+xcn OP SN D0 D1 D2 D3 D4 D5 AVDD AVSS capbank cnom=4.7p
+
+* reset buffers
+xpi1 rstb IRST AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
+xni1 rstb IRST AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xpi2 rst rstb AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
+xni2 rst rstb AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* reset shorts the outputs together and the summing nodes together, never a
+* capacitor alone, so that the summing nodes keep 0.30 V and the outputs 0.60 V,
+* and the ota's own clamp stops it amplifying its offset into the output short
+xnro OP rst ON AVSS sg13_lv_nmos w=20u l=0.5u ng=4
+xpro OP rstb ON AVDD sg13_lv_pmos w=40u l=0.5u ng=8
+xnrs SP rst SN AVSS sg13_lv_nmos w=20u l=0.5u ng=4
+xprs SP rstb SN AVDD sg13_lv_pmos w=20u l=0.5u ng=4
+
+* wiring estimate
+cwsp SP AVSS 50f
+cwsn SN AVSS 50f
+cwop OP AVSS 50f
+cwon ON AVSS 50f
+.ends

@@ -1,0 +1,29 @@
+.subckt integrator2 VIP VIN SP SN OP ON VCM VBP IRST D0 D1 D2 D3 D4 D5 AVDD AVSS params: r2_scale=1
+* input resistors, 14.3 kOhm at r2_scale=1
+xr2p VIP SP AVSS rsil w=1u l={207.2u*r2_scale} b=9
+xr2n VIN SN AVSS rsil w=1u l={207.2u*r2_scale} b=9
+
+xota SP SN OP ON VCM VBP AVDD AVSS ota2
+
+* integrating banks, summing node on the switched side
+xcp ON SP D0 D1 D2 D3 D4 D5 AVDD AVSS capbank cnom=2p
+xcn OP SN D0 D1 D2 D3 D4 D5 AVDD AVSS capbank cnom=2p
+
+* reset buffers
+xpi1 rstb IRST AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
+xni1 rstb IRST AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xpi2 rst rstb AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
+xni2 rst rstb AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* reset shorts each capacitor, since the summing nodes and outputs share 0.60 V here
+xnrp SP rst ON AVSS sg13_lv_nmos w=20u l=0.5u ng=4
+xprp SP rstb ON AVDD sg13_lv_pmos w=40u l=0.5u ng=8
+xnrn SN rst OP AVSS sg13_lv_nmos w=20u l=0.5u ng=4
+xprn SN rstb OP AVDD sg13_lv_pmos w=40u l=0.5u ng=8
+
+* wiring estimate
+cwsp SP AVSS 50f
+cwsn SN AVSS 50f
+cwop OP AVSS 50f
+cwon ON AVSS 50f
+.ends

@@ -1,0 +1,57 @@
+.subckt ota1 INP INN OUTP OUTN VCM VBP RST AVDD AVSS
+
+* cascode bias, vbc sits 0.2 V above a cascode gate-source drop
+xpb1 vbc VBP AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
+xnbc vbc vbc nr AVSS sg13_lv_nmos w=8u l=0.5u ng=2
+xrb nr AVSS AVSS rppd w=1u l=38u b=0
+
+* wide-swing mirror reference, 20 uA
+xpb2 nbd VBP AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
+xnbx nbd vbc nbs AVSS sg13_lv_nmos w=8u l=0.5u ng=2
+xnb nbs nbd AVSS AVSS sg13_lv_nmos w=16u l=1u ng=4
+
+* input pair tail, 60 uA fixed plus about 60 uA from the common-mode loop
+xpt tail VBP AVDD AVDD sg13_lv_pmos w=48u l=1u ng=12
+xptc tail cmc AVDD AVDD sg13_lv_pmos w=12u l=0.3u ng=6
+
+* input pair, bulk tied to the tail for headroom at 0.30 V
+xp1 n1p INP tail tail sg13_lv_pmos w=80u l=1.5u ng=16
+xp2 n1n INN tail tail sg13_lv_pmos w=80u l=1.5u ng=16
+
+* cascoded first-stage loads, 60 uA each
+* an uncascoded nmos load held this stage near 28 dB
+xn3 s3p nbd AVSS AVSS sg13_lv_nmos w=48u l=1u ng=12
+xn4 s3n nbd AVSS AVSS sg13_lv_nmos w=48u l=1u ng=12
+xn3c n1p vbc s3p AVSS sg13_lv_nmos w=24u l=0.5u ng=6
+xn4c n1n vbc s3n AVSS sg13_lv_nmos w=24u l=0.5u ng=6
+
+* second stage, 200 uA each
+xn5 OUTP n1p AVSS AVSS sg13_lv_nmos w=14u l=0.3u ng=2
+xn6 OUTN n1n AVSS AVSS sg13_lv_nmos w=14u l=0.3u ng=2
+xp7 OUTP VBP AVDD AVDD sg13_lv_pmos w=160u l=1u ng=40
+xp8 OUTN VBP AVDD AVDD sg13_lv_pmos w=160u l=1u ng=40
+
+* reset clamp: shorting the first-stage outputs removes the differential gain,
+* so the output and summing-node shorts of the integrator leave no residue
+xnclamp n1p RST n1n AVSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+* miller compensation with nulling resistors
+xrzp n1p zp AVSS rppd w=1u l=3u b=0
+xrzn n1n zn AVSS rppd w=1u l=3u b=0
+xccp zp OUTP cap_cmim w=24u l=24u
+xccn zn OUTN cap_cmim w=24u l=24u
+
+* common-mode sense
+xrsp OUTP cms AVSS rppd w=0.5u l=290u b=0
+xrsn OUTN cms AVSS rppd w=0.5u l=290u b=0
+xcsp OUTP cms cap_cmim w=8u l=8u
+xcsn OUTN cms cap_cmim w=8u l=8u
+
+* common-mode amplifier, 20 uA, steering the tail share above
+* short mirror devices keep the pole at cmc well above the loop crossing
+xnc1 cmc cms cmt AVSS sg13_lv_nmos w=8u l=1u ng=2
+xnc2 cmo VCM cmt AVSS sg13_lv_nmos w=8u l=1u ng=2
+xnct cmt nbd AVSS AVSS sg13_lv_nmos w=16u l=1u ng=4
+xpc1 cmc cmc AVDD AVDD sg13_lv_pmos w=2u l=0.3u ng=1
+xpc2 cmo cmo AVDD AVDD sg13_lv_pmos w=2u l=0.3u ng=1
+.ends
