@@ -1,5 +1,7 @@
 .include loop_coefficients.spice
 .include loopfilter.spice
+.include quantizer.spice
+.include rccal.spice
 
 .subckt gavia INP INN VREF CKQ W1 W2 CHG CRST IRST D0 D1 D2 D3 D4 D5 TEN TAPSEL T2 T1 T0 CAL AVDD AVSS DVDD
 

@@ -1,3 +1,6 @@
+.include integrator1.spice
+.include integrator2.spice
+
 .subckt loopfilter S1P S1N O1P O1N O2P O2N VREF VBP IRST D0 D1 D2 D3 D4 D5 T2 T1 T0 W1 W2 AVDD AVSS DVDD params: r2_scale=1 iu2_scale=1
 
 xint1 S1P S1N O1P O1N VREF VBP IRST D0 D1 D2 D3 D4 D5 AVDD AVSS integrator1

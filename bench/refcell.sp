@@ -1,0 +1,50 @@
+refcell loop gain and reference current
+
+vdd avdd 0 {vdd}
+vref vrefs 0 0.6
+rvref vrefs vref 1k
+xdut vref vbp avdd 0 refcell
+
+* vbp line: wiring and thirty unit mirrors in saturation
+cwire vbp 0 40f
+xl1 dl vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1 m=29
+vmeas dm 0 0.6
+xl2 dm vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
+vdl dl 0 0.6
+
+* loop break: 1 F holds vbp for ac and leaves the dc loop closed
+cbrk vbp inj 1
+vinj inj 0 dc 0 ac 1
+iinj 0 xdut.x dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let iref_ua = 6e6*i(vmeas)
+let offset_mv = 1e3*(v(xdut.x) - v(vref))
+let cell_ua = -1e6*(i(vdd) + i(vdl) + i(vmeas))
+let start_gate_mv = 1e3*v(xdut.s)
+print iref_ua offset_mv cell_ua start_gate_mv
+
+* loop gain: first vbp is driven and x is observed (h), then vbp is held and x is
+* driven to get the amplifier transconductance (g). y is what remains at vbp, and
+* t = g h / y is the return ratio with the loop cut at the amplifier output.
+ac dec 40 1k 10g
+let hx = v(xdut.x)
+let ia = i(vinj)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 1k 10g
+let g = i(vinj)/v(xdut.x)
+let yv = ac1.ia - g*ac1.hx
+let t = g*ac1.hx/yv
+let tdb = db(t)
+let tph = 180*cph(t)/pi
+meas ac t0_db find tdb at=1k
+meas ac ugb when tdb=0
+meas ac ph_ugb find tph when tdb=0
+let pm_deg = 180 + ph_ugb
+let ugb_mhz = ugb/1e6
+print t0_db ugb_mhz pm_deg
+.endc
+.end

@@ -1,0 +1,32 @@
+refcell start-up from a supply ramp
+
+vdd avdd 0 pwl(0 0 10u {vdd})
+vref vrefs 0 0.6
+rvref vrefs vref 1k
+xdut vref vbp avdd 0 refcell
+
+* vbp line: wiring and thirty unit mirrors
+cwire vbp 0 40f
+xl1 dl vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1 m=29
+vdl dl 0 0.6
+xl2 dm vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
+vmeas dm 0 0.6
+
+.tran 2n 30u
+.options tmax=5n
+
+.control
+set num_threads=1
+save i(vmeas) v(xdut.s) v(vbp)
+run
+let iref = 6*i(vmeas)
+meas tran iref_end avg iref from=28u to=30u
+let err = abs(iref/iref_end - 1)
+meas tran tlast when err=0.01 cross=last
+meas tran gate_end find v(xdut.s) at=30u
+let settle_us = max(0, (tlast - 10u)*1e6)
+let iref_ua = iref_end*1e6
+let start_gate_mv = 1e3*gate_end
+print settle_us iref_ua start_gate_mv
+.endc
+.end

@@ -1,0 +1,61 @@
+.subckt inmux INP INN VREF TEN TAPSEL SP SN AVDD AVSS
+
+* control decode
+xtenp tenb TEN AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
+xtenn tenb TEN AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xenp enable tenb AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
+xenn enable tenb AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xselp selb TAPSEL AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xseln selb TAPSEL AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* straight = TEN and not TAPSEL
+xstp1 stm tenb AVDD AVDD sg13_lv_pmos w=4u l=0.13u ng=1
+xstp2 straight TAPSEL stm AVDD sg13_lv_pmos w=4u l=0.13u ng=1
+xstn1 straight tenb AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xstn2 straight TAPSEL AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* cross = TEN and TAPSEL
+xcrp1 crm tenb AVDD AVDD sg13_lv_pmos w=4u l=0.13u ng=1
+xcrp2 cross selb crm AVDD sg13_lv_pmos w=4u l=0.13u ng=1
+xcrn1 cross tenb AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xcrn2 cross selb AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* signal r1 pair, 4 x 5 kOhm rsil
+xrp1 INP ip1 AVSS rsil w=1u l=727u
+xrp2 ip1 ip2 AVSS rsil w=1u l=727u
+xrp3 ip2 ip3 AVSS rsil w=1u l=727u
+xrp4 ip3 ip AVSS rsil w=1u l=727u
+xrn1 INN in1 AVSS rsil w=1u l=727u
+xrn2 in1 in2 AVSS rsil w=1u l=727u
+xrn3 in2 in3 AVSS rsil w=1u l=727u
+xrn4 in3 in AVSS rsil w=1u l=727u
+
+* signal switches, same device as the reference cell replica
+xsip ip tenb SP AVSS sg13_lv_nmos w=13u l=0.5u ng=1
+xsin in tenb SN AVSS sg13_lv_nmos w=13u l=0.5u ng=1
+
+* tap r1 pair
+xtp1 tapp tp1 AVSS rsil w=1u l=727u
+xtp2 tp1 tp2 AVSS rsil w=1u l=727u
+xtp3 tp2 tp3 AVSS rsil w=1u l=727u
+xtp4 tp3 tp AVSS rsil w=1u l=727u
+xtn1 tapn tn1 AVSS rsil w=1u l=727u
+xtn2 tn1 tn2 AVSS rsil w=1u l=727u
+xtn3 tn2 tn3 AVSS rsil w=1u l=727u
+xtn4 tn3 tn AVSS rsil w=1u l=727u
+
+* tap switches, swapped by TAPSEL
+xspp tp straight SP AVSS sg13_lv_nmos w=13u l=0.5u ng=1
+xsnn tn straight SN AVSS sg13_lv_nmos w=13u l=0.5u ng=1
+xspn tp cross SN AVSS sg13_lv_nmos w=13u l=0.5u ng=1
+xsnp tn cross SP AVSS sg13_lv_nmos w=13u l=0.5u ng=1
+
+* ladder, taps at 2/3 and 1/3 of VREF
+* The middle segment is 5 % longer because the tap pair loads it with about 40 kOhm,
+* and the bottom segment is short by the enable switch resistance.
+xlt VREF tapp AVSS rppd w=2u l=15.16u
+xlm tapp tapn AVSS rppd w=2u l=15.96u
+xlb tapn lb AVSS rppd w=2u l=15.01u
+xlen lb enable AVSS AVSS sg13_lv_nmos w=20u l=0.13u ng=4
+
+.ends

@@ -1,0 +1,37 @@
+.subckt refcell VREF VBP AVDD AVSS
+
+* reference pmos, six units of 5 uA
+xref1 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xref2 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xref3 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xref4 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xref5 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xref6 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+
+* rref, input switch replica at the 0.30 V midpoint
+xr1 x r1 AVSS rsil w=1u l=727u
+xr2 r1 mid AVSS rsil w=1u l=727u
+xsw mid AVDD low AVSS sg13_lv_nmos w=13u l=0.5u ng=1
+xr3 low r3 AVSS rsil w=1u l=727u
+xr4 r3 AVSS AVSS rsil w=1u l=727u
+
+* error amplifier
+xin1 d1 x tail AVSS sg13_lv_nmos w=4u l=2u ng=1
+xin2 VBP VREF tail AVSS sg13_lv_nmos w=4u l=2u ng=1
+xld1 d1 d1 AVDD AVDD sg13_lv_pmos w=2u l=1u ng=1
+xld2 VBP d1 AVDD AVDD sg13_lv_pmos w=2u l=1u ng=1
+xtail tail nb AVSS AVSS sg13_lv_nmos w=4u l=2u ng=1
+
+* tail bias from a vbp copy
+xbp nb VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xbn nb nb AVSS AVSS sg13_lv_nmos w=4u l=2u ng=1
+
+* start-up, released once x passes about 0.3 V
+xsup s AVSS AVDD AVDD sg13_lv_pmos w=0.3u l=10u ng=1
+xsun s x AVSS AVSS sg13_lv_nmos w=1u l=1u ng=1
+xsu VBP s AVSS AVSS sg13_lv_nmos w=1u l=1u ng=1
+
+* compensation
+xcc AVDD VBP cap_cmim w=30u l=30u
+
+.ends
