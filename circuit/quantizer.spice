@@ -1,0 +1,46 @@
+.subckt quantizer VP VN CK IRST VBP T2 T1 T0 AVDD AVSS
+
+* threshold string current, six units off VBP
+xstring tap_hi VBP AVDD AVDD sg13_lv_pmos w=24u l=1u ng=6
+
+* rsil string of 2 kohm units, with the reference cell's input switch replica at its 0.30 v point,
+* so that everything below tap_mid copies rref and tap_mid sits at VREF
+xr_hi tap_hi tap_mid AVSS rsil w=1u l=290u b=0
+xr_mid tap_mid tap_lo AVSS rsil w=1u l=290u b=0
+xr_1 tap_lo s1 AVSS rsil w=1u l=290u b=0
+xr_2 s1 s2 AVSS rsil w=1u l=290u b=0
+xr_3 s2 s3 AVSS rsil w=1u l=290u b=0
+xr_4 s3 half AVSS rsil w=1u l=290u b=0
+xsw half AVDD half_low AVSS sg13_lv_nmos w=13u l=0.5u ng=1
+xr_5 half_low s5 AVSS rsil w=1u l=290u b=0
+xr_6 s5 s6 AVSS rsil w=1u l=290u b=0
+xr_7 s6 s7 AVSS rsil w=1u l=290u b=0
+xr_8 s7 s8 AVSS rsil w=1u l=290u b=0
+xr_9 s8 AVSS AVSS rsil w=1u l=290u b=0
+
+* tap decoupling against comparator kickback
+xc_hi tap_hi AVSS cap_cmim w=18u l=18u
+xc_mid tap_mid AVSS cap_cmim w=18u l=18u
+xc_lo tap_lo AVSS cap_cmim w=18u l=18u
+
+* reset buffer
+xirst1_p irst_n IRST AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xirst1_n irst_n IRST AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xirst2_p preset irst_n AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
+xirst2_n preset irst_n AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* comparators at +120, 0 and -120 mv; reset presets the code to +1 (011)
+xcmp2 VP VN tap_hi tap_lo CK AVSS preset T2 t2_n AVDD AVSS comparator
+xcmp1 VP VN tap_mid tap_mid CK preset AVSS T1 t1_n AVDD AVSS comparator
+xcmp0 VP VN tap_lo tap_hi CK preset AVSS T0 t0_n AVDD AVSS comparator
+
+* wire loads
+cw_vp VP AVSS 15f
+cw_vn VN AVSS 15f
+cw_ck CK AVSS 10f
+cw_preset preset AVSS 5f
+cw_hi tap_hi AVSS 5f
+cw_mid tap_mid AVSS 5f
+cw_lo tap_lo AVSS 5f
+
+.ends

@@ -1,0 +1,37 @@
+.subckt rccal VREF VBP CHG CRST CK D0 D1 D2 D3 D4 D5 CAL AVDD AVSS
+
+* iref copy, six units
+* the steering switch is the cascode: with its gate at AVSS it holds the drain near 0.6 v,
+* the refcell's own drain level, which a separate cascode could not do above a 0.6 v plate at 1.08 v
+xsrc cas VBP AVDD AVDD sg13_lv_pmos w=24u l=1u ng=6
+
+* steering: the copy flows into the replica while CHG is high and into the dump otherwise
+* the dump sits near VREF, so the switch node ends each charge where it started
+xsw_top TOP chg_n cas AVDD sg13_lv_pmos w=8u l=0.13u ng=2
+xsw_dump dump chg_b cas AVDD sg13_lv_pmos w=8u l=0.13u ng=2
+xr_dump dump AVSS AVSS rsil w=1u l=290u b=9
+
+* control buffers
+xchg1_p chg_n CHG AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
+xchg1_n chg_n CHG AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xchg2_p chg_b chg_n AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
+xchg2_n chg_b chg_n AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xcrst1_p crst_n CRST AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xcrst1_n crst_n CRST AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcrst2_p crst_b crst_n AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
+xcrst2_n crst_b crst_n AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* replica discharge
+xrst TOP crst_b AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* replica bank
+xbank TOP AVSS D0 D1 D2 D3 D4 D5 AVDD AVSS capbank cnom=1.25p
+
+* decision against VREF
+xcmp TOP VREF VREF VREF CK AVSS AVSS CAL cal_n AVDD AVSS comparator
+
+* wire loads
+cw_top TOP AVSS 10f
+cw_cas cas AVSS 10f
+
+.ends
