@@ -16,31 +16,33 @@ vsclk sclk_a 0 0
 vfullscale fullscale 0 {dc_fs}
 rfullscale fullscale 0 1meg
 
-.tran 50p 5.2u 0 100p
+.tran 50p 5.2u 0 500p
 .control
 set num_threads=1
 save v(fullscale) v(irst) v(dout1) v(dout0) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 run
 let period = 31.25e-9
+let first = v(xdut.o1p) - v(xdut.o1n)
+let second = v(xdut.o2p) - v(xdut.o2n)
 meas tran input_fs find v(fullscale) at=0
 meas tran release when v(irst)=0.6 fall=1
 let k = 17
 let total = 0
-while k < 145
+while k lt 145
   let instant = release + (k + 0.25)*period
   meas tran bit1 find v(dout1) at=$&instant
   meas tran bit0 find v(dout0) at=$&instant
-  let total = total + 4*(bit1 > 0.6) + 2*(bit0 > 0.6) - 3
+  let total = total + 4*(bit1 gt 0.6) + 2*(bit0 gt 0.6) - 3
   let k = k + 1
 end
 let mean_code = total/128
 let error_fs_pct = abs(mean_code/3 - input_fs)*100
 let start = release + 17*period
 let stop = release + 145*period
-meas tran first_max max v(xdut.o1p)-v(xdut.o1n) from=$&start to=$&stop
-meas tran first_min min v(xdut.o1p)-v(xdut.o1n) from=$&start to=$&stop
-meas tran second_max max v(xdut.o2p)-v(xdut.o2n) from=$&start to=$&stop
-meas tran second_min min v(xdut.o2p)-v(xdut.o2n) from=$&start to=$&stop
+meas tran first_max max first from=$&start to=$&stop
+meas tran first_min min first from=$&start to=$&stop
+meas tran second_max max second from=$&start to=$&stop
+meas tran second_min min second from=$&start to=$&stop
 let swing_v = max(max(abs(first_max), abs(first_min)), max(abs(second_max), abs(second_min)))
 print mean_code
 print error_fs_pct

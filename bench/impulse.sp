@@ -1,13 +1,18 @@
 impulse: open-loop loop filter, one clock of dac pulses after calibration
 .include ../circuit/loop_coefficients.spice
 .include ../circuit/loopfilter.spice
+.include ../circuit/quantizer.spice
+.include ../circuit/rccal.spice
 .include logic_hookup.spice
 
 .param calen_level = {dvdd}
 .param dac1_on = 1
 .param dac2_on = 1
-.param pulse_frame = 781.25n
+.param pulse_frame = 804.95n
 .param tick = 1.5625n
+
+* klu with a shunt on every node, as in the whole-chip benches
+.option klu reltol=1e-3 rshunt=1e9
 
 * supplies through package resistance
 vavdd avdd_pin 0 {vdd}
@@ -66,44 +71,45 @@ ct1 t1 0 20f
 ct0 t0 0 20f
 ccal cal 0 20f
 
-.tran 50p {pulse_frame + 3.5*31.25n} 0 100p
+.tran 50p {pulse_frame + 3.5*31.25n} 0 500p
 .control
 set num_threads=1
 save v(frame) v(irst) v(ckq) v(o2p) v(o2n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 run
 let period = 31.25e-9
-let second = v(o2p) - v(o2n)
+* the loop filter acts on minus the dac output, so its response is read with that sign
+let response = v(o2n) - v(o2p)
 meas tran start find v(frame) at=0
 meas tran release when v(irst)=0.6 fall=1
 let look = start - 2n
 meas tran edge when v(ckq)=0.6 rise=1 td=$&look
 let skew = edge - start
-if (start - release) < period
+if (start - release) lt period
   echo "Error: the pulse period starts before the integrators leave reset"
 end
-if abs(skew) > 0.5n
+if abs(skew) gt 0.5e-9
   echo "Error: the pulse period is not aligned with the quantizer clock"
 end
 let instant = start
-meas tran level0 find second at=$&instant
+meas tran level0 find response at=$&instant
 let instant = start + period
-meas tran level1 find second at=$&instant
+meas tran level1 find response at=$&instant
 let instant = start + 2*period
-meas tran level2 find second at=$&instant
+meas tran level2 find response at=$&instant
 let instant = start + 3*period
-meas tran level3 find second at=$&instant
+meas tran level3 find response at=$&instant
 meas tran code_d0 find v(d0) at=$&start
 meas tran code_d1 find v(d1) at=$&start
 meas tran code_d2 find v(d2) at=$&start
 meas tran code_d3 find v(d3) at=$&start
 meas tran code_d4 find v(d4) at=$&start
 meas tran code_d5 find v(d5) at=$&start
-let trim_code = (code_d0 > 0.6) + 2*(code_d1 > 0.6) + 4*(code_d2 > 0.6) + 8*(code_d3 > 0.6) + 16*(code_d4 > 0.6) + 32*(code_d5 > 0.6)
+let trim_code = (code_d0 gt 0.6) + 2*(code_d1 gt 0.6) + 4*(code_d2 gt 0.6) + 8*(code_d3 gt 0.6) + 16*(code_d4 gt 0.6) + 32*(code_d5 gt 0.6)
 let sample1 = (level1 - level0)/0.06
 let sample2 = (level2 - level0)/0.06
 let sample3 = (level3 - level0)/0.06
 let error_peak_pct = 100*max(max(abs(sample1 - 2), abs(sample2 - 3)), abs(sample3 - 4))/4
-wrdata impulse_second.txt second
+wrdata impulse_response.txt response
 print trim_code
 print sample1 sample2 sample3
 print error_peak_pct

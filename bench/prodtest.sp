@@ -16,36 +16,36 @@ vsclk sclk_a 0 pulse(0 {dvdd} {sclk_start} 100p 100p 9.9n 20n 27)
 vshift shift 0 {sclk_start}
 rshift shift 0 1meg
 
-.tran 50p {sclk_start + 560n} 0 100p
+.tran 50p {sclk_start + 560n} 0 500p
 .control
 set num_threads=1
 save v(shift) v(tdone) v(sdo) v(pass) v(irst)
 run
 meas tran shift_start find v(shift) at=0
 meas tran done_at when v(tdone)=0.6 rise=1
-if done_at > shift_start
+if done_at gt shift_start
   echo "Error: tdone rose after the shift clock started"
 end
 let bits = vector(27)
 let k = 0
-while k < 27
+while k lt 27
   let instant = shift_start + k*20n - 1n
   meas tran level find v(sdo) at=$&instant
-  let bits[k] = level > 0.6
+  let bits[k] = level gt 0.6
   let k = k + 1
 end
 let sum_p = 0
 let sum_n = 0
 let k = 0
-while k < 10
+while k lt 10
   let sum_p = 2*sum_p + bits[k]
   let sum_n = 2*sum_n + bits[k + 10]
   let k = k + 1
 end
-if sum_p > 511
+if sum_p gt 511
   let sum_p = sum_p - 1024
 end
-if sum_n > 511
+if sum_n gt 511
   let sum_n = sum_n - 1024
 end
 let pass = bits[20]

@@ -5,6 +5,9 @@
 
 .param calen_level = {dvdd}
 
+* klu for speed; its operating point needs a shunt on every node, here 1 nA/V
+.option klu reltol=1e-3 rshunt=1e9
+
 * supplies through package resistance
 vavdd avdd_pin 0 {vdd}
 ravdd avdd_pin avdd 0.5

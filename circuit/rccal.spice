@@ -25,7 +25,10 @@ xcrst2_n crst_b crst_n AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrst TOP crst_b AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * replica bank
-xbank TOP AVSS D0 D1 D2 D3 D4 D5 AVDD AVSS capbank cnom=1.25p
+* 1.19 pF in place of 1.25 pF, so that the search lands on code 32 at tt: the plate
+* also carries the comparator gate, switches and wiring, and Iref is 1.5 % low
+* across the switch replica
+xbank TOP AVSS D0 D1 D2 D3 D4 D5 AVDD AVSS capbank cnom=1.19p
 
 * decision against VREF
 xcmp TOP VREF VREF VREF CK AVSS AVSS CAL cal_n AVDD AVSS comparator

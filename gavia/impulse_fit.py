@@ -27,7 +27,7 @@ def main():
     except spice.SpiceError as error:
         print(f"impulse_fit: {error}", file=sys.stderr)
         return 1
-    return coefficients.main([str(FOLDER / "dac1" / "impulse_second.txt"), str(FOLDER / "dac2" / "impulse_second.txt"),
+    return coefficients.main([str(FOLDER / "dac1" / "impulse_response.txt"), str(FOLDER / "dac2" / "impulse_response.txt"),
                               "--start", repr(start), "--output", str(OUTPUT)])
 
 

@@ -44,21 +44,27 @@ def header(corner):
 
 def spiceinit(folder):
     osdi = sorted((kit_models() / "osdi").glob("*.osdi"))
-    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=7", *(f"osdi {path}" for path in osdi)]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def body(deck):
-    """The deck without its title and .end, with project paths made absolute."""
+    """The deck without its title and .end, with the project's own includes read in."""
     deck = Path(deck)
     lines = deck.read_text().split("\n")[1:]
-    text = "\n".join(line for line in lines if line.strip().lower() != ".end")
+    return expand("\n".join(line for line in lines if line.strip().lower() != ".end"), deck.parent)
+
+
+def expand(text, folder, seen=()):
     text = re.sub(r"\$ROOT\b", str(ROOT), text)
 
-    def absolute(match):
-        return f"{match[1]}{(deck.parent / match[2]).resolve()}"
+    def include(match):
+        path = (folder / match[2]).resolve()
+        if path in seen:
+            return ""
+        return expand(path.read_text(), path.parent, (*seen, path))
 
-    return re.sub(r"(?im)^(\.include\s+)(\S+)", absolute, text)
+    return re.sub(r"(?im)^(\.include\s+)(\S+)\s*$", include, text)
 
 
 def compose(deck, corner, parameters=None):
@@ -67,12 +73,25 @@ def compose(deck, corner, parameters=None):
     return f"* {Path(deck).stem} at {corner}\n{header(corner)}\n{cells}\n{body(deck)}\n{overrides}\n.end\n"
 
 
+def local_models(text, folder):
+    """Icarus finds no compiled logic through an absolute sim_args path, so link it beside the deck."""
+
+    def link(match):
+        target = Path(match[2])
+        place = folder / target.name
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f"{match[1]}{target.name}"
+
+    return re.sub(r'(?im)^(\.model(?=.*ivlng).*sim_args\s*=\s*\[\s*")(/[^"]+)', link, text)
+
+
 def start(deck, corner, folder, name, parameters=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     path = folder / f"{name}.sp"
-    path.write_text(compose(deck, corner, parameters))
+    path.write_text(local_models(compose(deck, corner, parameters), folder))
     log = open(folder / f"{name}.log", "w")
     return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT), folder / f"{name}.log"
 
