@@ -1,0 +1,35 @@
+# Design notes: whole modulator, logic and benches
+
+## Whole-chip transient too slow with the default solver
+The first whole-chip run took about 44 s of one core per clock, so a conversion of 167 clocks would have needed two hours.
+About 620 PSP devices give 2,569 equations, and Sparse 1.3 spent as long factoring as loading. The XSPICE bridges also cut trtol from 7 to 1.
+The whole-chip benches now use KLU with reltol 1e-3, and `set xtrtol=7` restores the usual truncation tolerance. A conversion at tt now takes about 14 minutes of one core.
+
+## KLU found no operating point
+With KLU the operating point failed through gmin and source stepping. Starting from zero with `uic` and ramped supplies then stopped with "timestep too small" at 220 ns.
+Many nodes have almost no DC path (off units of the capacitor banks, comparator internals in reset), and KLU pivots badly on them.
+A shunt of 1 GOhm on every node (`rshunt=1e9`, 1 nA/V) lets KLU converge in about 15 s. That leak is below 1e-4 of every DAC and replica current.
+
+## Integrator reset left 35 mV of state
+Shorting the outputs together and the summing nodes together keeps the common modes in place. However, the open-loop OTA amplified the 0.2 mV across the summing-node switch into the output short.
+OTA1 now has a reset clamp across its first-stage outputs, so it has no differential gain during reset, and the residue is 7 uV.
+The second integrator's summing nodes and outputs share 0.60 V, so there the reset shorts each capacitor directly.
+
+## OTA2 gain at 52 dB
+The NMOS input pair at l = 1 um and short common-mode load devices on the first-stage outputs limited the gain.
+The pair is now 3 um long, every device on the high-impedance nodes is at least 0.8 um long, and the Miller capacitor and nulling resistor were enlarged to restore phase margin.
+The gain is 56.6 dB at tt and 55.1 dB at slow_cold, which is the smallest margin of the OTA rows.
+
+## Loop filter 11 % low at nominal values
+The first open-loop run gave 1.76, 2.65 and 3.58 against 2, 3 and 4 at code 32. The first integrator settles during the DAC1 pulse and R2 loads it, so the DAC1 path is short of its nominal gain.
+This is what the least-squares fit is for. Two iterations of `make coefficients` set R2 to 0.901 and DAC2's current to 1.162 of nominal, and the error is now 0.5 % of peak.
+The calibration search first landed on code 29 at tt, because the replica plate also carries the comparator gate and switches, and Iref is 1.5 % low across the switch replica. The replica's nominal capacitance is now 1.19 pF, so the search lands on 32 at tt, and code 32 is nominal as the loop-filter rows require.
+
+## Logic testbench traps
+A declaration initializer gives no edge in Icarus, so asynchronous resets driven by `rst_n = 0` at declaration never fired, and the whole bench ran on unknowns. The testbenches now drive rst_n from unknown to 0 after 10 ps.
+The first period after reset has a nine-tick CKQ pulse, because the Johnson counter leaves reset at tick 1. IRST is high then, so no DAC window opens.
+
+## ngspice control-language traps
+In `let`, `>` is taken as an output redirect, so comparisons use `gt` and `lt`.
+`meas ... find v(a,b)` finds no vector in control mode. Differential signals are built with `let` first.
+A d_cosim model whose sim_args holds an absolute path loaded no logic (0 ports) when run outside sign-off. The fit's runner links the compiled logic beside each deck.
