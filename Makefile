@@ -6,7 +6,7 @@ LOGIC = logic/gavia_phases.sv logic/gavia_control.sv logic/gavia_logic.sv
 COSIM = build/logic/gavia_cosim
 export STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all logic logic-bench logic-power test check signoff convert coefficients clean
+.PHONY: all logic logic-bench logic-power test check signoff convert noise coefficients plots clean
 
 all: logic logic-power
 
@@ -50,6 +50,12 @@ convert: all
 
 coefficients: all
 	$(PYTHON) -m gavia.impulse_fit
+
+plots:
+	$(PYTHON) -m gavia.plots
+
+noise:
+	signoff sim signoff/gavia.toml noise --corner $(CORNER)
 
 clean:
 	rm -rf build

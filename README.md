@@ -22,7 +22,43 @@ DAC pulse simulated through the transistor integrators.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a simulation of the schematic (no layout is drawn yet), run by
+`signoff run signoff/gavia.toml` on this revision, at the three locked corners: tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff, 1.32 V, 100 C, fast passives). None is
+from the model, which is not written yet.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Convert error at -0.6 / 0 / +0.6 FS (% FS) | 1.0 at tt, 2.5 | 0.63 / 0 / 0.63 | 0.10 / 0 / 0.10 | 1.15 / 0 / 1.15 |
+| Largest integrator output in that test (V) | 0.45 | 0.32 | 0.33 | 0.34 |
+| Loop-filter samples against 2, 3, 4 (% of peak) | 3 at tt, 6 | 0.47 | 0.53 | 0.49 |
+| Same with CALEN low at code 32 (% of peak) | 3 | 0.49 | | |
+| Calibrated capacitor code | | 32 | 23 | 35 |
+| OTA1 gain (dB) / UGB (MHz) / PM (deg) | 55 / 80 / 55 | 58.1 / 110 / 67.5 | 58.6 / 107 / 73.2 | 55.8 / 107 / 59.8 |
+| OTA2 gain (dB) / UGB (MHz) / PM (deg) | 55 / 80 / 55 | 56.6 / 106 / 68.5 | 55.1 / 107 / 75.2 | 57.2 / 94 / 61.5 |
+| OTA1 / OTA2 common-mode loop PM (deg) | 45 | 74.1 / 66.7 | 81.1 / 70.4 | 68.3 / 63.1 |
+| Reference loop PM (deg) | 45 | 63.9 | 63.3 | 66.6 |
+| Reference start-up after the supply ramp (us) | 5 | 0 | 0 | 0 |
+| First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB) | 40 | 79.9 | 78.4 | 79.1 |
+| Production test PASS | 1 | PROD_TT | PROD_SC | PROD_FH |
+| Power (mW) | 3.2 at tt | 2.46 | | |
+
+The power is 1.45 mW of analog supply from the transient at 0 FS plus 1.01 mW of logic from OpenSTA
+on the synthesised netlist (typical library, ideal clocks) with the activity of a gate-level run of
+256 conversion clocks (`make logic-power`). The logic testbench passes 7,654 checks with no failure,
+and the reset test finds no unknown output.
+
+The error-and-noise model, the SNDR rows, the drawn core and the logic's flow are not built yet, and
+`signoff/pending` lists them. A .noise run at tt (`make noise`) gives 328 uV rms of input-referred noise
+in band, far above the 30 uV budget, from flicker noise in DAC1's splitting cascodes. That fix is
+open, and the seeded input noise of the whole-chip benches still uses the budget's figure.
+
+### Run times
+
+A conversion (5.2 us, reset, calibration, 16 + 128 clocks) took 13 minutes of one core at tt when run
+alone, and about 14 minutes with eight runs in parallel. From the slow_cold conversion, 20 clocks cost
+about 1.7 minutes of one core. The production test (10.8 us) takes PROD_MIN minutes. The whole CI run
+took CI_MIN minutes on eight cores.
 
 ## Use
 

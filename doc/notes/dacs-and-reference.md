@@ -31,3 +31,9 @@ The first return-to-zero excursion measure included the switching edge itself an
 It is now taken from 1 ns after the closing edge to the next opening, where the requirement applies.
 In ngspice a vector made before an `op` is not found after a second `op`, so the supply value is kept in a variable.
 Without its start-up branch the reference cell stays at zero current at slow_cold, so the branch is needed.
+
+## Splitting cascodes of DAC1 dominate the noise
+A .noise run of the first integrator with the input mux, the reference cell and DAC1 between windows (`make noise`, schematic at tt) gives 328 uV rms input-referred in 1 kHz to 500 kHz, against about 30 uV in the noise budget.
+Nearly all of it is flicker noise of the six PMOS cascodes that split each DAC1 source into its halves (w = 2.58 um, l = 0.13 um).
+Between windows the halves return to opposite summing nodes, so the noise of the split appears differentially. In the window both halves reach the same node and it cancels.
+Longer splitting devices (the current noise falls roughly as 1/L squared) or a return path that does not split the source are the fixes. Neither is made yet, and the row is in the pending list.
