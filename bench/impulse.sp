@@ -40,7 +40,7 @@ vr3 rctrim3_a 0 0
 vr4 rctrim4_a 0 0
 vr5 rctrim5_a 0 {dvdd}
 vtest test_a 0 0
-vsclk sclk_a 0 0
+.model sclk_source d_source(input_file="$ROOT/bench/sclk_idle.txt")
 
 * code +1 held on both dacs, one window each from the bench
 vt2 tb2_src 0 0

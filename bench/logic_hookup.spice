@@ -6,8 +6,12 @@ aclk20 clk_control clk20 clock20
 .model clock20 d_osc cntl_array=[-1 1] freq_array=[640e6 640e6] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
 
 * pins and the analog outputs into the logic
-ain [rst_n_a calen_a rctrim0_a rctrim1_a rctrim2_a rctrim3_a rctrim4_a rctrim5_a test_a sclk_a t0 t1 t2 cal] [rst_n calen rctrim0 rctrim1 rctrim2 rctrim3 rctrim4 rctrim5 test sclk t0_d t1_d t2_d cal_d] bridge_in
+ain [rst_n_a calen_a rctrim0_a rctrim1_a rctrim2_a rctrim3_a rctrim4_a rctrim5_a test_a t0 t1 t2 cal] [rst_n calen rctrim0 rctrim1 rctrim2 rctrim3 rctrim4 rctrim5 test t0_d t1_d t2_d cal_d] bridge_in
 .model bridge_in adc_bridge in_low={0.45*dvdd} in_high={0.55*dvdd} rise_delay=10p fall_delay=10p
+
+* the shift clock is a digital source from the bench's own file: an edge that enters
+* through a bridge can be seen twice by the logic when ngspice rejects a time step
+asclk [sclk] sclk_source
 
 acosim [cal_d t2_d t1_d t0_d sclk test rctrim5 rctrim4 rctrim3 rctrim2 rctrim1 rctrim0 calen rst_n clk20] [tdone_d pass_d sdo_d dclk_d dout1_d dout0_d tapsel_d ten_d d5_d d4_d d3_d d2_d d1_d d0_d irst_d crst_d chg_d w2_d w1_d ckq_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/gavia_cosim"]

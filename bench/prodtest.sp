@@ -10,7 +10,7 @@ rinn in_src inn 50
 
 * test asserted once the modulator runs, then 27 shift clocks at 50 MHz
 vtest test_a 0 pwl(0 0 700n 0 700.1n {dvdd})
-vsclk sclk_a 0 pulse(0 {dvdd} {sclk_start} 100p 100p 9.9n 20n 27)
+.model sclk_source d_source(input_file="$ROOT/bench/sclk_shift.txt")
 
 * the shift start as a node, for the measurement
 vshift shift 0 {sclk_start}

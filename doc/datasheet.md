@@ -55,9 +55,25 @@ and sums 128 codes. It then does the same at -0.4 FS. Each sum must lie within 1
 128 x 3). SDO then shifts out SUM_P and SUM_N (10-bit two's complement, MSB first), PASS and the
 calibrated code on the rising edges of SCLK, and TDONE is high.
 
-## Results
+## Performance
 
-RESULTS
+The results table of the README gives every figure at tt, slow_cold and fast_hot, from simulations of
+the schematic. In short, the mean of 128 codes is within 0.63 % FS of a DC input at tt and within
+1.15 % FS at every corner, and the loop-filter samples are within 0.53 % of peak of the prototype once
+calibrated. The search finds code 32 at tt, 23 at slow_cold and 35 at fast_hot. Power at 1.2 V and
+27 C is 2.46 mW, of which 1.01 mW is logic.
+
+| Block | Supply current at tt |
+|---|---|
+| OTA1 | 589 uA |
+| OTA2 | 466 uA |
+| reference cell | 41 uA |
+| quantizer (three comparators and the threshold string) | 43 uA |
+| calibration cell | 35 uA |
+| DAC1, DAC2 | about 24 uA, 17 uA |
+
+These block currents come from the block benches at tt. They are not a breakdown of the whole-chip
+power run.
 
 ## Not yet characterised
 
