@@ -19,7 +19,7 @@ rshift shift 0 1meg
 .tran 50p {sclk_start + 560n} 0 500p
 .control
 set num_threads=1
-save v(shift) v(tdone) v(sdo) v(pass) v(irst)
+save v(shift) v(tdone) v(sdo) v(irst)
 run
 meas tran shift_start find v(shift) at=0
 meas tran done_at when v(tdone)=0.6 rise=1
@@ -50,7 +50,6 @@ if sum_n gt 511
 end
 let pass = bits[20]
 let trim_code = 32*bits[21] + 16*bits[22] + 8*bits[23] + 4*bits[24] + 2*bits[25] + bits[26]
-meas tran pass_pin find v(pass) at=$&shift_start
 print sum_p sum_n trim_code
 print pass
 .endc

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
-cases through it by hand and with short behavioural checks of the ideal loop. A second reading of the
-plan added cases S1 to S4. Each finding is listed with the case that fails, its severity, the fix taken
+The first revision of the GAVIA architecture was reviewed before design work by reviewers who had no
+part in it. They worked concrete cases through it by hand and with short behavioural checks of the
+ideal loop. A second reading of the architecture added cases S1 to S4. Each finding is listed with the case that fails, its severity, the fix taken
 and the run that covers it. No limit was eased for any of them.
 
 .. list-table::

@@ -28,7 +28,7 @@ def ideal_files(folder, window1, window2, scale=1.0):
     return first, other
 
 
-# nrz and plan windows
+# nrz and the architecture's windows
 
 def test_full_period_nrz_gives_one_and_one_and_a_half():
     k1, k2 = plan_coefficients((0.0, 1.0), (0.0, 1.0))

@@ -1,8 +1,9 @@
 # GAVIA
 
 GAVIA is a second-order continuous-time sigma-delta modulator in IHP SG13G2 that digitises core-rail
-droop for a power manager. It delivers a 2-bit code at 32 MHz with 64 dB SNDR in a 500 kHz band,
-from a 1.08 to 1.32 V supply over 0 to 100 C, with a full scale of 1 Vppd. The loop filter is designed
+droop for a power manager. It produces a 2-bit code at 32 MHz for a 500 kHz band, where the
+specification asks for 64 dB SNDR, from a 1.08 to 1.32 V supply over 0 to 100 C, with a full scale of
+1 Vppd. The loop filter is designed
 exactly in the time domain with two return-to-zero feedback DACs. The injection coefficients are
 fitted by least squares to the impulse samples 2, 3 and 4 of the prototype NTF (1 - z^-1)^2, with each
 DAC pulse simulated through the transistor integrators.
@@ -23,7 +24,7 @@ DAC pulse simulated through the transistor integrators.
 ## Results
 
 Every figure below is from a simulation of the schematic (no layout is drawn yet), run by
-`signoff run signoff/gavia.toml` on this revision, at the three locked corners: tt (1.2 V, 27 C),
+`signoff run signoff/gavia.toml` in the CI script on a clean clone of this revision, at the three locked corners: tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff, 1.32 V, 100 C, fast passives). None is
 from the model, which is not written yet.
 
@@ -40,7 +41,7 @@ from the model, which is not written yet.
 | Reference loop PM (deg) | 45 | 63.9 | 63.3 | 66.6 |
 | Reference start-up after the supply ramp (us) | 5 | 0 | 0 | 0 |
 | First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB) | 40 | 79.9 | 78.4 | 79.1 |
-| Production test PASS | 1 | PROD_TT | PROD_SC | PROD_FH |
+| Production test sums at +0.4 / -0.4 FS, and PASS | 154 +- 9, 1 | 152 / -154, 1 | 152 / -154, 1 | 150 / -150, 1 |
 | Power (mW) | 3.2 at tt | 2.46 | | |
 
 The power is 1.45 mW of analog supply from the transient at 0 FS plus 1.01 mW of logic from OpenSTA
@@ -56,9 +57,10 @@ open, and the seeded input noise of the whole-chip benches still uses the budget
 ### Run times
 
 A conversion (5.2 us, reset, calibration, 16 + 128 clocks) took 13 minutes of one core at tt when run
-alone, and about 14 minutes with eight runs in parallel. From the slow_cold conversion, 20 clocks cost
-about 1.7 minutes of one core. The production test (10.8 us) takes PROD_MIN minutes. The whole CI run
-took CI_MIN minutes on eight cores.
+alone, and about 14 minutes with eight runs in parallel. The slow_cold conversion took about as long,
+so 20 clocks there cost about 1.7 minutes of one core (derived from the whole run, not timed alone).
+The production test (10.8 us) took 26 minutes of one core at each corner. The whole CI run took
+35 minutes on eight cores (206 minutes of CPU).
 
 ## Use
 

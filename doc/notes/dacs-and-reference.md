@@ -15,7 +15,7 @@ A cascode was added. Its first gate bias, a narrow NMOS diode, gave only 0.47 V 
 The cascode gate now comes from a stacked replica (a 1u/1u copy into a cascode-like diode over a sink-like diode).
 
 ## Return-to-zero into one node would have made offset
-The first plan returned both the source and the sink of every cell through OUTP while W is low.
+The first design returned both the source and the sink of every cell through OUTP while W is low.
 Any source-sink difference then lands on one side only, and a 3 % systematic difference gives about 0.8 % FS of offset.
 Each source and sink is now split into halves that return through OUTP and OUTN, so the difference is common mode.
 PMOS switches cannot be used at 0.30 V (VSG of 0.30 V), so DAC1 steers both halves with NMOS and DAC2 with long PMOS.
