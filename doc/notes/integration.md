@@ -36,6 +36,6 @@ A d_cosim model whose sim_args holds an absolute path loaded no logic (0 ports) 
 
 ## Shift clock through a bridge was counted twice
 The first production-test runs decoded sums of 77 and 320 and a code of 0 from SDO, although the logic testbench had passed the same shift register.
-SCLK was a PULSE source into an adc_bridge, and the logic sees an edge that arrives through a bridge again when ngspice rejects the time step that held it, so the shift index ran ahead.
+SCLK was a PULSE source into an adc_bridge. The same logic and source decoded correctly in a run without the analog blocks, so the likely cause is that the logic sees a bridged edge again when ngspice rejects the time step that held it, and the shift index runs ahead. This was not traced further.
 SCLK is now a d_source reading its edges from a file in bench/, and the three corners decode 152/-154, 152/-154 and 150/-150 with PASS high.
 The phases are not affected, because CLK20 is an XSPICE oscillator and every other bridged input is sampled.
