@@ -79,7 +79,9 @@ The second runs the unit tests and the whole sign-off, and is the command that C
 
 Other targets: `make coefficients` refits the DAC2 current and R2 at tt and rewrites
 `circuit/loop_coefficients.spice`, `make logic-bench` runs the logic testbench and the reset test in
-Icarus, and `make logic-power` synthesises the logic and reports its power from OpenSTA.
+Icarus, `make logic-power` synthesises the logic and reports its power from OpenSTA, `make noise` runs
+the .noise bench of the first integrator, and `make plots` redraws `doc/impulse_response.png` (a
+generated file, drawn by `gavia/plots.py`) from the last runs of `make coefficients`.
 
 ## Layout of the repository
 
