@@ -5,40 +5,18 @@ impulse: open-loop loop filter, one clock of dac pulses after calibration
 .include ../circuit/rccal.spice
 .include logic_hookup.spice
 
-.param calen_level = {dvdd}
 .param dac1_on = 1
 .param dac2_on = 1
 .param pulse_frame = 804.95n
 .param tick = 1.5625n
 
-* klu with a shunt on every node, as in the whole-chip benches
-.option klu reltol=1e-3 rshunt=1e9
-
-* supplies through package resistance
-vavdd avdd_pin 0 {vdd}
-ravdd avdd_pin avdd 0.5
-vdvdd dvdd_pin 0 {dvdd}
-rdvdd dvdd_pin dvdd 0.5
-cavdd avdd 0 100p
-cdvdd dvdd 0 100p
-
-vref vref_pin 0 0.6
-rref vref_pin vref 10
+.include supplies.spice
 
 * input held at its common mode
 vin in_src 0 0.30
 rinp in_src inp 50
 rinn in_src inn 50
 
-* pins
-vrst rst_n_a 0 pwl(0 0 20n 0 20.1n {dvdd})
-vcalen calen_a 0 {calen_level}
-vr0 rctrim0_a 0 0
-vr1 rctrim1_a 0 0
-vr2 rctrim2_a 0 0
-vr3 rctrim3_a 0 0
-vr4 rctrim4_a 0 0
-vr5 rctrim5_a 0 {dvdd}
 vtest test_a 0 0
 .model sclk_source d_source(input_file="$ROOT/bench/sclk_idle.txt")
 

@@ -1,32 +1,8 @@
-* the analog top with its supplies, reference, pins and loads
+* the analog top with the shared supplies, reference and pins
 
 .include ../circuit/gavia.spice
 .include logic_hookup.spice
 
-.param calen_level = {dvdd}
-
-* klu for speed; its operating point needs a shunt on every node, here 1 nA/V
-.option klu reltol=1e-3 rshunt=1e9
-
-* supplies through package resistance
-vavdd avdd_pin 0 {vdd}
-ravdd avdd_pin avdd 0.5
-vdvdd dvdd_pin 0 {dvdd}
-rdvdd dvdd_pin dvdd 0.5
-cavdd avdd 0 100p
-cdvdd dvdd 0 100p
-
-vref vref_pin 0 0.6
-rref vref_pin vref 10
-
-* reset released at 20 ns, calibration on, override code 32
-vrst rst_n_a 0 pwl(0 0 20n 0 20.1n {dvdd})
-vcalen calen_a 0 {calen_level}
-vr0 rctrim0_a 0 0
-vr1 rctrim1_a 0 0
-vr2 rctrim2_a 0 0
-vr3 rctrim3_a 0 0
-vr4 rctrim4_a 0 0
-vr5 rctrim5_a 0 {dvdd}
+.include supplies.spice
 
 xdut inp inn vref ckq w1 w2 chg crst irst d0 d1 d2 d3 d4 d5 ten tapsel t2 t1 t0 cal avdd 0 dvdd gavia

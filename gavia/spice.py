@@ -3,15 +3,11 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ["ota1", "ota2", "capbank", "comparator", "dac1", "dac2", "refcell", "inmux"]
-CORNERS = {
-    "tt": dict(process="tt", res="typ", cap="typ", vdd=1.2, temp=27),
-    "slow_cold": dict(process="ss", res="wcs", cap="wcs", vdd=1.08, temp=0),
-    "fast_hot": dict(process="ff", res="bcs", cap="bcs", vdd=1.32, temp=100),
-}
+CONFIGURATION = ROOT / "signoff" / "gavia.toml"
 
 
 class SpiceError(RuntimeError):
@@ -28,15 +24,30 @@ def kit_models():
     return folder
 
 
+def leaves():
+    """The leaf cells that sign-off simulates, as its configuration lists them."""
+    return tomllib.loads(CONFIGURATION.read_text())["library"]["cells"]
+
+
+def corner_setting(name):
+    """A corner of the locked limits, with the passives typical where it names none."""
+    limits = ROOT / tomllib.loads(CONFIGURATION.read_text())["include"]
+    for corner in tomllib.loads(limits.read_text())["corner"]:
+        if corner["name"] == name:
+            return {"res": "typ", "cap": "typ", "params": {}} | corner
+    raise SpiceError(f"{limits} has no corner {name}")
+
+
 def header(corner):
-    setting = CORNERS[corner]
+    setting = corner_setting(corner)
     models = kit_models() / "models"
+    parameters = " ".join(f"{key}={value}" for key, value in {"vdd": setting["vdd"], **setting["params"]}.items())
     lines = [
         f".lib {models}/cornerMOSlv.lib mos_{setting['process']}",
         f".lib {models}/cornerRES.lib res_{setting['res']}",
         f".lib {models}/cornerCAP.lib cap_{setting['cap']}",
         f".temp {setting['temp']}",
-        f".param vdd={setting['vdd']} dvdd={setting['vdd']}",
+        f".param {parameters}",
         ".option reltol=1e-4 method=gear",
     ]
     return "\n".join(lines)
@@ -68,7 +79,7 @@ def expand(text, folder, seen=()):
 
 
 def compose(deck, corner, parameters=None):
-    cells = "\n".join(f".include {ROOT / 'circuit' / (leaf + '.spice')}" for leaf in LEAVES)
+    cells = "\n".join(f".include {ROOT / 'circuit' / (leaf + '.spice')}" for leaf in leaves())
     overrides = "\n".join(f".param {name}={value}" for name, value in (parameters or {}).items())
     return f"* {Path(deck).stem} at {corner}\n{header(corner)}\n{cells}\n{body(deck)}\n{overrides}\n.end\n"
 

@@ -5,24 +5,10 @@ module gavia_logic_bench;
     localparam real TICK   = 1562.5;
     localparam real PERIOD = 20 * TICK;
 
-    logic       clk20 = 1'b0;
-    logic       rst_n;
-    logic       calen = 1'b1;
-    logic [5:0] rctrim = 6'd32;
-    logic       test = 1'b0;
-    logic       sclk = 1'b0;
-    logic [2:0] thermometer = 3'b011;
-    logic       cal = 1'b0;
-    logic       ckq, w1, w2, chg, crst, irst, ten, tapsel, dclk, sdo, pass, tdone;
-    logic [5:0] trim;
-    logic [1:0] dout;
+    `include "gavia_bench_pins.svh"
 
     int failures = 0;
     int checks = 0;
-
-    gavia_logic dut (.*);
-
-    always #(TICK / 2) clk20 = ~clk20;
 
     task automatic check(input bit condition, input string what);
         checks++;

@@ -5,21 +5,7 @@ module gavia_power_bench;
     localparam real TICK   = 1562.5;
     localparam real PERIOD = 20 * TICK;
 
-    logic       clk20 = 1'b0;
-    logic       rst_n;
-    logic       calen = 1'b1;
-    logic [5:0] rctrim = 6'd32;
-    logic       test = 1'b0;
-    logic       sclk = 1'b0;
-    logic [2:0] thermometer = 3'b011;
-    logic       cal = 1'b0;
-    logic       ckq, w1, w2, chg, crst, irst, ten, tapsel, dclk, sdo, pass, tdone;
-    logic [5:0] trim;
-    logic [1:0] dout;
-
-    gavia_logic dut (.*);
-
-    always #(TICK / 2) clk20 = ~clk20;
+    `include "gavia_bench_pins.svh"
 
     // prototype loop at 0 FS with a little seeded dither, so the codes move as they do on chip
     real first = 0.0;

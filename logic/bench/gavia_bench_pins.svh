@@ -1,0 +1,17 @@
+// pins of gavia_logic with their idle levels, the instance and CLK20
+
+    logic       clk20 = 1'b0;
+    logic       rst_n;
+    logic       calen = 1'b1;
+    logic [5:0] rctrim = 6'd32;
+    logic       test = 1'b0;
+    logic       sclk = 1'b0;
+    logic [2:0] thermometer = 3'b011;
+    logic       cal = 1'b0;
+    logic       ckq, w1, w2, chg, crst, irst, ten, tapsel, dclk, sdo, pass, tdone;
+    logic [5:0] trim;
+    logic [1:0] dout;
+
+    gavia_logic dut (.*);
+
+    always #(TICK / 2) clk20 = ~clk20;

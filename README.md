@@ -50,7 +50,7 @@ on the synthesised netlist (typical library, ideal clocks) with the activity of 
 and the reset test finds no unknown output.
 
 The error-and-noise model, the SNDR rows, the drawn core and the logic's flow are not built yet, and
-`signoff/pending` lists them. A .noise run at tt (`make noise`) gives 328 uV rms of input-referred noise
+`signoff/pending` lists them. A .noise run of the schematic at tt (`make noise`) gives 328 uV rms of input-referred noise
 in band, far above the 30 uV budget, from flicker noise in DAC1's splitting cascodes. That fix is
 open, and the seeded input noise of the whole-chip benches still uses the budget's figure.
 

@@ -72,8 +72,8 @@ calibrated. The search finds code 32 at tt, 23 at slow_cold and 35 at fast_hot. 
 | calibration cell | 35 uA |
 | DAC1, DAC2 | about 24 uA, 17 uA |
 
-These block currents come from the block benches at tt. They are not a breakdown of the whole-chip
-power run.
+These block currents come from the block benches at tt, simulated on the schematic. They are not a
+breakdown of the whole-chip power run.
 
 ## Not yet characterised
 
