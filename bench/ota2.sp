@@ -24,12 +24,20 @@ cin in acn 1
 vacp acp 0 dc 0 ac 0.5
 vacn acn 0 dc 0 ac -0.5
 
-* integrating capacitors at code 32 into the summing nodes
+* integrating capacitors at two codes: 8, below the lowest code that calibration
+* reaches (tau 1.54, code 10), where the units out of use load the output most,
+* and 56, above the highest (tau 0.71, code 58), where the feedback factor is
+* largest and the output load lightest; the figures are the worse of the two
 vhi hi 0 {vdd}
-rhi hi d5 1k
+rhi hi ph 1k
 rlo lo 0 1k
-xcp on sp lo lo lo lo lo d5 avdd 0 capbank cnom=2p
-xcn op sn lo lo lo lo lo d5 avdd 0 capbank cnom=2p
+vupc upc 0 0
+rupc upc up 1k
+vupp upp 0 {vdd}
+rupp upp uq 1k
+xdrive lo lo lo ph up up ph ph ph lo uq uq cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 vbp avdd 0 bankdrive
+xcp on sp park2 lo lo lo ph up up cb0 cb1 cb2 cb3 cb4 cb5 ph ph ph lo uq uq pb0 pb1 pb2 pb3 pb4 pb5 avdd 0 capbank cnom=2p
+xcn op sn park2 lo lo lo ph up up cb0 cb1 cb2 cb3 cb4 cb5 ph ph ph lo uq uq pb0 pb1 pb2 pb3 pb4 pb5 avdd 0 capbank cnom=2p
 
 * summing nodes: r2 from the first integrator output, taken as a 0.60 V source,
 * with estimates for the dac2 drains, reset switch, wiring and the ota gates
@@ -51,6 +59,23 @@ op
 let ota2_idd_ua = i(vsup)*1e6
 print ota2_idd_ua v(op) v(on) v(sp) v(xota.n1p) v(xota.tail) v(xota.cmc)
 
+* each ac run starts a new plot, so the code level and the worst figures are kept
+* as shell variables
+let level = v(hi)
+set logic_high = "$&level"
+set worst_gain = 1e6
+set worst_ugb = 1e6
+set worst_pm = 1e6
+set worst_cmfb_pm = 1e6
+set worst_cmfb_ugb = 1e6
+foreach code 8 56
+if $code = 56
+  alter @vupc[dc] = $logic_high
+  alter @vupp[dc] = 0
+end
+alter @vacp[acmag] = 0.5
+alter @vacn[acmag] = -0.5
+alter @vcm[acmag] = 0
 ac dec 40 10 10g
 let a = (v(op)-v(on))/(v(ip)-v(in))
 let t = -(v(sp)-v(sn))/(v(ip)-v(in))
@@ -61,9 +86,24 @@ meas ac gain_db find adb at=10
 meas ac ugb when adb=0
 meas ac tcross when tdb=0 fall=1
 meas ac tphase find tph at=tcross
+* a resonance can lift the loop gain through 0 dB again above the first crossing,
+* so the margin is the worse of the first and the last crossing
+meas ac tlast when tdb=0 fall=last
+meas ac tphase_last find tph at=tlast
+if tphase_last lt tphase
+  let tphase = tphase_last
+end
 let ugb_mhz = ugb/1e6
 let pm_deg = 180+tphase
-print gain_db ugb_mhz pm_deg
+if gain_db lt $worst_gain
+  set worst_gain = "$&gain_db"
+end
+if ugb_mhz lt $worst_ugb
+  set worst_ugb = "$&ugb_mhz"
+end
+if pm_deg lt $worst_pm
+  set worst_pm = "$&pm_deg"
+end
 
 alter @vacp[acmag] = 0
 alter @vacn[acmag] = 0
@@ -77,6 +117,19 @@ meas ac cmcross when tcdb=0
 meas ac cmphase find tcph at=cmcross
 let cmfb_ugb_mhz = cmcross/1e6
 let cmfb_pm_deg = 180+cmphase
+if cmfb_pm_deg lt $worst_cmfb_pm
+  set worst_cmfb_pm = "$&cmfb_pm_deg"
+end
+if cmfb_ugb_mhz lt $worst_cmfb_ugb
+  set worst_cmfb_ugb = "$&cmfb_ugb_mhz"
+end
+end
+let gain_db = $worst_gain
+let ugb_mhz = $worst_ugb
+let pm_deg = $worst_pm
+let cmfb_pm_deg = $worst_cmfb_pm
+let cmfb_ugb_mhz = $worst_cmfb_ugb
+print gain_db ugb_mhz pm_deg
 print cmfb_ugb_mhz cmfb_pm_deg
 .endc
 .end

@@ -1,4 +1,5 @@
-.subckt capbank TOP BOT D0 D1 D2 D3 D4 D5 AVDD AVSS params: cnom=1p
+.subckt capbank TOP BOT PARK C0 C1 C2 C3 C4 C5 CB0 CB1 CB2 CB3 CB4 CB5
++ P0 P1 P2 P3 P4 P5 PB0 PB1 PB2 PB3 PB4 PB5 AVDD AVSS params: cnom=1p
 .param scale={cnom/4.7p}
 
 * square cmim side for a capacitance c, with 1.5 fF/um2 and 0.04 fF/um of edge
@@ -7,7 +8,8 @@
 * fixed half
 xcf TOP BOT cap_cmim w={side(cnom/2)} l={side(cnom/2)}
 
-* binary units, switch on the summing-node side
+* binary units; a unit out of use hangs between TOP and PARK, so it joins and
+* leaves the summing node at the voltage of the rest of the bank
 xc0 TOP n0 cap_cmim w={side(cnom/64)} l={side(cnom/64)}
 xc1 TOP n1 cap_cmim w={side(cnom/32)} l={side(cnom/32)}
 xc2 TOP n2 cap_cmim w={side(cnom/16)} l={side(cnom/16)}
@@ -15,44 +17,33 @@ xc3 TOP n3 cap_cmim w={side(cnom/8)} l={side(cnom/8)}
 xc4 TOP n4 cap_cmim w={side(cnom/4)} l={side(cnom/4)}
 xc5 TOP n5 cap_cmim w={side(cnom/2)} l={side(cnom/2)}
 
-* transmission gates, width follows the unit so that every unit has the same rc
+* connect gates, width follows the unit so that every unit has the same rc
 * l=0.5u beats both 0.13u and 1u on resistance at 0.6 V at slow_cold
-xn0 n0 g0 BOT AVSS sg13_lv_nmos w={max(scale*0.625u,0.3u)} l=0.5u ng=1
-xp0 n0 b0 BOT AVDD sg13_lv_pmos w={max(scale*1.25u,0.3u)} l=0.5u ng=1
-xn1 n1 g1 BOT AVSS sg13_lv_nmos w={max(scale*1.25u,0.3u)} l=0.5u ng=1
-xp1 n1 b1 BOT AVDD sg13_lv_pmos w={max(scale*2.5u,0.3u)} l=0.5u ng=1
-xn2 n2 g2 BOT AVSS sg13_lv_nmos w={max(scale*2.5u,0.3u)} l=0.5u ng=1
-xp2 n2 b2 BOT AVDD sg13_lv_pmos w={max(scale*5u,0.3u)} l=0.5u ng=1
-xn3 n3 g3 BOT AVSS sg13_lv_nmos w={scale*5u} l=0.5u ng=1
-xp3 n3 b3 BOT AVDD sg13_lv_pmos w={scale*10u} l=0.5u ng=2
-xn4 n4 g4 BOT AVSS sg13_lv_nmos w={scale*10u} l=0.5u ng=2
-xp4 n4 b4 BOT AVDD sg13_lv_pmos w={scale*20u} l=0.5u ng=4
-xn5 n5 g5 BOT AVSS sg13_lv_nmos w={scale*20u} l=0.5u ng=4
-xp5 n5 b5 BOT AVDD sg13_lv_pmos w={scale*40u} l=0.5u ng=8
+xnc0 n0 C0 BOT AVSS sg13_lv_nmos w={max(scale*0.625u,0.3u)} l=0.5u ng=1
+xpc0 n0 CB0 BOT AVDD sg13_lv_pmos w={max(scale*1.25u,0.3u)} l=0.5u ng=1
+xnc1 n1 C1 BOT AVSS sg13_lv_nmos w={max(scale*1.25u,0.3u)} l=0.5u ng=1
+xpc1 n1 CB1 BOT AVDD sg13_lv_pmos w={max(scale*2.5u,0.3u)} l=0.5u ng=1
+xnc2 n2 C2 BOT AVSS sg13_lv_nmos w={max(scale*2.5u,0.3u)} l=0.5u ng=1
+xpc2 n2 CB2 BOT AVDD sg13_lv_pmos w={max(scale*5u,0.3u)} l=0.5u ng=1
+xnc3 n3 C3 BOT AVSS sg13_lv_nmos w={scale*5u} l=0.5u ng=1
+xpc3 n3 CB3 BOT AVDD sg13_lv_pmos w={scale*10u} l=0.5u ng=2
+xnc4 n4 C4 BOT AVSS sg13_lv_nmos w={scale*10u} l=0.5u ng=2
+xpc4 n4 CB4 BOT AVDD sg13_lv_pmos w={scale*20u} l=0.5u ng=4
+xnc5 n5 C5 BOT AVSS sg13_lv_nmos w={scale*20u} l=0.5u ng=4
+xpc5 n5 CB5 BOT AVDD sg13_lv_pmos w={scale*40u} l=0.5u ng=8
 
-* code buffers
-xib0 b0 D0 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xnb0 b0 D0 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xig0 g0 b0 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xng0 g0 b0 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xib1 b1 D1 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xnb1 b1 D1 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xig1 g1 b1 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xng1 g1 b1 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xib2 b2 D2 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xnb2 b2 D2 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xig2 g2 b2 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xng2 g2 b2 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xib3 b3 D3 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xnb3 b3 D3 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xig3 g3 b3 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xng3 g3 b3 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xib4 b4 D4 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xnb4 b4 D4 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xig4 g4 b4 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xng4 g4 b4 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xib5 b5 D5 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xnb5 b5 D5 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xig5 g5 b5 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xng5 g5 b5 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* park gates, weak on purpose: each parked unit sees a few ns of rc to its park level,
+* so above about 30 MHz it loads the ota output as a resistor, not as a capacitor
+xnp0 n0 P0 PARK AVSS sg13_lv_nmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.046875u))} ng=1
+xpp0 n0 PB0 PARK AVDD sg13_lv_pmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.09375u))} ng=1
+xnp1 n1 P1 PARK AVSS sg13_lv_nmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.09375u))} ng=1
+xpp1 n1 PB1 PARK AVDD sg13_lv_pmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.1875u))} ng=1
+xnp2 n2 P2 PARK AVSS sg13_lv_nmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.1875u))} ng=1
+xpp2 n2 PB2 PARK AVDD sg13_lv_pmos w={max(scale*0.375u,0.3u)} l=0.5u ng=1
+xnp3 n3 P3 PARK AVSS sg13_lv_nmos w={max(scale*0.375u,0.3u)} l=0.5u ng=1
+xpp3 n3 PB3 PARK AVDD sg13_lv_pmos w={max(scale*0.75u,0.3u)} l=0.5u ng=1
+xnp4 n4 P4 PARK AVSS sg13_lv_nmos w={max(scale*0.75u,0.3u)} l=0.5u ng=1
+xpp4 n4 PB4 PARK AVDD sg13_lv_pmos w={max(scale*1.5u,0.3u)} l=0.5u ng=1
+xnp5 n5 P5 PARK AVSS sg13_lv_nmos w={max(scale*1.5u,0.3u)} l=0.5u ng=1
+xpp5 n5 PB5 PARK AVDD sg13_lv_pmos w={max(scale*3u,0.3u)} l=0.5u ng=1
 .ends

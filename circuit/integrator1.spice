@@ -1,9 +1,9 @@
-.subckt integrator1 SP SN OP ON VCM VBP IRST D0 D1 D2 D3 D4 D5 AVDD AVSS
+.subckt integrator1 SP SN OP ON VCM VBP IRST C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5 PARK AVDD AVSS
 xota SP SN OP ON VCM VBP rst AVDD AVSS ota1
 
 * integrating banks, summing node on the switched side
-xcp ON SP D0 D1 D2 D3 D4 D5 AVDD AVSS capbank cnom=4.7p
-xcn OP SN D0 D1 D2 D3 D4 D5 AVDD AVSS capbank cnom=4.7p
+xcp ON SP PARK C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5 AVSS capbank_n cnom=4.7p
+xcn OP SN PARK C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5 AVSS capbank_n cnom=4.7p
 
 * reset buffers
 xpi1 rstb IRST AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1

@@ -4,35 +4,40 @@
 xpb nb VBP AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
 xnb nb nb AVSS AVSS sg13_lv_nmos w=16u l=1u ng=4
 
-* long sink bias, because short nmos sinks cost 6 dB of gain here
-xpb2 ns VBP AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
-xns ns ns AVSS AVSS sg13_lv_nmos w=4u l=2u ng=1
+* sink bias; the 10 kOhm drop puts the cascode gate 0.2 V above the sink's own gate
+xpb2 nsc VBP AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
+xrsc nsc ns AVSS rsil w=1u l=1430u b=0
+xns ns ns AVSS AVSS sg13_lv_nmos w=8u l=2u ng=2
 
-* input pair and its 100 uA tail, 3 um long for first-stage gain at slow_cold
-xnt tail nb AVSS AVSS sg13_lv_nmos w=80u l=1u ng=20
+* input pair and its 130 uA tail, 3 um long for first-stage gain at slow_cold
+xnt tail nb AVSS AVSS sg13_lv_nmos w=104u l=1u ng=26
 xn1 n1p INP tail AVSS sg13_lv_nmos w=36u l=3u ng=6
 xn2 n1n INN tail AVSS sg13_lv_nmos w=36u l=3u ng=6
 
-* first-stage loads, 30 uA fixed plus about 20 uA from the common-mode loop,
+* first-stage loads, 45 uA fixed plus about 20 uA from the common-mode loop,
 * all long because every device on these nodes sets the gain
-xp3 n1p VBP AVDD AVDD sg13_lv_pmos w=48u l=2u ng=12
-xp4 n1n VBP AVDD AVDD sg13_lv_pmos w=48u l=2u ng=12
+xp3 n1p VBP AVDD AVDD sg13_lv_pmos w=72u l=2u ng=18
+xp4 n1n VBP AVDD AVDD sg13_lv_pmos w=72u l=2u ng=18
 xp3c n1p cmc AVDD AVDD sg13_lv_pmos w=12u l=1u ng=3
 xp4c n1n cmc AVDD AVDD sg13_lv_pmos w=12u l=1u ng=3
 
-* second stage, 150 uA each, 0.8 um for output resistance
-xp5 OUTP n1p AVDD AVDD sg13_lv_pmos w=48u l=0.8u ng=8
-xp6 OUTN n1n AVDD AVDD sg13_lv_pmos w=48u l=0.8u ng=8
-xn7 OUTP ns AVSS AVSS sg13_lv_nmos w=30u l=2u ng=8
-xn8 OUTN ns AVSS AVSS sg13_lv_nmos w=30u l=2u ng=8
+* second stage, 200 uA each, with a cascoded sink so that the pmos alone sets the
+* output resistance; the pmos is short to keep its gate off the miller node
+xp5 OUTP n1p AVDD AVDD sg13_lv_pmos w=64u l=0.5u ng=16
+xp6 OUTN n1n AVDD AVDD sg13_lv_pmos w=64u l=0.5u ng=16
+xn7 x7p ns AVSS AVSS sg13_lv_nmos w=80u l=2u ng=20
+xn8 x7n ns AVSS AVSS sg13_lv_nmos w=80u l=2u ng=20
+xn7c OUTP nsc x7p AVSS sg13_lv_nmos w=40u l=0.5u ng=10
+xn8c OUTN nsc x7n AVSS sg13_lv_nmos w=40u l=0.5u ng=10
 
-* miller compensation with nulling resistors, zero placed for phase margin at fast_hot
-xrzp n1p zp AVSS rppd w=1u l=7u b=0
-xrzn n1n zn AVSS rppd w=1u l=7u b=0
+* miller compensation; the nulling zero sits near the second pole with the heaviest
+* bank load, and a longer resistor lets the light load ring
+xrzp n1p zp AVSS rsil w=1u l=250u b=0
+xrzn n1n zn AVSS rsil w=1u l=250u b=0
 xccp zp OUTP cap_cmim w=23u l=23u
 xccn zn OUTN cap_cmim w=23u l=23u
 
-* common-mode sense
+* common-mode sense, rppd because 150 kOhm of rsil would be 10 mm long
 xrsp OUTP cms AVSS rppd w=0.5u l=290u b=0
 xrsn OUTN cms AVSS rppd w=0.5u l=290u b=0
 xcsp OUTP cms cap_cmim w=8u l=8u

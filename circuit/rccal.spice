@@ -1,4 +1,4 @@
-.subckt rccal VREF VBP CHG CRST CK D0 D1 D2 D3 D4 D5 CAL AVDD AVSS
+.subckt rccal VREF VBP CHG CRST CK R0 R1 R2 R3 R4 R5 CAL AVDD AVSS
 
 * iref copy, six units
 * the steering switch is the cascode: with its gate at AVSS it holds the drain near 0.6 v,
@@ -28,7 +28,8 @@ xrst TOP crst_b AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1
 * 1.19 pF in place of 1.25 pF, so that the search lands on code 32 at tt: the plate
 * also carries the comparator gate, switches and wiring, and Iref is 1.5 % low
 * across the switch replica
-xbank TOP AVSS D0 D1 D2 D3 D4 D5 AVDD AVSS capbank cnom=1.19p
+* its park lines stay low, so a unit out of use floats on TOP as in the first design
+xbank TOP AVSS AVSS R0 R1 R2 R3 R4 R5 AVSS AVSS AVSS AVSS AVSS AVSS AVSS capbank_n cnom=1.19p
 
 * decision against VREF
 xcmp TOP VREF VREF VREF CK AVSS AVSS CAL cal_n AVDD AVSS comparator

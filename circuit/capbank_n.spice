@@ -1,0 +1,35 @@
+.subckt capbank_n TOP BOT PARK C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5 AVSS params: cnom=1p
+.param scale={cnom/4.7p}
+
+* square cmim side for a capacitance c, with 1.5 fF/um2 and 0.04 fF/um of edge
+.func side(c) {(sqrt(2.56e-8 + 6e-3*c*1e12) - 1.6e-4)/3e-3*1e-6}
+
+* fixed half
+xcf TOP BOT cap_cmim w={side(cnom/2)} l={side(cnom/2)}
+
+* binary units; a unit out of use hangs between TOP and PARK, so it joins and
+* leaves the summing node at the voltage of the rest of the bank
+xc0 TOP n0 cap_cmim w={side(cnom/64)} l={side(cnom/64)}
+xc1 TOP n1 cap_cmim w={side(cnom/32)} l={side(cnom/32)}
+xc2 TOP n2 cap_cmim w={side(cnom/16)} l={side(cnom/16)}
+xc3 TOP n3 cap_cmim w={side(cnom/8)} l={side(cnom/8)}
+xc4 TOP n4 cap_cmim w={side(cnom/4)} l={side(cnom/4)}
+xc5 TOP n5 cap_cmim w={side(cnom/2)} l={side(cnom/2)}
+
+* connect gates, nmos alone: at 0.30 V or below it has 0.78 V of drive at slow_cold
+xnc0 n0 C0 BOT AVSS sg13_lv_nmos w={max(scale*0.625u,0.3u)} l=0.5u ng=1
+xnc1 n1 C1 BOT AVSS sg13_lv_nmos w={max(scale*1.25u,0.3u)} l=0.5u ng=1
+xnc2 n2 C2 BOT AVSS sg13_lv_nmos w={max(scale*2.5u,0.3u)} l=0.5u ng=1
+xnc3 n3 C3 BOT AVSS sg13_lv_nmos w={scale*5u} l=0.5u ng=1
+xnc4 n4 C4 BOT AVSS sg13_lv_nmos w={scale*10u} l=0.5u ng=2
+xnc5 n5 C5 BOT AVSS sg13_lv_nmos w={scale*20u} l=0.5u ng=4
+
+* park gates, weak on purpose: each parked unit sees a few ns of rc to its park level,
+* so above about 30 MHz it loads the ota output as a resistor, not as a capacitor
+xnp0 n0 P0 PARK AVSS sg13_lv_nmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.046875u))} ng=1
+xnp1 n1 P1 PARK AVSS sg13_lv_nmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.09375u))} ng=1
+xnp2 n2 P2 PARK AVSS sg13_lv_nmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.1875u))} ng=1
+xnp3 n3 P3 PARK AVSS sg13_lv_nmos w={max(scale*0.375u,0.3u)} l=0.5u ng=1
+xnp4 n4 P4 PARK AVSS sg13_lv_nmos w={max(scale*0.75u,0.3u)} l=0.5u ng=1
+xnp5 n5 P5 PARK AVSS sg13_lv_nmos w={max(scale*1.5u,0.3u)} l=0.5u ng=1
+.ends
