@@ -16,7 +16,7 @@ $(COSIM): $(LOGIC) logic/gavia_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-logic-bench: $(LOGIC) logic/bench/gavia_logic_bench.sv logic/bench/gavia_reset_bench.sv logic/bench/gavia_bench_pins.svh
+logic-bench: $(LOGIC) logic/bench/gavia_logic_bench.sv logic/bench/gavia_reset_bench.sv logic/bench/gavia_bench_pins.svh logic/bench/gavia_models.svh
 	mkdir -p build/logic
 	iverilog -g2012 -I logic/bench -o build/logic/logic_bench $(LOGIC) logic/bench/gavia_logic_bench.sv
 	iverilog -g2012 -I logic/bench -o build/logic/reset_bench $(LOGIC) logic/bench/gavia_reset_bench.sv
@@ -27,7 +27,7 @@ build/logic/gavia_logic_gates.v: $(LOGIC) logic/power/synth.tcl
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c logic/power/synth.tcl
 
-build/logic/convert_activity.vcd: build/logic/gavia_logic_gates.v logic/power/gavia_power_bench.sv logic/bench/gavia_bench_pins.svh
+build/logic/convert_activity.vcd: build/logic/gavia_logic_gates.v logic/power/gavia_power_bench.sv logic/bench/gavia_bench_pins.svh logic/bench/gavia_models.svh
 	iverilog -g2012 -I logic/bench -o build/logic/power_bench build/logic/gavia_logic_gates.v logic/power/gavia_power_bench.sv
 	vvp -n build/logic/power_bench
 

@@ -51,8 +51,7 @@ rw2 w2s w2 1k
 .control
 set num_threads=1
 save i(vp1) i(vn1) i(vp2) i(vn2) v(w1s) v(w2s) v(vbp)
-+ v(xd1.dpa0) v(xd1.dpb0) v(xd1.dna0) v(xd1.dnb0) v(xd1.dpa1) v(xd1.dpb1)
-+ v(xd1.dna1) v(xd1.dnb1) v(xd1.dpa2) v(xd1.dpb2) v(xd1.dna2) v(xd1.dnb2)
++ v(xd1.dpa0) v(xd1.dpb0) v(xd1.dpa1) v(xd1.dpb1) v(xd1.dpa2) v(xd1.dpb2)
 + v(xd2.dpa0) v(xd2.dpb0) v(xd2.dna0) v(xd2.dnb0) v(xd2.dpa1) v(xd2.dpb1)
 + v(xd2.dna1) v(xd2.dnb1) v(xd2.dpa2) v(xd2.dpb2) v(xd2.dna2) v(xd2.dnb2)
 run
@@ -122,8 +121,9 @@ print dac1_unit_ua dac1_spread_pct dac2_unit_ua dac2_spread_pct
 let phase = time/tclk - floor(time/tclk)
 let rz1 = (phase gt 0.75 + 1e-9/tclk) + (phase lt 0.1)
 let rz2 = (phase gt 0.85 + 1e-9/tclk) + (phase lt 0.1)
+* the dac1 sinks sit on the summing nodes, so only the source drains can stray
 let e1 = 0
-foreach n dpa0 dpb0 dna0 dnb0 dpa1 dpb1 dna1 dnb1 dpa2 dpb2 dna2 dnb2
+foreach n dpa0 dpb0 dpa1 dpb1 dpa2 dpb2
   let e = vecmax(abs(v(xd1.$n) - 0.3)*rz1)
   let e1 = e1 + (e - e1)*(e gt e1)
 end

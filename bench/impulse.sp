@@ -38,10 +38,11 @@ rframe frame 0 1meg
 
 xref vref vbp avdd 0 refcell
 xmux inp inn vref ten tapsel s1p s1n avdd 0 inmux
-xloop s1p s1n o1p o1n o2p o2n vref vbp irst d0 d1 d2 d3 d4 d5 tb2 tb1 tb0 wb1 wb2 avdd 0 dvdd loopfilter
+xloop s1p s1n o1p o1n o2p o2n vref vbp irst c0 c1 c2 c3 c4 c5 p0 p1 p2 p3 p4 p5
++ tb2 tb1 tb0 wb1 wb2 avdd 0 dvdd loopfilter
 + r2_scale={r2_scale} iu2_scale={iu2_scale}
 xquant o2p o2n ckq irst vbp t2 t1 t0 avdd 0 quantizer
-xcal vref vbp chg crst ckq d0 d1 d2 d3 d4 d5 cal avdd 0 rccal
+xcal vref vbp chg crst ckc r0 r1 r2 r3 r4 r5 cal avdd 0 rccal
 cw_vbp vbp 0 60f
 cw_vref vref 0 60f
 ct2 t2 0 20f
@@ -52,7 +53,7 @@ ccal cal 0 20f
 .tran 50p {pulse_frame + 3.5*31.25n} 0 500p
 .control
 set num_threads=1
-save v(frame) v(irst) v(ckq) v(o2p) v(o2n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+save v(frame) v(irst) v(ckq) v(o2p) v(o2n) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 run
 let period = 31.25e-9
 * the loop filter acts on minus the dac output, so its response is read with that sign
@@ -76,12 +77,12 @@ let instant = start + 2*period
 meas tran level2 find response at=$&instant
 let instant = start + 3*period
 meas tran level3 find response at=$&instant
-meas tran code_d0 find v(d0) at=$&start
-meas tran code_d1 find v(d1) at=$&start
-meas tran code_d2 find v(d2) at=$&start
-meas tran code_d3 find v(d3) at=$&start
-meas tran code_d4 find v(d4) at=$&start
-meas tran code_d5 find v(d5) at=$&start
+meas tran code_d0 find v(c0) at=$&start
+meas tran code_d1 find v(c1) at=$&start
+meas tran code_d2 find v(c2) at=$&start
+meas tran code_d3 find v(c3) at=$&start
+meas tran code_d4 find v(c4) at=$&start
+meas tran code_d5 find v(c5) at=$&start
 let trim_code = (code_d0 gt 0.6) + 2*(code_d1 gt 0.6) + 4*(code_d2 gt 0.6) + 8*(code_d3 gt 0.6) + 16*(code_d4 gt 0.6) + 32*(code_d5 gt 0.6)
 let sample1 = (level1 - level0)/0.06
 let sample2 = (level2 - level0)/0.06

@@ -12,7 +12,7 @@ xr4 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
 xr5 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
 xr6 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
 
-xota ip in op on vcm vbp avo 0 ota2
+xota ip in op on vcm vbp 0 avo 0 ota2
 
 * loop broken at the input gates, closed at dc through the inductors
 bfp fp 0 v=0.6-0.5*(v(op)-v(on))

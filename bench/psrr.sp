@@ -1,27 +1,32 @@
 psrr first integrator rejection of the analog supply at 300 kHz
 vdd avdd 0 dc {vdd} ac 0
-vcm vcm 0 0.6
+vdvdd dvdd 0 {dvdd}
+vrefs vrefs 0 0.6
+rvref vrefs vref 1k
 vinp inp 0 dc 0.3 ac 0.5
 vinn inn 0 dc 0.3 ac -0.5
 
-* bias line from 30 uA into six reference units
-ibias vbp 0 30u
-xr1 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
-xr2 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
-xr3 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
-xr4 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
-xr5 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
-xr6 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
+* bias from the reference cell, as in the product
+xref vref vbp avdd 0 refcell
 
 * input resistors, 20 kOhm rsil
 xr1p inp sp 0 rsil w=1u l=290u b=9
 xr1n inn sn 0 rsil w=1u l=290u b=9
 
-* integrator out of reset at code 32
-rlo lo 0 1k
-vhi hi 0 {vdd}
-rhi hi d5 1k
-xint sp sn op on vcm vbp lo lo lo lo lo lo d5 avdd 0 integrator1
+* dac1 between windows
+vw ws 0 0
+vt ts 0 {dvdd}
+rw ws w 1k
+rt ts t 1k
+xdac sn sp t t t w vbp avdd 0 dvdd dac1
+
+* integrator out of reset at code 32, units 0 to 4 parked
+vlo los 0 0
+vhi his 0 {dvdd}
+rlo los lo 1k
+rhi his hi 1k
+xdrive lo lo lo lo lo hi hi hi hi hi hi lo cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 vbp avdd 0 bankdrive
+xint sp sn op on vref vbp lo lo lo lo lo lo hi hi hi hi hi hi lo park1 avdd 0 integrator1
 
 * the integrator has no dc path of its own, so a feedback source holds the
 * summing nodes through inductors that are open at 300 kHz
@@ -36,6 +41,7 @@ xr2p op vs2 0 rsil w=1u l=207.2u b=9
 xr2n on vs2 0 rsil w=1u l=207.2u b=9
 
 .include ../circuit/integrator1.spice
+.include ../circuit/bankdrive.spice
 
 .control
 set num_threads=1

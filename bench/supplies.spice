@@ -2,8 +2,9 @@
 
 .param calen_level = {dvdd}
 
-* klu for speed; its operating point needs a shunt on every node, here 1 nA/V
-.option klu reltol=1e-3 rshunt=1e9
+* klu for speed; its operating point needs a shunt on every node, here 1 nA/V, and
+* more newton iterations than the default 100 since the dac1 bias chain came in
+.option klu reltol=1e-3 rshunt=1e9 itl1=500
 
 * supplies through package resistance
 vavdd avdd_pin 0 {vdd}

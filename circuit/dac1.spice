@@ -1,114 +1,106 @@
 .subckt dac1 OUTP OUTN T2 T1 T0 W VBP AVDD AVSS DVDD
 
-* Every source and sink is split into halves a and b. While W is low half a returns
-* through OUTP and half b through OUTN, so a source-sink difference stays common mode
-* and every drain sits at its summing node when the window opens.
-* holdp is low only in a positive window (W and T), holdn only in a negative one.
+* Each cell is two PMOS halves of Iu1 over fixed sinks of 3 Iu1, one on each side.
+* In a window both halves of a cell go to OUTP (T high) or to OUTN (T low). Between
+* windows half a returns to OUTP and half b to OUTN, so the sinks stay balanced and
+* no half is ever split between two switches.
+* The a and b drivers are mirror images (a NAND, then its inverter), so the switch
+* charge of a positive and a negative window cancels in the offset.
 
-* sink bias, one unit into 31 fingers
-xbp bs VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
-xbc nb AVSS bs AVDD sg13_lv_pmos w=4u l=0.13u ng=1
-xbn nb nb AVSS AVSS sg13_lv_nmos w=31u l=16u ng=31
+* bias chain, eight reference units into a cascoded diode
+* The rppd drop holds the reference units' drain near the reference cell's 0.60 V and
+* sets the cascodes so that the diode and the source-bias mirror see the same drain.
+xref na VBP AVDD AVDD sg13_lv_pmos w=32u l=1u ng=8
+xrb na nb AVSS rppd w=1u l=14u b=0
+xndc nb na nd AVSS sg13_lv_nmos w=75u l=4u ng=25
+xnd nd nb AVSS AVSS sg13_lv_nmos w=75u l=24u ng=25
 
-* cell 0 source and sink halves
-* The source is 5.16u wide, not 5.13u, to undo its narrow-width shift at tt. Its
-* cascodes have their gates at AVSS and hold its drain near the reference cell's 0.60 V.
-xp0 ps0 VBP AVDD AVDD sg13_lv_pmos w=5.16u l=1u ng=1
-xca0 dpa0 AVSS ps0 AVDD sg13_lv_pmos w=2.58u l=0.13u ng=1
-xcb0 dpb0 AVSS ps0 AVDD sg13_lv_pmos w=2.58u l=0.13u ng=1
-xna0 dna0 nb AVSS AVSS sg13_lv_nmos w=20u l=16u ng=20
-xnb0 dnb0 nb AVSS AVSS sg13_lv_nmos w=20u l=16u ng=20
+* fixed sinks, 12 of the diode's 25 fingers each
+xksp OUTP nb AVSS AVSS sg13_lv_nmos w=36u l=24u ng=12
+xksn OUTN nb AVSS AVSS sg13_lv_nmos w=36u l=24u ng=12
+
+* source bias, three halves of current into a diode of three halves
+* The diode is 72.3u wide, not 72u, which trims the full-scale level at tt.
+xnmc pg na nm AVSS sg13_lv_nmos w=36u l=4u ng=12
+xnm nm nb AVSS AVSS sg13_lv_nmos w=36u l=24u ng=12
+xpd pg pg AVDD AVDD sg13_lv_pmos w=72.3u l=18u ng=6
+
+* cell 0 source halves
+* 432 um2 at a gm/ID near 5 keeps the even-order sigma near 0.06 % of a unit.
+xpa0 dpa0 pg AVDD AVDD sg13_lv_pmos w=24u l=18u ng=2
+xpb0 dpb0 pg AVDD AVDD sg13_lv_pmos w=24u l=18u ng=2
 
 * cell 0 steering
-xs00 dpa0 holdn0 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs01 dpa0 firen0 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs02 dpb0 firep0 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs03 dpb0 holdp0 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs04 dna0 holdp0 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs05 dna0 firep0 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs06 dnb0 holdn0 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs07 dnb0 firen0 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs0ap dpa0 keepa0 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs0an dpa0 swapa0 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs0bp dpb0 swapb0 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs0bn dpb0 keepb0 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* cell 0 drivers on DVDD
-xtip0 tb0 T0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xtin0 tb0 T0 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xgppw0 holdp0 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgppt0 holdp0 T0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgpnw0 holdp0 W stackp0 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xgpnt0 stackp0 T0 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xipp0 firep0 holdp0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xipn0 firep0 holdp0 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xgnpw0 holdn0 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgnpt0 holdn0 tb0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgnnw0 holdn0 W stackn0 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xgnnt0 stackn0 tb0 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xinp0 firen0 holdn0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xinn0 firen0 holdn0 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* cell 0 drivers
+xd0pt tb0 T0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd0nt tb0 T0 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd0pb1 keepb0 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd0pb2 keepb0 T0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd0nb1 keepb0 W mb0 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd0nb2 mb0 T0 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd0pb3 swapb0 keepb0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd0nb3 swapb0 keepb0 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd0pa1 keepa0 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd0pa2 keepa0 tb0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd0na1 keepa0 W ma0 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd0na2 ma0 tb0 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd0pa3 swapa0 keepa0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd0na3 swapa0 keepa0 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* cell 1 source and sink halves
-xp1 ps1 VBP AVDD AVDD sg13_lv_pmos w=5.16u l=1u ng=1
-xca1 dpa1 AVSS ps1 AVDD sg13_lv_pmos w=2.58u l=0.13u ng=1
-xcb1 dpb1 AVSS ps1 AVDD sg13_lv_pmos w=2.58u l=0.13u ng=1
-xna1 dna1 nb AVSS AVSS sg13_lv_nmos w=20u l=16u ng=20
-xnb1 dnb1 nb AVSS AVSS sg13_lv_nmos w=20u l=16u ng=20
+* cell 1 source halves
+xpa1 dpa1 pg AVDD AVDD sg13_lv_pmos w=24u l=18u ng=2
+xpb1 dpb1 pg AVDD AVDD sg13_lv_pmos w=24u l=18u ng=2
 
 * cell 1 steering
-xs10 dpa1 holdn1 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs11 dpa1 firen1 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs12 dpb1 firep1 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs13 dpb1 holdp1 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs14 dna1 holdp1 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs15 dna1 firep1 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs16 dnb1 holdn1 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs17 dnb1 firen1 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs1ap dpa1 keepa1 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs1an dpa1 swapa1 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs1bp dpb1 swapb1 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs1bn dpb1 keepb1 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* cell 1 drivers on DVDD
-xtip1 tb1 T1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xtin1 tb1 T1 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xgppw1 holdp1 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgppt1 holdp1 T1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgpnw1 holdp1 W stackp1 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xgpnt1 stackp1 T1 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xipp1 firep1 holdp1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xipn1 firep1 holdp1 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xgnpw1 holdn1 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgnpt1 holdn1 tb1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgnnw1 holdn1 W stackn1 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xgnnt1 stackn1 tb1 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xinp1 firen1 holdn1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xinn1 firen1 holdn1 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* cell 1 drivers
+xd1pt tb1 T1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd1nt tb1 T1 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd1pb1 keepb1 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd1pb2 keepb1 T1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd1nb1 keepb1 W mb1 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd1nb2 mb1 T1 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd1pb3 swapb1 keepb1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd1nb3 swapb1 keepb1 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd1pa1 keepa1 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd1pa2 keepa1 tb1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd1na1 keepa1 W ma1 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd1na2 ma1 tb1 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd1pa3 swapa1 keepa1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd1na3 swapa1 keepa1 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* cell 2 source and sink halves
-xp2 ps2 VBP AVDD AVDD sg13_lv_pmos w=5.16u l=1u ng=1
-xca2 dpa2 AVSS ps2 AVDD sg13_lv_pmos w=2.58u l=0.13u ng=1
-xcb2 dpb2 AVSS ps2 AVDD sg13_lv_pmos w=2.58u l=0.13u ng=1
-xna2 dna2 nb AVSS AVSS sg13_lv_nmos w=20u l=16u ng=20
-xnb2 dnb2 nb AVSS AVSS sg13_lv_nmos w=20u l=16u ng=20
+* cell 2 source halves
+xpa2 dpa2 pg AVDD AVDD sg13_lv_pmos w=24u l=18u ng=2
+xpb2 dpb2 pg AVDD AVDD sg13_lv_pmos w=24u l=18u ng=2
 
 * cell 2 steering
-xs20 dpa2 holdn2 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs21 dpa2 firen2 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs22 dpb2 firep2 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs23 dpb2 holdp2 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs24 dna2 holdp2 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs25 dna2 firep2 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs26 dnb2 holdn2 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs27 dnb2 firen2 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs2ap dpa2 keepa2 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs2an dpa2 swapa2 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs2bp dpb2 swapb2 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs2bn dpb2 keepb2 OUTN AVSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* cell 2 drivers on DVDD
-xtip2 tb2 T2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xtin2 tb2 T2 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xgppw2 holdp2 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgppt2 holdp2 T2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgpnw2 holdp2 W stackp2 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xgpnt2 stackp2 T2 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xipp2 firep2 holdp2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xipn2 firep2 holdp2 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xgnpw2 holdn2 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgnpt2 holdn2 tb2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgnnw2 holdn2 W stackn2 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xgnnt2 stackn2 tb2 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xinp2 firen2 holdn2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xinn2 firen2 holdn2 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-
+* cell 2 drivers
+xd2pt tb2 T2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd2nt tb2 T2 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd2pb1 keepb2 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd2pb2 keepb2 T2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd2nb1 keepb2 W mb2 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd2nb2 mb2 T2 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd2pb3 swapb2 keepb2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd2nb3 swapb2 keepb2 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd2pa1 keepa2 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd2pa2 keepa2 tb2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd2na1 keepa2 W ma2 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd2na2 ma2 tb2 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd2pa3 swapa2 keepa2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd2na3 swapa2 keepa2 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends

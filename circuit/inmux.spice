@@ -20,29 +20,22 @@ xcrp2 cross selb crm AVDD sg13_lv_pmos w=4u l=0.13u ng=1
 xcrn1 cross tenb AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcrn2 cross selb AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* signal r1 pair, 4 x 5 kOhm rsil
-xrp1 INP ip1 AVSS rsil w=1u l=727u
-xrp2 ip1 ip2 AVSS rsil w=1u l=727u
-xrp3 ip2 ip3 AVSS rsil w=1u l=727u
-xrp4 ip3 ip AVSS rsil w=1u l=727u
-xrn1 INN in1 AVSS rsil w=1u l=727u
-xrn2 in1 in2 AVSS rsil w=1u l=727u
-xrn3 in2 in3 AVSS rsil w=1u l=727u
-xrn4 in3 in AVSS rsil w=1u l=727u
+* signal r1 pair, each two 10 kOhm rsil devices like rref's two halves, so that
+* both carry the same number of contact heads
+xrp1 INP ip1 AVSS rsil w=1u l=1454u
+xrp2 ip1 ip AVSS rsil w=1u l=1454u
+xrn1 INN in1 AVSS rsil w=1u l=1454u
+xrn2 in1 in AVSS rsil w=1u l=1454u
 
 * signal switches, same device as the reference cell replica
 xsip ip tenb SP AVSS sg13_lv_nmos w=13u l=0.5u ng=1
 xsin in tenb SN AVSS sg13_lv_nmos w=13u l=0.5u ng=1
 
 * tap r1 pair
-xtp1 tapp tp1 AVSS rsil w=1u l=727u
-xtp2 tp1 tp2 AVSS rsil w=1u l=727u
-xtp3 tp2 tp3 AVSS rsil w=1u l=727u
-xtp4 tp3 tp AVSS rsil w=1u l=727u
-xtn1 tapn tn1 AVSS rsil w=1u l=727u
-xtn2 tn1 tn2 AVSS rsil w=1u l=727u
-xtn3 tn2 tn3 AVSS rsil w=1u l=727u
-xtn4 tn3 tn AVSS rsil w=1u l=727u
+xtp1 tapp tp1 AVSS rsil w=1u l=1454u
+xtp2 tp1 tp AVSS rsil w=1u l=1454u
+xtn1 tapn tn1 AVSS rsil w=1u l=1454u
+xtn2 tn1 tn AVSS rsil w=1u l=1454u
 
 * tap switches, swapped by TAPSEL
 xspp tp straight SP AVSS sg13_lv_nmos w=13u l=0.5u ng=1

@@ -4,7 +4,7 @@
 xr2p VIP SP AVSS rsil w=1u l={207.2u*r2_scale} b=9
 xr2n VIN SN AVSS rsil w=1u l={207.2u*r2_scale} b=9
 
-xota SP SN OP ON VCM VBP AVDD AVSS ota2
+xota SP SN OP ON VCM VBP rst AVDD AVSS ota2
 
 * integrating banks, summing node on the switched side
 xcp ON SP PARK C0 C1 C2 C3 C4 C5 CB0 CB1 CB2 CB3 CB4 CB5 P0 P1 P2 P3 P4 P5 PB0 PB1 PB2 PB3 PB4 PB5 AVDD AVSS capbank cnom=2p
@@ -16,11 +16,13 @@ xni1 rstb IRST AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
 xpi2 rst rstb AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
 xni2 rst rstb AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* reset shorts each capacitor, since the summing nodes and outputs share 0.60 V here
-xnrp SP rst ON AVSS sg13_lv_nmos w=20u l=0.5u ng=4
-xprp SP rstb ON AVDD sg13_lv_pmos w=40u l=0.5u ng=8
-xnrn SN rst OP AVSS sg13_lv_nmos w=20u l=0.5u ng=4
-xprn SN rstb OP AVDD sg13_lv_pmos w=40u l=0.5u ng=8
+* reset shorts the outputs together and the summing nodes together, as in the first
+* integrator: a short from output to summing node let the ota2 sink pull both to
+* ground, where its nmos pair is off, and hold them there through reset
+xnro OP rst ON AVSS sg13_lv_nmos w=20u l=0.5u ng=4
+xpro OP rstb ON AVDD sg13_lv_pmos w=40u l=0.5u ng=8
+xnrs SP rst SN AVSS sg13_lv_nmos w=20u l=0.5u ng=4
+xprs SP rstb SN AVDD sg13_lv_pmos w=40u l=0.5u ng=8
 
 * wiring estimate
 cwsp SP AVSS 50f

@@ -1,4 +1,4 @@
-.subckt ota2 INP INN OUTP OUTN VCM VBP AVDD AVSS
+.subckt ota2 INP INN OUTP OUTN VCM VBP RST AVDD AVSS
 
 * nmos bias, 20 uA copy of the reference
 xpb nb VBP AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
@@ -29,6 +29,10 @@ xn7 x7p ns AVSS AVSS sg13_lv_nmos w=80u l=2u ng=20
 xn8 x7n ns AVSS AVSS sg13_lv_nmos w=80u l=2u ng=20
 xn7c OUTP nsc x7p AVSS sg13_lv_nmos w=40u l=0.5u ng=10
 xn8c OUTN nsc x7n AVSS sg13_lv_nmos w=40u l=0.5u ng=10
+
+* reset clamp across the first-stage outputs, so that the output short of the
+* integrator's reset leaves no offset-driven residue
+xnclamp n1p RST n1n AVSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * miller compensation; the nulling zero sits near the second pole with the heaviest
 * bank load, and a longer resistor lets the light load ring

@@ -7,16 +7,9 @@ xstring tap_hi VBP AVDD AVDD sg13_lv_pmos w=24u l=1u ng=6
 * so that everything below tap_mid copies rref and tap_mid sits at VREF
 xr_hi tap_hi tap_mid AVSS rsil w=1u l=290u b=0
 xr_mid tap_mid tap_lo AVSS rsil w=1u l=290u b=0
-xr_1 tap_lo s1 AVSS rsil w=1u l=290u b=0
-xr_2 s1 s2 AVSS rsil w=1u l=290u b=0
-xr_3 s2 s3 AVSS rsil w=1u l=290u b=0
-xr_4 s3 half AVSS rsil w=1u l=290u b=0
+xr_upper tap_lo half AVSS rsil w=1u l=1160u b=0
 xsw half AVDD half_low AVSS sg13_lv_nmos w=13u l=0.5u ng=1
-xr_5 half_low s5 AVSS rsil w=1u l=290u b=0
-xr_6 s5 s6 AVSS rsil w=1u l=290u b=0
-xr_7 s6 s7 AVSS rsil w=1u l=290u b=0
-xr_8 s7 s8 AVSS rsil w=1u l=290u b=0
-xr_9 s8 AVSS AVSS rsil w=1u l=290u b=0
+xr_lower half_low AVSS AVSS rsil w=1u l=1450u b=0
 
 * tap decoupling against comparator kickback
 xc_hi tap_hi AVSS cap_cmim w=18u l=18u

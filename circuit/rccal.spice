@@ -25,11 +25,12 @@ xcrst2_n crst_b crst_n AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrst TOP crst_b AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * replica bank
-* 1.19 pF in place of 1.25 pF, so that the search lands on code 32 at tt: the plate
-* also carries the comparator gate, switches and wiring, and Iref is 1.5 % low
-* across the switch replica
-* its park lines stay low, so a unit out of use floats on TOP as in the first design
-xbank TOP AVSS AVSS R0 R1 R2 R3 R4 R5 AVSS AVSS AVSS AVSS AVSS AVSS AVSS capbank_n cnom=1.19p
+* 1.21 pF in place of 1.25 pF, so that 32 is the smallest code that reaches 25 ns at
+* tt: the plate also carries the comparator gate, switches and wiring, and Iref is
+* 1.5 % low across the switch replica
+* park and bottom plate are both AVSS, so the park lines stay low and a unit out of
+* use floats on TOP
+xbank TOP AVSS AVSS R0 R1 R2 R3 R4 R5 AVSS AVSS AVSS AVSS AVSS AVSS AVSS capbank_n cnom=1.21p
 
 * decision against VREF
 xcmp TOP VREF VREF VREF CK AVSS AVSS CAL cal_n AVDD AVSS comparator

@@ -9,11 +9,9 @@ xref5 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
 xref6 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
 
 * rref, input switch replica at the 0.30 V midpoint
-xr1 x r1 AVSS rsil w=1u l=727u
-xr2 r1 mid AVSS rsil w=1u l=727u
+xr1 x mid AVSS rsil w=1u l=1454u
 xsw mid AVDD low AVSS sg13_lv_nmos w=13u l=0.5u ng=1
-xr3 low r3 AVSS rsil w=1u l=727u
-xr4 r3 AVSS AVSS rsil w=1u l=727u
+xr2 low AVSS AVSS rsil w=1u l=1454u
 
 * error amplifier
 xin1 d1 x tail AVSS sg13_lv_nmos w=4u l=2u ng=1

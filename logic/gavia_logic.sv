@@ -10,12 +10,15 @@ module gavia_logic (
     input  logic [2:0] thermometer,
     input  logic       cal,
     output logic       ckq,
+    output logic       ckc,
     output logic       w1,
     output logic       w2,
     output logic       chg,
     output logic       crst,
     output logic       irst,
-    output logic [5:0] trim,
+    output logic [5:0] trim_connect,
+    output logic [5:0] trim_park,
+    output logic [5:0] replica_trim,
     output logic       ten,
     output logic       tapsel,
     output logic [1:0] dout,
@@ -28,6 +31,8 @@ module gavia_logic (
     logic        irst_request;
     logic        charge_request;
     logic        replica_reset_request;
+    logic [5:0]  code;
+    logic [5:0]  result_code;
     logic [9:0]  sum_positive;
     logic [9:0]  sum_negative;
     logic [26:0] result;
@@ -39,12 +44,16 @@ module gavia_logic (
         .irst_request          (irst),
         .charge_request        (charge_request),
         .replica_reset_request (replica_reset_request),
+        .code                  (code),
         .ckq                   (ckq),
+        .ckc                   (ckc),
         .w1                    (w1),
         .w2                    (w2),
         .chg                   (chg),
         .crst                  (crst),
-        .dclk                  (dclk)
+        .dclk                  (dclk),
+        .trim_connect          (trim_connect),
+        .trim_park             (trim_park)
     );
 
     gavia_control control (
@@ -58,7 +67,9 @@ module gavia_logic (
         .irst                  (irst),
         .charge_request        (charge_request),
         .replica_reset_request (replica_reset_request),
-        .trim                  (trim),
+        .code                  (code),
+        .replica_trim          (replica_trim),
+        .result_code           (result_code),
         .ten                   (ten),
         .tapsel                (tapsel),
         .dout                  (dout),
@@ -69,7 +80,8 @@ module gavia_logic (
     );
 
     // test result, MSB first on sclk once tdone is high
-    assign result = {sum_positive, sum_negative, pass, trim};
+    // the code is held from the end of the second sum, so a tracking move cannot split the word
+    assign result = {sum_positive, sum_negative, pass, result_code};
 
     always_ff @(posedge sclk or negedge tdone)
         if (!tdone)                    shift_index <= '0;

@@ -1,17 +1,21 @@
 `timescale 1ps/1ps
 
 module gavia_phases (
-    input  logic clk20,
-    input  logic rst_n,
-    input  logic irst_request,
-    input  logic charge_request,
-    input  logic replica_reset_request,
-    output logic ckq,
-    output logic w1,
-    output logic w2,
-    output logic chg,
-    output logic crst,
-    output logic dclk
+    input  logic       clk20,
+    input  logic       rst_n,
+    input  logic       irst_request,
+    input  logic       charge_request,
+    input  logic       replica_reset_request,
+    input  logic [5:0] code,
+    output logic       ckq,
+    output logic       ckc,
+    output logic       w1,
+    output logic       w2,
+    output logic       chg,
+    output logic       crst,
+    output logic       dclk,
+    output logic [5:0] trim_connect,
+    output logic [5:0] trim_park
 );
 
     logic [1:0] reset_sync;
@@ -19,9 +23,15 @@ module gavia_phases (
     logic [9:0] johnson;
     logic [9:0] johnson_next;
     logic       period_start;
+    logic       request_clock;
+    logic       break_clock;
+    logic       make_clock;
+    logic [5:0] code_break;
+    logic [5:0] code_make;
     logic       irst_held;
     logic       charge_held;
     logic       replica_reset_held;
+    logic       compare_window;
     logic       irst_next;
     logic       charge_next;
     logic       replica_reset_next;
@@ -37,7 +47,21 @@ module gavia_phases (
     assign period_start = (johnson_next == 10'd0);
 
     // requests from the dclk domain change at tick 10 and are taken at tick 0,
-    // so they hold still through every window of the period
+    // so they hold still through every window of the period; the held copies are
+    // clocked at fs by the counter's last bit and not at 640 MHz
+    assign request_clock = ~johnson[9];
+
+    always_ff @(posedge request_clock or negedge running)
+        if (!running) begin
+            irst_held          <= 1'b1;
+            charge_held        <= 1'b0;
+            replica_reset_held <= 1'b0;
+        end else begin
+            irst_held          <= irst_request;
+            charge_held        <= charge_request;
+            replica_reset_held <= replica_reset_request;
+        end
+
     assign irst_next          = period_start ? irst_request          : irst_held;
     assign charge_next        = period_start ? charge_request        : charge_held;
     assign replica_reset_next = period_start ? replica_reset_request : replica_reset_held;
@@ -46,9 +70,6 @@ module gavia_phases (
     always_ff @(posedge clk20 or negedge running)
         if (!running) begin
             johnson            <= '0;
-            irst_held          <= 1'b1;
-            charge_held        <= 1'b0;
-            replica_reset_held <= 1'b0;
             ckq                <= 1'b0;
             w1                 <= 1'b0;
             w2                 <= 1'b0;
@@ -57,9 +78,6 @@ module gavia_phases (
             dclk               <= 1'b0;
         end else begin
             johnson            <= johnson_next;
-            irst_held          <= irst_next;
-            charge_held        <= charge_next;
-            replica_reset_held <= replica_reset_next;
             ckq                <= ~johnson_next[9];
             w1                 <= (johnson_next[1] | johnson_next[4]) & ~irst_next;
             w2                 <= (johnson_next[1] | johnson_next[6]) & ~irst_next;
@@ -67,5 +85,32 @@ module gavia_phases (
             crst               <= (johnson_next[0] | johnson_next[6]) & replica_reset_next;
             dclk               <= johnson_next[9];
         end
+
+    // bank lines switch after W2 closes and before the next decision: connect where
+    // the codes taken at ticks 18 and 19 both hold the unit, park where neither does,
+    // so a unit that changes line is left open for exactly the tick between them.
+    // Counter bits clock the two registers, so they run at fs and not at 640 MHz.
+    assign break_clock = ~johnson[7];
+    assign make_clock  = ~johnson[8];
+
+    always_ff @(posedge break_clock or negedge running)
+        if (!running) code_break <= 6'd32;
+        else          code_break <= code;
+
+    always_ff @(posedge make_clock or negedge running)
+        if (!running) code_make <= 6'd32;
+        else          code_make <= code_break;
+
+    assign trim_connect = code_break & code_make;
+    assign trim_park    = ~(code_break | code_make);
+
+    // ckc is ckq gated by a window taken at tick 19 of a charge period, so it pulses
+    // only when the search or a check reads the decision, and the gate's inputs
+    // never switch together
+    always_ff @(posedge make_clock or negedge running)
+        if (!running) compare_window <= 1'b0;
+        else          compare_window <= charge_held;
+
+    assign ckc = ckq & compare_window;
 
 endmodule

@@ -4,8 +4,15 @@ module gavia_logic_bench;
 
     localparam real TICK   = 1562.5;
     localparam real PERIOD = 20 * TICK;
+    localparam real DITHER = 0.0;
+
+    // a drift of the full span in 8192 clocks (256 us) moves the ideal code one
+    // step every 7 us, against at most 4.2 us for a move of the tracking
+    localparam int DRIFT_CLOCKS = 8192;
+    localparam int CHECK_CLOCKS = 64;
 
     `include "gavia_bench_pins.svh"
+    `include "gavia_models.svh"
 
     int failures = 0;
     int checks = 0;
@@ -18,45 +25,9 @@ module gavia_logic_bench;
         end
     endtask
 
-    // behavioural modulator: the discrete-time prototype with NTF (1 - 1/z)^2
-    real input_units = 0.0;
-    real tap_units = 1.2;
-    real first = 0.0;
-    real second = 0.0;
-    int  feedback;
-
-    function automatic logic [2:0] quantize(input real level);
-        return {level >= 2.0, level >= 0.0, level >= -2.0};
+    function automatic bit near(input realtime interval, input real expected);
+        return interval > expected - 50 && interval < expected + 50;
     endfunction
-
-    always @(posedge ckq) begin
-        real drive;
-        logic [2:0] decision;
-        drive = ten ? (tapsel ? -tap_units : tap_units) : input_units;
-        if (irst) begin
-            first = 0.0;
-            second = 0.0;
-            thermometer <= #1000 3'b011;
-        end else begin
-            decision = quantize(second);
-            thermometer <= #1000 decision;
-            feedback = 2 * (decision[2] + decision[1] + decision[0]) - 3;
-            first = first + drive - feedback;
-            second = second + first + drive - feedback;
-        end
-    end
-
-    // replica model: charge ratio to VREF is the charge time over 25 ns times rho (0.5 + code/64)
-    real rho = 1.0;
-    real charge_time = 0.0;
-    realtime charge_began;
-    bit code_moved_in_charge = 0;
-
-    always @(posedge chg) charge_began = $realtime;
-    always @(negedge chg) charge_time += $realtime - charge_began;
-    always @(posedge crst) charge_time = 0.0;
-    always @(trim) if (chg) code_moved_in_charge = 1;
-    always @(posedge ckq) cal <= #1000 (charge_time / (25000.0 * rho * (0.5 + trim / 64.0)) > 1.0);
 
     // window checks on every period after release
     realtime ckq_rise, w1_rise;
@@ -64,11 +35,11 @@ module gavia_logic_bench;
     always @(posedge w1) begin
         w1_rise = $realtime;
         check(!irst, "w1 pulsed while irst is asserted");
-        check(($realtime - ckq_rise) > 2 * TICK - 50 && ($realtime - ckq_rise) < 2 * TICK + 50, "w1 does not open 0.10T after ckq");
+        check(near($realtime - ckq_rise, 2 * TICK), "w1 does not open 0.10T after ckq");
     end
-    always @(negedge w1) if (rst_n) check(($realtime - w1_rise) > 13 * TICK - 50 && ($realtime - w1_rise) < 13 * TICK + 50, "w1 is not 0.65T wide");
-    always @(negedge w2) if (rst_n) check(($realtime - w1_rise) > 15 * TICK - 50 && ($realtime - w1_rise) < 15 * TICK + 50, "w2 does not close 0.85T after ckq");
-    always @(posedge dclk) if (rst_n && !irst) check(($realtime - ckq_rise) > 10 * TICK - 50 && ($realtime - ckq_rise) < 10 * TICK + 50, "dclk does not rise at 0.50T");
+    always @(negedge w1) if (rst_n) check(near($realtime - w1_rise, 13 * TICK), "w1 is not 0.65T wide");
+    always @(negedge w2) if (rst_n) check(near($realtime - w1_rise, 15 * TICK), "w2 does not close 0.85T after ckq");
+    always @(posedge dclk) if (rst_n && !irst) check(near($realtime - ckq_rise, 10 * TICK), "dclk does not rise at 0.50T");
     always @(posedge chg) check(!crst, "chg and crst overlap");
     always @(posedge crst) check(!chg, "crst and chg overlap");
 
@@ -79,24 +50,134 @@ module gavia_logic_bench;
         expected_dout = thermometer[2] + thermometer[1] + thermometer[0];
         dout_expected = dut.control.local_rst_n;
         #100;
-        if (dout_expected) check(dout == expected_dout, "dout is not the count of thermometer ones");
+        if (dout_expected && dut.control.local_rst_n) check(dout == expected_dout, "dout is not the count of thermometer ones");
     end
 
-    function automatic int ideal_code(input real ratio);
-        int best;
-        best = 0;
-        for (int code = 0; code < 64; code++)
-            if (ratio * (0.5 + code / 64.0) < 1.0) best = code;
-        return best;
+    // replica activity, counted for the rate and idle checks
+    int chg_count = 0;
+    int crst_count = 0;
+    int ckc_count = 0;
+    int replica_code_count = 0;
+    bit code_moved_in_charge = 0;
+    always @(posedge chg) chg_count++;
+    always @(posedge crst) crst_count++;
+    always @(replica_trim) if (rst_n && dut.control.local_rst_n) begin
+        replica_code_count++;
+        if (chg || !crst) code_moved_in_charge = 1;
+    end
+
+    function automatic int replica_events();
+        return chg_count + crst_count + ckc_count + replica_code_count;
     endfunction
 
+    // the comparator clock pulses like ckq, only in the period after a charge,
+    // 2 clocks apart within a check and while acquiring, and 62 clocks apart in steady tracking
+    realtime chg_fall, ckc_rise;
+    bit      ckc_fresh = 1;
+    bit      steady_seen = 0;
+    int      ckc_since_move = 0;
+    int      ckc_before_steady = 0;
+    always @(negedge chg) chg_fall = $realtime;
+    always @(posedge ckc) begin
+        int gap;
+        ckc_count++;
+        check(near($realtime - chg_fall, 3 * TICK), "ckc pulses without a charge in the period before");
+        gap = $rtoi(($realtime - ckc_rise) / PERIOD + 0.5);
+        if (!ckc_fresh) check(gap == 2 || gap == CHECK_CLOCKS - 2, $sformatf("ckc pulses %0d clocks apart", gap));
+        if (!ckc_fresh && gap == CHECK_CLOCKS - 2 && !steady_seen) begin
+            steady_seen = 1;
+            ckc_before_steady = ckc_since_move;
+        end
+        ckc_fresh = 0;
+        ckc_rise = $realtime;
+        ckc_since_move++;
+        #1 check(ckq, "ckc rises without ckq");
+    end
+    always @(negedge ckc) if (rst_n) check(near($realtime - ckc_rise, 10 * TICK), "ckc is not 0.50T wide");
+
+    // bank lines: never both high, neither high for exactly one tick, and
+    // changed only at ticks 18 and 19, with every window and the charge closed
+    bit      [5:0] in_gap = '0;
+    realtime gap_began [6];
+    always @(trim_connect, trim_park) if (rst_n && dut.phases.running) begin
+        int tick;
+        tick = $rtoi(($realtime - ckq_rise) / TICK + 0.5);
+        check(tick == 18 || tick == 19, $sformatf("bank lines change at tick %0d", tick));
+        check(!w1 && !w2 && !chg, "bank lines change in a window or a charge");
+        check((trim_connect & trim_park) == 6'd0, "connect and park both high");
+        for (int unit = 0; unit < 6; unit++) begin
+            if (!trim_connect[unit] && !trim_park[unit] && !in_gap[unit]) begin
+                in_gap[unit] = 1'b1;
+                gap_began[unit] = $realtime;
+            end else if ((trim_connect[unit] || trim_park[unit]) && in_gap[unit]) begin
+                in_gap[unit] = 1'b0;
+                check(near($realtime - gap_began[unit], TICK), $sformatf("unit %0d left open for more than a tick", unit));
+            end
+        end
+    end
+
+    // the tracked code is the smallest that reaches 25 ns; the search ends one below
+    // it and hands the integrators the next code up
+    function automatic int tracked_code(input real ratio);
+        for (int code = 0; code < 64; code++)
+            if (!(ratio * (0.5 + code / 64.0) < 1.0)) return code;
+        return 63;
+    endfunction
+
+    // settled code at every dclk: single steps, each after two checks at least,
+    // never past the ideal, and within a step of it once acquired
+    logic [5:0] settled_code = 6'd32;
+    int  moves = 0;
+    bit  judged = 0;
+    bit  acquired = 0;
+    int  worst_error = 0;
+    real worst_offset = 0.0;
+    always @(posedge dclk) begin
+        #100;
+        if (rst_n && dut.control.local_rst_n) begin
+            check(trim_connect == ~trim_park, "connect and park not complementary at dclk");
+            if (trim_connect != settled_code) begin
+                int step;
+                int ideal;
+                step = int'(trim_connect) - int'(settled_code);
+                ideal = tracked_code(rho);
+                if (judged) begin
+                    moves++;
+                    check(step == 1 || step == -1, $sformatf("code jumped from %0d to %0d", settled_code, trim_connect));
+                    check(ckc_since_move >= 4, "code moved without two checks");
+                    check(step > 0 ? trim_connect <= ideal : trim_connect >= ideal,
+                          $sformatf("code moved to %0d past the ideal %0d", trim_connect, ideal));
+                end
+                ckc_since_move = 0;
+                settled_code = trim_connect;
+            end
+            if (acquired) begin
+                int error;
+                real offset;
+                error = int'(trim_connect) - tracked_code(rho);
+                offset = trim_connect - 64.0 * (1.0 / rho - 0.5);
+                check(error <= 1 && error >= -1, $sformatf("code %0d, ideal %0d", trim_connect, tracked_code(rho)));
+                if (error < 0) error = -error;
+                if (offset < 0.0) offset = -offset;
+                if (error > worst_error) worst_error = error;
+                if (offset > worst_offset) worst_offset = offset;
+            end
+        end else begin
+            settled_code = trim_connect;
+        end
+    end
+
     task automatic restart(input bit calibrate, input real ratio);
+        judged = 0;
+        acquired = 0;
         rst_n = 1'b0;
         calen = calibrate;
         rho = ratio;
         charge_time = 0.0;
         code_moved_in_charge = 0;
         #(3 * PERIOD);
+        ckc_fresh = 1;
+        steady_seen = 0;
         rst_n = 1'b1;
         wait (!irst);
         #(PERIOD / 4);
@@ -105,9 +186,93 @@ module gavia_logic_bench;
     task automatic calibration_case(input real ratio);
         int expected;
         restart(1'b1, ratio);
-        expected = ideal_code(ratio);
-        check(trim == expected, $sformatf("rho %.3f: code %0d, expected %0d", ratio, trim, expected));
-        check(!code_moved_in_charge, $sformatf("rho %.3f: the code moved while the replica charged", ratio));
+        expected = tracked_code(ratio);
+        check(trim_connect == expected, $sformatf("rho %.3f: code %0d, expected %0d", ratio, trim_connect, expected));
+        check(!code_moved_in_charge, $sformatf("rho %.3f: the replica code moved outside its reset", ratio));
+    endtask
+
+    // a steady code after the first checks, a hold at constant tau, and the check rate
+    task automatic hold_case(input real ratio, input int check_count);
+        int moves_before, chg_before, crst_before, ckc_before;
+        rho = ratio;
+        repeat (3 * CHECK_CLOCKS) @(posedge dclk);
+        moves_before = moves;
+        chg_before = chg_count;
+        crst_before = crst_count;
+        ckc_before = ckc_count;
+        repeat (check_count * CHECK_CLOCKS) @(posedge dclk);
+        check(moves == moves_before, $sformatf("rho %.4f: code moved %0d times at constant tau", ratio, moves - moves_before));
+        check(trim_connect == tracked_code(ratio), $sformatf("rho %.4f: held code %0d, ideal %0d", ratio, trim_connect, tracked_code(ratio)));
+        check(ckc_count - ckc_before == 2 * check_count && chg_count - chg_before == 2 * check_count
+              && crst_count - crst_before == 3 * check_count,
+              $sformatf("%0d ckc, %0d chg and %0d crst pulses in %0d checks", ckc_count - ckc_before,
+                        chg_count - chg_before, crst_count - crst_before, check_count));
+    endtask
+
+    // the replica's conductance moves linearly, so the ideal code moves at an even rate
+    task automatic drift(input real from, input real to);
+        for (int clock = 1; clock <= DRIFT_CLOCKS; clock++) begin
+            @(posedge dclk);
+            rho = 1.0 / (1.0 / from + (1.0 / to - 1.0 / from) * clock / DRIFT_CLOCKS);
+        end
+    endtask
+
+    // tau of a fixed code from 1.34 (100 C on a code found at 0 C) to 0.75 and back
+    task automatic drift_case();
+        restart(1'b1, 1.34);
+        repeat (2 * CHECK_CLOCKS) @(posedge dclk);
+        check(steady_seen && trim_connect == tracked_code(1.34),
+              $sformatf("acquisition after reset: code %0d, ideal %0d", trim_connect, tracked_code(1.34)));
+        judged = 1;
+        acquired = 1;
+        drift(1.34, 0.75);
+        hold_case(0.75, 8);
+        drift(0.75, 1.34);
+        hold_case(1.34, 8);
+
+        // a long hold in the middle of a step, where both trials of every check say stay
+        restart(1'b1, 1.0 / (0.5 + 40.5 / 64.0));
+        repeat (2 * CHECK_CLOCKS) @(posedge dclk);
+        judged = 1;
+        acquired = 1;
+        hold_case(rho, 32);
+        judged = 0;
+        acquired = 0;
+    endtask
+
+    // calen low: rctrim sets the code and the replica stays idle, then calen rises
+    // and tracking starts from that code with a check every 4 clocks
+    task automatic rctrim_case();
+        int events;
+        int moves_before;
+        rctrim = 6'd20;
+        restart(1'b0, 1.0);
+        events = replica_events();
+        repeat (4 * CHECK_CLOCKS) @(posedge dclk);
+        check(trim_connect == 6'd20 && trim_park == ~6'd20, "calen low does not hold rctrim");
+        check(replica_events() == events, $sformatf("%0d replica events with calen low", replica_events() - events));
+
+        ckc_fresh = 1;
+        ckc_since_move = 0;
+        judged = 1;
+        moves_before = moves;
+        calen = 1'b1;
+        for (int clock = 0; clock < 400 && !steady_seen; clock++) @(posedge dclk);
+        check(steady_seen, "acquisition after calen rising never ended");
+        check(trim_connect == tracked_code(1.0), $sformatf("acquired code %0d, ideal %0d", trim_connect, tracked_code(1.0)));
+        check(moves - moves_before == 12, $sformatf("%0d moves from 20 to 32", moves - moves_before));
+        check(ckc_before_steady == 4, $sformatf("acquisition ended %0d comparisons after the last move, not two checks", ckc_before_steady));
+        hold_case(1.0, 4);
+        judged = 0;
+
+        // calen falls: rctrim again and the replica idle
+        calen = 1'b0;
+        repeat (4) @(posedge dclk);
+        check(trim_connect == 6'd20, "calen falling does not restore rctrim");
+        events = replica_events();
+        repeat (2 * CHECK_CLOCKS) @(posedge dclk);
+        check(replica_events() == events, "replica active after calen fell");
+        rctrim = 6'd32;
     endtask
 
     task automatic convert_case(input real level);
@@ -141,7 +306,7 @@ module gavia_logic_bench;
         end
         check(pass == should_pass, $sformatf("taps %.3f: pass %0b, expected %0b", taps, pass, should_pass));
         check(word[6] == pass, "pass shifted out differs from the pin");
-        check(word[5:0] == trim, "code shifted out differs from the trim");
+        check(word[5:0] == trim_connect, "code shifted out differs from the integrators' code");
         check(word[26:17] == dut.sum_positive && word[16:7] == dut.sum_negative, "sums shifted out differ from the registers");
         if (should_pass)
             check($signed(word[26:17]) >= 145 && $signed(word[26:17]) <= 163 && $signed(word[16:7]) <= -145 && $signed(word[16:7]) >= -163,
@@ -166,7 +331,7 @@ module gavia_logic_bench;
         // override
         rctrim = 6'd45;
         restart(1'b0, 1.0);
-        check(trim == 6'd45, "calen low does not take rctrim");
+        check(trim_connect == 6'd45, "calen low does not take rctrim");
         rctrim = 6'd32;
 
         convert_case(0.6);
@@ -176,13 +341,19 @@ module gavia_logic_bench;
         production_case(1.2, 1'b1);
         production_case(1.35, 1'b0);
 
+        // tracking
+        rctrim_case();
+        drift_case();
+
+        $display("tracking_error_steps = %0d", worst_error);
+        $display("tracking_offset_steps = %0.2f", worst_offset);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
     end
 
     initial begin
-        #(200_000_000);
+        #(1_000_000_000);
         $display("FAIL: the bench ran out of time");
         $display("failures = %0d", failures + 1);
         $finish;

@@ -5,38 +5,12 @@ module gavia_power_bench;
     localparam real TICK   = 1562.5;
     localparam real PERIOD = 20 * TICK;
 
+    // prototype loop at 0 FS with a little seeded dither, so the codes move as they
+    // do on chip, and the replica at the nominal time constant
+    localparam real DITHER = 0.002;
+
     `include "gavia_bench_pins.svh"
-
-    // prototype loop at 0 FS with a little seeded dither, so the codes move as they do on chip
-    real first = 0.0;
-    real second = 0.0;
-    int  seed = 7;
-
-    always @(posedge ckq) begin
-        logic [2:0] decision;
-        int feedback;
-        real drive;
-        drive = 0.002 * $dist_normal(seed, 0, 1000) / 1000.0;
-        if (irst) begin
-            first = 0.0;
-            second = 0.0;
-            thermometer <= #1000 3'b011;
-        end else begin
-            decision = {second >= 2.0, second >= 0.0, second >= -2.0};
-            thermometer <= #1000 decision;
-            feedback = 2 * (decision[2] + decision[1] + decision[0]) - 3;
-            first = first + drive - feedback;
-            second = second + first + drive - feedback;
-        end
-    end
-
-    // replica at the nominal time constant
-    real charge_time = 0.0;
-    realtime charge_began;
-    always @(posedge chg) charge_began = $realtime;
-    always @(negedge chg) charge_time += $realtime - charge_began;
-    always @(posedge crst) charge_time = 0.0;
-    always @(posedge ckq) cal <= #1000 (charge_time / (25000.0 * (0.5 + trim / 64.0)) > 1.0);
+    `include "gavia_models.svh"
 
     // activity of normal conversion only, 256 periods after the first 32
     initial begin

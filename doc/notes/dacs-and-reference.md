@@ -4,7 +4,8 @@
 The first DAC sources were scaled from the 4 um reference unit by width alone (2.564 um halves for DAC1, 1.46 um for DAC2).
 At tt they gave 3.5 % and 7 % more current than the ratio, and the error moved by about 1.8 % between ss and ff.
 The cause is the narrow-width shift of the threshold in sg13_lv_pmos at l = 1 um, which a width ratio does not cancel.
-DAC1 now uses one 5.16 um source per cell split by two cascodes, and DAC2 uses 1.355 um halves, both trimmed at tt.
+DAC1 then used one 5.16 um source per cell split by two cascodes, and DAC2 uses 1.355 um halves, both trimmed at tt.
+DAC1 has since been redrawn with long-channel halves on a bias chain of its own (see below).
 The NMOS sinks are built from 1 um fingers with the same geometry as their bias diode, so their ratio is a finger count.
 The corner spread of the PMOS ratio is not removed and is recorded with the DAC results.
 
@@ -20,10 +21,10 @@ Any source-sink difference then lands on one side only, and a 3 % systematic dif
 Each source and sink is now split into halves that return through OUTP and OUTN, so the difference is common mode.
 PMOS switches cannot be used at 0.30 V (VSG of 0.30 V), so DAC1 steers both halves with NMOS and DAC2 with long PMOS.
 
-## DAC1 sink current follows the corner
-The DAC1 sink drain sits at 0.29 V, but its diode's drain is at VGS, which is 0.35 V at slow_cold and 0.24 V at fast_hot.
-The sink current therefore moves from -0.8 % to +2.8 % of its ratio across the corners, even with l = 16 um.
-There is no room for a cascode at 0.30 V. A fix needs the diode's drain held at the summing-node level.
+## DAC1 sink current followed the corner
+The first DAC1 sink had its drain at 0.29 V, but its diode's drain was at VGS, which is 0.35 V at slow_cold and 0.24 V at fast_hot.
+The sink current therefore moved from -0.8 % to +2.8 % of its ratio across the corners, even with l = 16 um, and the sink was part of every level.
+In the present DAC1 the sinks carry no code-dependent current, so their ratio sets only the common-mode current of the summing nodes.
 
 ## Testbench traps
 The first code sequence of the DAC testbench did not match its comment, and two cell steps read zero.
@@ -31,9 +32,80 @@ The first return-to-zero excursion measure included the switching edge itself an
 It is now taken from 1 ns after the closing edge to the next opening, where the requirement applies.
 In ngspice a vector made before an `op` is not found after a second `op`, so the supply value is kept in a variable.
 Without its start-up branch the reference cell stays at zero current at slow_cold, so the branch is needed.
+In an ngspice `if` a missing vector reads as false, so every check of the noise testbench passes only on a true condition and quits with an error otherwise.
+Each .noise run starts two new plots, and the noise testbench integrates each spectrum inside its own plot, which it names.
 
-## Splitting cascodes of DAC1 dominate the noise
-A .noise run of the first integrator with the input mux, the reference cell and DAC1 between windows (`make noise`, schematic at tt) gives 328 uV rms input-referred in 1 kHz to 500 kHz, against about 30 uV in the noise budget.
-Nearly all of it is flicker noise of the six PMOS cascodes that split each DAC1 source into its halves (w = 2.58 um, l = 0.13 um).
-Between windows the halves return to opposite summing nodes, so the noise of the split appears differentially. In the window both halves reach the same node and it cancels.
-Longer splitting devices (the current noise falls roughly as 1/L squared) or a return path that does not split the source are the fixes. Neither is made yet, and the row is in the pending list.
+## Splitting cascodes of DAC1 dominated the noise
+A .noise run of the first integrator with the input mux, the reference cell and the first DAC1 between windows gave 328 uV rms input-referred in 1 kHz to 500 kHz at tt.
+Nearly all of it was flicker noise of the six PMOS cascodes that split each DAC1 source into its halves (w = 2.58 um, l = 0.13 um).
+Between windows the halves returned to opposite summing nodes, so the noise of the split appeared differentially.
+The present DAC1 splits no current. Each half is a device of its own and passes through exactly one switch that is fully on, whose noise the half's output resistance suppresses.
+
+## DAC1 cells
+Each of the three cells is two PMOS halves of Iu1 (w = 24 um in two fingers, l = 18 um), steered by NMOS switches, over two fixed NMOS sinks of 3 Iu1, one on each summing node.
+In a window both halves of a cell go to OUTP (T high) or to OUTN (T low). Between windows half a returns to OUTP and half b to OUTN, so the sinks are balanced in every state and every drain stays at its summing node.
+The sinks never switch, and their mismatch gives offset only.
+
+| Choice | Even-order sigma | Gate area for 0.065 % | In-band thermal noise, referred to the input |
+|---|---|---|---|
+| complementary cells, sink at gm/ID 10 | sqrt((sP^2 + sN^2)/2) | about 3,700 um2 of NMOS for each of three sinks, plus sources | sources and sinks carry 3 Iu1 in all |
+| PMOS halves over fixed sinks (chosen) | sqrt(2) sP of a cell of 2 Iu1 | 864 um2 of PMOS for each cell | sources and sinks carry 6 Iu1 in all |
+
+Note that a PMOS-only cell must carry 2 Iu1, because it moves a level by steering alone, and its relative mismatch sP enters the even-order error as sqrt(2) sP, not sP/sqrt(2).
+The needed sP is therefore 0.046 %, which at a gm/ID near 5 /V takes about 620 um2 for each cell, four times the area first estimated.
+The halves run at 5.1 /V at tt and 5.6 /V at slow_cold, which gives an even-order sigma of 0.056 % and 0.061 % from the kit's coefficients.
+PMOS-only steering was chosen because it needs about a third of the matched area of complementary cells.
+It carries twice the current, so its thermal noise is higher, and the noise row is met with the sinks at a gm/ID near 7 /V and 864 um2 each.
+
+The halves cannot take their gate from VBP. At VBP's density a PMOS runs at about 10 /V, and a long channel at that gate voltage tracks the 4 um by 1 um reference unit badly (a 16 um long copy moved by -10 % and +12 % between slow_cold and fast_hot).
+DAC1 therefore has its own bias chain. Eight reference units (32 um by 1 um in 8 fingers) feed a cascoded NMOS diode, which sets the sinks and a cascoded mirror into a PMOS diode of the halves' geometry.
+A 14 um rppd between the cascode gates and the diode gate keeps the reference units' drain near 0.60 V, like the reference cell's own, and holds both NMOS bottom devices at the same drain voltage.
+The PMOS diode is 72.3 um wide, not 72 um, which trims the full-scale level at tt.
+
+## DAC1 gain, offset and even-order error
+The DAC1 mismatch testbench drives codes -3, -1, +1 and +3 through 1 kOhm with 100 ps edges, one a clock, and takes each level as the differential charge of its clock over the window length.
+Each summing node is held at 0.30 V through 200 Ohm for the first integrator's virtual ground and through R1 to the input.
+The gain error is the full-scale level against 3 Iu1 for the measured Iref (6.41 uA for each 30 uA of Iref), and the offset and even-order error are in % of the measured unit.
+
+| Full-scale gain error, nominal (dac1_match, schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| first DAC1 (5.16 um sources split by cascodes, complementary sinks) | +0.58 % | -0.24 % | +1.57 % |
+| present DAC1 | -0.04 % | -0.55 % | +0.57 % |
+
+| 16 fixed-seed mismatch samples (dac1_match, schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| even-order error, range (% of a unit) | -0.127 to +0.101 | -0.130 to +0.137 | -0.120 to +0.099 |
+| even-order error, sigma of the samples (% of a unit) | 0.064 | 0.070 | 0.061 |
+| offset, sigma (% of a unit) | 0.16 | 0.18 | 0.13 |
+| gain error, sigma (%) | 0.36 | 0.37 | 0.34 |
+
+The gain spread over the samples comes mostly from the eight reference units at the head of the bias chain against the reference cell's own units.
+The sinks carry about 2.7 % more than the six halves at tt, which draws about 0.5 uA from each summing node and lowers its common mode by about 10 mV.
+
+## DAC1 noise
+The noise testbench runs .noise twice, with DAC1 between windows and inside W1 at code +1, and combines the two mean-square figures with weights 0.35 and 0.65.
+A witness rsil segment fed 1 uA must show 4kTR within 2 %, and the input-referred density must stay above that of the R1 pair alone, or the run exits with an error.
+
+| Input-referred noise in 1 kHz to 500 kHz (noise, schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| between windows (uV rms) | 47.5 | 47.7 | 52.5 |
+| inside W1, code +1 (uV rms) | 72.9 | 73.4 | 77.5 |
+| weighted (uV rms) | 65.1 | 65.5 | 69.8 |
+
+Inside the window the noise of the bias line no longer cancels, because four halves reach one summing node and two the other.
+A .noise run of a large VBP mirror at tt put the reference cell's own noise at about 170 ppm of the mirrored current in band, which at code +1 alone is about 44 uV at the input.
+The 45 uV of the stretch row is out of reach without a quieter reference cell.
+
+## DAC1 driver asymmetry made offset
+The first drivers of the present DAC1 used a NAND for half b and a NOR for half a, to save a gate.
+Half b then broke before it made and half a made before it broke, so the switch charge of a positive and a negative window did not cancel, and the offset was +1.6 % of a unit (0.5 % FS).
+Both halves now have a NAND and its inverter, mirror images of each other, and the offset at tt is 0.001 % of a unit.
+
+## Wide single fingers shift the PMOS threshold
+At the same current density a 72 um single-finger PMOS (l = 18 um) needed 0.82 V of VSG against 0.70 V for a 24 um one.
+Every PMOS in the DAC1 chain now uses 12 um fingers, so the diode and the halves differ only in finger count.
+
+## NMOS mirror ratio followed the PMOS diode's level
+The first bias chain mirrored the sink diode straight into the PMOS diode. The mirror's drain sits at AVDD less the halves' VSG (0.36 V at slow_cold, 0.70 V at fast_hot) while the diode's drain sits at its VGS.
+Even at l = 24 um the ratio moved by -2.1 % and +1.7 %, and DAC1's gain by -1.8 % and +1.6 % about tt.
+Cascodes on both NMOS bottom devices, biased through the rppd drop, hold both drains together, and the gain now moves by -0.5 % and +0.6 %.

@@ -1,0 +1,114 @@
+# Design notes: logic and time-constant tracking
+
+The logic keeps two capacitor codes. The replica code sets the replica bank of the calibration cell. The integrators' code sets both integrator banks, and it reaches them as two vectors that switch break-before-make. After every reset with CALEN high the replica code is found by binary search, and the integrators take the result. From then on the replica keeps measuring while the modulator converts, and the integrators' code follows it one step at a time.
+
+## Ports
+
+Ports that are not listed here are unchanged. The former TRIM[5:0] output is gone.
+
+| Port | Direction | Description |
+|---|---|---|
+| trim_connect[5:0] | out | unit i of both integrator banks is on the summing node while bit i is high |
+| trim_park[5:0] | out | unit i is held on its quiet node while bit i is high |
+| replica_trim[5:0] | out | code of the replica bank |
+| ckc | out | clock of the calibration comparator, high from tick 0 to tick 10 in the periods whose CAL is read, low otherwise |
+
+In ngspice the logic is seen through `gavia_cosim`, with one input vector and two output vectors. The Icarus shim of d_cosim holds at most 32 bits in one port, so the 33 outputs cannot share one vector. d_cosim takes each vector most significant bit first, and the second output vector follows the first in the node list.
+
+| Vector | Bits in d_cosim node order |
+|---|---|
+| stimulus[14:0] (input) | cal, thermometer[2], thermometer[1], thermometer[0], sclk, test, rctrim[5] to rctrim[0], calen, rst_n, clk20 |
+| response[19:0] (output) | tdone, pass, sdo, dclk, dout[1], dout[0], tapsel, ten, replica_trim[5] to replica_trim[0], irst, crst, chg, w2, w1, ckq |
+| tracking[12:0] (output) | trim_park[5] to trim_park[0], trim_connect[5] to trim_connect[0], ckc |
+
+## Period timing
+
+One tick is a CLK20 period, T/20. The DCLK domain updates its registers at tick 10, and the phase logic takes its requests at tick 0.
+
+| Tick | Event |
+|---|---|
+| 0 | CKQ rises, and CKC rises in a period that follows a charge. Requests of the DCLK domain are taken |
+| 1 | CHG or CRST rises when requested |
+| 2 | W1 and W2 open unless IRST is asserted |
+| 10 | DCLK rises. CKQ and CKC fall. CAL is read, and the codes and requests change |
+| 15 | W1 closes |
+| 17 | W2, CHG and CRST fall |
+| 18 | break: a unit that leaves drops trim_connect, a unit that joins drops trim_park |
+| 19 | make: a unit that left raises trim_park, a unit that joined raises trim_connect |
+
+The integrators' code is taken at tick 18 and again, from the first register, at tick 19. A bank line is high only where both registers agree (trim_connect is their AND and trim_park their NOR), so the two lines of a unit are never high together and a unit that changes line is open for exactly one tick. Each gate has one input switching at a time, so the lines are free of glitches. Ticks 18 and 19 lie after both windows and the charge, and before the next decision at tick 0.
+
+The requests from the DCLK domain, the two bank registers and the CKC window are clocked by counter bits (the falling edges of johnson[9], johnson[7] and johnson[8]), which switch once a period. The flow must declare them as generated clocks of CLK20, as it does for DCLK. OpenSTA gives 0.988 mW for the logic (`make logic-power`, typical library, 256 conversion clocks of the gate-level netlist), against 1.013 mW before tracking was added.
+
+## Search
+
+After reset with CALEN high the integrators stay in reset while six trials set the replica code, most significant bit first. Each trial takes two clocks. In the first the replica is held by CRST while its code changes at tick 10, and in the second CHG charges it for 16 ticks (25 ns) with the code held. The comparator decides at tick 0 of the next period, which is again a reset period, and the bit is kept while CAL is high. The integrators take the result at the last decision, and IRST is released two clocks later. The first check starts in that same reset period.
+
+## Tracking
+
+A check runs two trials on the replica, the integrators' code c and then c - 1. CAL high means that the replica passed VREF within 25 ns, so that its time constant at that code falls short.
+
+| Period of a check | Replica | At tick 10 |
+|---|---|---|
+| s | reset (CRST) | replica code set to c |
+| s + 1 | charge (CHG) | |
+| s + 2 | reset, CKC pulse | CAL at c is stored, replica code set to c - 1 |
+| s + 3 | charge (CHG) | |
+| s + 4 | reset, CKC pulse | CAL at c - 1 is read and the vote is counted |
+
+| CAL at c | CAL at c - 1 | Vote |
+|---|---|---|
+| high | high | c + 1 |
+| low | low | c - 1 |
+| low | high | stay |
+| high | low | stay, because the two trials contradict each other |
+
+The integrators move by one step when two checks in a row give the same vote, and any other vote clears the one held. A vote past code 0 or 63 counts as stay. While acquiring, a check starts in the last period of the one before, so a check takes 4 clocks and CKC pulses every 2 clocks. Acquisition ends after two stay votes in a row. In steady operation a check starts every 64 clocks, CKC pulses 2 and 62 clocks apart, and the replica is idle in between with CHG, CRST and CKC low. A move then takes at least 128 clocks (4 us), which follows 1.25 K per microsecond at 5 K per step.
+
+The search ends on the largest code that falls short of 25 ns, and the checks hold the smallest code that reaches it. The first two checks after a search therefore move the code up by one step, 6 clocks after IRST is released and within the 16 settling clocks. Where the search lands on code 32, the tracked code is 33, and that is the code shifted out on SDO.
+
+| CALEN | Behaviour |
+|---|---|
+| high at reset | search, then tracking, starting with acquisition |
+| low | RCTRIM[5:0] sets the integrators' code in every clock, nothing is tracked, and CHG, CRST, CKC and the replica code stay still |
+| rises while converting | tracking from the present code, starting with acquisition and without a search |
+| falls while tracking | tracking stops at the third DCLK edge, and the code returns to RCTRIM |
+
+CALEN passes two DCLK flip-flops, which reset with RST_N, so it is valid when the local reset ends.
+
+## Production test
+
+SDO shifts out the integrators' code as it stood when the second sum ended. The code is held there, so a move during the shift cannot split the word.
+
+## Testbench
+
+The logic testbench runs the RTL around a behavioural loop and replica model (`logic/bench/gavia_models.svh`), which the power testbench shares. Both integrators of the loop model are scaled by the time constant that the connected code gives, and the replica passes VREF when the charge time exceeds 25 ns times rho (0.5 + code/64). The ideal code is the smallest code with rho (0.5 + code/64) of at least 1.
+
+| Case | What is checked |
+|---|---|
+| calibration at rho 1.0, 1.149, 0.95, 0.72 and 1.41 | code at the release of IRST equal to the search's result, replica code changed only in reset |
+| CALEN low, RCTRIM 45 | code 45 |
+| conversion at +0.6, 0 and -0.6 FS | sum of 128 codes within 4 of 384 times the input |
+| production test with taps at 1.2 and 1.35 units | PASS, and the shifted sums, PASS and code |
+| CALEN low at RCTRIM 20, then rising at rho 1.0 | no replica activity in 256 clocks, then 12 single steps to code 32, acquisition ended two checks after the last move, no move in 4 checks |
+| CALEN falling | code 20 within 4 clocks, no replica activity in 128 clocks |
+| drift of tau at a fixed code from 1.34 to 0.75 and back | reset at 1.34, then 1/rho moves linearly over 8,192 clocks (256 us) each way, so that the ideal code moves one step every 6.8 us. Code within one step of the ideal in every clock after the acquisition, and a hold of 8 checks at each end |
+| hold in mid-step (rho 0.8828, ideal code 41) | no move in 32 checks, with exactly 2 CKC, 2 CHG and 3 CRST pulses per check |
+
+Monitors run through every case. The bank lines change only at ticks 18 and 19 with W1, W2 and CHG low, are never high together, leave a unit open for exactly one tick, and are complementary at every DCLK. The replica code changes only while CRST is high and CHG is low. CKC pulses only in the period after a charge, rises with CKQ, is 0.50T wide, and its pulses are 2 or 62 clocks apart. Every move is a single step, comes after at least four comparisons, and never passes the ideal code.
+
+The testbench prints `checks = 183874`, `failures = 0`, `tracking_error_steps = 1` (the largest distance from the ideal code once acquired) and `tracking_offset_steps = 1.59` (the largest distance from the unrounded code 64 (1/rho - 0.5)). It simulates 707 us in 5.1 s of one core on a quiet machine, and in 8.1 s while other simulations shared it. The reset test finds no unknown output.
+
+## Bank lines at 640 MHz cost half a milliwatt
+The first bank registers ran on CLK20 with an enable at ticks 18 and 19, which put twelve more flip-flops on the 640 MHz clock. OpenSTA gave 1.55 mW for the logic, against 1.013 mW before.
+The two code registers are now clocked by counter bits that fall at ticks 18 and 19, and the lines are gates of their outputs, which gave 1.12 mW.
+CKC was then made from CKQ and a window taken at tick 19, and the held requests were moved to a clock that rises at tick 0, so the logic draws 0.988 mW.
+
+## A 33-bit output vector stopped ngspice
+The first wrapper put all 33 outputs into one vector, and ngspice made no progress past the first time step.
+The Icarus shim keeps each port's value in one 32-bit word, so its output loop never ends on a 33-bit port.
+The new outputs now form a second output vector.
+
+## Reset in the same time step as DCLK
+A reset asserted in the time step of a DCLK edge failed the DOUT check 100 ps later, because DOUT had been reset in between.
+The check now requires the local reset to be still released when it compares.
