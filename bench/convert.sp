@@ -3,8 +3,9 @@ convert: whole modulator from reset, mean of 128 codes at a dc input
 
 .param dc_fs = 0.6
 
-* dc input through 50 ohm, with seeded white noise over the clock rate
-vinp inp_src 0 dc {0.30 + 0.25*dc_fs} trrandom(2 31.25n 0 170u 0)
+* dc input through 50 ohm, with seeded white noise over the clock rate: 400 uV a
+* clock is 70 uV rms in 500 kHz, the noise bench's input-referred figure at fast_hot
+vinp inp_src 0 dc {0.30 + 0.25*dc_fs} trrandom(2 31.25n 0 400u 0)
 vinn inn_src 0 dc {0.30 - 0.25*dc_fs}
 rinp inp_src inp 50
 rinn inn_src inn 50

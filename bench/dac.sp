@@ -45,8 +45,7 @@ vw2 w2s 0 pulse(0 {dvdd} {0.1*tclk} 100p 100p {0.75*tclk-100p} {tclk})
 rw1 w1s w1 1k
 rw2 w2s w2 1k
 
-.tran 10p {14*tclk}
-.options tmax=50p
+.tran 10p {14*tclk} 0 50p
 
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 power: whole modulator converting 0 FS, supply power after calibration
 .include whole_chip.spice
 
-vin in_src 0 dc 0.30 trrandom(2 31.25n 0 170u 0)
+* input noise as in the convert bench
+vin in_src 0 dc 0.30 trrandom(2 31.25n 0 400u 0)
 rinp in_src inp 50
 vinn inn_src 0 0.30
 rinn inn_src inn 50

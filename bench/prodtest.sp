@@ -1,22 +1,23 @@
 prodtest: production test at both divider taps, result shifted out on sdo
 .include whole_chip.spice
 
-.param sclk_start = 10.2u
+.param sclk_start = 9.95u
 
 * signal inputs idle at the common mode
 vin in_src 0 0.30
 rinp in_src inp 50
 rinn in_src inn 50
 
-* test asserted once the modulator runs, then 27 shift clocks at 50 MHz
-vtest test_a 0 pwl(0 0 700n 0 700.1n {dvdd})
+* test asserted from the start, so the logic goes from its calibration straight
+* into the test, then 27 shift clocks at 100 MHz
+vtest test_a 0 {dvdd}
 .model sclk_source d_source(input_file="$ROOT/bench/sclk_shift.txt")
 
 * the shift start as a node, for the measurement
 vshift shift 0 {sclk_start}
 rshift shift 0 1meg
 
-.tran 50p {sclk_start + 560n} 0 500p
+.tran 50p {sclk_start + 280n} 0 500p
 .control
 set num_threads=1
 save v(shift) v(tdone) v(sdo) v(irst)
@@ -29,7 +30,7 @@ end
 let bits = vector(27)
 let k = 0
 while k lt 27
-  let instant = shift_start + k*20n - 1n
+  let instant = shift_start + k*10n - 1n
   meas tran level find v(sdo) at=$&instant
   let bits[k] = level gt 0.6
   let k = k + 1

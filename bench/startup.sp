@@ -12,8 +12,7 @@ vdl dl 0 0.6
 xl2 dm vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
 vmeas dm 0 0.6
 
-.tran 2n 30u
-.options tmax=5n
+.tran 2n 30u 0 5n
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 * supplies, reference and pins shared by the benches that run the logic
 
 .param calen_level = {dvdd}
+.param calen_rise = 1
 
 * klu for speed; its operating point needs a shunt on every node, here 1 nA/V, and
 * more newton iterations than the default 100 since the dac1 bias chain came in
@@ -19,7 +20,8 @@ rref vref_pin vref 10
 
 * reset released at 20 ns, calibration on, override code 32
 vrst rst_n_a 0 pwl(0 0 20n 0 20.1n {dvdd})
-vcalen calen_a 0 {calen_level}
+* calen at its level, or raised to dvdd at calen_rise
+vcalen calen_a 0 pwl(0 {calen_level} {calen_rise} {calen_level} {calen_rise+0.1n} {dvdd})
 vr0 rctrim0_a 0 0
 vr1 rctrim1_a 0 0
 vr2 rctrim2_a 0 0

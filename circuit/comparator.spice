@@ -6,20 +6,21 @@ xckn_n ckn CK AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
 xclk_p clk ckn AVDD AVDD sg13_lv_pmos w=6u l=0.13u ng=2
 xclk_n clk ckn AVSS AVSS sg13_lv_nmos w=3u l=0.13u ng=1
 
-* tail switch
-xtail tail clk AVSS AVSS sg13_lv_nmos w=6u l=0.13u ng=2
+* tail switch, wide enough to keep the decision within 1.4 ns at slow_cold
+xtail tail clk AVSS AVSS sg13_lv_nmos w=12u l=0.13u ng=4
 
-* input pairs, long enough for 0.1 v overdrive at ss and 0 c
-xsig_p xa INP tail AVSS sg13_lv_nmos w=4u l=0.5u ng=2
-xsig_n xb INN tail AVSS sg13_lv_nmos w=4u l=0.5u ng=2
-xref_p xb REFP tail AVSS sg13_lv_nmos w=4u l=0.5u ng=2
-xref_n xa REFN tail AVSS sg13_lv_nmos w=4u l=0.5u ng=2
+* input pairs, 12 um2 each so that the offset sigma stays near 5 mV; long enough
+* for 0.1 v overdrive at ss and 0 c
+xsig_p xa INP tail AVSS sg13_lv_nmos w=12u l=1u ng=6
+xsig_n xb INN tail AVSS sg13_lv_nmos w=12u l=1u ng=6
+xref_p xb REFP tail AVSS sg13_lv_nmos w=12u l=1u ng=6
+xref_n xa REFN tail AVSS sg13_lv_nmos w=12u l=1u ng=6
 
-* regenerative latch
-xlatn_a oa ob xa AVSS sg13_lv_nmos w=2u l=0.13u ng=1
-xlatn_b ob oa xb AVSS sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp_a oa ob AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
-xlatp_b ob oa AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
+* regenerative latch, 0.3 um long because its mismatch reaches the input nearly undivided
+xlatn_a oa ob xa AVSS sg13_lv_nmos w=4u l=0.3u ng=1
+xlatn_b ob oa xb AVSS sg13_lv_nmos w=4u l=0.3u ng=1
+xlatp_a oa ob AVDD AVDD sg13_lv_pmos w=4u l=0.3u ng=1
+xlatp_b ob oa AVDD AVDD sg13_lv_pmos w=4u l=0.3u ng=1
 
 * precharge
 xpre_oa oa clk AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1

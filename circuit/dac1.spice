@@ -20,15 +20,15 @@ xksp OUTP nb AVSS AVSS sg13_lv_nmos w=36u l=24u ng=12
 xksn OUTN nb AVSS AVSS sg13_lv_nmos w=36u l=24u ng=12
 
 * source bias, three halves of current into a diode of three halves
-* The diode is 72.3u wide, not 72u, which trims the full-scale level at tt.
+* The diode is 108.45u wide, not 108u, which trims the full-scale level at tt.
 xnmc pg na nm AVSS sg13_lv_nmos w=36u l=4u ng=12
 xnm nm nb AVSS AVSS sg13_lv_nmos w=36u l=24u ng=12
-xpd pg pg AVDD AVDD sg13_lv_pmos w=72.3u l=18u ng=6
+xpd pg pg AVDD AVDD sg13_lv_pmos w=108.45u l=18u ng=9
 
 * cell 0 source halves
-* 432 um2 at a gm/ID near 5 keeps the even-order sigma near 0.06 % of a unit.
-xpa0 dpa0 pg AVDD AVDD sg13_lv_pmos w=24u l=18u ng=2
-xpb0 dpb0 pg AVDD AVDD sg13_lv_pmos w=24u l=18u ng=2
+* 648 um2 a half keeps the even-order sigma near 0.05 % of a unit at every corner.
+xpa0 dpa0 pg AVDD AVDD sg13_lv_pmos w=36u l=18u ng=3
+xpb0 dpb0 pg AVDD AVDD sg13_lv_pmos w=36u l=18u ng=3
 
 * cell 0 steering
 xs0ap dpa0 keepa0 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -53,8 +53,8 @@ xd0pa3 swapa0 keepa0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
 xd0na3 swapa0 keepa0 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * cell 1 source halves
-xpa1 dpa1 pg AVDD AVDD sg13_lv_pmos w=24u l=18u ng=2
-xpb1 dpb1 pg AVDD AVDD sg13_lv_pmos w=24u l=18u ng=2
+xpa1 dpa1 pg AVDD AVDD sg13_lv_pmos w=36u l=18u ng=3
+xpb1 dpb1 pg AVDD AVDD sg13_lv_pmos w=36u l=18u ng=3
 
 * cell 1 steering
 xs1ap dpa1 keepa1 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -79,8 +79,8 @@ xd1pa3 swapa1 keepa1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
 xd1na3 swapa1 keepa1 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * cell 2 source halves
-xpa2 dpa2 pg AVDD AVDD sg13_lv_pmos w=24u l=18u ng=2
-xpb2 dpb2 pg AVDD AVDD sg13_lv_pmos w=24u l=18u ng=2
+xpa2 dpa2 pg AVDD AVDD sg13_lv_pmos w=36u l=18u ng=3
+xpb2 dpb2 pg AVDD AVDD sg13_lv_pmos w=36u l=18u ng=3
 
 * cell 2 steering
 xs2ap dpa2 keepa2 OUTP AVSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -14,12 +14,13 @@ xnt tail nb AVSS AVSS sg13_lv_nmos w=104u l=1u ng=26
 xn1 n1p INP tail AVSS sg13_lv_nmos w=36u l=3u ng=6
 xn2 n1n INN tail AVSS sg13_lv_nmos w=36u l=3u ng=6
 
-* first-stage loads, 45 uA fixed plus about 20 uA from the common-mode loop,
-* all long because every device on these nodes sets the gain
-xp3 n1p VBP AVDD AVDD sg13_lv_pmos w=72u l=2u ng=18
-xp4 n1n VBP AVDD AVDD sg13_lv_pmos w=72u l=2u ng=18
-xp3c n1p cmc AVDD AVDD sg13_lv_pmos w=12u l=1u ng=3
-xp4c n1n cmc AVDD AVDD sg13_lv_pmos w=12u l=1u ng=3
+* first-stage loads, 5 uA fixed for start-up and 60 uA from the common-mode loop;
+* with most of the load under the loop, its gain holds the output common mode
+* within a mV of VCM at every corner (a 45 uA fixed share left it 45 mV low)
+xp3 n1p VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xp4 n1n VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xp3c n1p cmc AVDD AVDD sg13_lv_pmos w=32u l=1u ng=8
+xp4c n1n cmc AVDD AVDD sg13_lv_pmos w=32u l=1u ng=8
 
 * second stage, 200 uA each, with a cascoded sink so that the pmos alone sets the
 * output resistance; the pmos is short to keep its gate off the miller node
@@ -47,10 +48,12 @@ xrsn OUTN cms AVSS rppd w=0.5u l=290u b=0
 xcsp OUTP cms cap_cmim w=8u l=8u
 xcsn OUTN cms cap_cmim w=8u l=8u
 
-* common-mode amplifier, 20 uA, steering the load share above
+* common-mode amplifier, 60 uA, steering the load share above at twice its own
+* current; the diodes carry enough current to keep the pole at cmc well above the
+* loop's crossing
 xnc1 cmc cms cmt AVSS sg13_lv_nmos w=8u l=1u ng=2
 xnc2 cmo VCM cmt AVSS sg13_lv_nmos w=8u l=1u ng=2
-xnct cmt nb AVSS AVSS sg13_lv_nmos w=16u l=1u ng=4
-xpc1 cmc cmc AVDD AVDD sg13_lv_pmos w=6u l=1u ng=1
-xpc2 cmo cmo AVDD AVDD sg13_lv_pmos w=6u l=1u ng=1
+xnct cmt nb AVSS AVSS sg13_lv_nmos w=48u l=1u ng=12
+xpc1 cmc cmc AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
+xpc2 cmo cmo AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
 .ends

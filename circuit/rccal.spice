@@ -32,8 +32,12 @@ xrst TOP crst_b AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1
 * use floats on TOP
 xbank TOP AVSS AVSS R0 R1 R2 R3 R4 R5 AVSS AVSS AVSS AVSS AVSS AVSS AVSS capbank_n cnom=1.21p
 
-* decision against VREF
-xcmp TOP VREF VREF VREF CK AVSS AVSS CAL cal_n AVDD AVSS comparator
+* decision against a filtered copy of VREF: the comparator's kickback lands on the
+* local capacitor, sized near the replica plate so that both inputs kick alike, and
+* not on the VREF pin that the reference cell regulates against
+xrf VREF vref_local AVSS rsil w=1u l=1430u b=0
+xcf vref_local AVSS cap_cmim w=26u l=26u
+xcmp TOP vref_local vref_local vref_local CK AVSS AVSS CAL cal_n AVDD AVSS comparator
 
 * wire loads
 cw_top TOP AVSS 10f

@@ -36,6 +36,23 @@ A d_cosim model whose sim_args holds an absolute path loaded no logic (0 ports) 
 
 ## Shift clock through a bridge was counted twice
 The first production-test runs decoded sums of 77 and 320 and a code of 0 from SDO, although the logic testbench had passed the same shift register.
-SCLK was a PULSE source into an adc_bridge. The same logic and source decoded correctly in a run without the analog blocks, so the likely cause is that the logic sees a bridged edge again when ngspice rejects the time step that held it, and the shift index runs ahead. This was not traced further.
+SCLK was a PULSE source into an adc_bridge. The bridge puts out an unknown level while its input lies between its two thresholds, and Verilog takes both 0 to x and x to 1 as a rising edge, so a slow edge clocked the shift register twice (traced with the smallest deck, see the cosimulation note). Rejected time steps are not the cause.
 SCLK is now a d_source reading its edges from a file in bench/, and the three corners decode 152/-154, 152/-154 and 150/-150 with PASS high.
 The phases are not affected, because CLK20 is an XSPICE oscillator and every other bridged input is sampled.
+
+## TMAX given as an option
+Two block benches gave TMAX as `.options tmax=...`, which ngspice does not take as the largest step. They ran at the 10 ps TSTEP instead (15,711 time points for five clocks of the DAC1 mismatch bench).
+TMAX is now the fourth argument of `.tran` in every deck, and the DAC1 mismatch bench takes about a third of its former time with the same levels within 0.02 % of a unit.
+
+## Operating point with the new DAC1 bias chain
+With the new DAC1 the whole-chip decks failed their operating point under KLU (gmin and source stepping failed, then a singular matrix in the park-level resistor), while the sparse solver converged.
+Raising the Newton iterations of the DC solution from 100 to 500 (`itl1=500` in the shared supplies file) lets KLU converge at every corner.
+
+## The first impulse measurement read the DAC's sign
+The first impulse bench read the response with the DAC's own sign and gave -1.86, -2.84 and -3.86 for the samples 2, 3 and 4.
+The loop filter acts on minus the DAC output, so the bench now reads the second integrator's negative output minus its positive one.
+
+## Search and tracking codes
+The binary search ends on the largest code whose replica charge falls short of 25 ns, while the tracking checks hold the smallest code that reaches it.
+Left as they were, the integrators moved up one step six clocks after every reset.
+The logic now hands the integrators the search's code plus one, so the first checks find nothing to move, and the replica bank grew from 1.19 to 1.21 pF so that this code is 32 at tt.

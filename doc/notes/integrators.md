@@ -34,3 +34,31 @@ The residue is roughly the offset times the first-stage gain times gm2 times the
 A plain ngspice transient at tt without mismatch (integrator1, 50 mV differential input held through reset) left 35 mV between the outputs after 95 ns of reset, against the 1 mV aim.
 The input current through the summing-node switch puts 0.2 mV on the OTA input, and the OTA amplifies it.
 A DC feedback path during reset that does not pull the summing nodes to 0.60 V is still to be found, and no signoff reset testbench exists yet.
+
+## Parked units load the OTA output
+Every unit out of use now hangs between the integrator output and its park level, so that a code change carries no charge (the carry bench holds the output step under 0.2 % of a 0.3 V state at every corner).
+At code 8 this puts 4.0 pF of OTA1's bank and 1.7 pF of OTA2's straight onto the outputs.
+The first OTA1 then showed 44 degrees and 64 MHz at fast_hot (ota1 bench at code 0 and 8), and OTA2 55 degrees and 60 MHz.
+The park switches are now weak on purpose, with about 4 to 6 ns of RC to the park level for every unit (capbank bench, `int1_park_ns`).
+Above about 30 MHz a parked unit then loads the output as a resistor of a few kOhm and no longer sets the second pole.
+The park path still settles a unit to its park level within a fraction of a clock.
+
+## Compensation over the code range
+The stability benches now run at code 8 (heaviest parked load, smallest feedback factor) and code 56 (lightest load, largest feedback factor) and report the worse.
+Three compensations were tried on OTA1 before the weak park switches:
+- Miller with a larger nulling resistor (zero near the heavy-load second pole) met code 8 but rang at code 56 once the resistor passed about 1.3 kOhm.
+- Cc to the cascode node of the first-stage load (indirect compensation) gave 60 to 90 degrees at code 8, but at code 56 the internal loop peaked near 500 MHz and lifted the loop gain through 0 dB a second time with about -215 degrees of phase.
+- Miller with 250 uA in the second stage met code 56 but reached only 58 degrees at code 8.
+The second of these read 88 degrees in the bench, because the measure took the first 0 dB crossing only. The measure now takes the worse of the first and the last crossing.
+With the weak park switches, Miller compensation with a 1 kOhm rsil nulling resistor and 23 um sides meets both codes with OTA1's second stage at 250 uA.
+
+## Second-stage cascodes
+The OTA1 second stage now has an NMOS cascode, so that R2 alone loads it (gain 62.5 dB at fast_hot, against 55.8 dB before).
+Its gate first came from vbc, which left the gm device at 0.13 V of drain voltage at fast_hot, in triode, and the gain fell to 52.9 dB.
+A 6 kOhm rsil above the vbc diode gives vbc2, 0.12 V higher, and keeps the gm device saturated at every corner.
+OTA2's sink is cascoded the same way, with its gate 0.2 V above the sink's own through a 10 kOhm rsil, and its input pair now has room at fs, 1.08 V and 100 C, where it had been at the edge of triode (0.221 V against 0.219 V of saturation voltage) and the gain was 48.9 dB.
+
+## OTA2 held at ground through reset
+The first carry runs at slow_cold found the second integrator's outputs and summing nodes near 0 V for 200 ns after reset.
+The reset shorted each output to its own summing node. The OTA2 sink could then pull both to ground, where its NMOS pair is off and no loop acts, and hold them there through reset.
+The second integrator now resets like the first: the outputs are shorted together and the summing nodes together, and a clamp across OTA2's first-stage outputs removes the differential gain.
