@@ -6,7 +6,7 @@ LOGIC = logic/gavia_phases.sv logic/gavia_control.sv logic/gavia_logic.sv
 COSIM = build/logic/gavia_cosim
 export STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all logic logic-bench logic-power test check signoff convert noise coefficients plots clean
+.PHONY: all logic logic-bench logic-power test check signoff convert noise coefficients plots track cross clean
 
 all: logic logic-power
 
@@ -56,6 +56,15 @@ plots:
 
 noise:
 	signoff sim signoff/gavia.toml noise --corner $(CORNER)
+
+CROSSED = ss_hot_low,ff_hot_low,fs_hot_low,sf_hot_low,ff_cold_high,ss_fastpass,ff_slowpass
+CROSS_BENCHES = ota1 ota2 refcell startup capbank carry comparator quantizer dac dac1_match noise inmux impulse
+
+track: all
+	signoff sim bench/outside_ci.toml track --corner slow_cold,fast_hot -j 2 --out build/signoff/track
+
+cross: all
+	signoff sim bench/outside_ci.toml $(CROSS_BENCHES) --corner $(CROSSED) --samples 0 -j 2 --out build/signoff/cross
 
 clean:
 	rm -rf build

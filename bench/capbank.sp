@@ -35,13 +35,13 @@ x2a top b2a park2 lo lo lo lo lo lo cz0 cz1 cz2 cz3 cz4 cz5 d1 d1 d1 d1 d1 d1 pz
 x2b top b2b park2 lo lo lo lo lo d1 ch0 ch1 ch2 ch3 ch4 ch5 d1 d1 d1 d1 d1 lo ph0 ph1 ph2 ph3 ph4 ph5 avdd 0 capbank cnom=2p
 x2c top b2c park2 d1 d1 d1 d1 d1 d1 cf0 cf1 cf2 cf3 cf4 cf5 lo lo lo lo lo lo pf0 pf1 pf2 pf3 pf4 pf5 avdd 0 capbank cnom=2p
 
-* calibration replica, 1.21 pF at 0 V, park lines low as in the product
+* calibration replica, 1.18 pF at 0 V, park lines low as in the product
 v3a b3a 0 0
 v3b b3b 0 0
 v3c b3c 0 0
-x3a top b3a 0 lo lo lo lo lo lo 0 0 0 0 0 0 0 capbank_n cnom=1.21p
-x3b top b3b 0 lo lo lo lo lo d1 0 0 0 0 0 0 0 capbank_n cnom=1.21p
-x3c top b3c 0 d1 d1 d1 d1 d1 d1 0 0 0 0 0 0 0 capbank_n cnom=1.21p
+x3a top b3a 0 lo lo lo lo lo lo 0 0 0 0 0 0 0 capbank_n cnom=1.18p
+x3b top b3b 0 lo lo lo lo lo d1 0 0 0 0 0 0 0 capbank_n cnom=1.18p
+x3c top b3c 0 d1 d1 d1 d1 d1 d1 0 0 0 0 0 0 0 capbank_n cnom=1.18p
 
 * park path of the largest unit at code 0, seen from the top plate
 vpa ppa 0 0.3
@@ -66,8 +66,8 @@ print rep_c0_pf rep_c32_pf rep_c63_pf
 
 * the calibration trims the replica and the integrators follow by their ratio, so the
 * ratio at code 32 against its design value is what mismatch leaves untrimmed
-let int1_rep_ratio_pct = 100*((int1_c32_pf/rep_c32_pf)/(4.7/1.21) - 1)
-let int2_rep_ratio_pct = 100*((int2_c32_pf/rep_c32_pf)/(2/1.21) - 1)
+let int1_rep_ratio_pct = 100*((int1_c32_pf/rep_c32_pf)/(4.7/1.18) - 1)
+let int2_rep_ratio_pct = 100*((int2_c32_pf/rep_c32_pf)/(2/1.18) - 1)
 print int1_rep_ratio_pct int2_rep_ratio_pct
 
 * largest unit alone is the difference of codes 32 and 0, taken at 100 MHz

@@ -8,10 +8,10 @@
 * charge of a positive and a negative window cancels in the offset.
 
 * bias chain, eight reference units into a cascoded diode
-* The rppd drop holds the reference units' drain near the reference cell's 0.60 V and
+* The resistor drop holds the reference units' drain near the reference cell's 0.60 V and
 * sets the cascodes so that the diode and the source-bias mirror see the same drain.
 xref na VBP AVDD AVDD sg13_lv_pmos w=32u l=1u ng=8
-xrb na nb AVSS rppd w=1u l=14u b=0
+xrb na nb AVSS rsil w=1u l=520u b=0
 xndc nb na nd AVSS sg13_lv_nmos w=75u l=4u ng=25
 xnd nd nb AVSS AVSS sg13_lv_nmos w=75u l=24u ng=25
 

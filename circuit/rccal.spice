@@ -25,18 +25,19 @@ xcrst2_n crst_b crst_n AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrst TOP crst_b AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * replica bank
-* 1.21 pF in place of 1.25 pF, so that 32 is the smallest code that reaches 25 ns at
-* tt: the plate also carries the comparator gate, switches and wiring, and Iref is
-* 1.5 % low across the switch replica
+* 1.18 pF in place of 1.25 pF, so that 32 is the smallest code that reaches 25 ns at
+* tt: the plate also carries the comparator gate (about 0.1 pF), switches and wiring,
+* and Iref is 1.5 % low across the switch replica
 * park and bottom plate are both AVSS, so the park lines stay low and a unit out of
 * use floats on TOP
-xbank TOP AVSS AVSS R0 R1 R2 R3 R4 R5 AVSS AVSS AVSS AVSS AVSS AVSS AVSS capbank_n cnom=1.21p
+xbank TOP AVSS AVSS R0 R1 R2 R3 R4 R5 AVSS AVSS AVSS AVSS AVSS AVSS AVSS capbank_n cnom=1.18p
 
-* decision against a filtered copy of VREF: the comparator's kickback lands on the
-* local capacitor, sized near the replica plate so that both inputs kick alike, and
-* not on the VREF pin that the reference cell regulates against
-xrf VREF vref_local AVSS rsil w=1u l=1430u b=0
-xcf vref_local AVSS cap_cmim w=26u l=26u
+* decision against a filtered copy of VREF, so that the comparator's kickback lands
+* on the local capacitor and not on the VREF pin that the reference cell regulates
+* against; three gates hang on the local node and one on the plate, so the local
+* capacitor is three times the plate's to make both sides kick alike
+xrf VREF vref_local AVSS rsil w=1u l=715u b=0
+xcf vref_local AVSS cap_cmim w=51u l=51u
 xcmp TOP vref_local vref_local vref_local CK AVSS AVSS CAL cal_n AVDD AVSS comparator
 
 * wire loads

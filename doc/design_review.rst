@@ -77,14 +77,16 @@ and the run that covers it. No limit was eased for any of them.
      - A code found on a hot die leaves the loop unstable after the die cools to 0 C without a reset
        (tau 0.747), and a code found cold gives tau 1.34 when hot.
      - blocks operation over 0 to 100 C
-     - Not fixed yet. Background calibration is the intended fix.
-     - listed in ``signoff/pending``
+     - The replica keeps measuring while the modulator converts and the integrators' code is tracked
+       (R13).
+     - logic bench drift cases, ``logic_tracking``; ``make track``
    * - S2
      - Mismatch between DAC1's three cells (+-0.5 %) makes a second harmonic at -57.5 dBc, and no row sees
        it.
      - misses ``sndr``
-     - The model is to take each cell's simulated current over mismatch samples.
-     - listed in ``signoff/pending`` until the model exists
+     - DAC1 redesigned for an even-order sigma near 0.05 % (R11), and the model is to take the row's
+       bound.
+     - ``dac1_even_order``; the model part is listed in ``signoff/pending``
    * - S3
      - With one bit a clock, the search changes the replica code in the middle of its charge, and the
        code ends at 15 or less at slow_cold.
@@ -98,3 +100,110 @@ and the run that covers it. No limit was eased for any of them.
      - The drawn OTA1 gets gain, bandwidth and phase margin as three binding rows of its analog
        configuration.
      - listed in ``signoff/pending`` until the layout exists
+
+The first circuit was then read netlist by netlist, its DAC1 simulated over mismatch samples and its
+whole-circuit deck timed, and the revised plan was reviewed once more. Findings R11 to R22 come from
+that second review, and C1 to C4 from runs at the crossed corners of the specification's ranges
+(``make cross``: ss, ff, fs and sf at 1.08 V and 100 C, ff at 1.32 V and 0 C, and slow transistors
+with fast passives and the reverse).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - DAC1's cell mismatch gave an even-order level error with a sigma of 0.69 % of a unit (worst
+       -1.39 % of 16 samples), which costs the ideal loop 13 dB.
+     - misses ``sndr``
+     - PMOS-only steering over fixed sinks, 648 um2 per source half, sized for a sigma near 0.05 %.
+     - ``dac1_even_order``, 16 samples at every corner
+   * - R12
+     - DAC1's splitting cascodes gave 328 uV of flicker noise in band.
+     - misses ``sndr``
+     - No device splits DAC1 current. The noise bench weights the states inside and between windows
+       and fails on a silent resistor.
+     - ``noise``, ``noise_stretch`` (stretch, 45 uV, not met)
+   * - R13
+     - A code found at one temperature leaves the loop unstable or 4 dB short at the other end.
+     - blocks operation over 0 to 100 C
+     - Tracking: the replica checks codes c and c - 1 every 64 clocks (every 4 after CALEN rises),
+       and the integrators move one step after two agreeing checks.
+     - logic bench, ``logic_tracking``; ``make track``
+   * - R14
+     - CI would take over 200 CPU-minutes and not land on two cores.
+     - blocks landing
+     - Shared bank buffers, merged resistor segments, parked units with weak switches, the calibration
+       comparator clocked only when it checks, a faster shift-out, TMAX in every deck.
+     - CPU time of CI in the README
+   * - R15
+     - The PSRR bench biased the integrator from an ideal current source.
+     - coverage of ``psrr``
+     - The bench takes its bias from the reference cell and has DAC1 and the park levels in place.
+     - ``psrr``
+   * - R16
+     - rppd stood where the specification names rsil.
+     - deviation from the specification
+     - rsil for every nulling and bias resistor. The OTAs' common-mode sense stays rppd (150 kOhm would
+       be 10 mm of rsil), and the divider of the input mux is rppd as the specification names it.
+     - datasheet
+   * - R17
+     - A bridged clock edge seemed to be seen twice by the logic.
+     - hidden hazard
+     - Traced: an adc_bridge puts out x between its thresholds and Verilog counts 0 to x and x to 1 as
+       two rising edges. Clocks enter the logic from digital sources or single-threshold bridges.
+     - ``tests/cases/bridged_clock.sp``, design note on cosimulation
+   * - R18
+     - A code change stranded charge, and the carry 32 to 31 halved the integrator states.
+     - misses ``sndr`` and ``convert_tt`` in operation
+     - Units out of use hang between the output and a park level and are switched break-before-make
+       at one tick outside the windows.
+     - ``carry_first``, ``carry_second``; logic bench bank-line checks
+   * - R19
+     - A sizing rule of 0.1 % per device holds 0.2 % on all 16 samples only about half the time.
+     - misses the DAC1 row
+     - Sized for an even-order sigma of about 0.05 %.
+     - ``dac1_even_order``
+   * - R20
+     - DAC1's sink had no headroom for a low gm/ID.
+     - misses the DAC1 row and ``sndr``
+     - The sinks are fixed and carry no code-dependent current, so only the PMOS halves are matched.
+     - ``dac1_even_order``, ``noise``
+   * - R21
+     - A check every 4 clocks adds edges to every whole-circuit clock.
+     - CPU budget
+     - One check every 64 clocks in steady operation, and the calibration comparator is clocked only in
+       checks.
+     - CPU time of CI in the README
+   * - R22
+     - The agreement row has little room for the model's own error.
+     - misses ``model_agreement``
+     - The model's gain and offset terms are to be right within 0.2 % FS.
+     - listed in ``signoff/pending`` until the model exists
+   * - C1
+     - Input-referred noise reaches 81.7 uV at slow transistors and slow passives at 1.08 V and 100 C,
+       and 81.0 uV at fast transistors with slow passives at 100 C.
+     - the project's noise row at crossed corners
+     - Not mended yet.
+     - ``signoff/pending`` (cross_noise)
+   * - C2
+     - Tap loading reaches -0.33 % FS with slow transistors and fast passives at 0 C.
+     - the project's tap rows at crossed corners
+     - Not mended yet.
+     - ``signoff/pending`` (cross_tap_loading)
+   * - C3
+     - DAC2's drains move 72 mV between windows with slow transistors and fast passives at 0 C.
+     - the project's return row at crossed corners
+     - Not mended yet.
+     - ``signoff/pending`` (cross_dac2_return)
+   * - C4
+     - The outer thresholds read 107.6 mV with slow transistors and fast passives at 0 C, 0.4 mV outside
+       their window. OTA2 held 48.9 dB at fs, 1.08 V and 100 C before the second stage was cascoded;
+       both OTAs now hold at least 58.9 dB, 88.9 MHz and 63.5 degrees at every crossing.
+     - thresholds at crossed corners
+     - OTAs mended; thresholds not mended yet.
+     - ``make cross``; ``signoff/pending`` (cross_quantizer)

@@ -42,7 +42,7 @@ Between windows the halves returned to opposite summing nodes, so the noise of t
 The present DAC1 splits no current. Each half is a device of its own and passes through exactly one switch that is fully on, whose noise the half's output resistance suppresses.
 
 ## DAC1 cells
-Each of the three cells is two PMOS halves of Iu1 (w = 24 um in two fingers, l = 18 um), steered by NMOS switches, over two fixed NMOS sinks of 3 Iu1, one on each summing node.
+Each of the three cells is two PMOS halves of Iu1 (w = 36 um in three fingers, l = 18 um), steered by NMOS switches, over two fixed NMOS sinks of 3 Iu1, one on each summing node.
 In a window both halves of a cell go to OUTP (T high) or to OUTN (T low). Between windows half a returns to OUTP and half b to OUTN, so the sinks are balanced in every state and every drain stays at its summing node.
 The sinks never switch, and their mismatch gives offset only.
 
@@ -59,8 +59,8 @@ It carries twice the current, so its thermal noise is higher, and the noise row 
 
 The halves cannot take their gate from VBP. At VBP's density a PMOS runs at about 10 /V, and a long channel at that gate voltage tracks the 4 um by 1 um reference unit badly (a 16 um long copy moved by -10 % and +12 % between slow_cold and fast_hot).
 DAC1 therefore has its own bias chain. Eight reference units (32 um by 1 um in 8 fingers) feed a cascoded NMOS diode, which sets the sinks and a cascoded mirror into a PMOS diode of the halves' geometry.
-A 14 um rppd between the cascode gates and the diode gate keeps the reference units' drain near 0.60 V, like the reference cell's own, and holds both NMOS bottom devices at the same drain voltage.
-The PMOS diode is 72.3 um wide, not 72 um, which trims the full-scale level at tt.
+A 3.6 kOhm rsil between the cascode gates and the diode gate keeps the reference units' drain near 0.60 V, like the reference cell's own, and holds both NMOS bottom devices at the same drain voltage.
+The PMOS diode is 108.45 um wide, not 108 um, which trims the full-scale level at tt.
 
 ## DAC1 gain, offset and even-order error
 The DAC1 mismatch testbench drives codes -3, -1, +1 and +3 through 1 kOhm with 100 ps edges, one a clock, and takes each level as the differential charge of its clock over the window length.
@@ -70,12 +70,15 @@ The gain error is the full-scale level against 3 Iu1 for the measured Iref (6.41
 | Full-scale gain error, nominal (dac1_match, schematic) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | first DAC1 (5.16 um sources split by cascodes, complementary sinks) | +0.58 % | -0.24 % | +1.57 % |
-| present DAC1 | -0.04 % | -0.55 % | +0.57 % |
+| first cut of the present DAC1 (24 um halves, rppd bias resistor) | -0.04 % | -0.55 % | +0.57 % |
+| present DAC1 (36 um halves, rsil bias resistor) | +0.03 % | -0.37 % | +0.48 % |
 
 | 16 fixed-seed mismatch samples (dac1_match, schematic) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| even-order error, range (% of a unit) | -0.127 to +0.101 | -0.130 to +0.137 | -0.120 to +0.099 |
-| even-order error, sigma of the samples (% of a unit) | 0.064 | 0.070 | 0.061 |
+| even-order error, range, 24 um halves (% of a unit) | -0.127 to +0.101 | -0.130 to +0.137 | -0.120 to +0.099 |
+| even-order error, sigma, 24 um halves (% of a unit) | 0.064 | 0.070 | 0.061 |
+| even-order error, range, 36 um halves (% of a unit) | -0.074 to +0.090 | -0.104 to +0.159 | -0.065 to +0.096 |
+| even-order error, sigma, 36 um halves (% of a unit) | 0.047 | 0.068 | 0.046 |
 | offset, sigma (% of a unit) | 0.16 | 0.18 | 0.13 |
 | gain error, sigma (%) | 0.36 | 0.37 | 0.34 |
 
@@ -108,4 +111,13 @@ Every PMOS in the DAC1 chain now uses 12 um fingers, so the diode and the halves
 ## NMOS mirror ratio followed the PMOS diode's level
 The first bias chain mirrored the sink diode straight into the PMOS diode. The mirror's drain sits at AVDD less the halves' VSG (0.36 V at slow_cold, 0.70 V at fast_hot) while the diode's drain sits at its VGS.
 Even at l = 24 um the ratio moved by -2.1 % and +1.7 %, and DAC1's gain by -1.8 % and +1.6 % about tt.
-Cascodes on both NMOS bottom devices, biased through the rppd drop, hold both drains together, and the gain now moves by -0.5 % and +0.6 %.
+Cascodes on both NMOS bottom devices, biased through the resistor drop, hold both drains together, and the gain now moves by -0.5 % and +0.6 %.
+
+## Halves enlarged for margin
+With 24 um halves a later set of 16 samples, drawn after other blocks had changed the order of the mismatch draws, gave an even-order sigma of 0.075 % at slow_cold and a worst sample of +0.179 % of a unit, close to the 0.2 % bound.
+The halves are now 36 um in three fingers (648 um2 each, the PMOS diode 108.45 um in nine), which gave the 36 um rows of the table above.
+The noise and gain tables above were taken with the 24 um halves and the rppd bias resistor; the gain row of the present DAC1 and the mismatch rows for 36 um halves come from dac1_match, schematic, after the change.
+
+## Mismatch needs the transient
+An operating-point version of the mismatch testbench (window held open, four static codes) gave an even-order sigma of 0.040 % at tt where the transient gave 0.054 % on the same draws.
+Each switch's on-resistance mismatch moves its source's drain by a few mV, and the drain capacitance trades that charge every window, which the static levels do not see. The testbench therefore stays a transient, with TMAX in `.tran`, at about 5 s a sample.
