@@ -13,6 +13,10 @@ rinn in_src inn 50
 vtest test_a 0 {dvdd}
 .model sclk_source d_source(input_file="$ROOT/bench/sclk_shift.txt")
 
+* the shift clock as seen at its pin, for the measurement
+asclk_pin [sclk] [sclk_pin] bridge_out
+csclk_pin sclk_pin 0 100f
+
 * the shift start as a node, for the measurement
 vshift shift 0 {sclk_start}
 rshift shift 0 1meg
@@ -20,10 +24,14 @@ rshift shift 0 1meg
 .tran 50p {sclk_start + 280n} 0 500p
 .control
 set num_threads=1
-save v(shift) v(tdone) v(sdo) v(irst)
+save v(shift) v(tdone) v(sdo) v(irst) v(sclk_pin)
 run
 meas tran shift_start find v(shift) at=0
 meas tran done_at when v(tdone)=0.6 rise=1
+meas tran first_shift when v(sclk_pin)=0.6 rise=1
+if abs(first_shift - shift_start) gt 1n
+  echo "Error: the shift clock did not start at shift_start"
+end
 if done_at gt shift_start
   echo "Error: tdone rose after the shift clock started"
 end
