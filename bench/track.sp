@@ -29,17 +29,15 @@ let period = 31.25e-9
 meas tran input_fs find v(fullscale) at=0
 meas tran window_start find v(window) at=0
 
-* the code when calen rises, at the window start and at the end
-foreach at 0.29u window_start end
-  if $at = end
-    let instant = window_start + 144*period
-  else
-    if $at = window_start
-      let instant = window_start
-    else
-      let instant = 0.29e-6
-    end
-  end
+* the code just before calen rises, at the window start and at the window end
+let instants = vector(3)
+let instants[0] = 0.29e-6
+let instants[1] = window_start
+let instants[2] = window_start + 144*period
+let codes = vector(3)
+let n = 0
+while n lt 3
+  let instant = instants[n]
   let code = 0
   let weight = 1
   foreach line c0 c1 c2 c3 c4 c5
@@ -47,8 +45,13 @@ foreach at 0.29u window_start end
     let code = code + weight*(level gt 0.6)
     let weight = 2*weight
   end
-  echo code_$at = $&code
+  let codes[n] = code
+  let n = n + 1
 end
+let code_before = codes[0]
+let code_start = codes[1]
+let code_end = codes[2]
+print code_before code_start code_end
 
 * 128 codes after 16 settling clocks from the window start
 let k = 16
