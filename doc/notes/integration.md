@@ -56,3 +56,16 @@ The loop filter acts on minus the DAC output, so the bench now reads the second 
 The binary search ends on the largest code whose replica charge falls short of 25 ns, while the tracking checks hold the smallest code that reaches it.
 Left as they were, the integrators moved up one step six clocks after every reset.
 The logic now hands the integrators the search's code plus one, so the first checks find nothing to move, and the replica bank grew from 1.19 to 1.21 pF so that this code is 32 at tt.
+
+## CPU time of the whole-circuit runs
+The first circuit took 4.7 s of one core per whole-circuit clock at tt with 617 MOS. The changes below were made for CPU time. Each was checked on its own block bench as listed; a whole-circuit run before and after each single change was not made, so the whole-circuit figures of the README are the only whole-circuit check of them taken together.
+
+| Change | MOS | Checked by |
+|---|---|---|
+| one set of code complements and park levels (bankdrive) for all integrator banks, with the connect and park lines straight from the logic, in place of four buffers a bit in every bank | 180 to 109 in the banks and their drivers, parking switches included | capbank, carry and both OTA benches at every corner |
+| equal rsil segments merged into single devices in the reference cell, the input mux and the threshold string | 0 (18 resistors fewer) | refcell, inmux and quantizer benches; Iref moved by 0.09 % at tt |
+| calibration comparator clocked only in the period after a charge (CKC) | 0 | logic bench; the VREF pin moves by under 0.3 mV in a whole-circuit run at tt, against 14 mV with the comparator on VREF |
+| production test with TEST high from the start and the result shifted at 100 MHz | 0 | prodtest, 10.2 us in place of 10.8 us |
+| TMAX given in `.tran` in every deck | 0 | the two block decks that lacked it now take about a third of their time |
+
+The whole circuit has 535 MOS after these changes and the larger comparators, OTAs and DAC1 of this revision. A conversion at tt (5.2 us, 166 clocks) took 10.2 minutes of one core, 3.7 s a clock, and at fast_hot 12.3 minutes.
