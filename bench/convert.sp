@@ -11,7 +11,7 @@ rinp inp_src inp 50
 rinn inn_src inn 50
 
 vtest test_a 0 0
-.model sclk_source d_source(input_file="$ROOT/bench/sclk_idle.txt")
+vsclk sclk_a 0 0
 
 * the input as a node, for the measurement
 vfullscale fullscale 0 {dc_fs}

@@ -18,7 +18,7 @@ rinp in_src inp 50
 rinn in_src inn 50
 
 vtest test_a 0 0
-.model sclk_source d_source(input_file="$ROOT/bench/sclk_idle.txt")
+vsclk sclk_a 0 0
 
 * code +1 held on both dacs, one window each from the bench
 vt2 tb2_src 0 0

@@ -9,10 +9,12 @@ aclk20 clk_control clk20 clock20
 ain [rst_n_a calen_a rctrim0_a rctrim1_a rctrim2_a rctrim3_a rctrim4_a rctrim5_a test_a t0 t1 t2 cal] [rst_n calen rctrim0 rctrim1 rctrim2 rctrim3 rctrim4 rctrim5 test t0_d t1_d t2_d cal_d] bridge_in
 .model bridge_in adc_bridge in_low={0.45*dvdd} in_high={0.55*dvdd} rise_delay=10p fall_delay=10p
 
-* the shift clock is a digital source from the bench's own file: this bridge puts out
-* an unknown level between its thresholds, and verilog takes both 0 to x and x to 1
-* as a rising edge, so a bridged clock edge would clock the logic twice
-asclk [sclk] sclk_source
+* the shift clock crosses a bridge with a single threshold: with two, the bridge puts
+* out an unknown level between them, and verilog takes both 0 to x and x to 1 as a
+* rising edge, so the logic would see each edge twice. A digital source file is no
+* way round it, because a transient operating point spends its events before t = 0
+asclk [sclk_a] [sclk] bridge_clock
+.model bridge_clock adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=10p fall_delay=10p
 
 * the wrapper's second output vector carries the tracking outputs, since the
 * icarus shim takes at most 32 bits a port

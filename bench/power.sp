@@ -7,7 +7,7 @@ rinp in_src inp 50
 vinn inn_src 0 0.30
 rinn inn_src inn 50
 vtest test_a 0 0
-.model sclk_source d_source(input_file="$ROOT/bench/sclk_idle.txt")
+vsclk sclk_a 0 0
 
 .tran 50p 2.2u 0 500p
 .control

@@ -9,13 +9,11 @@ rinp in_src inp 50
 rinn in_src inn 50
 
 * test asserted from the start, so the logic goes from its calibration straight
-* into the test, then 27 shift clocks at 100 MHz
+* into the test, then shift clocks at 100 MHz; edges past the 27th leave the last bit
 vtest test_a 0 {dvdd}
-.model sclk_source d_source(input_file="$ROOT/bench/sclk_shift.txt")
-
-* the shift clock as seen at its pin, for the measurement
-asclk_pin [sclk] [sclk_pin] bridge_out
-csclk_pin sclk_pin 0 100f
+vsclk sclk_src 0 pulse(0 {dvdd} {sclk_start-50p} 100p 100p {5n-100p} 10n)
+rsclk sclk_src sclk_a 50
+csclk sclk_a 0 100f
 
 * the shift start as a node, for the measurement
 vshift shift 0 {sclk_start}
@@ -24,11 +22,11 @@ rshift shift 0 1meg
 .tran 50p {sclk_start + 280n} 0 500p
 .control
 set num_threads=1
-save v(shift) v(tdone) v(sdo) v(irst) v(sclk_pin)
+save v(shift) v(tdone) v(sdo) v(irst) v(sclk_a)
 run
 meas tran shift_start find v(shift) at=0
 meas tran done_at when v(tdone)=0.6 rise=1
-meas tran first_shift when v(sclk_pin)=0.6 rise=1
+meas tran first_shift when v(sclk_a)=0.6 rise=1
 if abs(first_shift - shift_start) gt 1n
   echo "Error: the shift clock did not start at shift_start"
 end

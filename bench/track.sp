@@ -12,7 +12,7 @@ rinp inp_src inp 50
 rinn inn_src inn 50
 
 vtest test_a 0 0
-.model sclk_source d_source(input_file="$ROOT/bench/sclk_idle.txt")
+vsclk sclk_a 0 0
 
 * input and window start as nodes, for the measurement
 vfullscale fullscale 0 {dc_fs}
