@@ -185,8 +185,8 @@ with fast passives and the reverse).
      - The model's gain and offset terms are to be right within 0.2 % FS.
      - listed in ``signoff/pending`` until the model exists
    * - C1
-     - Input-referred noise reaches 81.7 uV at slow transistors and slow passives at 1.08 V and 100 C,
-       and 81.0 uV at fast transistors with slow passives at 100 C.
+     - Input-referred noise reaches 81.5 uV at slow transistors and slow passives at 1.08 V and 100 C,
+       and 80.9 uV at fast transistors with slow passives at 100 C.
      - the project's noise row at crossed corners
      - Not mended yet.
      - ``signoff/pending`` (cross_noise)
@@ -207,3 +207,16 @@ with fast passives and the reverse).
      - thresholds at crossed corners
      - OTAs mended; thresholds not mended yet.
      - ``make cross``; ``signoff/pending`` (cross_quantizer)
+   * - C5
+     - The open-loop impulse bench finds no operating point at sf, 1.08 V and 100 C, and its transient
+       fallback fails; the other six crossings give 0.44 to 5.46 % of peak.
+     - ``loop_filter`` at a crossed corner
+     - Not mended yet.
+     - ``make cross``; ``signoff/pending`` (cross_loop_filter)
+   * - C6
+     - Calibration lands on code 60 at ff, 1.32 V and 0 C with fast passives, above the code 56 of the
+       OTA stability benches' light-load case.
+     - stability coverage
+     - Not mended yet.
+     - ``signoff/pending`` (cross_code_range)
+

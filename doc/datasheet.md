@@ -5,8 +5,9 @@ converts a differential input of up to 1 Vppd into a 2-bit code at 32 MHz. The l
 of two active-RC integrators with return-to-zero feedback from two current-steering DACs. DAC1 drives
 the first summing node from 0.10T to 0.75T and DAC2 the second from 0.10T to 0.85T. R2 and DAC2's unit
 current are fitted by least squares, so that the loop answers one DAC pulse with the samples 2, 3 and 4
-of the prototype NTF (1 - z^-1)^2. The integrator capacitors are 6-bit banks, and their code is found
-after every reset by charging a replica bank with a copy of the reference current.
+of the prototype NTF (1 - z^-1)^2. The integrator capacitors are 6-bit banks whose code is found after
+reset by charging a replica bank with a copy of the reference current, and then tracked while the
+modulator converts.
 
 ![loop-filter impulse](impulse_response.png)
 
@@ -20,12 +21,12 @@ after every reset by charging a replica bank with a copy of the reference curren
 | VREF | in | 0.60 V reference |
 | CLK20 | in | 640 MHz clock, used by the logic only |
 | RST_N | in | active-low reset |
-| CALEN | in | high: calibrate after reset; low: use RCTRIM |
+| CALEN | in | high: calibrate after reset and track; low: use RCTRIM |
 | RCTRIM[5:0] | in | capacitor code when CALEN is low (32 is nominal) |
 | TEST | in | starts the production test |
 | SCLK | in | shift clock of the test result |
 | DOUT[1:0], DCLK | out | code in offset binary (00, 01, 10, 11 for -3, -1, +1, +3), valid at the rising edge of DCLK |
-| SDO, PASS, TDONE | out | test sums, verdict and calibrated code |
+| SDO, PASS, TDONE | out | test sums, verdict and the integrators' code |
 
 The code is the count of thermometer ones from three comparators with thresholds at -120, 0 and
 +120 mV at the second integrator output. A mean code of +3 is +1 FS, so the mean code is
@@ -37,45 +38,84 @@ CLK20 is divided by 20 in a Johnson counter. Only the counter and the phase regi
 
 | Phase | High from | To | Use |
 |---|---|---|---|
-| CKQ | 0 | 0.50T | comparators decide on the rising edge |
+| CKQ | 0 | 0.50T | quantizer comparators decide on the rising edge |
 | W1 | 0.10T | 0.75T | DAC1 window |
 | W2 | 0.10T | 0.85T | DAC2 window |
-| CHG | 0.05T | 0.85T | replica charge, in search clocks only |
-| CRST | 0.05T | 0.85T | replica reset, in the clock before each charge |
+| CRST | 0.05T | 0.85T | replica reset, in the period before each charge |
+| CHG | 0.05T | 0.85T | replica charge (16 CLK20 periods) |
+| CKC | 0 | 0.50T | calibration comparator, only in the period after a charge |
 | DCLK | 0.50T | T | output register and the logic at 32 MHz |
 
-After RST_N rises, the integrators stay in reset while the search runs, two clocks a bit (reset with the
-new trial code, then charge with the code held), then two more clocks. The 16 settling clocks of every
-test are counted from the release of IRST.
+The integrators' code reaches the banks as two lines a bit, connect and park, which change only at
+ticks 18 and 19 of the 20 in a period, outside both DAC windows. A unit that changes over is open
+for the one tick between them.
 
-## Production test
+## Modes
 
-With TEST high the logic connects the divider taps at +0.4 FS, resets the integrators, waits 16 clocks
-and sums 128 codes. It then does the same at -0.4 FS. Each sum must lie within 154 +- 9 (2.5 % FS of
-128 x 3). SDO then shifts out SUM_P and SUM_N (10-bit two's complement, MSB first), PASS and the
-calibrated code on the rising edges of SCLK, and TDONE is high.
+**Calibration.** After RST_N rises with CALEN high, the integrators stay in reset while a binary
+search runs on the replica's own code, two clocks a bit (reset with the new trial code, then charge
+with the code held). The search ends on the largest code whose replica charge falls short of 25 ns,
+and the integrators take the next code up. The 16 settling clocks of every test are counted from the
+release of IRST.
+
+**Tracking.** While the modulator converts with CALEN high, a check tries the integrators' code c and
+then c - 1 on the replica. When c falls short of 25 ns the vote is c + 1, and when c - 1 already
+reaches it the vote is c - 1. The integrators move one step after two agreeing checks in a row. One
+check runs every 64 clocks, and every 4 clocks after CALEN rises until two checks in a row leave the
+code where it is. Every capacitor unit out of use hangs between its integrator output and a park
+level at the summing node's common mode (0.30 V and 0.60 V), so a move carries no charge into or out
+of the integral.
+
+**Override.** With CALEN low, RCTRIM[5:0] sets the code and the replica stays idle. CALEN rising while
+the modulator converts starts tracking from the present code.
+
+**Production test.** With TEST high the logic connects the divider taps at +0.4 FS, resets the
+integrators, waits 16 clocks and sums 128 codes. It then does the same at -0.4 FS. Each sum must lie
+within 154 +- 9 (2.5 % FS of 128 x 3). SDO then shifts out SUM_P and SUM_N (10-bit two's complement,
+MSB first), PASS and the integrators' code on the rising edges of SCLK, and TDONE is high.
+
+## Resistors
+
+Every resistor is rsil except these, which are rppd:
+
+| Resistor | Value | Reason |
+|---|---|---|
+| OTA1 and OTA2 common-mode sense | 150 kOhm a side | 10 mm of rsil at 0.5 um width |
+| input mux divider | about 12 kOhm in three segments | the specification names an rppd divider |
 
 ## Performance
 
-The results table of the README gives every figure at tt, slow_cold and fast_hot, from simulations of
-the schematic. In short, the mean of 128 codes is within 0.63 % FS of a DC input at tt and within
-1.15 % FS at every corner, and the loop-filter samples are within 0.53 % of peak of the prototype once
-calibrated. The search finds code 32 at tt, 23 at slow_cold and 35 at fast_hot. Power at 1.2 V and
-27 C is 2.46 mW, of which 1.01 mW is logic.
+Every figure is from the schematic, simulated in the CI run of this revision (`signoff run
+signoff/gavia.toml`) at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot
+(ff, 1.32 V, 100 C, fast passives). The README's results table gives each row with its limit. The
+resolution figures wait for the error-and-noise model, and no layout is drawn yet.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.63 / 0 / 0.63 | 0.10 / 0 / 0.63 | 1.15 / 0 / 1.15 |
+| largest integrator output in that test (V differential) | 0.32 | 0.31 | 0.33 |
+| loop-filter samples against 2, 3, 4 (% of peak) | 0.04 | 2.16 | 0.69 |
+| calibrated capacitor code | 32 | 24 | 35 |
+| input-referred noise in 1 kHz to 500 kHz (uV rms, .noise estimate) | 66.3 | 67.0 | 71.0 |
+| DAC1 even-order error over 16 samples (% of a unit) | -0.07 to +0.09 | -0.10 to +0.16 | -0.07 to +0.10 |
+| first-integrator PSRR at 300 kHz, worst of 16 samples (dB) | 82.6 | 79.8 | 79.2 |
+| production test sums at +0.4 / -0.4 FS, PASS | 152 / -150, 1 | 152 / -152, 1 | 152 / -150, 1 |
+
+Power at 1.2 V and 27 C is 2.85 mW: 1.86 mW of analog supply from the transient at 0 FS and 0.99 mW
+of logic from OpenSTA on the synthesised netlist with gate-level activity.
 
 | Block | Supply current at tt |
 |---|---|
-| OTA1 | 589 uA |
-| OTA2 | 466 uA |
-| reference cell | 41 uA |
-| quantizer (three comparators and the threshold string) | 43 uA |
-| calibration cell | 35 uA |
-| DAC1, DAC2 | about 24 uA, 17 uA |
+| OTA1 | 689 uA |
+| OTA2 | 591 uA |
+| quantizer (three comparators and the threshold string) | 62 uA |
+| bank drive (park levels) | 20 uA |
 
-These block currents come from the block benches at tt, simulated on the schematic. They are not a
+The block currents come from the block benches at tt, simulated on the schematic. They are not a
 breakdown of the whole-chip power run.
 
 ## Not yet characterised
 
 See `signoff/pending` for every figure that is not met or not built. The error-and-noise model, the
-drawn core, its extraction and the area are not done yet.
+drawn core, its extraction and the area are not done yet, and several block rows miss at crossed
+corners outside the locked set.

@@ -68,4 +68,4 @@ The first circuit took 4.7 s of one core per whole-circuit clock at tt with 617 
 | production test with TEST high from the start and the result shifted at 100 MHz | 0 | prodtest, 10.2 us in place of 10.8 us |
 | TMAX given in `.tran` in every deck | 0 | the two block decks that lacked it now take about a third of their time |
 
-The whole circuit has 535 MOS after these changes and the larger comparators, OTAs and DAC1 of this revision. A conversion at tt (5.2 us, 166 clocks) took 10.2 minutes of one core, 3.7 s a clock, and at fast_hot 12.3 minutes.
+The whole circuit has 535 MOS after these changes and the larger comparators, OTAs and DAC1 of this revision. Single conversions run before the last changes to the comparators, OTA2 and the calibration cell took 10.2 minutes of one core at tt (5.2 us, 166 clocks, 3.7 s a clock) and 12.3 minutes at fast_hot. The CI run of the final revision took 214 CPU-minutes in all.

@@ -33,3 +33,13 @@ The copy now drives the PMOS steering switches directly. With the gate at AVSS t
 With the reference cell in the testbench the middle tap sat at 0.591 V and the outer thresholds at +-114.6 mV.
 The reference cell's Rref includes a replica of the input switch, so Iref is about 1.5 % below 0.6 V / 20 kOhm, and the threshold pair then ran 9 mV under the signal pair with less gm.
 The string now contains the same switch replica at its 0.30 V point, so the resistance below the middle tap copies Rref. The middle tap is at 0.596 V and the thresholds at +-117 mV at tt.
+
+## Comparator offset over mismatch
+Sixteen mismatch samples of the first quantizer at tt, slow_cold and fast_hot put the thresholds up to 41 mV from their nominal values (quantizer bench, schematic), with a sigma near 10 mV.
+A discrete-time run of the prototype loop gives 68.9 dB at -3 dBFS with exact thresholds, and loses up to 1.6 dB with threshold errors of 0.35 of a unit in sigma and up to 4.7 dB with 0.7.
+The comparator's input pairs are now 12 um by 1 um and its latch 4 um by 0.3 um, and the offset bench (a 1 mV-a-clock ramp on an 8 ns clock) gives a sigma of 4.8 mV and a worst sample of 8.5 mV over 16 samples at tt, against the 15 mV of the row.
+The decision takes 1.35 ns at slow_cold for 1 mV of overdrive with the tail switch doubled, and the kickback on the second integrator's output is larger (about 17 to 28 mV in the comparator bench). The impulse response shows it as spikes at each clock edge, after the decision.
+
+## Signal common mode at the thresholds
+The second integrator's output common mode sat 41 mV under VREF in a whole-circuit run at tt (0.559 V), because OTA2's common-mode loop carried only a third of the load current and the fixed share missed its ratio.
+With nearly all of the load under the loop, the OTA2 bench puts the output common mode within 0.5 mV of 0.60 V at every locked and crossed corner, and a whole-circuit run at tt (0.3 FS, 2.2 us, schematic) averaged 0.6004 V. The quantizer bench therefore keeps its signal at 0.60 V.
