@@ -16,7 +16,7 @@ The smallest deck that shows it is `tests/cases/bridged_clock.sp` with the count
 | the source alone into the bridge, 1 ns step | 0 | 0 | 10 | 10 |
 | the source through 1 kOhm and 10 fF, 10 ps step, no clamp | 0 | 20 of 20 | 20 | 10 |
 
-The last run has no rejected step and still counts every edge twice. A clock that enters the logic through a bridge therefore needs a bridge with a single threshold (in_low equal to in_high, for example 0.5 of DVDD), or a digital source as now. The inputs that the logic samples (the thermometer code, CAL, TEST, CALEN and RCTRIM) are not affected. A rising RST_N passes 0 to x to 1, which is no negedge, so it does not reset the logic again.
+The last run has no rejected step and still counts every edge twice. A clock that enters the logic through a bridge therefore needs a bridge with a single threshold (in_low equal to in_high, for example 0.5 of DVDD). A digital source is no safe way round it, because a transient operating point consumes its events before t = 0 (see the integration notes), so the whole-circuit decks now use the single-threshold bridge. The inputs that the logic samples (the thermometer code, CAL, TEST, CALEN and RCTRIM) are not affected. A rising RST_N passes 0 to x to 1, which is no negedge, so it does not reset the logic again.
 
 ## Ports wider than 32 bits
 The Icarus shim of d_cosim keeps each port's value in one 32-bit word with its unknown mask. A 33-bit output vector made ngspice stop progressing at the first time step, because the shim's output loop never ends on it. Every port of a cosimulated module must therefore stay within 32 bits, and the logic's wrapper has two output vectors.

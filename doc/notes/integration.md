@@ -37,8 +37,14 @@ A d_cosim model whose sim_args holds an absolute path loaded no logic (0 ports) 
 ## Shift clock through a bridge was counted twice
 The first production-test runs decoded sums of 77 and 320 and a code of 0 from SDO, although the logic testbench had passed the same shift register.
 SCLK was a PULSE source into an adc_bridge. The bridge puts out an unknown level while its input lies between its two thresholds, and Verilog takes both 0 to x and x to 1 as a rising edge, so a slow edge clocked the shift register twice (traced with the smallest deck, see the cosimulation note). Rejected time steps are not the cause.
-SCLK is now a d_source reading its edges from a file in bench/, and the three corners decode 152/-154, 152/-154 and 150/-150 with PASS high.
+SCLK then came from a d_source reading its edges from a file, and the three corners decoded 152/-154, 152/-154 and 150/-150 with PASS high.
 The phases are not affected, because CLK20 is an XSPICE oscillator and every other bridged input is sampled.
+
+## A digital source loses its events in a transient operating point
+With TEST high from the start and the shift at 100 MHz, the production test at tt first decoded all zeros, and in a later CI run the bench at fast_hot saw no shift clock edge at all, while tt and slow_cold decoded correctly.
+A run of the logic alone with the same source file shifted correctly, and so did a short whole-circuit run whose operating point converged directly.
+The failing runs were those whose operating point came from ngspice's transient fallback, which steps a digital source's events before t = 0, so none were left for the run itself.
+SCLK is now an analog PULSE through 50 Ohm and 100 fF into an adc_bridge with a single threshold at half of DVDD, which the transient fallback cannot consume and which gives no unknown band. A short whole-circuit run at fast_hot with the logic's sums cut to 8 codes decoded its sums and code, and the CI run of this revision decodes 152/-150, 152/-152 and 152/-150 with PASS high.
 
 ## TMAX given as an option
 Two block benches gave TMAX as `.options tmax=...`, which ngspice does not take as the largest step. They ran at the 10 ps TSTEP instead (15,711 time points for five clocks of the DAC1 mismatch bench).
