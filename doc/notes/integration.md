@@ -75,3 +75,8 @@ The first circuit took 4.7 s of one core per whole-circuit clock at tt with 617 
 | TMAX given in `.tran` in every deck | 0 | the two block decks that lacked it now take about a third of their time |
 
 The whole circuit has 535 MOS after these changes and the larger comparators, OTAs and DAC1 of this revision. Single conversions run before the last changes to the comparators, OTA2 and the calibration cell took 10.2 minutes of one core at tt (5.2 us, 166 clocks, 3.7 s a clock) and 12.3 minutes at fast_hot. The CI run of the final revision took 214 CPU-minutes in all.
+
+## Calibration comparator kicked its own reference
+With the larger comparators and the calibration comparator's three VREF inputs moved onto a local 1 pF node behind 10 kOhm, the search landed on code 34 at tt and 37 at fast_hot (impulse bench, schematic), 3.9 % of peak at tt.
+Three gates kicked the local node and one the 1.2 pF replica plate, so the local node fell further at each decision and the replica seemed to pass VREF early.
+The local node is now 4 pF behind 5 kOhm, about three times the plate, so both inputs move alike. The replica bank was then trimmed from 1.21 to 1.18 pF for the extra gate on its plate, and the search lands on 32, 24 and 35 at tt, slow_cold and fast_hot.
