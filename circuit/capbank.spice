@@ -18,19 +18,21 @@ xc4 TOP n4 cap_cmim w={side(cnom/4)} l={side(cnom/4)}
 xc5 TOP n5 cap_cmim w={side(cnom/2)} l={side(cnom/2)}
 
 * connect gates, width follows the unit so that every unit has the same rc
-* l=0.5u beats both 0.13u and 1u on resistance at 0.6 V at slow_cold
-xnc0 n0 C0 BOT AVSS sg13_lv_nmos w={max(scale*0.625u,0.3u)} l=0.5u ng=1
-xpc0 n0 CB0 BOT AVDD sg13_lv_pmos w={max(scale*1.25u,0.3u)} l=0.5u ng=1
-xnc1 n1 C1 BOT AVSS sg13_lv_nmos w={max(scale*1.25u,0.3u)} l=0.5u ng=1
-xpc1 n1 CB1 BOT AVDD sg13_lv_pmos w={max(scale*2.5u,0.3u)} l=0.5u ng=1
-xnc2 n2 C2 BOT AVSS sg13_lv_nmos w={max(scale*2.5u,0.3u)} l=0.5u ng=1
-xpc2 n2 CB2 BOT AVDD sg13_lv_pmos w={max(scale*5u,0.3u)} l=0.5u ng=1
-xnc3 n3 C3 BOT AVSS sg13_lv_nmos w={scale*5u} l=0.5u ng=1
-xpc3 n3 CB3 BOT AVDD sg13_lv_pmos w={scale*10u} l=0.5u ng=2
-xnc4 n4 C4 BOT AVSS sg13_lv_nmos w={scale*10u} l=0.5u ng=2
-xpc4 n4 CB4 BOT AVDD sg13_lv_pmos w={scale*20u} l=0.5u ng=4
-xnc5 n5 C5 BOT AVSS sg13_lv_nmos w={scale*20u} l=0.5u ng=4
-xpc5 n5 CB5 BOT AVDD sg13_lv_pmos w={scale*40u} l=0.5u ng=8
+* l=0.5u beats both 0.13u and 1u on resistance at 0.6 V at slow_cold; twice the
+* first bank's width per unit of capacitance, because at 0.6 V the nmos half barely
+* conducts at slow_cold and the series rc would show as a short against the replica
+xnc0 n0 C0 BOT AVSS sg13_lv_nmos w={max(scale*1.25u,0.3u)} l=0.5u ng=1
+xpc0 n0 CB0 BOT AVDD sg13_lv_pmos w={max(scale*2.5u,0.3u)} l=0.5u ng=1
+xnc1 n1 C1 BOT AVSS sg13_lv_nmos w={max(scale*2.5u,0.3u)} l=0.5u ng=1
+xpc1 n1 CB1 BOT AVDD sg13_lv_pmos w={max(scale*5u,0.3u)} l=0.5u ng=1
+xnc2 n2 C2 BOT AVSS sg13_lv_nmos w={scale*5u} l=0.5u ng=1
+xpc2 n2 CB2 BOT AVDD sg13_lv_pmos w={scale*10u} l=0.5u ng=2
+xnc3 n3 C3 BOT AVSS sg13_lv_nmos w={scale*10u} l=0.5u ng=2
+xpc3 n3 CB3 BOT AVDD sg13_lv_pmos w={scale*20u} l=0.5u ng=4
+xnc4 n4 C4 BOT AVSS sg13_lv_nmos w={scale*20u} l=0.5u ng=4
+xpc4 n4 CB4 BOT AVDD sg13_lv_pmos w={scale*40u} l=0.5u ng=8
+xnc5 n5 C5 BOT AVSS sg13_lv_nmos w={scale*40u} l=0.5u ng=8
+xpc5 n5 CB5 BOT AVDD sg13_lv_pmos w={scale*80u} l=0.5u ng=16
 
 * park gates, weak on purpose: each parked unit sees a few ns of rc to its park level,
 * so above about 30 MHz it loads the ota output as a resistor, not as a capacitor
