@@ -28,7 +28,8 @@ vacn acn 0 dc 0 ac -0.5
 
 * integrating capacitors at two codes: 8, below the lowest code that calibration
 * reaches (tau 1.54, code 10), where the units out of use load the output most,
-* and 56, above the highest (tau 0.71, code 58), where the feedback factor is
+* and 60, the highest that calibration reaches at any crossing of the corners
+* (ff, 1.32 V, 0 C, fast passives), where the feedback factor is
 * largest and the output load lightest; the figures are the worse of the two
 vhi hi 0 {vdd}
 rhi hi ph 1k
@@ -37,9 +38,9 @@ vupc upc 0 0
 rupc upc up 1k
 vupp upp 0 {vdd}
 rupp upp uq 1k
-xdrive lo lo lo ph up up ph ph ph lo uq uq cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 vbp avdd 0 bankdrive
-xcp on sp park1 lo lo lo ph up up ph ph ph lo uq uq 0 capbank_n cnom=4.7p
-xcn op sn park1 lo lo lo ph up up ph ph ph lo uq uq 0 capbank_n cnom=4.7p
+xdrive lo lo up ph up up ph ph uq lo uq uq cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 vbp avdd 0 bankdrive
+xcp on sp park1 lo lo up ph up up ph ph uq lo uq uq 0 capbank_n cnom=4.7p
+xcn op sn park1 lo lo up ph up up ph ph uq lo uq uq 0 capbank_n cnom=4.7p
 
 * summing nodes: r1 from the input, with estimates for the input switch,
 * dac1 drains, reset switch, wiring and the ota gates left behind by the break
@@ -74,8 +75,8 @@ set worst_ugb = 1e6
 set worst_pm = 1e6
 set worst_cmfb_pm = 1e6
 set worst_cmfb_ugb = 1e6
-foreach code 8 56
-if $code = 56
+foreach code 8 60
+if $code = 60
   alter @vupc[dc] = $logic_high
   alter @vupp[dc] = 0
 end
