@@ -17,7 +17,8 @@ vsclk sclk_a 0 0
 vfullscale fullscale 0 {dc_fs}
 rfullscale fullscale 0 1meg
 
-.tran 50p 5.2u 0 500p
+* the last code is read 144.25 periods after the release at 0.571 us
+.tran 50p 5.11u 0 500p
 .control
 set num_threads=1
 save v(fullscale) v(irst) v(dout1) v(dout0) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)

@@ -1,7 +1,8 @@
 prodtest: production test at both divider taps, result shifted out on sdo
 .include whole_chip.spice
 
-.param sclk_start = 9.95u
+* tdone rises at 9.76 us at every locked corner
+.param sclk_start = 9.80u
 
 * signal inputs idle at the common mode
 vin in_src 0 0.30

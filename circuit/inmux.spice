@@ -43,13 +43,14 @@ xsnn tn straight SN AVSS sg13_lv_nmos w=13u l=0.5u ng=1
 xspn tp cross SN AVSS sg13_lv_nmos w=13u l=0.5u ng=1
 xsnp tn cross SP AVSS sg13_lv_nmos w=13u l=0.5u ng=1
 
-* ladder, taps at 2/3 and 1/3 of VREF, rsil like the tap pair that loads it, so
-* that the loading ratio holds over temperature and the passive corners
-* The middle segment is 5 % longer because the tap pair loads it with about 40 kOhm,
-* and the bottom segment is short by the enable switch resistance.
-xlt VREF tapp AVSS rsil w=1u l=290.3u b=0
-xlm tapp tapn AVSS rsil w=1u l=306.1u b=0
-xlb tapn lb AVSS rsil w=1u l=287.4u b=0
-xlen lb enable AVSS AVSS sg13_lv_nmos w=20u l=0.13u ng=4
+* ladder, taps at 2/3 and 1/3 of VREF
+* The middle segment is longer because the tap pair loads it with about 40 kOhm,
+* and the bottom segment is short by the enable switch resistance. Segments of
+* 1 kOhm keep that loading at 2.5 %, so that the rppd ladder and the rsil tap pair
+* can drift apart over temperature and the passive corners.
+xlt VREF tapp AVSS rppd w=4u l=15.16u
+xlm tapp tapn AVSS rppd w=4u l=15.54u
+xlb tapn lb AVSS rppd w=4u l=14.86u
+xlen lb enable AVSS AVSS sg13_lv_nmos w=40u l=0.13u ng=8
 
 .ends
