@@ -193,8 +193,10 @@ with fast passives and the reverse).
    * - C2
      - Tap loading reaches -0.33 % FS with slow transistors and fast passives at 0 C.
      - the project's tap rows at crossed corners
-     - Not mended yet.
-     - ``signoff/pending`` (cross_tap_loading)
+     - The rppd ladder at half its resistance (1 kOhm segments), so the rsil tap pair loads it by
+       2.5 % and their drift apart moves the taps half as much. The inmux bench then reads -0.13 to
+       +0.18 % FS at the seven crossings.
+     - ``tap_loading``; ``make cross``
    * - C3
      - DAC2's drains move 72 mV between windows with slow transistors and fast passives at 0 C.
      - the project's return row at crossed corners
@@ -211,12 +213,13 @@ with fast passives and the reverse).
      - The open-loop impulse bench finds no operating point at sf, 1.08 V and 100 C, and its transient
        fallback fails; the other six crossings give 0.44 to 5.46 % of peak.
      - ``loop_filter`` at a crossed corner
-     - Not mended yet.
-     - ``make cross``; ``signoff/pending`` (cross_loop_filter)
+     - With the second bank's wider switches and the new ladder the operating point is found by gmin
+       stepping there, and the bench reads 3.83 % of peak (code 20).
+     - ``make cross``
    * - C6
      - Calibration lands on code 60 at ff, 1.32 V and 0 C with fast passives, above the code 56 of the
        OTA stability benches' light-load case.
      - stability coverage
-     - Not mended yet.
-     - ``signoff/pending`` (cross_code_range)
+     - The OTA stability benches take codes 8 and 60.
+     - ``ota1_*`` and ``ota2_*`` rows
 
