@@ -80,3 +80,7 @@ The whole circuit has 535 MOS after these changes and the larger comparators, OT
 With the larger comparators and the calibration comparator's three VREF inputs moved onto a local 1 pF node behind 10 kOhm, the search landed on code 34 at tt and 37 at fast_hot (impulse bench, schematic), 3.9 % of peak at tt.
 Three gates kicked the local node and one the 1.2 pF replica plate, so the local node fell further at each decision and the replica seemed to pass VREF early.
 The local node is now 4 pF behind 5 kOhm, about three times the plate, so both inputs move alike. The replica bank was then trimmed from 1.21 to 1.18 pF for the extra gate on its plate, and the search lands on 32, 24 and 35 at tt, slow_cold and fast_hot.
+
+## Operating points through the transient fallback
+At some corners the whole-circuit operating point fails gmin and source stepping and ngspice falls back to a transient operating point (its default of 10 us in steps of 100 ns, sources held at their t = 0 values and supplies not ramped). The slowest analog nodes (the calibration comparator's filtered reference at about 20 ns, the park levels at a few ns) settle well within that time, and the logic is held in reset because RST_N is low at t = 0. The comparators' latches may start undecided, but they are clocked 18 times before the integrators are released.
+In the CI run of aef77f6 the fallback was taken by the conversion at fast_hot with 0 FS, the impulse bench at tt (both levels of CALEN) and the production test at fast_hot. Their figures match those of the runs that converged directly (0 % FS at 0 FS, sums 152/-150 with PASS), so the fallback is kept and needs no start state of its own.
