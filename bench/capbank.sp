@@ -31,9 +31,9 @@ x1c top b1c park1 d1 d1 d1 d1 d1 d1 lo lo lo lo lo lo 0 capbank_n cnom=4.7p
 v2a b2a 0 0.6
 v2b b2b 0 0.6
 v2c b2c 0 0.6
-x2a top b2a park2 lo lo lo lo lo lo cz0 cz1 cz2 cz3 cz4 cz5 d1 d1 d1 d1 d1 d1 pz0 pz1 pz2 pz3 pz4 pz5 avdd 0 capbank cnom=2p
-x2b top b2b park2 lo lo lo lo lo d1 ch0 ch1 ch2 ch3 ch4 ch5 d1 d1 d1 d1 d1 lo ph0 ph1 ph2 ph3 ph4 ph5 avdd 0 capbank cnom=2p
-x2c top b2c park2 d1 d1 d1 d1 d1 d1 cf0 cf1 cf2 cf3 cf4 cf5 lo lo lo lo lo lo pf0 pf1 pf2 pf3 pf4 pf5 avdd 0 capbank cnom=2p
+x2a top b2a park2 lo lo lo lo lo lo cz0 cz1 cz2 cz3 cz4 cz5 pz0 pz1 pz2 pz3 pz4 pz5 avdd 0 capbank cnom=2p
+x2b top b2b park2 lo lo lo lo lo d1 ch0 ch1 ch2 ch3 ch4 ch5 ph0 ph1 ph2 ph3 ph4 ph5 avdd 0 capbank cnom=2p
+x2c top b2c park2 d1 d1 d1 d1 d1 d1 cf0 cf1 cf2 cf3 cf4 cf5 pf0 pf1 pf2 pf3 pf4 pf5 avdd 0 capbank cnom=2p
 
 * calibration replica, 1.18 pF at 0 V, park lines low as in the product
 v3a b3a 0 0
@@ -47,6 +47,9 @@ x3c top b3c 0 d1 d1 d1 d1 d1 d1 0 0 0 0 0 0 0 capbank_n cnom=1.18p
 vpa ppa 0 0.3
 x4a top n4a ppa lo lo lo lo lo lo d1 d1 d1 d1 d1 d1 0 capbank_n cnom=4.7p
 v4a n4a 0 0.3
+vpb ppb 0 0.6
+x5a top n5a ppb lo lo lo lo lo lo d1 d1 d1 d1 d1 d1 lo lo lo lo lo lo avdd 0 capbank cnom=2p
+v5a n5a 0 0.6
 
 .control
 set num_threads=1
@@ -81,6 +84,8 @@ print int1_rsw5_ohm int2_rsw5_ohm rep_rsw5_ohm
 * park path time constant: the parked bank seen through its park switches
 let park_z = 1/i(vpa)
 let int1_park_ns = real(park_z)*(-1/(2*pi*100e6*imag(park_z)))*1e9
-print int1_park_ns
+let park_z2 = 1/i(vpb)
+let int2_park_ns = real(park_z2)*(-1/(2*pi*100e6*imag(park_z2)))*1e9
+print int1_park_ns int2_park_ns
 .endc
 .end

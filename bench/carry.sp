@@ -44,7 +44,7 @@ rp5 p5_src p5 1k
 xdrive cl cl cl cl cl c5 pl pl pl pl pl p5 cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 vbp avdd 0 bankdrive
 xint1 s1p s1n o1p_1 o1n_1 vref vbp irst cl cl cl cl cl c5 pl pl pl pl pl p5 park1 avdd 0 integrator1
 xint2 o1p o1n s2p s2n o2p o2n vref vbp irst cl cl cl cl cl c5
-+ cb0 cb1 cb2 cb3 cb4 cb5 pl pl pl pl pl p5 pb0 pb1 pb2 pb3 pb4 pb5 park2 avdd 0 integrator2
++ cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park2 avdd 0 integrator2
 
 * loads: r2 and the second summing node after the first, three comparator gates after the second
 xr2p o1p_1 l2p 0 rsil w=1u l=207.2u b=9

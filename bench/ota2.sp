@@ -37,8 +37,8 @@ rupc upc up 1k
 vupp upp 0 {vdd}
 rupp upp uq 1k
 xdrive lo lo up ph up up ph ph uq lo uq uq cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 vbp avdd 0 bankdrive
-xcp on sp park2 lo lo up ph up up cb0 cb1 cb2 cb3 cb4 cb5 ph ph uq lo uq uq pb0 pb1 pb2 pb3 pb4 pb5 avdd 0 capbank cnom=2p
-xcn op sn park2 lo lo up ph up up cb0 cb1 cb2 cb3 cb4 cb5 ph ph uq lo uq uq pb0 pb1 pb2 pb3 pb4 pb5 avdd 0 capbank cnom=2p
+xcp on sp park2 lo lo up ph up up cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 avdd 0 capbank cnom=2p
+xcn op sn park2 lo lo up ph up up cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 avdd 0 capbank cnom=2p
 
 * summing nodes: r2 from the first integrator output, taken as a 0.60 V source,
 * with estimates for the dac2 drains, reset switch, wiring and the ota gates

@@ -1,5 +1,5 @@
 .subckt capbank TOP BOT PARK C0 C1 C2 C3 C4 C5 CB0 CB1 CB2 CB3 CB4 CB5
-+ P0 P1 P2 P3 P4 P5 PB0 PB1 PB2 PB3 PB4 PB5 AVDD AVSS params: cnom=1p
++ PB0 PB1 PB2 PB3 PB4 PB5 AVDD AVSS params: cnom=1p
 .param scale={cnom/4.7p}
 
 * square cmim side for a capacitance c, with 1.5 fF/um2 and 0.04 fF/um of edge
@@ -36,16 +36,11 @@ xpc5 n5 CB5 BOT AVDD sg13_lv_pmos w={scale*80u} l=0.5u ng=16
 
 * park gates, weak on purpose: each parked unit sees a few ns of rc to its park level,
 * so above about 30 MHz it loads the ota output as a resistor, not as a capacitor
-xnp0 n0 P0 PARK AVSS sg13_lv_nmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.046875u))} ng=1
-xpp0 n0 PB0 PARK AVDD sg13_lv_pmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.09375u))} ng=1
-xnp1 n1 P1 PARK AVSS sg13_lv_nmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.09375u))} ng=1
-xpp1 n1 PB1 PARK AVDD sg13_lv_pmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.1875u))} ng=1
-xnp2 n2 P2 PARK AVSS sg13_lv_nmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.1875u))} ng=1
-xpp2 n2 PB2 PARK AVDD sg13_lv_pmos w={max(scale*0.375u,0.3u)} l=0.5u ng=1
-xnp3 n3 P3 PARK AVSS sg13_lv_nmos w={max(scale*0.375u,0.3u)} l=0.5u ng=1
-xpp3 n3 PB3 PARK AVDD sg13_lv_pmos w={max(scale*0.75u,0.3u)} l=0.5u ng=1
-xnp4 n4 P4 PARK AVSS sg13_lv_nmos w={max(scale*0.75u,0.3u)} l=0.5u ng=1
-xpp4 n4 PB4 PARK AVDD sg13_lv_pmos w={max(scale*1.5u,0.3u)} l=0.5u ng=1
-xnp5 n5 P5 PARK AVSS sg13_lv_nmos w={max(scale*1.5u,0.3u)} l=0.5u ng=1
-xpp5 n5 PB5 PARK AVDD sg13_lv_pmos w={max(scale*3u,0.3u)} l=0.5u ng=1
+* pmos only: at 0.60 V an nmos half barely conducts at slow_cold
+xpp0 n0 PB0 PARK AVDD sg13_lv_pmos w=0.3u l={max(0.5u,0.5u*0.3u/(scale*0.5625u))} ng=1
+xpp1 n1 PB1 PARK AVDD sg13_lv_pmos w={max(scale*1.125u,0.3u)} l=0.5u ng=1
+xpp2 n2 PB2 PARK AVDD sg13_lv_pmos w={max(scale*2.25u,0.3u)} l=0.5u ng=1
+xpp3 n3 PB3 PARK AVDD sg13_lv_pmos w={scale*4.5u} l=0.5u ng=1
+xpp4 n4 PB4 PARK AVDD sg13_lv_pmos w={scale*9u} l=0.5u ng=2
+xpp5 n5 PB5 PARK AVDD sg13_lv_pmos w={scale*18u} l=0.5u ng=4
 .ends

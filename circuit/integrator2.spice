@@ -1,5 +1,5 @@
 .subckt integrator2 VIP VIN SP SN OP ON VCM VBP IRST C0 C1 C2 C3 C4 C5
-+ CB0 CB1 CB2 CB3 CB4 CB5 P0 P1 P2 P3 P4 P5 PB0 PB1 PB2 PB3 PB4 PB5 PARK AVDD AVSS params: r2_scale=1
++ CB0 CB1 CB2 CB3 CB4 CB5 PB0 PB1 PB2 PB3 PB4 PB5 PARK AVDD AVSS params: r2_scale=1
 * input resistors, 14.3 kOhm at r2_scale=1
 xr2p VIP SP AVSS rsil w=1u l={207.2u*r2_scale} b=9
 xr2n VIN SN AVSS rsil w=1u l={207.2u*r2_scale} b=9
@@ -7,8 +7,8 @@ xr2n VIN SN AVSS rsil w=1u l={207.2u*r2_scale} b=9
 xota SP SN OP ON VCM VBP rst AVDD AVSS ota2
 
 * integrating banks, summing node on the switched side
-xcp ON SP PARK C0 C1 C2 C3 C4 C5 CB0 CB1 CB2 CB3 CB4 CB5 P0 P1 P2 P3 P4 P5 PB0 PB1 PB2 PB3 PB4 PB5 AVDD AVSS capbank cnom=2p
-xcn OP SN PARK C0 C1 C2 C3 C4 C5 CB0 CB1 CB2 CB3 CB4 CB5 P0 P1 P2 P3 P4 P5 PB0 PB1 PB2 PB3 PB4 PB5 AVDD AVSS capbank cnom=2p
+xcp ON SP PARK C0 C1 C2 C3 C4 C5 CB0 CB1 CB2 CB3 CB4 CB5 PB0 PB1 PB2 PB3 PB4 PB5 AVDD AVSS capbank cnom=2p
+xcn OP SN PARK C0 C1 C2 C3 C4 C5 CB0 CB1 CB2 CB3 CB4 CB5 PB0 PB1 PB2 PB3 PB4 PB5 AVDD AVSS capbank cnom=2p
 
 * reset buffers
 xpi1 rstb IRST AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
