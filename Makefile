@@ -6,9 +6,13 @@ LOGIC = logic/gavia_phases.sv logic/gavia_control.sv logic/gavia_logic.sv
 COSIM = build/logic/gavia_cosim
 export STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all logic logic-bench logic-power test check signoff convert noise coefficients plots track cross clean
+.PHONY: all logic logic-bench logic-power layout extracted layout-pictures test check signoff convert noise coefficients plots track cross clean
 
-all: logic logic-power
+DRAWN = ota1
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: logic logic-power extracted
 
 logic: $(COSIM)
 
@@ -37,11 +41,27 @@ build/logic/power.txt: build/logic/convert_activity.vcd logic/power/power.tcl
 
 logic-power: build/logic/power.txt
 
+# the drawn core: one script draws every drawn cell
+$(DRAWN:%=build/layout/%.gds) &: layout/core.py
+	$(KLAYOUT) -r layout/core.py -rd out=build/layout
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# magic writes one device a finger; the whole-circuit benches take the fingers merged
+build/extracted/%_merged.spice: build/layout/%.gds signoff/%.toml gavia/fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m gavia.fingers build/extracted/$*.spice $@
+
+extracted: $(DRAWN:%=build/extracted/%_merged.spice)
+
+layout-pictures: layout
+	$(KLAYOUT) -r layout/core.py -rd out=build/layout -rd picture=doc/ota1_layout.png
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/gavia.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
