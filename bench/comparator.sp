@@ -1,5 +1,7 @@
 comparator delay, offset, kickback and presets
 
+.include ../circuit/quantizer.spice
+
 .param tclk=31.25n tck0=1n vcm=0.6
 .param nramp=120 vramp=15m vod=1m voff=0
 .param tramp={tck0+nramp*tclk}
@@ -7,9 +9,14 @@ comparator delay, offset, kickback and presets
 
 vdd avdd 0 {vdd}
 
-* clock through the bridge resistance, rising at tck0 + k tclk
+* clock through the bridge resistance and the quantizer's clock buffer, rising at tck0 + k tclk
 vck ck_src 0 pulse(0 {vdd} {tck0-50p} 100p 100p {tclk/2-100p} {tclk})
 rck ck_src ck 1k
+xclock ck clk avdd_clock 0 quantizer_clock
+vdd_clock avdd_clock 0 {vdd}
+
+* clock inputs of the other two comparators (26 fF each) and the wiring
+cclk clk 0 67f
 
 * differential input: a slow ramp over +-vramp, then -vod and +vod about voff,
 * then a negative decision under PSET and a positive one under PCLR
@@ -40,32 +47,32 @@ vpclr pclr_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {tb+2*tclk+20n} 0 {tb+2*tclk+20.1n}
 rpset pset_src pset 1k
 rpclr pclr_src pclr 1k
 
-xdut inp inn refp refn ck pset pclr q qb avdd 0 comparator
+xdut inp inn refp refn clk pset pclr q qb avdd 0 comparator
 
-* dac driver and logic bridge
+* dac drivers and logic bridge on Q; QB is used inside the latch only
 cq q 0 20f
-cqb qb 0 20f
-
-.tran 20p {tb+3*tclk+10n} 0 100p
+cqb qb 0 5f
 
 .control
 set num_threads=1
 save v(avdd) v(q) v(ck) v(inp) v(inp_src) i(vdd)
 
-* timing, as in the parameters above
+* timing, as in the parameters above; the second run ramps over four clocks
 let tclk = 31.25e-9
 let tck0 = 1e-9
 let vramp = 15e-3
 let tramp = tck0 + 120 * tclk
-let tb = tramp + tclk
+let tb = tck0 + 5 * tclk
 let t_before = tb - 5e-9
 let t_next = tb + tclk - 5e-9
 let t_pset = tb + 2 * tclk + 5e-9
 let t_pclr = tb + 3 * tclk + 5e-9
 let t_from = tb - tclk
 let t_to = tb + tclk
+let t_stop = tb + 3 * tclk + 10e-9
 
-run
+* the ramp alone first; the pulses need the offset it gives
+tran 20p $&tramp 0 500p
 let vhalf = v(avdd)[0] / 2
 
 * offset from the rising ramp: midway between the last low and the first high decision
@@ -76,10 +83,12 @@ let offset = -vramp + 2 * vramp * tdec / tramp
 let offset_mv = offset * 1e3
 print offset_mv
 
-* second run with the pulses centred on the offset
+* second run with the pulses centred on the offset, after a short ramp that leaves
+* the same high decisions before them
 alterparam voff = $&offset
+alterparam nramp = 4
 reset
-run
+tran 20p $&t_stop 0 100p
 let vhalf = v(avdd)[0] / 2
 
 meas tran tck1 when v(ck)=$&vhalf rise=1 td=$&t_before

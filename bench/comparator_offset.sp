@@ -1,7 +1,9 @@
 comparator offset from a slow ramp on a fast clock
 
+.include ../circuit/quantizer.spice
+
 .param tclk=8n tck0=1n vcm=0.6
-.param nramp=96 vspan=48m
+.param nramp=48 vspan=24m
 
 vdd avdd 0 {vdd}
 
@@ -10,7 +12,13 @@ vdd avdd 0 {vdd}
 vck ck_src 0 pulse(0 {vdd} {tck0-50p} 100p 100p {tclk/2-100p} {tclk})
 rck ck_src ck 1k
 
-* differential input from -vspan to +vspan over nramp clocks, 1 mV a clock
+* the quantizer's clock buffer, with the clock inputs of the other two comparators
+* (26 fF each) and the wiring
+xclock ck clk avdd 0 quantizer_clock
+cclk clk 0 67f
+
+* differential input from -vspan to +vspan over nramp clocks, 1 mV a clock; a sample
+* beyond the span reads -24.5 mV or finds no edge, and fails either way
 vdiff diff 0 pwl(0 {-vspan} {tck0} {-vspan} {tck0+nramp*tclk} {vspan})
 einp inp_src cm diff 0 0.5
 einn inn_src cm diff 0 -0.5
@@ -34,7 +42,7 @@ vpclr pclr_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 rpclr pclr_src pclr 1k
 rpset pset 0 1k
 
-xdut inp inn refp refn ck pset pclr q qb avdd 0 comparator
+xdut inp inn refp refn clk pset pclr q qb avdd 0 comparator
 cq q 0 20f
 cqb qb 0 20f
 

@@ -41,7 +41,7 @@ ct2 t2 0 20f
 ct1 t1 0 20f
 ct0 t0 0 20f
 
-.tran 20p 100n 0 100p
+.tran 20p 100n 0 500p
 
 .control
 set num_threads=1
@@ -68,10 +68,16 @@ meas tran iavg avg i(vdd) from=64.5n to=95.75n
 let supply_ua = -iavg * 1e6
 print supply_ua
 
-* bisection on the differential input at each threshold, 8 steps over +-60 mv
-* each step runs two decisions with reset released and counts the high outputs
+* bisection on the differential input at each threshold, 8 steps over +-60 mv, in one
+* run with the clock running throughout: the taps carry the kickback of every decision
+* and settle over about a clock, so thresholds taken from an operating point and two
+* decisions read up to 11 mV low. Each step sets the input 19 ns after a decision, in
+* the reset phase, lets one decision pass and reads the outputs after the next.
 set vhalf_v = "$&vhalf"
 alterparam irst_end = 0.2n
+reset
+set t_read_v = -11.25e-9
+set first_v = 1
 foreach k 1 2 3
   let nom = ($k - 2) * 0.12
   let lo = nom - 0.06
@@ -81,17 +87,27 @@ foreach k 1 2 3
   repeat 8
     let mid = ($lo_v + $hi_v) / 2
     set mid_v = "$&mid"
-    alterparam vdm = $mid_v
-    reset
-    tran 20p 37.5n 0 100p
+    alter vdiff dc = $mid_v
+    delete all
+    let t_read = $t_read_v + 62.5e-9
+    set t_read_v = "$&t_read"
+    stop when time > $t_read_v
+    if $first_v = 1
+      set first_v = 0
+      tran 20p 1.52e-6 0 500p
+    else
+      resume
+    end
     let last = length(v(t0)) - 1
+    if abs(time[last] - $t_read_v) gt 1e-9
+      echo "Error: a bisection step did not stop at its read time"
+    end
     let count = (v(t0)[last] gt $vhalf_v) + (v(t1)[last] gt $vhalf_v) + (v(t2)[last] gt $vhalf_v)
     if count ge $k
       set hi_v = $mid_v
     else
       set lo_v = $mid_v
     end
-    destroy all
   end
   let thr_mv = ($lo_v + $hi_v) / 2 * 1e3
   set thr_v = "$&thr_mv"

@@ -16,24 +16,31 @@ xc_hi tap_hi AVSS cap_cmim w=18u l=18u
 xc_mid tap_mid AVSS cap_cmim w=18u l=18u
 xc_lo tap_lo AVSS cap_cmim w=18u l=18u
 
-* reset buffer
-xirst1_p irst_n IRST AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xirst1_n irst_n IRST AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xirst2_p preset irst_n AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1
-xirst2_n preset irst_n AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
+* clock buffer shared by the three comparators
+xclock CK clk AVDD AVSS quantizer_clock
 
-* comparators at +120, 0 and -120 mv; reset presets the code to +1 (011)
-xcmp2 VP VN tap_hi tap_lo CK AVSS preset T2 t2_n AVDD AVSS comparator
-xcmp1 VP VN tap_mid tap_mid CK preset AVSS T1 t1_n AVDD AVSS comparator
-xcmp0 VP VN tap_lo tap_hi CK preset AVSS T0 t0_n AVDD AVSS comparator
+* comparators at +120, 0 and -120 mv; reset presets the code to +1 (011) straight from
+* IRST, whose bridge drives the six small preset gates
+xcmp2 VP VN tap_hi tap_lo clk AVSS IRST T2 t2_n AVDD AVSS comparator
+xcmp1 VP VN tap_mid tap_mid clk IRST AVSS T1 t1_n AVDD AVSS comparator
+xcmp0 VP VN tap_lo tap_hi clk IRST AVSS T0 t0_n AVDD AVSS comparator
 
 * wire loads
 cw_vp VP AVSS 15f
 cw_vn VN AVSS 15f
-cw_ck CK AVSS 10f
-cw_preset preset AVSS 5f
+cw_ck CK AVSS 5f
+cw_clk clk AVSS 15f
+cw_irst IRST AVSS 5f
 cw_hi tap_hi AVSS 5f
 cw_mid tap_mid AVSS 5f
 cw_lo tap_lo AVSS 5f
 
+.ends
+
+* clock buffer, also placed by the comparator testbenches
+.subckt quantizer_clock CK CLK AVDD AVSS
+xckn_p ckn CK AVDD AVDD sg13_lv_pmos w=3u l=0.13u ng=1
+xckn_n ckn CK AVSS AVSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xclk_p CLK ckn AVDD AVDD sg13_lv_pmos w=18u l=0.13u ng=6
+xclk_n CLK ckn AVSS AVSS sg13_lv_nmos w=9u l=0.13u ng=3
 .ends

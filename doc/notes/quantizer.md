@@ -43,3 +43,30 @@ The decision takes 1.35 ns at slow_cold for 1 mV of overdrive with the tail swit
 ## Signal common mode at the thresholds
 The second integrator's output common mode sat 41 mV under VREF in a whole-circuit run at tt (0.559 V), because OTA2's common-mode loop carried only a third of the load current and the fixed share missed its ratio.
 With nearly all of the load under the loop, the OTA2 bench puts the output common mode within 0.5 mV of 0.60 V at every locked and crossed corner, and a whole-circuit run at tt (0.3 FS, 2.2 us, schematic) averaged 0.6004 V. The quantizer bench therefore keeps its signal at 0.60 V.
+
+## Outer thresholds read low from an operating point
+The quantizer testbench first found each threshold by bisection, each step starting from an operating point and reading the outputs after two decisions. It gave +-108.5 mV at fast_hot and 107.6 mV at ss, 1.08 V, 0 C with fast passives, close to the 108 mV edge of the row.
+The taps see about 20 kOhm of string and 0.49 pF of decoupling, so they recover over about a clock. Every precharge kicks them up and every evaluation down, by more than 0.1 V, and in continuous clocking they sit some 45 mV above their static level when the clock rises (tap_mid 0.641 V against 0.596 V at tt, schematic). A ramp of 0.5 mV a clock on a continuously clocked quantizer put the first-circuit thresholds at +119.7 mV and -119.2 mV at fast_hot (schematic), against the 108.5 mV that the bisection gave on the same netlist.
+The testbench now runs the whole bisection in one transient with the clock running, stopping 19 ns after every second decision to set the next input (`stop when time >` and `resume`). The first circuit then reads +-119.8 mV at fast_hot (quantizer bench, schematic).
+Larger tap capacitors were tried first and overshoot. The threshold rests on the balance between the common-mode kick on the taps and on the signal pins, which carry three signal gates on 1 pF, and 22 um and 36 um squares moved the bisection figure at fast_hot to 122.5 mV and 143 mV. The tap capacitors are left at 18 um.
+
+## Latch on the precharged outputs
+The comparator's output stage is an SR latch of two and-or-invert gates driven by oa and ob, with the presets in the gates (Q = not(PCLR or oa and QB)). It replaces the set and reset gates and the NOR latch (20 MOS) with 12 MOS, and the three quantizer comparators share one clock buffer.
+With the oa-gated nmos at the output side the load on oa depended on the latch state, and the comparator testbench read an offset of +6.6 mV at tt (hysteresis that holds the previous decision). With that nmos at ground the load is the same in both states, but the oa-gated pmos still sees Q on its drain, and with 2 um it read -1.9 mV (a preference for a change of decision). At 1 um it reads -0.9 mV at tt, -0.6 mV at slow_cold and -1.6 mV at fast_hot (comparator bench, schematic), and a slow ramp shows the output alternating over about 1.7 mV around the threshold. At 0.5 um it read -0.4 mV but took 1.37 ns at slow_cold.
+In evaluation, before regeneration ends, oa and ob dip together, and near the threshold a held low output rises by up to 0.3 V for about a nanosecond at tt (0.13 V with 2 um nmos, which widened the offset spread). The output holds through precharge and the whole period, and the DAC drivers ignore T until the windows open at 0.1T.
+The comparator testbench loaded QB with 20 fF as if it drove the DACs. QB drives only the latch, so it now carries 5 fF of wiring.
+
+## Block netlists and cells
+signoff writes only the cell's own subcircuit into a run's netlist, and a second subcircuit in a cell's file was dropped. The shared clock buffer therefore lives in the quantizer file, which the comparator testbenches include.
+
+## DAC2 drain excursion
+DAC2's sink drains sat 29 mV under the summing node between windows at slow_cold, and 1 ns after a positive window closed they were still 47 mV under it (dac bench, schematic).
+The switches on the sink drains are pmos whose source is the 0.60 V summing node, so their gate drive is 0.60 V against a threshold near 0.5 V at ss and 0 C. At the close of a positive window holdp turns one switch off before firep turns the other on, and the gate edges kick the floating drain up to 0.79 V and then down to 0.52 V, from where the weak switch recovers with a time constant near 0.8 ns.
+The sink-drain switches are now 8 um wide, which gives 39.8 mV at slow_cold. At ss, 1.08 V, 0 C with fast passives the sink current is 32 % higher and the excursion is 51.9 mV, against 72.2 mV before.
+
+## DAC2 window length follows W's edge
+The drivers now make firen from a nor of T and a complement of W shared by the three cells, so no cell needs its own complement of T (12 MOS a cell and 2 shared, against 14 a cell). With a small shared inverter the unit charge rose by 0.16 % at tt: W comes through a 1 kOhm bridge, the nand gates switch above mid-supply, and a lighter load on W lengthens every window. The inverter is sized to restore W's load.
+
+## ngspice control traps
+`stop at 10n` gives "Syntax error parsing breakpoint specification"; `stop when time > 10e-9` works. A stop condition stays true after `resume`, so `delete all` must come before the next one.
+As with `run`, vectors made with `let` after the first analysis are not found once a later `tran` opens its plot, so the bisection keeps its state in shell variables.
