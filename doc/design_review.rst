@@ -200,15 +200,19 @@ with fast passives and the reverse).
    * - C3
      - DAC2's drains move 72 mV between windows with slow transistors and fast passives at 0 C.
      - the project's return row at crossed corners
-     - Not mended yet.
-     - ``signoff/pending`` (cross_dac2_return)
+     - The switches on the sink drains see only the 0.6 V of the summing node as gate drive, so a drain
+       cut off at the close of a window recovers slowly. They are now twice as wide, which gives
+       39.8 mV at slow_cold and 51.9 mV at this crossing; the crossing is still 1.9 mV over.
+     - ``dac2_return``; ``signoff/pending`` (cross_dac2_return)
    * - C4
      - The outer thresholds read 107.6 mV with slow transistors and fast passives at 0 C, 0.4 mV outside
        their window. OTA2 held 48.9 dB at fs, 1.08 V and 100 C before the second stage was cascoded;
        both OTAs now hold at least 58.9 dB, 88.9 MHz and 63.5 degrees at every crossing.
      - thresholds at crossed corners
-     - OTAs mended; thresholds not mended yet.
-     - ``make cross``; ``signoff/pending`` (cross_quantizer)
+     - OTAs mended. The threshold bench started each step from an operating point and missed the
+       taps' recovery between clocks; it now bisects with the clock running, and reads +-116.5 mV at
+       this crossing and 119.8 to 125.9 mV at the locked corners.
+     - ``quantizer_upper``, ``quantizer_lower``; ``make cross``
    * - C5
      - The open-loop impulse bench finds no operating point at sf, 1.08 V and 100 C, and its transient
        fallback fails; the other six crossings give 0.44 to 5.46 % of peak.
