@@ -8,7 +8,7 @@ export STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_s
 
 .PHONY: all logic logic-bench logic-power layout extracted layout-pictures test check signoff convert noise coefficients plots track cross clean
 
-DRAWN = ota1
+DRAWN = ota1 dac1
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -54,8 +54,8 @@ build/extracted/%_merged.spice: build/layout/%.gds signoff/%.toml gavia/fingers.
 
 extracted: $(DRAWN:%=build/extracted/%_merged.spice)
 
-layout-pictures: layout
-	$(KLAYOUT) -r layout/core.py -rd out=build/layout -rd picture=doc/ota1_layout.png
+layout-pictures:
+	$(KLAYOUT) -r layout/core.py -rd out=build/layout -rd pictures=doc
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -121,3 +121,6 @@ The noise and gain tables above were taken with the 24 um halves and the rppd bi
 ## Mismatch needs the transient
 An operating-point version of the mismatch testbench (window held open, four static codes) gave an even-order sigma of 0.040 % at tt where the transient gave 0.054 % on the same draws.
 Each switch's on-resistance mismatch moves its source's drain by a few mV, and the drain capacitance trades that charge every window, which the static levels do not see. The testbench therefore stays a transient, with TMAX in `.tran`, at about 5 s a sample.
+
+## DAC1 switches and drivers for the drawn block
+The drawn DAC1 first missed its even-order row, because the wiring of each switch source node moves charge between the summing nodes at every edge in proportion to the switch's drain-source voltage and its mismatch, and because the idle half's nand gate shared charge from its stack node onto its keep line when W rose. The switches are now four 1 um fingers (w = 4 um, l = 0.13 um) and the nand stacks have W at the bottom. With the 4 um switches alone the 16-sample range of the schematic at the three corners went from -0.10 to +0.16 % of a unit to -0.10 to +0.13 %, and with 50 fF added on every source node it reads at most +0.16 % at slow_cold (against +0.33 % with the 1 um switches). With both changes the drawn block reads -0.10 to +0.18 % (merged extracted netlist). The wider switches raised the charge per window by about 1.4 %, which the diode xpd takes back at 109.935 um. The DAC bench (schematic) gives 6.371, 6.051 and 6.093 uA a unit at tt, slow_cold and fast_hot, against 6.372, 6.063 and 6.072 uA before.

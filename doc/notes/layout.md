@@ -1,15 +1,15 @@
 # Drawn core: design notes
 
-OTA1 is drawn by `layout/core.py`, a klayout.db script that places the kit's own PCells (nmos, pmos, rsil, rppd, cmim, ntap1, ptap1) and draws every wire as a straight box.
-The schematic in `circuit/ota1.spice` is unchanged. Its larger devices are split into unit devices of the same finger width and length, which LVS merges back into the schematic's devices.
+OTA1 and DAC1 are drawn by `layout/core.py`, a klayout.db script that places the kit's own PCells (nmos, pmos, rsil, rppd, cmim, ntap1, ptap1) and draws every wire as a straight box.
+The larger devices are split into unit devices of the same finger width and length, which LVS merges back into the schematic's devices.
 
 ```
 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 ```
 
-This writes `build/layout/ota1.gds` (another folder with `-rd out=FOLDER`). With `-rd picture=doc/ota1_layout.png` it also renders the picture in `doc/`.
+This writes `build/layout/ota1.gds` and `build/layout/dac1.gds` (another folder with `-rd out=FOLDER`). With `-rd pictures=doc` it also renders both pictures in `doc/` (`make layout-pictures`).
 
-## Floorplan
+## OTA1 floorplan
 
 The cell is 90.6 um wide and 180.6 um high (16,359 um2, bounding box). Rows are stacked from the bottom up:
 
@@ -28,7 +28,7 @@ Each device row carries its source and drain nets on horizontal Metal2 stripes, 
 
 Resistors are drawn as straight segments in series, with an even segment count so that both ends come out at the bottom. Each extra segment adds two contact resistances (about 9 Ohm for a 1 um rsil), so the segments are kept long (35 to 48 um) and the extracted resistors read about 2.7 % above the schematic's.
 
-## Matched devices
+## OTA1 matched devices
 
 | Pair | Units | Row pattern |
 |---|---|---|
@@ -38,11 +38,11 @@ Resistors are drawn as straight segments in series, with an even segment count s
 
 D is a dummy of the same finger width and length with gate, source and drain on its row's supply (tail for the pair, AVSS for the loads), which LVS drops. T is a well tap. Each pattern is a palindrome, so both devices have their centroid at the row centre, and a linear gradient along or across the row leaves their ratio unchanged. The pair row needs its three inner taps because no point of a PMOS active area may lie more than 20 um from a well tie.
 
-## Results
+## OTA1 results
 
 `signoff run signoff/ota1.toml` passes: zero DRC errors in the kit's KLayout deck, an LVS match, and the DC gain row on the extracted netlist. Magic extracts 1,038 fF of wiring capacitance in all, of which 71 fF is on OUTP, 68 fF on OUTN, 47 fF on n1p and 38 fF on n1n.
 
-The OTA1 bench (`bench/ota1.sp`, loaded by the capacitor banks at codes 8 and 56, worse of the two) gives:
+The OTA1 bench (`bench/ota1.sp`, loaded by the capacitor banks at codes 8 and 56, worse of the two, on Magic's netlist) gave:
 
 | Corner | Gain (dB), schematic / extracted | UGB (MHz), schematic / extracted | PM (deg), schematic / extracted |
 |---|---|---|---|
@@ -55,7 +55,7 @@ The side-by-side bench (`bench/ota1_pex.sh` with `bench/ota1_pex.sp`, a 4.7 pF c
 The extracted netlist holds every finger as its own device: 247 MOS (12 of them dummy fingers) and 802 capacitors, against 25 MOS in the schematic. The whole circuit would then run with 40 % more devices, and its benches cost in proportion. `gavia/fingers.py` therefore merges the fingers that share gate, bulk, length, width and their pair of source and drain nets into one device with `ng` fingers and the summed widths and junction areas, drops the dummies whose four terminals sit on one net, and sums parallel capacitors. The merged netlist (25 MOS) is the `extracted` netlist of OTA1 in `signoff/gavia.toml`, while `signoff/ota1.toml` judges Magic's own netlist.
 The two are not identical in simulation, because the kit's model takes `ng` as a number of fingers of one device, while Magic's netlist has each finger as a device of its own. At tt the OTA1 bench (codes 8 and 60) reads 102.1 MHz and 73.3 degrees on the merged netlist and 101.3 MHz and 71.3 degrees on Magic's, and 96.8 MHz, 66.7 degrees against 95.8 MHz, 64.5 degrees at fast_hot. The difference is kept in mind where the margins are read.
 
-## DRC and LVS failures met
+## OTA1 DRC and LVS failures met
 
 ### rppd segments too close
 The common-mode sense resistors were first drawn at a segment pitch of 1.0 um. Their pSD, EXTBlock and SalBlock shapes then stood 0.14 to 0.3 um apart (pSD.b, EXTB.b, EXTB.c, Sal.b). The pitch is now 1.5 um.
@@ -70,6 +70,44 @@ A dummy's gate bar spanned its gates only, and the outer source columns, extende
 Gate contacts spaced evenly along the poly bar landed off the 5 nm grid (cont_drw_Offgrid). Every drawn box is now snapped to the grid.
 
 LVS matched at its first run.
+
+## DAC1 floorplan
+
+DAC1 is 265.7 um by 168.4 um (44,752 um2, bounding box). On the left, from the top, lie the source array, the cascode row (25 units of xndc and 12 of xnmc, 3 um by 4 um) and the sink array. To their right runs a spine of vertical Metal3 trunks, one for every shared net at a pitch of 1.6 um. Right of the spine are the driver and switch strip, xref as one PCell of 8 fingers, and xrb as eight straight rsil segments of 65 um.
+Every unit is a one-finger PCell turned by 90 degrees. The units of a row share one poly sheet, contacted in the gaps between them, and every row has tie rails.
+
+| Array | Units | Pattern |
+|---|---|---|
+| sources xpa0 to xpb2 (A0 to B2) and diode xpd (D) | 3 rows of 9, 12 um by 18 um, dummies at both ends | `D B2 A0 A2 D B1 A1 B0 D` / `D B1 B0 A0 D A1 B2 A2 D` / `D A1 A2 B0 D B2 B1 A0 D` |
+| sinks xksp, xksn, xnm, xnd | 3 rows of 21, 3 um by 24 um, dummies at both ends | rows that are point images of each other, xnd at the centre |
+
+Every source half has one unit in each row and its centroid in the centre column, and the six halves have the same second moment, so a linear gradient in either direction leaves their ratios unchanged.
+Each DAC switch is four 1 um fingers side by side in the driver strip, and the strip of each cell is mirror-symmetric about its T inverter (the b half's drivers and switches on one side, the a half's on the other).
+
+## DAC1 even-order error on the drawn block
+
+The first drawing met DRC and LVS but missed the DAC1 even-order row on the extracted block: 11 of 48 samples outside +-0.2 % of a unit, worst +0.72 % at slow_cold, against -0.10 to +0.16 % on the schematic. Four layout attempts (switches grouped beside the spine, grounded shields and equal drain stubs, identical driver groups, compact mirrored drivers) moved the nominal error between -0.11 and +0.10 % without meeting the row. They had padded every switch source node (dp) to the same 628 um of wire, about 89 fF each.
+These runs then located the cause, each on the merged extracted netlist (dac1_match bench):
+
+| Run | Nominal even-order error, tt / slow_cold / fast_hot (% of a unit) | 16 samples at every corner |
+|---|---|---|
+| padded dp tracks, 1 um switches | | -0.48 to +0.43, 7 outside |
+| dp tracks only from each unit to the spine (56 fF), 1 um switches | | slow_cold alone -0.34 to +0.35, 5 outside |
+| schematic with 50 fF added on each dp node, 1, 2 and 4 um switches | | slow_cold alone +0.33, +0.19 and +0.16 at worst |
+| short dp tracks, 4 um switches | 0.089 / 0.119 / 0.142 | -0.02 to +0.23, 5 outside |
+| same, with the nand stacks turned over | 0.051 / 0.051 / 0.029 | -0.10 to +0.18, none outside |
+
+Two effects were at work. The charge that a dp node's capacitance carries from one summing node to the other at each edge follows the switch's drain-source voltage and its mismatch, so four times the switch width makes the block far less sensitive to that wire. The remaining offset came from the keep-line drivers. The nand gate of the idle half had its W input next to the output, so when W rose its floating stack node shared charge with the keep line and dipped it, and the two halves' different wire loads turned that dip into an a/b difference. With W at the bottom of the stack the idle half's stack node is discharged on its own and the keep line stays put. Removing groups of capacitors from the extracted netlist (dp nodes, gate nets, summing nodes) had pointed there before the change was made.
+The 4 um switches raised DAC1's charge per window by about 1.4 % at tt, so the diode xpd was widened from 108.45 um to 109.935 um (unit current 6.371 uA at tt on the schematic, against 6.372 before).
+
+## DAC1 DRC and LVS failures met
+
+- Metal1 gate pads of 0.29 um were under the minimum area (M1.d); they are 0.32 um now.
+- The pSD of the 1 um PMOS drivers at a pitch of 1.2 um broke pSD.b; one implant box now covers each PMOS run.
+- A gate pad met a mirrored drain line, which the script's own check of touching nets caught before DRC; the pad goes on the side without a drain line.
+- `via_stack` takes integer counts.
+
+LVS matched at the first run. The planted fault `tests/faults/centroid_unit.patch` puts a2 where a1 belongs in the middle source row, so one unit of xpa1 is wired to xpa2's drain, and LVS reports xpa1 at W = 24 um and xpa2 at W = 48 um.
 
 ## Testbench notes
 
