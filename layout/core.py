@@ -588,7 +588,7 @@ def draw_dac1(layout):
 
     # columns: the sink array, the cascodes and the source array on the left, then the
     # spine of Metal3 trunks, then drivers and switches, bias diode and resistor
-    source_pitch, sink_pitch, cascode_pitch = 13.0, 4.0, 4.0
+    source_pitch, sink_pitch, cascode_pitch = 13.2, 4.0, 4.0
     left = 3.0
     source_units = len(SOURCE_PATTERN[0].split()) + 2
     sink_units = len(SINK_PATTERN[0].split()) + 2
