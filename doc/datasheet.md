@@ -81,7 +81,7 @@ Every resistor is rsil except these, which are rppd:
 | Resistor | Value | Reason |
 |---|---|---|
 | OTA1 and OTA2 common-mode sense | 150 kOhm a side | 10 mm of rsil at 0.5 um width |
-| input mux divider | about 12 kOhm in three segments | the specification names an rppd divider |
+| input mux divider | about 3 kOhm in three segments of 1 kOhm | the specification names an rppd divider |
 
 ## Performance
 
