@@ -511,6 +511,8 @@ def unit_row(wiring, kind, length, slots, x0, y0, pitch, tracks, rail, gate, rea
 
     # tracks, and shields on the rail between them
     for net, offset in tracks.items():
+        if net not in reach:
+            continue
         x1, x2 = reach[net]
         wiring.metal(net, "Metal2", x1, y0 + offset - 0.15, x2, y0 + offset + 0.15)
     bars = (lefts[0] - 0.6, lefts[-1] + width + 0.6)
