@@ -40,21 +40,22 @@ xs0bn dpb0 keepb0 OUTN AVSS sg13_lv_nmos w=4u l=0.13u ng=4
 
 * cell 0 drivers
 * nand stacks with W at the bottom, so that when W rises the idle half's stack node
-* shares no charge with its keep line
+* shares no charge with its keep line; two fingers a device, so that wiring loads
+* move the keep and swap edges less
 xd0pt tb0 T0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
 xd0nt tb0 T0 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd0pb1 keepb0 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd0pb2 keepb0 T0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd0nb1 keepb0 T0 mb0 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd0nb2 mb0 W AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd0pb3 swapb0 keepb0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd0nb3 swapb0 keepb0 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd0pa1 keepa0 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd0pa2 keepa0 tb0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd0na1 keepa0 tb0 ma0 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd0na2 ma0 W AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd0pa3 swapa0 keepa0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd0na3 swapa0 keepa0 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd0pb1 keepb0 W DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd0pb2 keepb0 T0 DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd0nb1 keepb0 T0 mb0 AVSS sg13_lv_nmos w=2u l=0.13u ng=2
+xd0nb2 mb0 W AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=2
+xd0pb3 swapb0 keepb0 DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd0nb3 swapb0 keepb0 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=2
+xd0pa1 keepa0 W DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd0pa2 keepa0 tb0 DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd0na1 keepa0 tb0 ma0 AVSS sg13_lv_nmos w=2u l=0.13u ng=2
+xd0na2 ma0 W AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=2
+xd0pa3 swapa0 keepa0 DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd0na3 swapa0 keepa0 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=2
 
 * cell 1 source halves
 xpa1 dpa1 pg AVDD AVDD sg13_lv_pmos w=36u l=18u ng=3
@@ -69,18 +70,18 @@ xs1bn dpb1 keepb1 OUTN AVSS sg13_lv_nmos w=4u l=0.13u ng=4
 * cell 1 drivers
 xd1pt tb1 T1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
 xd1nt tb1 T1 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd1pb1 keepb1 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd1pb2 keepb1 T1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd1nb1 keepb1 T1 mb1 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd1nb2 mb1 W AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd1pb3 swapb1 keepb1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd1nb3 swapb1 keepb1 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd1pa1 keepa1 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd1pa2 keepa1 tb1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd1na1 keepa1 tb1 ma1 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd1na2 ma1 W AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd1pa3 swapa1 keepa1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd1na3 swapa1 keepa1 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd1pb1 keepb1 W DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd1pb2 keepb1 T1 DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd1nb1 keepb1 T1 mb1 AVSS sg13_lv_nmos w=2u l=0.13u ng=2
+xd1nb2 mb1 W AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=2
+xd1pb3 swapb1 keepb1 DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd1nb3 swapb1 keepb1 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=2
+xd1pa1 keepa1 W DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd1pa2 keepa1 tb1 DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd1na1 keepa1 tb1 ma1 AVSS sg13_lv_nmos w=2u l=0.13u ng=2
+xd1na2 ma1 W AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=2
+xd1pa3 swapa1 keepa1 DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd1na3 swapa1 keepa1 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=2
 
 * cell 2 source halves
 xpa2 dpa2 pg AVDD AVDD sg13_lv_pmos w=36u l=18u ng=3
@@ -95,16 +96,16 @@ xs2bn dpb2 keepb2 OUTN AVSS sg13_lv_nmos w=4u l=0.13u ng=4
 * cell 2 drivers
 xd2pt tb2 T2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
 xd2nt tb2 T2 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2pb1 keepb2 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd2pb2 keepb2 T2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd2nb1 keepb2 T2 mb2 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd2nb2 mb2 W AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd2pb3 swapb2 keepb2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd2nb3 swapb2 keepb2 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2pa1 keepa2 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd2pa2 keepa2 tb2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd2na1 keepa2 tb2 ma2 AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd2na2 ma2 W AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd2pa3 swapa2 keepa2 DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd2na3 swapa2 keepa2 AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd2pb1 keepb2 W DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd2pb2 keepb2 T2 DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd2nb1 keepb2 T2 mb2 AVSS sg13_lv_nmos w=2u l=0.13u ng=2
+xd2nb2 mb2 W AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=2
+xd2pb3 swapb2 keepb2 DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd2nb3 swapb2 keepb2 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=2
+xd2pa1 keepa2 W DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd2pa2 keepa2 tb2 DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd2na1 keepa2 tb2 ma2 AVSS sg13_lv_nmos w=2u l=0.13u ng=2
+xd2na2 ma2 W AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=2
+xd2pa3 swapa2 keepa2 DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=2
+xd2na3 swapa2 keepa2 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=2
 .ends

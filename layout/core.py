@@ -532,8 +532,9 @@ def unit_row(wiring, kind, length, slots, x0, y0, pitch, tracks, rail, gate, rea
 
 SLOT = 1.2
 TRACK = 0.6
-# each switch is four 1 um fingers side by side, one slot each
+# each switch is four 1 um fingers side by side, one slot each, and each driver two
 SWITCH_FINGERS = 4
+DRIVER_FINGERS = 2
 
 
 def assign_tracks(spans):
@@ -746,18 +747,20 @@ class DriverStrip:
                 "%s%d" % (name, cell) for name in ("keepa", "keepb", "swapa", "swapb", "dpa", "dpb", "ma", "mb"))
             self.slots += [
                 (("DVDD", keepb, swapb), ("0.5u", "AVSS", keepb, swapb)),
+            ] * DRIVER_FINGERS + [
                 (("DVDD", w, keepb), ("1u", "AVSS", w, mb)),
                 (("DVDD", t, keepb), ("1u", mb, t, keepb)),
-            ] + [(None, ("1u", dpb, keepb, "OUTN"))] * SWITCH_FINGERS + [
+            ] * DRIVER_FINGERS + [(None, ("1u", dpb, keepb, "OUTN"))] * SWITCH_FINGERS + [
                 (None, ("1u", dpb, swapb, "OUTP"))] * SWITCH_FINGERS + [
                 (("DVDD", t, tb), ("0.5u", "AVSS", t, tb)),
             ] + [(None, ("1u", "OUTN", swapa, dpa))] * SWITCH_FINGERS + [
                 (None, ("1u", "OUTP", keepa, dpa))] * SWITCH_FINGERS + [
                 ((keepa, tb, "DVDD"), ("1u", keepa, tb, ma)),
                 ((keepa, w, "DVDD"), ("1u", ma, w, "AVSS")),
+            ] * DRIVER_FINGERS + [
                 ((swapa, keepa, "DVDD"), ("0.5u", swapa, keepa, "AVSS")),
-            ]
-        self.group = 7 + 4 * SWITCH_FINGERS
+            ] * DRIVER_FINGERS
+        self.group = 1 + 6 * DRIVER_FINGERS + 4 * SWITCH_FINGERS
         self.xs = [x0 + 1.0 + index * SLOT for index in range(len(self.slots))]
         self.right = self.xs[-1] + SLOT + 1.0
 

@@ -73,7 +73,7 @@ LVS matched at its first run.
 
 ## DAC1 floorplan
 
-DAC1 is 265.7 um by 168.4 um (44,752 um2, bounding box). On the left, from the top, lie the source array, the cascode row (25 units of xndc and 12 of xnmc, 3 um by 4 um) and the sink array. To their right runs a spine of vertical Metal3 trunks, one for every shared net at a pitch of 1.6 um. Right of the spine are the driver and switch strip, xref as one PCell of 8 fingers, and xrb as eight straight rsil segments of 65 um.
+DAC1 is 287.3 um by 169.0 um (48,562 um2, bounding box). On the left, from the top, lie the source array, the cascode row (25 units of xndc and 12 of xnmc, 3 um by 4 um) and the sink array. To their right runs a spine of vertical Metal3 trunks, one for every shared net at a pitch of 1.6 um. Right of the spine are the driver and switch strip, xref as one PCell of 8 fingers, and xrb as eight straight rsil segments of 65 um.
 Every unit is a one-finger PCell turned by 90 degrees. The units of a row share one poly sheet, contacted in the gaps between them, and every row has tie rails.
 
 | Array | Units | Pattern |
@@ -82,7 +82,7 @@ Every unit is a one-finger PCell turned by 90 degrees. The units of a row share 
 | sinks xksp, xksn, xnm, xnd | 3 rows of 21, 3 um by 24 um, dummies at both ends | rows that are point images of each other, xnd at the centre |
 
 Every source half has one unit in each row and its centroid in the centre column, and the six halves have the same second moment, so a linear gradient in either direction leaves their ratios unchanged.
-Each DAC switch is four 1 um fingers side by side in the driver strip, and the strip of each cell is mirror-symmetric about its T inverter (the b half's drivers and switches on one side, the a half's on the other).
+Each DAC switch is four 1 um fingers side by side in the driver strip, each driver device two, and the strip of each cell is mirror-symmetric about its T inverter (the b half's drivers and switches on one side, the a half's on the other).
 
 ## DAC1 even-order error on the drawn block
 
@@ -96,8 +96,11 @@ These runs then located the cause, each on the merged extracted netlist (dac1_ma
 | schematic with 50 fF added on each dp node, 1, 2 and 4 um switches | | slow_cold alone +0.33, +0.19 and +0.16 at worst |
 | short dp tracks, 4 um switches | 0.089 / 0.119 / 0.142 | -0.02 to +0.23, 5 outside |
 | same, with the nand stacks turned over | 0.051 / 0.051 / 0.029 | -0.10 to +0.18, none outside |
+| Magic's netlist, fingers not merged, same layout | 0.086 / 0.091 / 0.064 | -0.03 to +0.33, 3 outside |
+| Magic's netlist, drivers of two fingers | 0.105 / 0.059 / 0.122 | -0.12 to +0.245, 3 outside |
 
 Two effects were at work. The charge that a dp node's capacitance carries from one summing node to the other at each edge follows the switch's drain-source voltage and its mismatch, so four times the switch width makes the block far less sensitive to that wire. The remaining offset came from the keep-line drivers. The nand gate of the idle half had its W input next to the output, so when W rose its floating stack node shared charge with the keep line and dipped it, and the two halves' different wire loads turned that dip into an a/b difference. With W at the bottom of the stack the idle half's stack node is discharged on its own and the keep line stays put. Removing groups of capacitors from the extracted netlist (dp nodes, gate nets, summing nodes) had pointed there before the change was made.
+The merged netlist is kinder than Magic's own. In the kit's model a device of four fingers has less gate capacitance than four separate one-finger devices (4.6 fF against 5.8 fF for the 4 um switch at tt), and the layout draws separate devices, so Magic's netlist is the one that judges the drawn block: the DAC1 even-order row sits in `signoff/dac1.toml`, on Magic's netlist, and it still misses there at three of 48 samples. Drivers of two fingers lowered the worst sample from +0.33 to +0.245 %. The remaining error has a mean of +0.04 to +0.08 % and a sigma of 0.063 to 0.084 % over the corners, against about 0.05 % on the schematic, so both the a/b asymmetry of the driver wiring and the mismatch of single-finger units would have to shrink.
 The 4 um switches raised DAC1's charge per window by about 1.4 % at tt, so the diode xpd was widened from 108.45 um to 109.935 um (unit current 6.371 uA at tt on the schematic, against 6.372 before).
 
 ## DAC1 DRC and LVS failures met
