@@ -99,7 +99,8 @@ and the run that covers it. No limit was eased for any of them.
      - misses the extracted OTA1 limits
      - The drawn OTA1 gets gain, bandwidth and phase margin as three binding rows of its analog
        configuration.
-     - listed in ``signoff/pending`` until the layout exists
+     - ``ota1_gain``, ``ota1_ugb`` and ``ota1_pm`` of ``signoff/ota1.toml`` on Magic's netlist; the
+       locked OTA1 rows of ``signoff/gavia.toml`` on the merged extracted netlist
 
 The first circuit was then read netlist by netlist, its DAC1 simulated over mismatch samples and its
 whole-circuit deck timed, and the revised plan was reviewed once more. Findings R11 to R22 come from

@@ -110,7 +110,9 @@ corner and prints the mean code (`DC_FS` and `CORNER` can be set):
 
     make convert
 
-The second runs the unit tests and the whole sign-off, and is the command that CI runs:
+The second runs the unit tests and the whole sign-off (`signoff run` on every configuration in
+`signoff/`: `gavia.toml` for the whole modulator, `ota1.toml` and `dac1.toml` for the drawn blocks), and
+is the command that CI runs:
 
     make check
 
@@ -118,7 +120,10 @@ Other targets: `make coefficients` refits the DAC2 current and R2 at tt and rewr
 `circuit/loop_coefficients.spice`, `make logic-bench` runs the logic testbench and the reset test in
 Icarus, `make logic-power` synthesises the logic and reports its power from OpenSTA, `make noise` runs
 the .noise bench of the first integrator, and `make plots` redraws `doc/impulse_response.png` (a
-generated file, drawn by `gavia/plots.py`) from the last runs of `make coefficients`. Two targets run
+generated file, drawn by `gavia/plots.py`) from the last runs of `make coefficients`. `make layout`
+draws OTA1 and DAC1 with `layout/core.py`, `make extracted` extracts both and merges their fingers
+(`gavia/fingers.py`), and `make layout-pictures` redraws `doc/ota1_layout.png` and
+`doc/dac1_layout.png` (generated files). Two targets run
 outside CI from `bench/outside_ci.toml`: `make track` starts the whole circuit at code 32 with CALEN
 low, raises CALEN after reset and converts +0.6 FS at slow_cold and fast_hot, and `make cross` runs the
 block benches at the crossed corners of the specification's ranges.
@@ -128,12 +133,13 @@ block benches at the crossed corners of the specification's ranges.
 | Folder | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block; leaves are cells of `signoff/gavia.toml`, parents are included by the benches |
+| `layout/` | the klayout.db script that draws OTA1 and DAC1 from the kit's PCells |
 | `bench/` | ngspice testbenches, one a figure group, and the configuration of the runs outside CI |
 | `logic/` | SystemVerilog logic, its d_cosim wrapper, testbenches, their shared loop and replica models, and power scripts |
-| `gavia/` | Python: coefficient fit, deck runner, power sum |
+| `gavia/` | Python: coefficient fit, deck runner, power sum, finger merge of extracted netlists |
 | `tests/` | pytest; `tests/cases/` holds inputs written here |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
 
 Python packages are pinned in `requirements.txt`. The tools (ngspice 45 with d_cosim, Icarus Verilog,
-Yosys, OpenSTA and the IHP SG13G2 PDK under `PDK_ROOT`) come with the machine.
+Yosys, OpenSTA, KLayout, Magic, netgen and the IHP SG13G2 PDK under `PDK_ROOT`) come with the machine.
