@@ -11,6 +11,10 @@ impulse: open-loop loop filter, one clock of dac pulses after calibration
 .param tick = 1.5625n
 
 .include supplies.spice
+* the open loop with the drawn blocks finds no operating point under KLU at slow_cold
+* (gmin, source stepping and the transient fallback all fail), so this deck takes the
+* sparse solver at about twice the time
+.option sparse
 
 * input held at its common mode
 vin in_src 0 0.30

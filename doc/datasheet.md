@@ -83,6 +83,19 @@ Every resistor is rsil except these, which are rppd:
 | OTA1 and OTA2 common-mode sense | 150 kOhm a side | 10 mm of rsil at 0.5 um width |
 | input mux divider | about 3 kOhm in three segments of 1 kOhm | the specification names an rppd divider |
 
+## Layout
+
+OTA1 and DAC1 are drawn (`layout/core.py`) from the kit's PCells, with OTA1's input pair and first-stage loads and DAC1's sources and sinks in common centroid with dummies at the ends. Both pass the kit's KLayout DRC deck and LVS, and their extracted netlists (Magic, capacitance only) stand in for the schematics in every bench of `signoff/gavia.toml`. The rest of the circuit is not drawn. Its area below is an estimate, not a layout: the sum of its device areas (gate, capacitor and resistor body areas, 48,700 um2) times the ratio of drawn area to device area of the two drawn blocks (3.3 for OTA1, 4.3 for DAC1).
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| OTA1 | 16,359 | drawn, bounding box |
+| DAC1 | 48,562 | drawn, bounding box |
+| OTA2, DAC2, quantizer, calibration cell, reference, mux, banks, bank drive | 160,000 to 210,000 | estimate |
+
+![OTA1 layout](ota1_layout.png)
+![DAC1 layout](dac1_layout.png)
+
 ## Performance
 
 Every figure is from the schematic, simulated in the CI run of this revision (`signoff run

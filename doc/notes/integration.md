@@ -76,6 +76,20 @@ The first circuit took 4.7 s of one core per whole-circuit clock at tt with 617 
 
 The whole circuit has 535 MOS after these changes and the larger comparators, OTAs and DAC1 of this revision. Single conversions run before the last changes to the comparators, OTA2 and the calibration cell took 10.2 minutes of one core at tt (5.2 us, 166 clocks, 3.7 s a clock) and 12.3 minutes at fast_hot. The CI run of the final revision took 214 CPU-minutes in all.
 
+## CPU time after the drawn core
+The changes below were each followed by one whole-circuit conversion at tt and +0.6 FS (`signoff sim ... convert --corner tt --at dc_fs=0.6`, user time of that run). The machine was running other simulations at the same time, so the CPU times are good to about 15 %; the figures of the conversion are exact.
+
+| Revision | MOS in the whole circuit | Mean code / error (% FS) / largest output (V) | CPU of the run (s) |
+|---|---|---|---|
+| before (CI run of aef77f6) | 535 | 1.7813 / 0.63 / 0.32 | 708 to 719 (CI, wall of one run) |
+| second bank's switches twice as wide, mux ladder at half its resistance | 535 | 1.7813 / 0.63 / 0.326 | 761 |
+| second bank parked through PMOS only | 523 | 1.7813 / 0.63 / 0.339 | 775 |
+| comparator latch on the precharged outputs, one quantizer clock buffer, DAC2 drivers from a shared window complement | 471 | 1.7813 / 0.63 / 0.300 | 582 |
+| drawn OTA1 and DAC1, extracted with merged fingers (DAC1 with 4 um switches, nand order turned over) | 471 and the extracted wiring | 1.7969 / 0.10 / 0.298 | 693 |
+| same at -0.6 FS | | -1.7969 / 0.10 / 0.331 | 684 |
+
+The conversion's code sum did not change through the CPU changes. It moved with the drawn core, where the extracted DAC1 delivers about 0.6 % less charge a window at tt. The extracted wiring costs about a fifth more time a clock. Removing the capacitance on the resistor chains' inner nodes (an experiment, 703 s) did not bring it back, so the cost is in the added coupling of the switching nodes rather than in fast poles of the resistor chains. The deck's stop time was cut from 5.2 us to 5.11 us and the production test's shift from 9.95 us to 9.80 us, about 1.5 % each.
+
 ## Calibration comparator kicked its own reference
 With the larger comparators and the calibration comparator's three VREF inputs moved onto a local 1 pF node behind 10 kOhm, the search landed on code 34 at tt and 37 at fast_hot (impulse bench, schematic), 3.9 % of peak at tt.
 Three gates kicked the local node and one the 1.2 pF replica plate, so the local node fell further at each decision and the replica seemed to pass VREF early.
@@ -84,3 +98,6 @@ The local node is now 4 pF behind 5 kOhm, about three times the plate, so both i
 ## Operating points through the transient fallback
 At some corners the whole-circuit operating point fails gmin and source stepping and ngspice falls back to a transient operating point (its default of 10 us in steps of 100 ns, sources held at their t = 0 values and supplies not ramped). The slowest analog nodes (the calibration comparator's filtered reference at about 20 ns, the park levels at a few ns) settle well within that time, and the logic is held in reset because RST_N is low at t = 0. The comparators' latches may start undecided, but they are clocked 18 times before the integrators are released.
 In the CI run of aef77f6 the fallback was taken by the conversion at fast_hot with 0 FS, the impulse bench at tt (both levels of CALEN) and the production test at fast_hot. Their figures match those of the runs that converged directly (0 % FS at 0 FS, sums 152/-150 with PASS), so the fallback is kept and needs no start state of its own.
+
+## Open-loop operating point with the drawn blocks
+With the extracted OTA1 and DAC1 the open-loop impulse deck found no operating point at slow_cold under KLU: gmin stepping, source stepping and the transient fallback failed, the last at a singular inner node of one of OTA1's extracted Miller resistor segments. Raising the Newton iterations, skipping gmin stepping and two shorter transient fallbacks (2 us and 5 us) failed as well, and a stronger node shunt (3e7 Ohm) converged but moved the result by 0.5 % of peak through its leakage. The impulse deck therefore runs on the sparse solver, which converges at every corner at about twice the time (two minutes more a run). The whole-circuit decks converge directly under KLU at every locked corner in the CI run of this revision.
