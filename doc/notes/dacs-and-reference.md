@@ -124,3 +124,6 @@ Each switch's on-resistance mismatch moves its source's drain by a few mV, and t
 
 ## DAC1 switches and drivers for the drawn block
 The drawn DAC1 first missed its even-order row, because the wiring of each switch source node moves charge between the summing nodes at every edge in proportion to the switch's drain-source voltage and its mismatch, and because the idle half's nand gate shared charge from its stack node onto its keep line when W rose. The switches are now four 1 um fingers (w = 4 um, l = 0.13 um) and the nand stacks have W at the bottom. With the 4 um switches alone the 16-sample range of the schematic at the three corners went from -0.10 to +0.16 % of a unit to -0.10 to +0.13 %, and with 50 fF added on every source node it reads at most +0.16 % at slow_cold (against +0.33 % with the 1 um switches). With both changes the drawn block reads -0.10 to +0.18 % (merged extracted netlist). The wider switches raised the charge per window by about 1.4 %, which the diode xpd takes back at 109.935 um. The DAC bench (schematic) gives 6.371, 6.051 and 6.093 uA a unit at tt, slow_cold and fast_hot, against 6.372, 6.063 and 6.072 uA before.
+
+## Loop response fell with the new DAC2 drivers
+After DAC2's drivers were rebuilt around one window complement and its sink switches widened to 8 um, the open-loop impulse samples at tt fell from 1.987, 2.989 and 3.991 to 1.924, 2.926 and 3.927 (1.9 % of peak), a nearly constant drop, which is the signature of DAC2's direct path. The DAC bench, whose summing nodes are held by sources, read DAC2's charge a window within 0.13 % of its former value, so the loss is in how the pulse reaches the second integrator's virtual ground rather than in the cell's own current; it was not traced further. `make coefficients` refitted the loop at tt (k1 = 1.0025, k2 = 1.0452), and the impulse bench on the drawn core then read 0.95, 3.77 and 0.35 % of peak at tt, slow_cold and fast_hot.
