@@ -26,78 +26,103 @@ change carries no charge.
 
 ## Results
 
-Every figure below is from a simulation of the schematic (no layout is drawn yet), run by
-`signoff run signoff/gavia.toml` in the CI script on a clean clone of this revision, at the three
-locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff, 1.32 V,
-100 C, fast passives). None is from the model, which is not written yet. The whole-circuit benches run
-with CALEN high, so the search and the tracking checks are active in them.
+Every figure below comes from the CI run of revision 7848a4f on a clean clone (`make check`, which
+runs `signoff run` on `signoff/gavia.toml`, `signoff/ota1.toml` and `signoff/dac1.toml`), at the
+three locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff,
+1.32 V, 100 C, fast passives). OTA1 and DAC1 are drawn: in `signoff/gavia.toml` every bench runs their
+extracted netlists with the fingers merged (marked extracted below), and the rest of the circuit is
+schematic. `signoff/ota1.toml` and `signoff/dac1.toml` judge Magic's own netlists of the two blocks.
+None of the figures is from the model, which is not written yet. The whole-circuit benches run with
+CALEN high, so the search and the tracking checks are active in them.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Convert error at -0.6 / 0 / +0.6 FS (% FS) | 1.0 at tt, 2.5 | 0.63 / 0 / 0.63 | 0.10 / 0 / 0.63 | 1.15 / 0 / 1.15 |
-| Largest integrator output in that test (V) | 0.45 | 0.32 | 0.31 | 0.33 |
-| Loop-filter samples against 2, 3, 4 (% of peak) | 3 at tt, 6 | 0.04 | 2.16 | 0.69 |
-| Same with CALEN low at code 32 (% of peak) | 3 | 0.04 | | |
+| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.10 / 0 / 0.10 | 0.10 / 0 / 0.10 | 1.15 / 0 / 1.15 |
+| Largest integrator output in that test (V), extracted core | 0.45 | 0.35 | 0.33 | 0.35 |
+| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 0.95 | 3.77 | 0.35 |
+| Same with CALEN low at code 32 (% of peak) | 3 | 0.98 | | |
 | Calibrated capacitor code | | 32 | 24 | 35 |
-| OTA1 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 56 | 55 / 80 / 55 | 67.9 / 104 / 72.7 | 68.2 / 109 / 78.8 | 62.5 / 99 / 66.2 |
-| OTA2 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 56 | 55 / 80 / 55 | 63.6 / 134 / 73.8 | 61.6 / 166 / 78.8 | 63.8 / 111 / 70.0 |
-| OTA1 / OTA2 common-mode loop PM (deg) | 45 | 72.7 / 64.6 | 80.6 / 71.2 | 67.1 / 60.5 |
+| OTA1 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 67.9 / 102 / 73.3 | 68.3 / 108 / 79.4 | 62.1 / 96.8 / 66.7 |
+| OTA2 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60 | 55 / 80 / 55 | 63.6 / 122 / 72.1 | 61.6 / 122 / 76.8 | 63.8 / 98.9 / 68.6 |
+| OTA1 / OTA2 common-mode loop PM (deg) | 45 | 72.5 / 63.2 | 79.9 / 68.8 | 66.8 / 59.1 |
 | Reference loop PM (deg) | 45 | 62.9 | 62.3 | 65.7 |
 | Reference start-up after the supply ramp (us) | 5 | 0 | 0 | 0 |
-| First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB) | 40 | 82.6 | 79.8 | 79.2 |
-| Production test sums at +0.4 / -0.4 FS, and PASS | 154 +- 9, 1 | 152 / -150, 1 | 152 / -152, 1 | 152 / -150, 1 |
-| Power (mW) | 3.2 at tt | 2.85 | | |
+| First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB), extracted DAC1 and OTA1 | 40 | 74.4 | 73.0 | 74.2 |
+| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 156 / -154, 1 | 154 / -154, 1 | 152 / -152, 1 |
+| Power (mW), extracted core | 3.2 at tt | 2.86 | | |
+| OTA1 bandwidth lost to extraction (%), stretch | 15 | 1.6 | 1.1 | 2.1 |
 
-The project's own rows, from the same run:
+The drawn blocks' own configurations, on Magic's netlists:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| DAC1 even-order error, 16 mismatch samples (% of a unit) | +-0.2 | -0.07 to +0.09 | -0.10 to +0.16 | -0.07 to +0.10 |
-| Input-referred noise, 1 kHz to 500 kHz (uV rms, .noise estimate) | 80 (45 stretch) | 66.3 | 67.0 | 71.0 |
-| Output step, code 32 to 31 and back with 0.3 V held, first / second integrator (%) | 2 | 0.04 / 0.13 | 0.03 / 0.14 | 0.06 / 0.13 |
-| First / second bank against the replica, mean +- 3 sigma of 16 samples (% of ratio) | +-0.78 | -0.14 to +0.11 / -0.20 to +0.08 | -0.13 to +0.12 / -0.77 to -0.46 | -0.29 to -0.02 / -0.29 to 0.00 |
-| Comparator offset, 16 samples (mV) | +-15 | -9.5 to +7.5 | | |
-| Quantizer thresholds (mV) | +-120 within 12, 0 within 6 | +-111.8, 0.2 | 111.8 / -112.3, 0.2 | +-108.5, -0.2 |
-| Comparator delay for 1 mV (ns) | 1.5 | 0.84 | 1.35 | 0.64 |
-| DAC1 / DAC2 drain excursion between windows (mV) | 50 | 9.9 / 24.6 | 21.0 / 46.6 | 6.9 / 18.1 |
-| Divider tap error under load (% FS) | +-0.25 | -0.08 | -0.16 | +0.06 |
-| Largest unit's switch, first / second bank (Ohm) | 3000 | 120 / 615 | 153 / 1668 | 131 / 448 |
+| OTA1 gain (dB) / UGB (MHz) / PM (deg), 4.7 pF feedback | 55 / 80 / 55 | 67.9 / 154 / 73.0 | 68.3 / 151 / 79.0 | 62.1 / 147 / 66.2 |
+| DAC1 even-order error, 16 mismatch samples (% of a unit) | +-0.2 | -0.05 to +0.23 | -0.12 to +0.245 | -0.04 to +0.20 |
 
-The logic testbench passes 183,480 checks with no failure, including a replica whose time
-constant drifts from 1.34 to 0.75 of nominal and back, during which the tracked code stays within one
-step of the ideal code (`logic_tracking`); the reset test finds no unknown output. The power is 1.86 mW
-of analog supply from the transient at 0 FS plus 0.99 mW of logic from OpenSTA on the synthesised
-netlist (typical library, ideal clocks) with the activity of a gate-level run of 256 conversion clocks.
+Both pass the kit's DRC deck and LVS, and the planted fault that wires one DAC1 source unit to the
+wrong cell fails LVS. The DAC1 even-order row misses at 3 of 48 samples and is listed in
+`signoff/pending` with its attempts (`doc/notes/layout.md`); the schematic holds -0.10 to +0.13 %.
 
-Several rows are met with little room: the outer thresholds at fast_hot (108.5 mV against 108), DAC2's
-drain excursion at slow_cold (46.6 mV against 50) and the second bank against the replica at
-slow_cold (-0.77 % against -0.78). The stretch noise row (45 uV) is not met.
+The project's own rows of `signoff/gavia.toml`, from the same run:
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Input-referred noise, 1 kHz to 500 kHz (uV rms, .noise estimate), extracted DAC1 and OTA1 | 80 (45 stretch) | 65.8 | 66.5 | 70.5 |
+| Output step, code 32 to 31 and back with 0.3 V held, first / second integrator (%) | 2 | 0.04 / 0.13 | 0.03 / 0.15 | 0.06 / 0.13 |
+| First / second bank against the replica, mean +- 3 sigma of 16 samples (% of ratio) | +-0.78 | -0.11 to +0.08 / -0.13 to +0.11 | -0.09 to +0.09 / -0.28 to -0.04 | -0.23 to -0.05 / -0.23 to 0.00 |
+| Comparator offset, 16 samples (mV) | +-15 | -10.5 to +5.5 | | |
+| Quantizer thresholds, clock running (mV) | +-120 within 12, 0 within 6 | 123.5 / -119.8, 0.2 | 125.9 / -119.8, 0.2 | 120.2 / -119.8, 0.2 |
+| Comparator delay for 1 mV (ns) | 1.5 | 0.78 | 1.21 | 0.63 |
+| DAC1 / DAC2 drain excursion between windows (mV), extracted DAC1 | 50 | 2.7 / 25.7 | 5.2 / 39.8 | 2.1 / 21.7 |
+| Divider tap error under load (% FS) | +-0.25 | +0.03 | -0.02 | +0.09 |
+| Largest unit's switch, first / second bank (Ohm) | 3000 | 120 / 326 | 154 / 882 | 131 / 237 |
+
+The logic testbench passes with no failure, including a replica whose time constant drifts from 1.34
+to 0.75 of nominal and back, during which the tracked code stays within one step of the ideal code
+(`logic_tracking`); the reset test finds no unknown output. The power is 1.87 mW of analog supply
+from the transient at 0 FS plus 0.99 mW of logic from OpenSTA on the synthesised netlist (typical
+library, ideal clocks) with the activity of a gate-level run of 256 conversion clocks. Both planted
+faults of `signoff/gavia.toml` (OTA1's Miller capacitors halved in schematic and layout, a window
+decoded one count late) are caught. The stretch noise row (45 uV) is not met.
 
 ### Tracking and crossed corners
 
 `make track` (outside CI, schematic) starts the whole circuit at code 32 with CALEN low and raises
-CALEN 300 ns after reset. At slow_cold the code reached 24 and at fast_hot 35, the search's own codes
-at those corners (impulse bench), and the 128 codes that followed at +0.6 FS gave 0.63 % FS and
-1.15 % FS of error with 0.30 V and 0.32 V of largest integrator output.
+CALEN 300 ns after reset. In its last run, made on the schematic before the drawn core and the changes
+to the comparators, DAC1, DAC2 and the banks, the code reached 24 at slow_cold and 35 at fast_hot, the
+search's own codes, and the 128 codes that followed at +0.6 FS gave 0.63 % FS and 1.15 % FS of error
+with 0.30 V and 0.32 V of largest integrator output. It was not rerun on this revision.
 
-`make cross` runs the block benches at seven crossings of the specification's ranges (ss, ff, fs and
-sf at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse).
-Both OTAs hold at least 58.9 dB, 88.9 MHz and 63.5 degrees there. Noise (81.5 uV), tap loading
-(-0.33 % FS), DAC2's drain excursion (72 mV) and the outer thresholds (107.6 mV) miss their rows at one
-or two crossings, the open-loop impulse bench finds no operating point at sf, 1.08 V, 100 C, and
-calibration reaches code 60 at ff, 1.32 V, 0 C with fast passives. These are listed in
-`signoff/pending`.
+`make cross` runs block benches at seven crossings of the specification's ranges (ss, ff, fs and sf
+at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse). The
+whole set was last run before this revision's changes; on this revision only these were rerun, on the
+schematic: the divider taps (-0.13 to +0.18 % FS at all seven), the impulse bench at sf, 1.08 V,
+100 C (3.83 % of peak, which had found no operating point before), and the quantizer and DAC benches
+at ss, 1.08 V, 0 C with fast passives (thresholds +-116.5 mV, DAC2's drain excursion 51.9 mV against
+50). Noise (81.5 uV against 80 at ss, 1.08 V, 100 C with slow passives) and DAC2's excursion miss
+their rows at a crossing and are listed in `signoff/pending`. The OTA stability benches now take code
+60, the highest that calibration reached at any crossing.
 
 ### Run times
 
-The first circuit took 206 minutes of CPU for the whole CI run (35 minutes on eight cores) and 4.7 s
-of one core per whole-circuit clock at tt. This revision has 535 MOS in the whole circuit, against
-617. Single runs outside CI, made before the last changes to the comparators, OTA2 and the
-calibration cell, took 10.2 minutes of one core for a conversion at tt (5.2 us, 166 clocks, 3.7 s a
-clock), 12.3 minutes for one at fast_hot and about 24 minutes for the production test at tt (10.2 us).
-CI does not time its runs one by one. The whole CI run of this revision took 36.6 minutes on eight cores
-and 214 minutes of CPU, summed over its runs (`time bash .ci/run`, user and system). That is over the
-200-minute budget for a machine of two cores, and `signoff/pending` lists it.
+The first circuit took 206 minutes of CPU for the whole CI run and 4.7 s of one core per
+whole-circuit clock at tt. The previous revision (535 MOS) took 214 minutes of CPU and 36.6 minutes on
+eight cores. This revision has 471 MOS in the whole circuit, and its CI run took 233 minutes of CPU
+(user and system of `time bash .ci/run`) and 40.1 minutes on eight cores, over the 200-minute budget:
+
+| Bench | Runs | Minutes (wall of each run, summed) |
+|---|---|---|
+| convert | 9 | 115.4 (4.7 s of one core a clock) |
+| prodtest | 3 | 65.2 (4.0 s a clock) |
+| impulse (sparse solver) | 4 | 12.3 |
+| power | 1 | 5.9 |
+| psrr | 48 | 5.5 |
+| all other benches of `signoff/gavia.toml` | | about 11 |
+| `signoff/dac1.toml` (48 mismatch runs on Magic's DAC1 netlist) and `signoff/ota1.toml` | | about 18 |
+
+The device count fell by 12 % (`doc/notes/integration.md`), but the extracted wiring of the drawn
+blocks costs about a fifth more time a clock, and the impulse deck needs the sparse solver, so the
+whole run is slower than before. `signoff/pending` lists this as ci_cpu_budget.
 
 ## Use
 

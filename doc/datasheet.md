@@ -98,23 +98,24 @@ OTA1 and DAC1 are drawn (`layout/core.py`) from the kit's PCells, with OTA1's in
 
 ## Performance
 
-Every figure is from the schematic, simulated in the CI run of this revision (`signoff run
-signoff/gavia.toml`) at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot
-(ff, 1.32 V, 100 C, fast passives). The README's results table gives each row with its limit. The
-resolution figures wait for the error-and-noise model, and no layout is drawn yet.
+Every figure is from the CI run of revision 7848a4f (`signoff run signoff/gavia.toml`) at tt (1.2 V,
+27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff, 1.32 V, 100 C, fast passives),
+with OTA1 and DAC1 as extracted from their layout (fingers merged) and the rest of the circuit as
+schematic. The README's results table gives each row with its limit. The resolution figures wait for
+the error-and-noise model.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.63 / 0 / 0.63 | 0.10 / 0 / 0.63 | 1.15 / 0 / 1.15 |
-| largest integrator output in that test (V differential) | 0.32 | 0.31 | 0.33 |
-| loop-filter samples against 2, 3, 4 (% of peak) | 0.04 | 2.16 | 0.69 |
+| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.10 / 0 / 0.10 | 0.10 / 0 / 0.10 | 1.15 / 0 / 1.15 |
+| largest integrator output in that test (V differential) | 0.35 | 0.33 | 0.35 |
+| loop-filter samples against 2, 3, 4 (% of peak) | 0.95 | 3.77 | 0.35 |
 | calibrated capacitor code | 32 | 24 | 35 |
-| input-referred noise in 1 kHz to 500 kHz (uV rms, .noise estimate) | 66.3 | 67.0 | 71.0 |
-| DAC1 even-order error over 16 samples (% of a unit) | -0.07 to +0.09 | -0.10 to +0.16 | -0.07 to +0.10 |
-| first-integrator PSRR at 300 kHz, worst of 16 samples (dB) | 82.6 | 79.8 | 79.2 |
-| production test sums at +0.4 / -0.4 FS, PASS | 152 / -150, 1 | 152 / -152, 1 | 152 / -150, 1 |
+| input-referred noise in 1 kHz to 500 kHz (uV rms, .noise estimate) | 65.8 | 66.5 | 70.5 |
+| DAC1 even-order error over 16 samples, Magic's netlist (% of a unit) | -0.05 to +0.23 | -0.12 to +0.245 | -0.04 to +0.20 |
+| first-integrator PSRR at 300 kHz, worst of 16 samples (dB) | 74.4 | 73.0 | 74.2 |
+| production test sums at +0.4 / -0.4 FS, PASS | 156 / -154, 1 | 154 / -154, 1 | 152 / -152, 1 |
 
-Power at 1.2 V and 27 C is 2.85 mW: 1.86 mW of analog supply from the transient at 0 FS and 0.99 mW
+Power at 1.2 V and 27 C is 2.86 mW: 1.87 mW of analog supply from the transient at 0 FS and 0.99 mW
 of logic from OpenSTA on the synthesised netlist with gate-level activity.
 
 | Block | Supply current at tt |
@@ -124,11 +125,11 @@ of logic from OpenSTA on the synthesised netlist with gate-level activity.
 | quantizer (three comparators and the threshold string) | 62 uA |
 | bank drive (park levels) | 20 uA |
 
-The block currents come from the block benches at tt, simulated on the schematic. They are not a
-breakdown of the whole-chip power run.
+The block currents come from the block benches at tt, simulated on the schematic in the previous
+revision's CI run. They are not a breakdown of the whole-chip power run.
 
 ## Not yet characterised
 
-See `signoff/pending` for every figure that is not met or not built. The error-and-noise model, the
-drawn core, its extraction and the area are not done yet, and several block rows miss at crossed
-corners outside the locked set.
+See `signoff/pending` for every figure that is not met or not built. The error-and-noise model is not
+written yet, the DAC1 even-order row misses at 3 of 48 samples on the drawn block, the CI run is over
+its CPU budget, and the noise and DAC2's drain excursion miss their rows at one crossed corner each.

@@ -40,7 +40,7 @@ D is a dummy of the same finger width and length with gate, source and drain on 
 
 ## OTA1 results
 
-`signoff run signoff/ota1.toml` passes: zero DRC errors in the kit's KLayout deck, an LVS match, and the DC gain row on the extracted netlist. Magic extracts 1,038 fF of wiring capacitance in all, of which 71 fF is on OUTP, 68 fF on OUTN, 47 fF on n1p and 38 fF on n1n.
+`signoff run signoff/ota1.toml` passes: zero DRC errors in the kit's KLayout deck, an LVS match, and the gain, bandwidth and phase-margin rows on Magic's netlist from the side-by-side bench (in the CI run of 7848a4f: 67.9, 68.3 and 62.1 dB, 154, 151 and 147 MHz, 73.0, 79.0 and 66.2 degrees at tt, slow_cold and fast_hot). Magic extracts 1,038 fF of wiring capacitance in all, of which 71 fF is on OUTP, 68 fF on OUTN, 47 fF on n1p and 38 fF on n1n.
 
 The OTA1 bench (`bench/ota1.sp`, loaded by the capacitor banks at codes 8 and 56, worse of the two, on Magic's netlist) gave:
 
