@@ -107,8 +107,11 @@ their rows at a crossing and are listed in `signoff/pending`. The OTA stability 
 
 The first circuit took 206 minutes of CPU for the whole CI run and 4.7 s of one core per
 whole-circuit clock at tt. The previous revision (535 MOS) took 214 minutes of CPU and 36.6 minutes on
-eight cores. This revision has 471 MOS in the whole circuit, and its CI run took 233 minutes of CPU
-(user and system of `time bash .ci/run`) and 40.1 minutes on eight cores, over the 200-minute budget:
+eight cores. This revision has 471 MOS in the whole circuit. Its CI run took 233 minutes of CPU (user
+and system of `time bash .ci/run`) and 40.1 minutes on eight cores on 7848a4f, and 214 minutes and 38.5
+minutes in a second run on d769cff, which differs from it in documents only, so the same work varies
+by about 8 % between runs on this machine. Both are over the 200-minute budget. The first run split as
+follows:
 
 | Bench | Runs | Minutes (wall of each run, summed) |
 |---|---|---|
