@@ -47,8 +47,7 @@ def place_on_grid(cell, child, x, y, rotation=0):
 
 
 def box(cell, name, x1, y1, x2, y2):
-    grid = 0.005
-    x1, y1, x2, y2 = (round(value / grid) * grid for value in (x1, y1, x2, y2))
+    x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
     cell.shapes(layer(cell.layout(), name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
@@ -760,7 +759,6 @@ class DriverStrip:
             ] * DRIVER_FINGERS + [
                 ((swapa, keepa, "DVDD"), ("0.5u", swapa, keepa, "AVSS")),
             ] * DRIVER_FINGERS
-        self.group = 1 + 6 * DRIVER_FINGERS + 4 * SWITCH_FINGERS
         self.xs = [x0 + 1.0 + index * SLOT for index in range(len(self.slots))]
         self.right = self.xs[-1] + SLOT + 1.0
 
