@@ -127,3 +127,6 @@ The drawn DAC1 first missed its even-order row, because the wiring of each switc
 
 ## Loop response fell with the new DAC2 drivers
 After DAC2's drivers were rebuilt around one window complement and its sink switches widened to 8 um, the open-loop impulse samples at tt fell from 1.987, 2.989 and 3.991 to 1.924, 2.926 and 3.927 (1.9 % of peak), a nearly constant drop, which is the signature of DAC2's direct path. The DAC bench, whose summing nodes are held by sources, read DAC2's charge a window within 0.13 % of its former value, so the loss is in how the pulse reaches the second integrator's virtual ground rather than in the cell's own current; it was not traced further. `make coefficients` refitted the loop at tt (k1 = 1.0025, k2 = 1.0452), and the impulse bench on the drawn core then read 0.95, 3.77 and 0.35 % of peak at tt, slow_cold and fast_hot.
+
+## Mux ladder moved to rsil against the specification
+To stop the divider taps drifting at crossed corners (-0.33 % FS with slow transistors and fast passives at 0 C), the ladder was first redrawn in rsil like the tap pair, which held -0.13 to +0.02 % FS at the seven crossings. The specification names an rppd divider, so the change was taken back. The ladder is rppd again at half its former resistance (1 kOhm segments, 40 um enable switch), so the rsil tap pair loads it by 2.5 % and their drift apart moves the taps half as much: -0.13 to +0.18 % FS at the seven crossings (inmux bench, schematic).

@@ -62,3 +62,9 @@ OTA2's sink is cascoded the same way, with its gate 0.2 V above the sink's own t
 The first carry runs at slow_cold found the second integrator's outputs and summing nodes near 0 V for 200 ns after reset.
 The reset shorted each output to its own summing node. The OTA2 sink could then pull both to ground, where its NMOS pair is off and no loop acts, and hold them there through reset.
 The second integrator now resets like the first: the outputs are shorted together and the summing nodes together, and a clamp across OTA2's first-stage outputs removes the differential gain.
+
+## Second bank ran short against the replica at slow_cold
+The second bank against the replica read -0.77 % (mean and 3 sigma) at slow_cold against +-0.78. Its largest unit's transmission gate measured 1668 Ohm there, because at 0.60 V the NMOS half barely conducts at ss and 0 C, and that series resistance made the bank read low at the bench's 10 MHz. The connect gates of the second bank are now twice as wide per unit of capacitance, which gives 882 Ohm and -0.28 % (capbank bench, 16 samples, schematic), with the carry steps and OTA2's margins still met.
+
+## Parking the second bank through PMOS only
+The second bank's park switches were transmission gates whose NMOS half adds little at 0.60 V. With PMOS alone at the former width the parked units' time constant reached 33 ns at tt; at four times that width it is 6.1, 9.2 and 4.2 ns at tt, slow_cold and fast_hot, against 7.7, 110 and 4.6 ns for the old gates (capbank bench, schematic). OTA2's bandwidth at fast_hot fell from 111 to 99 MHz with the heavier park load, 10 % above its margin.
