@@ -122,7 +122,8 @@ with fast passives and the reverse).
        -1.39 % of 16 samples), which costs the ideal loop 13 dB.
      - misses ``sndr``
      - PMOS-only steering over fixed sinks, 648 um2 per source half, sized for a sigma near 0.05 %.
-     - ``dac1_even_order``, 16 samples at every corner
+     - ``dac1_even_order`` of ``signoff/dac1.toml``, 16 samples at every corner on Magic's netlist of
+       the drawn DAC1 (missed at 3 of 48, listed in ``signoff/pending``)
    * - R12
      - DAC1's splitting cascodes gave 328 uV of flicker noise in band.
      - misses ``sndr``
