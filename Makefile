@@ -6,7 +6,7 @@ LOGIC = logic/gavia_phases.sv logic/gavia_control.sv logic/gavia_logic.sv
 COSIM = build/logic/gavia_cosim
 export STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all logic logic-bench logic-power layout extracted layout-pictures test check signoff convert noise coefficients plots track cross clean
+.PHONY: all logic logic-bench logic-power flow layout extracted layout-pictures test check signoff convert noise coefficients plots track cross clean
 
 DRAWN = ota1 dac1
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -40,6 +40,10 @@ build/logic/power.txt: build/logic/convert_activity.vcd logic/power/power.tcl
 	mv $@.tmp $@
 
 logic-power: build/logic/power.txt
+
+# the logic through the stock OpenROAD flow, judged at the slow and fast corners
+flow:
+	bash logic/flow/run.sh
 
 # the drawn core: one script draws every drawn cell
 $(DRAWN:%=build/layout/%.gds) &: layout/core.py

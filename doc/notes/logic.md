@@ -112,3 +112,41 @@ The new outputs now form a second output vector.
 ## Reset in the same time step as DCLK
 A reset asserted in the time step of a DCLK edge failed the DOUT check 100 ps later, because DOUT had been reset in between.
 The check now requires the local reset to be still released when it compares.
+
+## Stock flow
+`logic/flow/run.sh` (`make flow`, and the bench `flow` of the models configuration) takes the logic through OpenROAD-flow-scripts on ihp-sg13g2, from the RTL to the routed and filled layout, with CLK20 at 640 MHz and the slow and fast Liberty corners (`CORNERS = slow fast`). It then judges the final layout in three sessions of its own. One counts the detailed router's DRC markers on the final database (`drt::check_drc`), the antenna violations and the nets without wiring, and prints their sum as `violations`. The other two load one Liberty corner each with the OpenRCX parasitics of the flow's final report, read the SDC with the clock trees built, apply a 5 % derate (early 0.95, late 1.05) and print the worst setup and hold slack. An unclocked register or an unconstrained endpoint (`check_setup`) stops the script, because its paths would be missing from the slack. The flow runs on two threads with a fixed seed, and its folder is `build/flow/run`.
+
+| Clock | Defined on | Rising edge | Drives |
+|---|---|---|---|
+| clk20 | port clk20 | every tick, 1.5625 ns | Johnson counter, phase registers, reset synchroniser |
+| dclk | buffer dclk_root after the DCLK register | tick 10 | output register, search, tracking and production test |
+| request_clock | buffer request_root after the inverter of DCLK | tick 0 | held requests |
+| break_clock | buffer break_root after the inverter of johnson[7] | tick 18 | first bank register |
+| make_clock | buffer make_root after the inverter of johnson[8] | tick 19 | second bank register and the CKC window |
+| sclk | port sclk | 100 MHz | shift index |
+
+The four divided clocks are generated clocks of clk20, each on a buffer that `clock_roots.tcl` puts in front of its registers' clock pins at floorplan. Defined on a counter register's output, a generated clock would also start the data paths that leave it, and the inverters after johnson[8] and DCLK feed the data pins of CKQ and johnson[0] as well. The buffers exist from the floorplan on, and the SDC leaves the divided clocks out before that. OpenSTA traces each one's latency through the register and the inverter, so the crossings to and from clk20 are timed with the real edges.
+
+The SDC adds three exceptions. Paths from dclk to clk20 get 10 ticks, because the requests change at tick 10 and pass the phase logic's multiplexers only at tick 0. Paths from dclk to sclk (TDONE and the result into SDO and the shift index) are bounded at one SCLK period without hold checks, because the result stands still while SCLK runs. RST_N is a false path, because it reaches only the clears of the synchronisers. Every output must settle within one period of its clock into 10 fF. The inputs of the dclk domain arrive half to 0.7 of a DCLK period after its edge, because the comparators' latches change only after tick 0, CALEN and TEST pass synchronisers, and RCTRIM is static. The derate is also in the SDC, so the flow repairs against the derated timing.
+
+Each of these settings was tried in one full run:
+
+| Setting | Effect |
+|---|---|
+| routing tracks on the cells' grid (0.48 um across, 0.42 um up, Metal1 to Metal5) and a layer adjustment of 0.3 | 257 s of user time against 666 s with the platform's tracks and adjustment, most of it in detailed routing |
+| `CORE_UTILIZATION` 40 | 25 % took 243 s of user time and 55 % took 333 s, against 257 s |
+| `SETUP_SLACK_MARGIN` and `HOLD_SLACK_MARGIN` left at 0 and 0.05 ns | 0.15 and 0.1 ns left -0.05 ns of setup slack in the flow's own report |
+
+`CTS_CLUSTER_SIZE` is 8 for the Liberty's fanout limit, which binds the clock trees too, and the fill has no decap cells, which break the kit's rule M1.b.
+
+The run of `signoff sim signoff/gavia.toml flow` on the revision that added the flow gave the figures below, from the routed layout with OpenRCX parasitics. The parasitics come from the platform's one rule set and serve both corners. The layout holds 130 flip-flops and 914 cells besides the fill, 14,007 um2 at 42 % of the core, in a die of 219.5 um square. The run took 245 s of user and 23 s of system time (4.5 CPU-minutes) in 196 s of wall time, while other simulations shared the machine. Detailed routing took half of it.
+
+| Figure | Value | Worst path |
+|---|---|---|
+| violations | 0 | |
+| setup slack, slow | 0.070 ns | code_make to trim_connect, one tick from make_clock to clk20 |
+| hold slack, slow | 0.196 ns | removal of code_make's clear after the reset synchroniser |
+| setup slack, fast | 0.935 ns | code_make to trim_connect |
+| hold slack, fast | 0.079 ns | removal of code_make's clear |
+
+The removal checks on the registers of the divided clocks are pessimistic, because the counter is held at zero in reset and the first rising edge of its clocks comes 18 ticks after the reset ends. The flow repairs them all the same.
