@@ -1,4 +1,4 @@
-convert: whole modulator from reset, mean of 128 codes at a dc input
+convert: whole modulator from reset, mean of 128 codes at a dc input and the loop state around them
 .include whole_chip.spice
 
 .param dc_fs = 0.6
@@ -38,6 +38,17 @@ while k lt 145
   let k = k + 1
 end
 let mean_code = total/128
+
+* loop state at the decisions that open and close the window, for the model
+let open_edge = release + 16.5*period
+let close_edge = release + 144.5*period
+let open_read = release + 17.25*period
+meas tran first_open_v find first at=$&open_edge
+meas tran second_open_v find second at=$&open_edge
+meas tran first_close_v find first at=$&close_edge
+meas tran open_bit1 find v(dout1) at=$&open_read
+meas tran open_bit0 find v(dout0) at=$&open_read
+let open_code = 4*(open_bit1 gt 0.6) + 2*(open_bit0 gt 0.6) - 3
 let error_fs_pct = abs(mean_code/3 - input_fs)*100
 let start = release + 17*period
 let stop = release + 145*period
@@ -49,5 +60,6 @@ let swing_v = max(max(abs(first_max), abs(first_min)), max(abs(second_max), abs(
 print mean_code
 print error_fs_pct
 print swing_v
+print first_open_v second_open_v first_close_v open_code
 .endc
 .end

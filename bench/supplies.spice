@@ -4,11 +4,10 @@
 .param calen_rise = 1
 
 * klu for speed; its operating point needs a shunt on every node and more newton
-* iterations than the default 100. At 1 nA/V the operating point failed at tt with
-* the present comparators and ota2 and the transient fallback took minutes, so the
-* shunt is 10 nA/V (6 nA at 0.6 V, under 0.05 % of a full-scale input current).
-* Some corners still reach their operating point only through that fallback
-.option klu reltol=1e-3 rshunt=1e8 itl1=500
+* iterations than the default 100. The shunt is 0.1 nA/V: at 10 nA/V it pulled the bias
+* chains (DAC1's source gate moved by 1 mV) and raised DAC1's current by 0.6 %. Some
+* decks reach their operating point only through the transient fallback
+.option klu reltol=1e-3 rshunt=1e10 itl1=500
 
 * supplies through package resistance
 vavdd avdd_pin 0 {vdd}

@@ -1,5 +1,6 @@
-"""Draws the loop-filter plot of the datasheet from the runs of make coefficients."""
+"""Draws the datasheet's plots: the loop-filter impulse from make coefficients, and the model's SNDR against level."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -40,10 +41,41 @@ def impulse_plot(output):
     figure.savefig(output)
 
 
+def sweep(log):
+    """Levels (dBFS) and SNDR (dB) that a run of the model bench printed."""
+    points = []
+    for match in re.finditer(r"(?m)^sndr_at_(m?)(\d+)_dbfs = (\S+)$", Path(log).read_text()):
+        points.append(((-1 if match[1] else 1) * float(match[2]), float(match[3])))
+    if len(points) < 5:
+        raise ValueError(f"{log}: fewer than five levels of the model's sweep")
+    return sorted(points)
+
+
+def sndr_plot(runs, output, source):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        levels, values = zip(*sweep(Path(runs) / corner / "command.log"))
+        axis.plot(levels, values, "o-", markersize=3, label=corner)
+    axis.axhline(64, color="red", linewidth=0.8, label="64 dB at -3 dBFS")
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR in 500 kHz (dB)")
+    axis.set_title(f"model, DAC1 even-order error at its 0.2 % bound, {source}", fontsize=9)
+    axis.set_ylim(0, 75)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    output = Path(argv[0] if argv else ROOT / "doc" / "impulse_response.png")
-    impulse_plot(output)
+    if argv and argv[0] == "sndr":
+        runs, source = argv[1], argv[2]
+        output = Path(argv[3] if len(argv) > 3 else ROOT / "doc" / "sndr_level.png")
+        sndr_plot(runs, output, source)
+    else:
+        output = Path(argv[0] if argv else ROOT / "doc" / "impulse_response.png")
+        impulse_plot(output)
     print(f"wrote {output}")
     return 0
 

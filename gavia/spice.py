@@ -59,21 +59,22 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def body(deck):
+def body(deck, drop=()):
     """The deck without its title and .end, with the project's own includes read in."""
     deck = Path(deck)
     lines = deck.read_text().split("\n")[1:]
-    return expand("\n".join(line for line in lines if line.strip().lower() != ".end"), deck.parent)
+    return expand("\n".join(line for line in lines if line.strip().lower() != ".end"), deck.parent, drop=drop)
 
 
-def expand(text, folder, seen=()):
+def expand(text, folder, seen=(), drop=()):
+    """Reads the deck's includes in, leaving out those of the cells in drop, which come from elsewhere."""
     text = re.sub(r"\$ROOT\b", str(ROOT), text)
 
     def include(match):
         path = (folder / match[2]).resolve()
-        if path in seen:
+        if path in seen or (path.parent == ROOT / "circuit" and path.stem in drop):
             return ""
-        return expand(path.read_text(), path.parent, (*seen, path))
+        return expand(path.read_text(), path.parent, (*seen, path), drop)
 
     return re.sub(r"(?im)^(\.include\s+)(\S+)\s*$", include, text)
 
@@ -81,7 +82,20 @@ def expand(text, folder, seen=()):
 def compose(deck, corner, parameters=None):
     cells = "\n".join(f".include {ROOT / 'circuit' / (leaf + '.spice')}" for leaf in leaves())
     overrides = "\n".join(f".param {name}={value}" for name, value in (parameters or {}).items())
-    return f"* {Path(deck).stem} at {corner}\n{header(corner)}\n{cells}\n{body(deck)}\n{overrides}\n.end\n"
+    return f"* {Path(deck).stem} at {corner}\n{header(corner)}\n{cells}\n{body(deck, leaves())}\n{overrides}\n.end\n"
+
+
+def compose_signoff(deck, parameters=None):
+    """A deck for a command bench: sign-off's header and cells for this corner, then the deck."""
+    names = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value or not Path(value).is_file():
+            raise SpiceError(f"{name} does not name a file; run this through a command bench of sign-off")
+        names[name] = Path(value).resolve()
+    overrides = "\n".join(f".param {name}={value}" for name, value in (parameters or {}).items())
+    return (f"* {Path(deck).stem} at {os.environ.get('SIGNOFF_CORNER', '?')}\n{names['SIGNOFF_HEADER'].read_text()}\n"
+            f".include {names['SIGNOFF_NETLIST']}\n{body(deck, leaves())}\n{overrides}\n.end\n")
 
 
 def local_models(text, folder):
@@ -98,11 +112,16 @@ def local_models(text, folder):
 
 
 def start(deck, corner, folder, name, parameters=None):
+    """Starts ngspice on the deck; corner None takes the corner, header and cells of the sign-off run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    if corner is None:
+        text = compose_signoff(deck, parameters)
+    else:
+        spiceinit(folder)
+        text = compose(deck, corner, parameters)
     path = folder / f"{name}.sp"
-    path.write_text(local_models(compose(deck, corner, parameters), folder))
+    path.write_text(local_models(text, folder))
     log = open(folder / f"{name}.log", "w")
     return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT), folder / f"{name}.log"
 

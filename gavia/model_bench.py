@@ -1,0 +1,229 @@
+"""Block simulations at one sign-off corner, the loop model's parameters from them, and its figures."""
+
+import argparse
+import dataclasses
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import model, spice
+
+BENCH = spice.ROOT / "bench"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+PERIOD = 31.25e-9
+
+# dac windows of the logic, as fractions of the period
+WIDTH1 = 0.65
+WIDTH2 = 0.75
+
+# bounds of the project's rows that the model takes at their worst: dac1 even-order
+# error (fraction of a unit), threshold shift of the quantizer rows plus one comparator
+# offset (V), and the first integrator's rejection of supply ripple (locked psrr row)
+EVEN_ORDER_BOUND = 0.002
+THRESHOLD_SHIFT = (0.012 + 0.015, 0.006 + 0.015, 0.012 + 0.015)
+PSRR_BOUND_DB = 40.0
+RIPPLE_VOLTS = 0.010
+JITTER_ASSUMED = 5e-12
+
+# six seeds at 2^18 clocks spread over 0.25 dB, at 2^16 over 0.73 dB
+CLOCKS = 262144
+
+# the convert deck's seeded input noise, 400 uV a clock over the clock rate
+CONVERT_NOISE_UV = 70.0
+
+DACS = [f"dac{dac}_{kind}_{clock}" for dac in (1, 2) for kind in ("charge", "moment") for clock in range(2, 6)]
+RESPONSES = [f"dac{dac}_response_{clock}" for dac in (1, 2) for clock in (1, 2, 3)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def figures(text, names, source):
+    """The last value printed under each name; every name must be there, as a finite number."""
+    found = {}
+    for line in text.split("\n"):
+        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER}|[-+]?(?:nan|inf))\s*$", line, re.IGNORECASE)
+        if match:
+            found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{source}: no figure {missing[0]} in the ngspice output")
+    values = {name: found[name] for name in names}
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise BenchError(f"{source}: {bad[0]} is not a finite number")
+    return values
+
+
+def simulate(deck, folder, name, names, parameters=None, corner=None):
+    try:
+        process, log = spice.start(deck, corner, folder, name, parameters)
+        text = spice.finish(process, log, minutes=20)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    return figures(text, names, log)
+
+
+def blocks(folder, corner=None, noise=True):
+    """Figures of the block runs that the model needs, at the sign-off run's corner."""
+    folder = Path(folder)
+    found = simulate(BENCH / "rccal.sp", folder, "rccal", ["cal_code"], corner=corner)
+    code = int(round(found["cal_code"]))
+    if not 0 <= code <= 63:
+        raise BenchError(f"calibration ended at code {code}, outside 0 to 63")
+    found["cal_code"] = code
+    found |= simulate(BENCH / "model" / "passives.sp", folder, "passives", ["r1_ohm", "r2_ohm", "c1_pf", "c2_pf"],
+                      {"code": code}, corner)
+    found |= simulate(BENCH / "model" / "dacs.sp", folder, "dacs", DACS, corner=corner)
+    found |= simulate(BENCH / "model" / "pulses.sp", folder, "pulses", RESPONSES, {"code": code}, corner)
+    for ota in ("ota1", "ota2"):
+        values = simulate(BENCH / f"{ota}.sp", folder, ota, ["gain_db", "ugb_mhz"], corner=corner)
+        found |= {f"{ota}_{key}": value for key, value in values.items()}
+    if noise:
+        found |= simulate(BENCH / "noise.sp", folder, "noise", ["input_uv_rms"], corner=corner)
+    return found
+
+
+def dac(found, number, width, even_order=None):
+    """A DAC of the model from the charge and first moment of each level's clock."""
+    charges = [found[f"dac{number}_charge_{clock}"] for clock in range(2, 6)]
+    moments = [found[f"dac{number}_moment_{clock}"] for clock in range(2, 6)]
+    unit = (charges[3] - charges[0]) / 6
+    if abs(unit) < 1e-18:
+        raise BenchError(f"dac{number}: codes -3 and +3 carry the same charge")
+    levels = [charge / unit for charge in charges]
+    if not all(a < b for a, b in zip(levels, levels[1:])):
+        raise BenchError(f"dac{number}: levels {levels} are not monotonic")
+    if even_order is not None:
+        offset = (levels[0] + levels[3]) / 2
+        measured = (levels[1] + levels[2]) / 2 - offset
+        levels[1] += even_order - measured
+        levels[2] += even_order - measured
+    centre = (moments[3] - moments[0]) / (charges[3] - charges[0]) / PERIOD
+    window = (centre - width / 2, centre + width / 2)
+    return model.Dac(unit_current=abs(unit) / (width * PERIOD), window=window, levels=tuple(levels))
+
+
+def parameters(found, even_order=None, bounds=True, noise_uv_rms=None):
+    """The model's parameters; bounds takes the quantizer and ripple terms at the rows' bounds."""
+    first = model.Integrator(resistor=found["r1_ohm"], capacitor=found["c1_pf"] * 1e-12,
+                             dc_gain=10 ** (found["ota1_gain_db"] / 20), unity_gain_hz=found["ota1_ugb_mhz"] * 1e6)
+    second = model.Integrator(resistor=found["r2_ohm"], capacitor=found["c2_pf"] * 1e-12,
+                              dc_gain=10 ** (found["ota2_gain_db"] / 20), unity_gain_hz=found["ota2_ugb_mhz"] * 1e6)
+    thresholds = (-0.120, 0.0, 0.120)
+    if bounds:
+        thresholds = tuple(level + shift for level, shift in zip(thresholds, THRESHOLD_SHIFT))
+    noise = found.get("input_uv_rms", 0.0) if noise_uv_rms is None else noise_uv_rms
+    chosen = model.Parameters(first=first, second=second, dac1=dac(found, 1, WIDTH1, even_order), dac2=dac(found, 2, WIDTH2),
+                              thresholds=thresholds, noise_uv_rms=noise, jitter_s_rms=JITTER_ASSUMED,
+                              ripple_gain=10 ** (-PSRR_BOUND_DB / 20) if bounds else 0.0, ripple_volts=0.0)
+    return matched(chosen, found)
+
+
+def scale(measured, modelled):
+    """Least-squares factor that takes the model's samples to the measured ones."""
+    denominator = sum(value * value for value in modelled)
+    if denominator <= 0:
+        raise BenchError("the model's pulse response is zero")
+    return sum(a * b for a, b in zip(measured, modelled)) / denominator
+
+
+def matched(chosen, found):
+    """The loop filter matched to the transistor integrators' pulse responses.
+
+    The single-pole OTAs leave the model's responses a few per cent from the transistors'. DAC1's
+    response at V2 is scaled through R2 and DAC2's through its unit current, so that neither
+    touches the first integrator's charge balance, which sets the mean code.
+    """
+    measured1 = [found[f"dac1_response_{clock}"] for clock in (1, 2, 3)]
+    measured2 = [found[f"dac2_response_{clock}"] for clock in (1, 2, 3)]
+    if not all(a > b for a, b in zip([0.0] + measured1, measured1)) or max(measured2) >= 0:
+        raise BenchError(f"pulse responses {measured1} and {measured2} do not fall as a unit code's should")
+    for _ in range(3):
+        response1, response2 = model.pulse_responses(chosen)
+        factor1 = scale(measured1, response1)
+        factor2 = scale(measured2, response2)
+        chosen = dataclasses.replace(chosen, second=dataclasses.replace(chosen.second, resistor=chosen.second.resistor / factor1),
+                                     dac2=dataclasses.replace(chosen.dac2, unit_current=chosen.dac2.unit_current * factor2))
+    response1, response2 = model.pulse_responses(chosen)
+    residual = max(abs(a - b) for a, b in zip(list(response1) + list(response2), measured1 + measured2))
+    peak = abs(sum(measured1[-1:]) + measured2[-1])
+    if residual > 0.02 * peak:
+        raise BenchError(f"the model's pulse responses stay {100 * residual / peak:.2g} % of peak from the transistors'")
+    return chosen
+
+
+def report(values, prefix=""):
+    for name, value in values.items():
+        print(f"{prefix}{name} = {value:.6g}")
+
+
+def resolution(folder):
+    """SNDR of the model at this corner, at the worse sign of the even-order bound."""
+    found = blocks(folder)
+    report(found)
+    results = {}
+    for sign in (1, -1):
+        chosen = parameters(found, sign * EVEN_ORDER_BOUND)
+        rippled = dataclasses.replace(chosen, ripple_volts=RIPPLE_VOLTS)
+        results[sign] = (model.model_sndr(chosen, clocks=CLOCKS), model.model_sndr(rippled, clocks=CLOCKS), chosen)
+    worse = min(results, key=lambda sign: results[sign][0])
+    clean, rippled, chosen = results[worse]
+    print(f"even_order_pct = {100 * worse * EVEN_ORDER_BOUND:.3g}")
+    sweep = model.level_sweep(chosen, list(range(-60, 1, 6)) + [-3])
+    for level, value in sorted(sweep):
+        print(f"sndr_at_{'m' if level < 0 else ''}{abs(level):g}_dbfs = {value:.4g}")
+    print(f"peak_sndr_db = {model.peak_sndr(sweep):.4g}")
+    print(f"dynamic_range_db = {model.dynamic_range(sweep):.4g}")
+    print(f"sndr_db = {clean:.4g}")
+    print(f"sndr_ripple_db = {rippled:.4g}")
+
+
+def agreement(folder):
+    """The whole circuit converts a DC input, then the model runs the same 128 codes from its state."""
+    setting = os.environ.get("SIGNOFF_DC_FS")
+    try:
+        dc_fs = float(setting)
+    except (TypeError, ValueError):
+        raise BenchError(f"SIGNOFF_DC_FS is {setting!r}, not an input in FS") from None
+    names = ["mean_code", "error_fs_pct", "swing_v", "first_open_v", "second_open_v", "first_close_v", "open_code"]
+    circuit = simulate(BENCH / "convert.sp", folder, "convert", names, {"dc_fs": dc_fs})
+    if circuit["open_code"] not in model.CODES:
+        raise BenchError(f"the code read at the window's first decision is {circuit['open_code']}, not a level")
+    report({name: circuit[name] for name in ("mean_code", "error_fs_pct", "swing_v")})
+
+    # the model's first integrator inverts where the circuit's output pins do not
+    found = blocks(folder, noise=False)
+    chosen = parameters(found, bounds=False, noise_uv_rms=CONVERT_NOISE_UV)
+    start = model.State(v1=-circuit["first_open_v"], v2=circuit["second_open_v"], code=int(circuit["open_code"]))
+    mean, record = model.mean_code(chosen, dc_fs * chosen.full_scale, clocks=128, start=start)
+    clocks = record.codes.size
+    difference = mean - circuit["mean_code"]
+    ends = (record.v1[-1] + circuit["first_close_v"]) / model.unit_v1(chosen) / clocks
+    print(f"model_mean_code = {mean:.6g}")
+    print(f"model_gap_fs_pct = {100 * abs(difference) / 3:.4g}")
+    print(f"model_gap_state_fs_pct = {100 * abs(difference - ends) / 3:.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (sign-off's by default)")
+    parser.add_argument("--convert", action="store_true", help="the convert bench: whole circuit, then the model")
+    options = parser.parse_args(argv)
+    if not options.folder:
+        print("model_bench: no run folder; run it as a command bench of sign-off", file=sys.stderr)
+        return 1
+    try:
+        agreement(options.folder) if options.convert else resolution(options.folder)
+    except (BenchError, spice.SpiceError, model.ModelError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

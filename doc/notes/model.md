@@ -1,0 +1,79 @@
+# Error-and-noise model
+
+The model (`gavia/model.py`) steps the loop one clock at a time. Inside a clock the DAC currents are constant between window edges, so each segment between edges (0 to 0.10T, 0.10T to 0.75T, 0.75T to 0.85T and 0.85T to T for the nominal windows) is a linear system with an exact solution. The segment edges are taken from the two windows, so a moved window moves the segments with it. The quantizer samples V2 at every clock edge t = nT, and the latch holds that code for the DAC pulses of the clock that follows.
+
+## Equations
+
+Every quantity is differential. The differential current into a summing node is the difference of the two sides' currents, so an input ud through R1 per side gives ud/R1, and an ideal integrator's output moves by I/C per second. Both integrators invert. Each has a resistor R and capacitor C per side, an OTA with DC gain A0 and unity-gain angular frequency wu = 2 pi GBW, and an input-referred offset Vos that adds to the integrator's input. With vin the integrator's input, vx its summing node, vo its output and i the DAC current into the summing node:
+
+    C d(vx - vo)/dt = (vin - vx)/R + i
+    dvo/dt = -(wu/A0) vo - wu (vx + Vos)
+
+Both vx and vo are states. With GBW infinite the OTA is static and the integrator has one state:
+
+    vx = -vo/A0 - Vos
+    dvo/dt = -((vin + Vos + vo/A0)/R + i) / (C (1 + 1/A0))
+
+With A0 infinite as well, dvo/dt = -((vin + Vos)/R + i)/C. Both limits are taken exactly, not with a large number.
+
+The first integrator has vin = u(t) and i = -L1(q) Iu1 during W1. The second has vin = V1 and i = +L2(q) Iu2 during W2. DAC1 thus sinks from its summing node and DAC2 sources into its own, and a positive code pulls V2 down in both paths, which makes the loop's feedback negative. L1 and L2 are the DAC levels of code q in units, and Iu1 and Iu2 are differential unit currents (twice the per-side figures).
+
+Each segment of length h obeys dx/dt = A x + B w, with w = (u, i1, i2, 1). The segment map comes from one `scipy.linalg.expm` of an augmented matrix that carries the input as a quadratic through its values at the start, middle and end of the segment, so the input's integral is exact to fourth order. The segments compose into one affine map per clock:
+
+    x(n+1) = P x(n) + G u(n) + D(q(n)) + noise and jitter terms
+
+where u(n) holds the nine input samples of clock n. P, G and the four vectors D(q) are computed once per run, and the clock loop only multiplies a matrix of at most 4 x 4.
+
+## Parameters
+
+| Parameter | Meaning | Source |
+|---|---|---|
+| first, second: resistor, capacitor | R and C per side. C carries the calibration residual (C = Cnom (0.5 + code/64)) | R1 through the mux from a 50 ohm source and R2 from an op, both banks' capacitance by AC at the code that the calibration cell's search finds at the corner |
+| dc_gain, unity_gain_hz | OTA gain and unity-gain frequency, loaded as in the loop | the ota1 and ota2 benches at the corner (worst of codes 8 and 60) |
+| offset | integrator offset referred to its input (V) | zero: without mismatch both OTAs are symmetric |
+| dac1, dac2: unit_current, levels | differential current of one unit, and the currents of codes -3, -1, +1, +3 in units | charge of one clock at each code into summing nodes held at 0.30 V and 0.60 V, with the reference cell. DAC1's even-order error is replaced by the DAC1 mismatch row's bound of 0.2 % of a unit, with the sign that costs most |
+| window | DAC pulse in fractions of T | the nominal width (0.65T, 0.75T) centred on the charge's first moment in the same run |
+| loop filter | R2 and DAC2's unit current | scaled so that the model's pulse responses at V2 match one clock of each DAC through the transistor integrators at the calibrated code (least squares over t = 1, 2, 3). DAC1's response is scaled through R2 and DAC2's through its current, so the first integrator's charge balance, which sets the mean code, is left as measured |
+| thresholds | quantizer thresholds at V2, rising (V) | 0 and +-120 mV, each moved up by the quantizer rows' bound (12 mV outer, 6 mV middle) plus the comparator-offset row's bound (15 mV). Not simulated in the model's bench |
+| noise_uv_rms | input-referred noise over 1 kHz to 500 kHz | the noise bench's .noise estimate at the corner, weighted by the share of the period in and between windows |
+| jitter_s_rms | timing error of every DAC pulse edge | assumed 5 ps rms |
+| ripple_volts, ripple_hz | supply ripple peak on AVDD and DVDD together, and its frequency | specification's 20 mVpp (10 mV peak) at 300 kHz |
+| ripple_gain | input-referred differential V per V of supply | the locked PSRR row's bound of 40 dB. Without mismatch the first integrator rejects the ripple almost entirely, and the row holds 40 dB on its worst sample |
+| period, full_scale | T and the differential peak of full scale | 31.25 ns and 0.5 V |
+
+`ideal_parameters()` gives R1 = 20 kOhm, C1 = 4.7 pF, C2 = 2 pF and Iu1 = 0.5 V/(3 x 0.65 x R1) = 12.82 uA, so that the input current balances DAC1's mean current at full scale. R2 and Iu2 follow from the ideal fit (k1 = 1.538, k2 = 1.900). A unit DAC1 pulse gives (Iu1 T/C1)(T/(R2 C2)) times the normalised double integral of the pulse at V2, and a unit DAC2 pulse moves V2 by Iu2 T/C2 times the normalised pulse width. The loop-filter samples are then -2, -3 and -4 units of 60 mV at t = 1, 2 and 3. This gives R2 = 14.43 kOhm and Iu2 = 7.296 uA (3.65 uA per side).
+
+Noise enters as one Gaussian sample per clock added to the input and held over the clock. Its sigma is noise_uv_rms x sqrt(fs/(2 x 499 kHz)), so that the sequence has the stated rms over 1 kHz to 500 kHz. Each of the four DAC edges of a clock gets its own timing error, and the charge error (current times timing error, lost at a late opening edge and gained at a late closing edge) is injected at the edge and carried to the end of the clock. The ripple adds ripple_gain x ripple_volts x sin(2 pi ripple_hz t) to the input. Noise and jitter are seeded separately from the run's seed.
+
+A finite GBW shortens the loop-filter samples even where the integrator settles, because the summing node then rises by i/(C wu) during a pulse and a share 1/(1 + wu R C) of the DAC charge leaves through the integrator's own input resistor. At 80 MHz this is 6.4 % in the second integrator. With a DC gain of 55 dB and 80 MHz in both OTAs and the ideal R2 and Iu2, the samples are 1.74, 2.65 and 3.56 units against 2, 3 and 4, so R2 and Iu2 must come from the fit to the transistor integrators at the corner, as `make coefficients` does.
+
+Not modelled: OTA slew and second poles, the summing nodes' own capacitance, DAC pulse edges slower than a step, comparator delay and metastability, and any nonlinearity other than the DAC levels.
+
+## Spectrum and figures
+
+`tone()` places a coherent sine on the odd FFT bin nearest to 100 kHz (bin 205, 100.1 kHz, at 65,536 clocks), so its second, third and fourth harmonics lie in band. `sndr_db()` applies a Hann window and sums the signal over its bin and two on each side. Noise is summed over the band up to 500 kHz without bins 0 to 2 (DC), and harmonics count as distortion. The dynamic range is the level range from the 0 dB SNDR point to the level of the peak SNDR, with the 0 dB point extrapolated at 1 dB per dB from the levels at least 20 dB below that peak.
+
+The figures below are from the model with `ideal_parameters()`, a -3 dBFS tone and 65,536 clocks with seed 1, as measured by `tests/test_model.py`.
+
+| Case | SNDR (model) | Reference |
+|---|---|---|
+| ideal blocks | 69.1 dB | discrete-time loop with NTF (1 - z^-1)^2 in the test, 69.1 dB. Architecture, 69.0 dB |
+| DAC1 even-order error 0.25 % | 67.0 dB | ideal run plus the in-band power of e x [q = +-1], 66.9 dB. Architecture, 67.1 dB |
+| DAC1 even-order error 0.5 % | 63.5 dB | same calculation, 63.4 dB. Architecture, 63.8 dB |
+| DAC2 unit current doubled | 57.4 dB | discrete-time loop with the doubled DAC2 sample, 57.1 dB. Architecture, about 58 dB |
+
+The even-order cases are allowed 0.5 dB from the direct calculation, because the calculation takes the codes of the run without the error and leaves out the cross term of the two noises, and because a noise sum over about 1,000 bins scatters by about 0.2 dB between runs.
+
+With ideal blocks and the same tone, V1 stays within 5.14 units of 55.4 mV (0.285 V) and V2 within 5.26 units of 60 mV (0.316 V). From reset at +0.6 FS (0.3 V) the 128 codes after 16 settling clocks sum to 230, as in the architecture.
+
+`model_sndr()` for 65,536 clocks took 0.15 s of CPU with ideal blocks and 0.52 s with two-state OTAs, noise and jitter (one core).
+
+## Agreement runs
+
+`simulate()` and `mean_code()` take a start state (V1, V2 and the code that the latch holds after the edge), so a run can begin from the transistor run's integrator outputs and latch state at clock 16. The first clock's DAC pulses then use that code, whatever the model's own thresholds would decide. From reset the start state is (0, 0, +1), the latches' preset code, and `mean_code()` drops 16 settling clocks before its window.
+
+With ideal integrators the charge on C1 gives the sum of the codes of clocks m to n - 1 exactly:
+
+    sum q = (n - m) u + (V1(n) - V1(m)) / unit_v1
+
+where u is the input in code units (3 ud / 0.5 V) and unit_v1 = Iu1 x 0.65T / C1 is the V1 step of one DAC1 unit (55.4 mV). This is the end-state correction that the agreement row prints beside the difference of the means.
