@@ -174,7 +174,8 @@ def resolution(folder):
     worse = min(results, key=lambda sign: results[sign][0])
     clean, rippled, chosen = results[worse]
     print(f"even_order_pct = {100 * worse * EVEN_ORDER_BOUND:.3g}")
-    sweep = model.level_sweep(chosen, list(range(-60, 1, 6)) + [-3])
+    # the sweep at 2^16 clocks, with the -3 dBFS point from the longer run
+    sweep = model.level_sweep(chosen, list(range(-60, 1, 6))) + [(-3.0, clean)]
     for level, value in sorted(sweep):
         print(f"sndr_at_{'m' if level < 0 else ''}{abs(level):g}_dbfs = {value:.4g}")
     print(f"peak_sndr_db = {model.peak_sndr(sweep):.4g}")
