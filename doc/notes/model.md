@@ -77,3 +77,25 @@ With ideal integrators the charge on C1 gives the sum of the codes of clocks m t
     sum q = (n - m) u + (V1(n) - V1(m)) / unit_v1
 
 where u is the input in code units (3 ud / 0.5 V) and unit_v1 = Iu1 x 0.65T / C1 is the V1 step of one DAC1 unit (55.4 mV). This is the end-state correction that the agreement row prints beside the difference of the means.
+
+## Benches
+
+Two command benches of `signoff/gavia.toml` run the model, both through `gavia/model_bench.py`, which composes each block deck with sign-off's header and netlist for the corner (so the drawn OTA1 and DAC1 enter as extracted) and fails on any ngspice error, missing or garbled figure.
+
+The `model` bench runs the calibration cell's search (`bench/rccal.sp`), the input resistors and banks at the code found (`bench/model/passives.sp`), one clock of each DAC level into held summing nodes (`bench/model/dacs.sp`), one clock of each DAC through the open-loop transistor integrators (`bench/model/pulses.sp`), and the ota1, ota2 and noise benches. It prints the block figures it used, then `sndr_db` and `sndr_ripple_db` at the worse sign of DAC1's even-order bound over 2^18 clocks (six seeds spread over 0.25 dB; at 2^16 clocks they spread over 0.73 dB), and a sweep from -60 to 0 dBFS at 2^16 clocks with its peak and dynamic range. One corner takes about 80 s of one core, of which about 20 s is the model.
+
+The `convert` bench runs the whole circuit from reset (`bench/convert.sp`), then the blocks above except the noise bench, and starts the model from the transistor run's V1, V2 and code at the first decision of the 128-code window. The model's input noise is the deck's seeded 70 uV, and its thresholds and ripple are nominal, not at their bounds. It prints the transistor figures, the model's mean code, `model_gap_fs_pct` (the agreement row) and `model_gap_state_fs_pct`, the gap corrected for the two end states with the relation in the previous section, which the project's row `model_terms` holds within 0.2 % FS.
+
+| Run (model bench, b794cde) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| calibrated code | 31 | 23 | 33 |
+| SNDR at -3 dBFS, DAC1 even-order error at the bound's worse sign (dB) | 65.55 | 65.54 | 65.34 |
+| same with 20 mVpp ripple at 300 kHz (dB) | 64.15 | 64.44 | 64.04 |
+| dynamic range (dB) | 67.1 | 67.5 | 67.2 |
+| with the planted DAC2 mirror fault (dB) | 52.8 | | |
+
+The fault figure is from one run at tt with the patch applied to a copy. The architecture expected about 58 dB for the ideal loop, and the model with ideal blocks and DAC2 doubled gives 57.4 dB (`tests/test_model.py`). The further loss with the transistor blocks was not traced.
+
+Convert runs at +0.6 FS on f97ce4c (extracted OTA1 and DAC1): at tt the transistors and the model both summed 232 codes, with 0.037 % FS left after the end-state correction; at fast_hot both summed 230, with 0.019 % FS.
+
+The first agreement run found the model's gain 0.6 % above the transistors' after the end-state correction. The whole-circuit decks then carried a shunt of 10 nA/V on every node for KLU's operating point, which moved DAC1's source gate by 1 mV and raised its current by 0.6 %. The shunt is now 0.1 nA/V, and every whole-circuit deck still reaches its operating point at the three corners, some through the transient fallback.
