@@ -128,6 +128,33 @@ of logic from OpenSTA on the synthesised netlist with gate-level activity.
 The block currents come from the block benches at tt, simulated on the schematic in the previous
 revision's CI run. They are not a breakdown of the whole-chip power run.
 
+## Resolution
+
+The resolution figures are from the error-and-noise model (`gavia/model.py`), whose parameters come
+from block simulations at each corner that the model's bench runs through the same header and
+netlist as sign-off (extracted OTA1 and DAC1): the calibrated code, both input resistors and banks,
+each DAC level's charge and pulse centre, each DAC's pulse through the transistor integrators, both
+OTAs' gain and bandwidth, and the input-referred noise, which is an estimate from .noise. DAC1's
+even-order error is taken at the 0.2 % bound of its mismatch row with the sign that costs more, the
+quantizer thresholds at the bounds of their rows plus one comparator offset, the first integrator's
+rejection of supply ripple at the 40 dB of its row, and clock jitter at an assumed 5 ps rms on every
+DAC edge. The figures below are from the model bench run at b794cde, with a tone near 100 kHz.
+
+| Figure (model) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| SNDR at -3 dBFS in 500 kHz (dB), against 64 | 65.55 | 65.54 | 65.34 |
+| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD (dB), against 61 | 64.15 | 64.44 | 64.04 |
+| peak SNDR (dB) | 65.55 | 65.54 | 65.34 |
+| dynamic range (dB) | 67.1 | 67.5 | 67.2 |
+| input-referred noise used (uV rms, .noise estimate) | 65.8 | 66.5 | 70.5 |
+
+The SNDR at -3 dBFS is from 2^18 clocks, where six seeds spread over 0.25 dB, and the sweep below from
+2^16 clocks. At 0 dBFS the 2-bit loop overloads and the SNDR falls to about 40 dB. The stretch figure
+of 68 dB is not reached: with ideal blocks the loop gives 69.1 dB at 2^18 clocks, and 67.3 dB with DAC1's
+even-order error at its bound alone.
+
+![SNDR against input level](sndr_level.png)
+
 ## Not yet characterised
 
 See `signoff/pending` for every figure that is not met or not built. The error-and-noise model is not
