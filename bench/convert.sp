@@ -22,6 +22,7 @@ rfullscale fullscale 0 1meg
 .control
 set num_threads=1
 save v(fullscale) v(irst) v(dout1) v(dout0) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 run
 let period = 31.25e-9
 let first = v(xdut.o1p) - v(xdut.o1n)
@@ -49,6 +50,13 @@ meas tran first_close_v find first at=$&close_edge
 meas tran open_bit1 find v(dout1) at=$&open_read
 meas tran open_bit0 find v(dout0) at=$&open_read
 let open_code = 4*(open_bit1 gt 0.6) + 2*(open_bit0 gt 0.6) - 3
+meas tran trim0 find v(c0) at=$&open_edge
+meas tran trim1 find v(c1) at=$&open_edge
+meas tran trim2 find v(c2) at=$&open_edge
+meas tran trim3 find v(c3) at=$&open_edge
+meas tran trim4 find v(c4) at=$&open_edge
+meas tran trim5 find v(c5) at=$&open_edge
+let trim_code = (trim0 gt 0.6) + 2*(trim1 gt 0.6) + 4*(trim2 gt 0.6) + 8*(trim3 gt 0.6) + 16*(trim4 gt 0.6) + 32*(trim5 gt 0.6)
 let error_fs_pct = abs(mean_code/3 - input_fs)*100
 let start = release + 17*period
 let stop = release + 145*period
@@ -60,6 +68,6 @@ let swing_v = max(max(abs(first_max), abs(first_min)), max(abs(second_max), abs(
 print mean_code
 print error_fs_pct
 print swing_v
-print first_open_v second_open_v first_close_v open_code
+print first_open_v second_open_v first_close_v open_code trim_code
 .endc
 .end

@@ -68,18 +68,25 @@ def simulate(deck, folder, name, names, parameters=None, corner=None):
     return figures(text, names, log)
 
 
-def blocks(folder, corner=None, noise=True):
-    """Figures of the block runs that the model needs, at the sign-off run's corner."""
+def blocks(folder, corner=None, noise=True, code=None):
+    """Figures of the block runs that the model needs, at the sign-off run's corner.
+
+    Without a capacitor code the calibration cell's search finds it; with one (read from the
+    whole circuit) the pulse responses are not run, and the loop filter is left as measured.
+    """
     folder = Path(folder)
-    found = simulate(BENCH / "rccal.sp", folder, "rccal", ["cal_code"], corner=corner)
-    code = int(round(found["cal_code"]))
+    if code is None:
+        found = simulate(BENCH / "rccal.sp", folder, "rccal", ["cal_code"], corner=corner)
+        code = found["cal_code"]
+    found = {"cal_code": int(round(code))}
+    code = found["cal_code"]
     if not 0 <= code <= 63:
-        raise BenchError(f"calibration ended at code {code}, outside 0 to 63")
-    found["cal_code"] = code
+        raise BenchError(f"the capacitor code is {code}, outside 0 to 63")
     found |= simulate(BENCH / "model" / "passives.sp", folder, "passives", ["r1_ohm", "r2_ohm", "c1_pf", "c2_pf"],
                       {"code": code}, corner)
     found |= simulate(BENCH / "model" / "dacs.sp", folder, "dacs", DACS, corner=corner)
-    found |= simulate(BENCH / "model" / "pulses.sp", folder, "pulses", RESPONSES, {"code": code}, corner)
+    if noise:
+        found |= simulate(BENCH / "model" / "pulses.sp", folder, "pulses", RESPONSES, {"code": code}, corner)
     for ota in ("ota1", "ota2"):
         values = simulate(BENCH / f"{ota}.sp", folder, ota, ["gain_db", "ugb_mhz"], corner=corner)
         found |= {f"{ota}_{key}": value for key, value in values.items()}
@@ -108,8 +115,9 @@ def dac(found, number, width, even_order=None):
     return model.Dac(unit_current=abs(unit) / (width * PERIOD), window=window, levels=tuple(levels))
 
 
-def parameters(found, even_order=None, bounds=True, noise_uv_rms=None):
-    """The model's parameters; bounds takes the quantizer and ripple terms at the rows' bounds."""
+def parameters(found, even_order=None, bounds=True, noise_uv_rms=None, match=True):
+    """The model's parameters; bounds takes the quantizer and ripple terms at the rows' bounds, and
+    match fits the loop filter to the measured pulse responses."""
     first = model.Integrator(resistor=found["r1_ohm"], capacitor=found["c1_pf"] * 1e-12,
                              dc_gain=10 ** (found["ota1_gain_db"] / 20), unity_gain_hz=found["ota1_ugb_mhz"] * 1e6)
     second = model.Integrator(resistor=found["r2_ohm"], capacitor=found["c2_pf"] * 1e-12,
@@ -121,7 +129,7 @@ def parameters(found, even_order=None, bounds=True, noise_uv_rms=None):
     chosen = model.Parameters(first=first, second=second, dac1=dac(found, 1, WIDTH1, even_order), dac2=dac(found, 2, WIDTH2),
                               thresholds=thresholds, noise_uv_rms=noise, jitter_s_rms=JITTER_ASSUMED,
                               ripple_gain=10 ** (-PSRR_BOUND_DB / 20) if bounds else 0.0, ripple_volts=0.0)
-    return matched(chosen, found)
+    return matched(chosen, found) if match else chosen
 
 
 def scale(measured, modelled):
@@ -191,15 +199,19 @@ def agreement(folder):
         dc_fs = float(setting)
     except (TypeError, ValueError):
         raise BenchError(f"SIGNOFF_DC_FS is {setting!r}, not an input in FS") from None
-    names = ["mean_code", "error_fs_pct", "swing_v", "first_open_v", "second_open_v", "first_close_v", "open_code"]
+    names = ["mean_code", "error_fs_pct", "swing_v", "first_open_v", "second_open_v", "first_close_v", "open_code",
+             "trim_code"]
     circuit = simulate(BENCH / "convert.sp", folder, "convert", names, {"dc_fs": dc_fs})
     if circuit["open_code"] not in model.CODES:
         raise BenchError(f"the code read at the window's first decision is {circuit['open_code']}, not a level")
     report({name: circuit[name] for name in ("mean_code", "error_fs_pct", "swing_v")})
 
+    # the 128-code mean rests on the first integrator's charge balance, so the model takes the
+    # circuit's own capacitor code and leaves out the noise and pulse-response runs
+    found = blocks(folder, noise=False, code=circuit["trim_code"])
+
     # the model's first integrator inverts where the circuit's output pins do not
-    found = blocks(folder, noise=False)
-    chosen = parameters(found, bounds=False, noise_uv_rms=CONVERT_NOISE_UV)
+    chosen = parameters(found, bounds=False, noise_uv_rms=CONVERT_NOISE_UV, match=False)
     start = model.State(v1=-circuit["first_open_v"], v2=circuit["second_open_v"], code=int(circuit["open_code"]))
     mean, record = model.mean_code(chosen, dc_fs * chosen.full_scale, clocks=128, start=start)
     clocks = record.codes.size

@@ -139,3 +139,13 @@ def test_deck_outside_sign_off_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER"):
         bench.simulate(bench.BENCH / "model" / "passives.sp", tmp_path, "passives", ["r1_ohm"])
+
+
+def test_pulse_match_needs_the_pulse_runs():
+    found = ideal_figures()
+    for clock in (1, 2, 3):
+        del found[f"dac1_response_{clock}"]
+    with pytest.raises(KeyError):
+        bench.parameters(found)
+    plain = bench.parameters(found, bounds=False, match=False)
+    assert plain.second.resistor == pytest.approx(model.ideal_parameters().second.resistor)

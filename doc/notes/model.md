@@ -84,7 +84,7 @@ Two command benches of `signoff/gavia.toml` run the model, both through `gavia/m
 
 The `model` bench runs the calibration cell's search (`bench/rccal.sp`), the input resistors and banks at the code found (`bench/model/passives.sp`), one clock of each DAC level into held summing nodes (`bench/model/dacs.sp`), one clock of each DAC through the open-loop transistor integrators (`bench/model/pulses.sp`), and the ota1, ota2 and noise benches. It prints the block figures it used, then `sndr_db` and `sndr_ripple_db` at the worse sign of DAC1's even-order bound over 2^18 clocks (six seeds spread over 0.25 dB; at 2^16 clocks they spread over 0.73 dB), and a sweep from -60 to 0 dBFS at 2^16 clocks with its peak and dynamic range. One corner takes about 80 s of one core, of which about 20 s is the model.
 
-The `convert` bench runs the whole circuit from reset (`bench/convert.sp`), then the blocks above except the noise bench, and starts the model from the transistor run's V1, V2 and code at the first decision of the 128-code window. The model's input noise is the deck's seeded 70 uV, and its thresholds and ripple are nominal, not at their bounds. It prints the transistor figures, the model's mean code, `model_gap_fs_pct` (the agreement row) and `model_gap_state_fs_pct`, the gap corrected for the two end states with the relation in the previous section, which the project's row `model_terms` holds within 0.2 % FS.
+The `convert` bench runs the whole circuit from reset (`bench/convert.sp`), then the resistors and banks at the capacitor code that the circuit holds at the first decision of the 128-code window, the DAC levels and both OTAs, and starts the model from the transistor run's V1, V2 and code at that decision. The search, the noise bench and the pulse responses are left out there, because the mean of 128 codes rests on the first integrator's charge balance: over 30 random start states and inputs at tt, the pulse-response fit moved the mean corrected for the end states by at most 0.011 % FS, though it changed the raw sum by one step of 2 codes in 8 of them, as any change to the loop can. The model's input noise is the deck's seeded 70 uV, and its thresholds and ripple are nominal, not at their bounds. It prints the transistor figures, the model's mean code, `model_gap_fs_pct` (the agreement row) and `model_gap_state_fs_pct`, the gap corrected for the two end states with the relation in the previous section, which the project's row `model_terms` holds within 0.2 % FS.
 
 | Run (model bench, b794cde) | tt | slow_cold | fast_hot |
 |---|---|---|---|
