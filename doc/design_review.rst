@@ -38,7 +38,7 @@ and the run that covers it. No limit was eased for any of them.
      - The production-test datapath cannot close timing at 640 MHz and draws too much power there.
      - misses slack and power margin
      - Only the Johnson counter and the phase registers run at 640 MHz. The rest runs on DCLK.
-     - ``power``; the flow rows once the flow script exists
+     - ``power``; the flow rows (``flow`` bench, stock OpenROAD flow at 640 MHz)
    * - R5
      - Short NMOS switches at 0.60 V have no gate drive at slow_cold.
      - misses ``loop_filter`` and ``convert``
@@ -55,7 +55,7 @@ and the run that covers it. No limit was eased for any of them.
        the cases.
      - misses ``model_agreement``
      - The model starts its window from the transistor run's state at clock 16.
-     - ``model_agreement`` (the model is not built yet)
+     - ``model_agreement``, with the gap corrected for the end states printed beside it
    * - R8
      - DAC2's unit current counted the pulse width twice (4.9 uA in place of 3.65 uA).
      - sizing margin
@@ -84,9 +84,9 @@ and the run that covers it. No limit was eased for any of them.
      - Mismatch between DAC1's three cells (+-0.5 %) makes a second harmonic at -57.5 dBc, and no row sees
        it.
      - misses ``sndr``
-     - DAC1 redesigned for an even-order sigma near 0.05 % (R11), and the model is to take the row's
-       bound.
-     - ``dac1_even_order``; the model part is listed in ``signoff/pending``
+     - DAC1 redesigned for an even-order sigma near 0.05 % (R11), and the model takes the row's
+       bound with the sign that costs more.
+     - ``dac1_even_order``; ``sndr``
    * - S3
      - With one bit a clock, the search changes the replica code in the middle of its charge, and the
        code ends at 15 or less at slow_cold.
@@ -123,7 +123,8 @@ with fast passives and the reverse).
      - misses ``sndr``
      - PMOS-only steering over fixed sinks, 648 um2 per source half, sized for a sigma near 0.05 %.
      - ``dac1_even_order`` of ``signoff/dac1.toml``, 16 samples at every corner on Magic's netlist of
-       the drawn DAC1 (missed at 3 of 48, listed in ``signoff/pending``)
+       the drawn DAC1 (missed at 3 of 48, listed in ``signoff/pending``); ``sndr`` takes the row's
+       bound
    * - R12
      - DAC1's splitting cascodes gave 328 uV of flicker noise in band.
      - misses ``sndr``
@@ -184,8 +185,9 @@ with fast passives and the reverse).
    * - R22
      - The agreement row has little room for the model's own error.
      - misses ``model_agreement``
-     - The model's gain and offset terms are to be right within 0.2 % FS.
-     - listed in ``signoff/pending`` until the model exists
+     - The model's gain and offset terms are right within 0.2 % FS. The first agreement run found
+       them 0.6 % off, from the 10 nA/V node shunt of the whole-circuit decks, now 0.1 nA/V.
+     - ``model_terms`` (the gap corrected for the end states), ``model_agreement``
    * - C1
      - Input-referred noise reaches 81.5 uV at slow transistors and slow passives at 1.08 V and 100 C,
        and 80.9 uV at fast transistors with slow passives at 100 C.
