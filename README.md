@@ -151,7 +151,9 @@ the .noise bench of the first integrator, and `make plots` redraws `doc/impulse_
 generated file, drawn by `gavia/plots.py`) from the last runs of `make coefficients`. `make layout`
 draws OTA1 and DAC1 with `layout/core.py`, `make extracted` extracts both and merges their fingers
 (`gavia/fingers.py`), and `make layout-pictures` redraws `doc/ota1_layout.png` and
-`doc/dac1_layout.png` (generated files). Two targets run
+`doc/dac1_layout.png` (generated files). `make flow` takes the logic through the stock OpenROAD flow
+and prints its violations and slack. `python3 -m gavia.plots sndr RUNS TITLE` redraws
+`doc/sndr_level.png` (generated) from the run folders of the model bench. Two targets run
 outside CI from `bench/outside_ci.toml`: `make track` starts the whole circuit at code 32 with CALEN
 low, raises CALEN after reset and converts +0.6 FS at slow_cold and fast_hot, and `make cross` runs the
 block benches at the crossed corners of the specification's ranges.
@@ -163,11 +165,12 @@ block benches at the crossed corners of the specification's ranges.
 | `circuit/` | one SPICE subcircuit a block; leaves are cells of `signoff/gavia.toml`, parents are included by the benches |
 | `layout/` | the klayout.db script that draws OTA1 and DAC1 from the kit's PCells |
 | `bench/` | ngspice testbenches, one a figure group, and the configuration of the runs outside CI |
-| `logic/` | SystemVerilog logic, its d_cosim wrapper, testbenches, their shared loop and replica models, and power scripts |
-| `gavia/` | Python: coefficient fit, deck runner, power sum, finger merge of extracted netlists |
+| `logic/` | SystemVerilog logic, its d_cosim wrapper, testbenches, their shared loop and replica models, power scripts and the stock-flow script |
+| `gavia/` | Python: the error-and-noise model and its block runs, coefficient fit, deck runner, power sum, finger merge of extracted netlists |
 | `tests/` | pytest; `tests/cases/` holds inputs written here |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
 
 Python packages are pinned in `requirements.txt`. The tools (ngspice 45 with d_cosim, Icarus Verilog,
-Yosys, OpenSTA, KLayout, Magic, netgen and the IHP SG13G2 PDK under `PDK_ROOT`) come with the machine.
+Yosys, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, KLayout, Magic, netgen and the
+IHP SG13G2 PDK under `PDK_ROOT`) come with the machine.
