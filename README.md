@@ -87,21 +87,33 @@ decoded one count late) are caught. The stretch noise row (45 uV) is not met.
 
 ### Tracking and crossed corners
 
-`make track` (outside CI, schematic) starts the whole circuit at code 32 with CALEN low and raises
-CALEN 300 ns after reset. In its last run, made on the schematic before the drawn core and the changes
-to the comparators, DAC1, DAC2 and the banks, the code reached 24 at slow_cold and 35 at fast_hot, the
-search's own codes, and the 128 codes that followed at +0.6 FS gave 0.63 % FS and 1.15 % FS of error
-with 0.30 V and 0.32 V of largest integrator output. It was not rerun on this revision.
+`make track` (outside CI) starts the whole circuit, with the extracted OTA1 and DAC1, at code 32 with
+CALEN low and raises CALEN 300 ns after reset. On 439ba85, with the node shunt of the whole-circuit
+decks cut to 0.1 nA/V, the code reached 23 at slow_cold and 34 at
+fast_hot by the window's start and 35 at its end, within one step of the codes that the search finds
+in the whole circuit there, and the 128 codes at +0.6 FS gave 0.10 % FS and 0.63 % FS of error with
+0.32 V of largest integrator output. It took 22 CPU-minutes.
 
-`make cross` runs block benches at seven crossings of the specification's ranges (ss, ff, fs and sf
-at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse). The
-whole set was last run before this revision's changes; on this revision only these were rerun, on the
-schematic: the divider taps (-0.13 to +0.18 % FS at all seven), the impulse bench at sf, 1.08 V,
-100 C (3.83 % of peak, which had found no operating point before), and the quantizer and DAC benches
-at ss, 1.08 V, 0 C with fast passives (thresholds +-116.5 mV, DAC2's drain excursion 51.9 mV against
-50). Noise (81.5 uV against 80 at ss, 1.08 V, 100 C with slow passives) and DAC2's excursion miss
-their rows at a crossing and are listed in `signoff/pending`. The OTA stability benches now take code
-60, the highest that calibration reached at any crossing.
+`make cross` runs the block benches at seven crossings of the specification's ranges (ss, ff, fs and
+sf at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse),
+with the extracted OTA1 and DAC1. Its last run, on the same revision (34 CPU-minutes), met every row
+there except these, which `signoff/pending` lists:
+
+| Row | Limit | Crossing | Figure |
+|---|---|---|---|
+| noise (uV, .noise estimate) | 80 | ss, 1.08 V, 100 C, slow passives / ff, 1.32 V, 100 C, slow passives | 80.9 / 80.3 |
+| DAC2 drain excursion (mV) | 50 | ss, 1.08 V, 0 C, fast passives | 51.9 |
+| loop-filter samples (% of peak) | 6 | ss, 1.08 V, 100 C, slow passives (code 9) | 8.27 |
+| OTA2 unity-gain frequency (MHz) | 80 | ss, 1.08 V, 100 C, slow passives / sf, 1.08 V, 100 C | 74.0 / 79.1 |
+
+Elsewhere the loop filter stays within 4.65 % of peak (ff, 1.32 V, 100 C, slow passives, code 9), OTA1
+and OTA2 within 58.5 dB of gain and 63.9 degrees of phase margin, the thresholds within 127.3 mV, and
+the divider taps within -0.13 to +0.18 % FS. The rows with a typical-only limit (loop filter at tt and
+at code 32) are printed there too and mean nothing at a crossing. The model's bench stops at three
+crossings, because its loop filter, fitted to the transistors' pulse responses, stays 2.0 to 2.9 % of
+peak from them where its own check allows 2 %. With that check lifted for a look, it gives 65.0 to
+65.4 dB of SNDR at -3 dBFS at ss, 1.08 V, 100 C with slow passives, sf, 1.08 V, 100 C and ff, 1.32 V,
+100 C with slow passives.
 
 ### Run times
 
