@@ -189,8 +189,8 @@ with fast passives and the reverse).
        them 0.6 % off, from the 10 nA/V node shunt of the whole-circuit decks, now 0.1 nA/V.
      - ``model_terms`` (the gap corrected for the end states), ``model_agreement``
    * - C1
-     - Input-referred noise reaches 81.5 uV at slow transistors and slow passives at 1.08 V and 100 C,
-       and 80.9 uV at fast transistors with slow passives at 100 C.
+     - Input-referred noise reaches 80.9 uV at slow transistors and slow passives at 1.08 V and 100 C,
+       and 80.3 uV at fast transistors with slow passives at 1.32 V and 100 C (last ``make cross``).
      - the project's noise row at crossed corners
      - Not mended yet.
      - ``signoff/pending`` (cross_noise)
@@ -211,7 +211,8 @@ with fast passives and the reverse).
    * - C4
      - The outer thresholds read 107.6 mV with slow transistors and fast passives at 0 C, 0.4 mV outside
        their window. OTA2 held 48.9 dB at fs, 1.08 V and 100 C before the second stage was cascoded;
-       both OTAs now hold at least 58.9 dB, 88.9 MHz and 63.5 degrees at every crossing.
+       both OTAs then held at least 58.9 dB, 88.9 MHz and 63.5 degrees at every crossing (see C7 for
+       the benches at code 60).
      - thresholds at crossed corners
      - OTAs mended. The threshold bench started each step from an operating point and missed the
        taps' recovery between clocks; it now bisects with the clock running, and reads +-116.5 mV at
@@ -222,12 +223,21 @@ with fast passives and the reverse).
        fallback fails; the other six crossings give 0.44 to 5.46 % of peak.
      - ``loop_filter`` at a crossed corner
      - With the second bank's wider switches and the new ladder the operating point is found by gmin
-       stepping there, and the bench reads 3.83 % of peak (code 20).
-     - ``make cross``
+       stepping there, and the bench reads 3.83 % of peak (code 20). The last ``make cross`` reads
+       4.05 % there, but 8.27 % at slow transistors and slow passives at 1.08 V and 100 C (code 9),
+       where the model, fitted to that corner's pulse responses, still gives 65.2 dB of SNDR. Not
+       mended.
+     - ``make cross``; ``signoff/pending`` (cross_loop_filter)
    * - C6
      - Calibration lands on code 60 at ff, 1.32 V and 0 C with fast passives, above the code 56 of the
        OTA stability benches' light-load case.
      - stability coverage
      - The OTA stability benches take codes 8 and 60.
      - ``ota1_*`` and ``ota2_*`` rows
-
+   * - C7
+     - With the OTA benches at code 60, OTA2's unity-gain frequency reads 74.0 MHz at slow transistors
+       and slow passives at 1.08 V and 100 C and 79.1 MHz at sf, 1.08 V and 100 C.
+     - ``ota2_ugb`` at crossed corners
+     - Not mended: its phase margin there is 75 to 80 degrees, but 63.9 degrees at ff, 1.32 V and 0 C
+       leaves little room for a smaller Miller capacitor.
+     - ``make cross``; ``signoff/pending`` (cross_ota2_ugb)
