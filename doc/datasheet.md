@@ -157,6 +157,8 @@ even-order error at its bound alone.
 
 ## Not yet characterised
 
-See `signoff/pending` for every figure that is not met or not built. The error-and-noise model is not
-written yet, the DAC1 even-order row misses at 3 of 48 samples on the drawn block, the CI run is over
-its CPU budget, and the noise and DAC2's drain excursion miss their rows at one crossed corner each.
+See `signoff/pending` for every figure that is not met. The DAC1 even-order row misses at 3 of 48
+samples on the drawn block, the CI run is over its CPU budget, and at crossings of the specification's
+ranges outside the locked corners the noise, DAC2's drain excursion, the loop-filter samples and OTA2's
+unity-gain frequency miss their rows (README, crossed corners). The rest of the circuit beyond OTA1 and
+DAC1 is not drawn.
