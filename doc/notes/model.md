@@ -94,6 +94,8 @@ The `convert` bench runs the whole circuit from reset (`bench/convert.sp`), then
 | dynamic range (dB) | 67.1 | 67.5 | 67.2 |
 | with the planted DAC2 mirror fault (dB) | 52.8 | | |
 
+The calibration cell's search, run on its own in the model's bench, lands on codes 31, 23 and 33, while the whole circuit's search and tracking hold 32, 23 and 35 at the same corners (convert runs of the two-core CI run on 3a29cd7). The model's loop filter is fitted at its own code, so its time constant differs from the circuit's by up to two steps (3 %) at fast_hot. The cause was not traced.
+
 The fault figure is from one run at tt with the patch applied to a copy. The architecture expected about 58 dB for the ideal loop, and the model with ideal blocks and DAC2 doubled gives 57.4 dB (`tests/test_model.py`). The further loss with the transistor blocks was not traced.
 
 Convert runs at +0.6 FS on f97ce4c (extracted OTA1 and DAC1): at tt the transistors and the model both summed 232 codes, with 0.037 % FS left after the end-state correction; at fast_hot both summed 230, with 0.019 % FS.
