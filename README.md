@@ -26,31 +26,41 @@ change carries no charge.
 
 ## Results
 
-Every figure below comes from the CI run of revision 7848a4f on a clean clone (`make check`, which
+Every figure below comes from the CI run of revision 7c29804 on a clean clone (`make check`, which
 runs `signoff run` on `signoff/gavia.toml`, `signoff/ota1.toml` and `signoff/dac1.toml`), at the
 three locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff,
-1.32 V, 100 C, fast passives). OTA1 and DAC1 are drawn: in `signoff/gavia.toml` every bench runs their
-extracted netlists with the fingers merged (marked extracted below), and the rest of the circuit is
+1.32 V, 100 C, fast passives). It ended in SIGNOFF PASS for `gavia.toml` and `ota1.toml` and SIGNOFF
+OPEN for `dac1.toml`, whose one miss is listed in `signoff/pending`. OTA1 and DAC1 are drawn: in
+`signoff/gavia.toml` every bench runs their extracted netlists with the fingers merged (marked
+extracted below), and the rest of the circuit is schematic; sign-off's own report calls these figures
 schematic. `signoff/ota1.toml` and `signoff/dac1.toml` judge Magic's own netlists of the two blocks.
-None of the figures is from the model, which is not written yet. The whole-circuit benches run with
-CALEN high, so the search and the tracking checks are active in them.
+The resolution rows are from the model, with its parameters from block runs at each corner. The
+whole-circuit benches run with CALEN high, so the search and the tracking checks are active in them.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.10 / 0 / 0.10 | 0.10 / 0 / 0.10 | 1.15 / 0 / 1.15 |
-| Largest integrator output in that test (V), extracted core | 0.45 | 0.35 | 0.33 | 0.35 |
-| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 0.95 | 3.77 | 0.35 |
-| Same with CALEN low at code 32 (% of peak) | 3 | 0.98 | | |
-| Calibrated capacitor code | | 32 | 24 | 35 |
+| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.42 / 0 / 0.42 | 0.42 / 0 / 0.94 | 0.63 / 0 / 0.10 |
+| Largest integrator output in that test (V), extracted core | 0.45 | 0.33 | 0.34 | 0.35 |
+| Model against transistors on the same 128 codes (% FS) | 1.0 | 0 / 0.52 / 0 | 0 / 0 / 0.52 | 0 / 0 / 0 |
+| SNDR at -3 dBFS in 500 kHz (dB), model | 64 (68 stretch) | 65.55 | 65.54 | 65.34 |
+| Same with 20 mVpp ripple at 300 kHz (dB), model | 61 | 64.15 | 64.44 | 64.04 |
+| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 1.49 | 1.30 | 1.35 |
+| Same with CALEN low at code 32 (% of peak) | 3 | 1.48 | | |
+| Calibrated capacitor code | | 32 | 23 | 35 |
 | OTA1 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 67.9 / 102 / 73.3 | 68.3 / 108 / 79.4 | 62.1 / 96.8 / 66.7 |
 | OTA2 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60 | 55 / 80 / 55 | 63.6 / 122 / 72.1 | 61.6 / 122 / 76.8 | 63.8 / 98.9 / 68.6 |
 | OTA1 / OTA2 common-mode loop PM (deg) | 45 | 72.5 / 63.2 | 79.9 / 68.8 | 66.8 / 59.1 |
 | Reference loop PM (deg) | 45 | 62.9 | 62.3 | 65.7 |
 | Reference start-up after the supply ramp (us) | 5 | 0 | 0 | 0 |
 | First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB), extracted DAC1 and OTA1 | 40 | 74.4 | 73.0 | 74.2 |
-| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 156 / -154, 1 | 154 / -154, 1 | 152 / -152, 1 |
-| Power (mW), extracted core | 3.2 at tt | 2.86 | | |
+| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 154 / -154, 1 | 156 / -156, 1 | 156 / -154, 1 |
+| Power (mW), extracted core | 3.2 at tt | 2.84 | | |
 | OTA1 bandwidth lost to extraction (%), stretch | 15 | 1.6 | 1.1 | 2.1 |
+
+The logic's rows, at their own corners: the testbench and the reset test find no failure and no
+unknown output, and the stock OpenROAD flow routes it with no violation, with worst setup and hold
+slack of 0.070 and 0.196 ns at the slow Liberty corner and 0.935 and 0.079 ns at the fast one, each
+with a 5 % derate.
 
 The drawn blocks' own configurations, on Magic's netlists:
 
@@ -62,11 +72,14 @@ The drawn blocks' own configurations, on Magic's netlists:
 Both pass the kit's DRC deck and LVS, and the planted fault that wires one DAC1 source unit to the
 wrong cell fails LVS. The DAC1 even-order row misses at 3 of 48 samples and is listed in
 `signoff/pending` with its attempts (`doc/notes/layout.md`); the schematic holds -0.10 to +0.13 %.
+The model takes that row's bound of 0.2 %, so the SNDR above holds for any sample that meets it, not
+for the three that miss.
 
 The project's own rows of `signoff/gavia.toml`, from the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
+| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.032 | 0.067 | 0.045 |
 | Input-referred noise, 1 kHz to 500 kHz (uV rms, .noise estimate), extracted DAC1 and OTA1 | 80 (45 stretch) | 65.8 | 66.5 | 70.5 |
 | Output step, code 32 to 31 and back with 0.3 V held, first / second integrator (%) | 2 | 0.04 / 0.13 | 0.03 / 0.15 | 0.06 / 0.13 |
 | First / second bank against the replica, mean +- 3 sigma of 16 samples (% of ratio) | +-0.78 | -0.11 to +0.08 / -0.13 to +0.11 | -0.09 to +0.09 / -0.28 to -0.04 | -0.23 to -0.05 / -0.23 to 0.00 |
@@ -77,13 +90,14 @@ The project's own rows of `signoff/gavia.toml`, from the same run:
 | Divider tap error under load (% FS) | +-0.25 | +0.03 | -0.02 | +0.09 |
 | Largest unit's switch, first / second bank (Ohm) | 3000 | 120 / 326 | 154 / 882 | 131 / 237 |
 
-The logic testbench passes with no failure, including a replica whose time constant drifts from 1.34
-to 0.75 of nominal and back, during which the tracked code stays within one step of the ideal code
-(`logic_tracking`); the reset test finds no unknown output. The power is 1.87 mW of analog supply
-from the transient at 0 FS plus 0.99 mW of logic from OpenSTA on the synthesised netlist (typical
-library, ideal clocks) with the activity of a gate-level run of 256 conversion clocks. Both planted
-faults of `signoff/gavia.toml` (OTA1's Miller capacitors halved in schematic and layout, a window
-decoded one count late) are caught. The stretch noise row (45 uV) is not met.
+The logic testbench's tracking case keeps the code within one step of the ideal code while a replica's
+time constant drifts from 1.34 to 0.75 of nominal and back (`logic_tracking`). The power is 1.85 mW of
+analog supply from the transient at 0 FS plus 0.99 mW of logic from OpenSTA on the synthesised netlist
+(typical library, ideal clocks) with the activity of a gate-level run of 256 conversion clocks. The
+three planted faults of `signoff/gavia.toml` are caught: OTA1's Miller capacitors halved in schematic
+and layout (phase margin), a window decoded one count late (logic bench), and DAC2's mirror ratio
+doubled (the model's SNDR falls to 52.6 to 53.0 dB). The stretch rows of noise (45 uV) and SNDR (68 dB)
+are not met.
 
 ### Tracking and crossed corners
 
@@ -117,27 +131,36 @@ peak from them where its own check allows 2 %. With that check lifted for a look
 
 ### Run times
 
-The first circuit took 206 minutes of CPU for the whole CI run and 4.7 s of one core per
-whole-circuit clock at tt. The previous revision (535 MOS) took 214 minutes of CPU and 36.6 minutes on
-eight cores. This revision has 471 MOS in the whole circuit. Its CI run took 233 minutes of CPU (user
-and system of `time bash .ci/run`) and 40.1 minutes on eight cores on 7848a4f, and 214 minutes and 38.5
-minutes in a second run on d769cff, which differs from it in documents only, so the same work varies
-by about 8 % between runs on this machine. Both are over the 200-minute budget. The first run split as
-follows:
+CI must fit a machine of two cores within its 120-minute cut, so its CPU time, summed over all runs,
+has a budget of 200 minutes. Two runs of `.ci/run` on clean clones of 7c29804 with an empty HOME
+measured it (user and system time of `time bash .ci/run`):
 
-| Bench | Runs | Minutes (wall of each run, summed) |
+| Run | Wall | CPU |
 |---|---|---|
-| convert | 9 | 115.4 (4.7 s of one core a clock) |
-| prodtest | 3 | 65.2 (4.0 s a clock) |
-| impulse (sparse solver) | 4 | 12.3 |
-| power | 1 | 5.9 |
-| psrr | 48 | 5.5 |
-| all other benches of `signoff/gavia.toml` | | about 11 |
-| `signoff/dac1.toml` (48 mismatch runs on Magic's DAC1 netlist) and `signoff/ota1.toml` | | about 18 |
+| on two cores (`taskset -c 6,7`, so sign-off ran two jobs at a time) | 106 min | 181 min |
+| on eight cores, while the two-core run and one other job shared the machine | 46.7 min | 198 min |
 
-The device count fell by 12 % (`doc/notes/integration.md`), but the extracted wiring of the drawn
-blocks costs about a fifth more time a clock, and the impulse deck needs the sparse solver, so the
-whole run is slower than before. `signoff/pending` lists this as ci_cpu_budget.
+The same work costs more CPU time on a loaded machine: a whole-circuit clock takes about 3.2 s of one
+core alone and 4.7 s with eight jobs running. The previous revision took 233 and 214 CPU-minutes in
+two eight-core runs. The two-core run split as follows, in minutes of wall time summed over each
+bench's runs (each run is one ngspice process, except the flow, which runs two):
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| convert (whole circuit, then the model's block runs) | 9 | 79.4 |
+| prodtest | 3 | 65.6 |
+| `signoff/dac1.toml` (Magic's DAC1 netlist, 16 samples at three corners) | 48 | 10.4 |
+| impulse (sparse solver) | 4 | 9.0 |
+| flow (stock OpenROAD flow, two cores) | 1 | 7.7 |
+| power | 1 | 7.6 |
+| psrr | 48 | 3.4 |
+| model | 3 | 3.0 |
+| all other benches | | about 17 |
+| planted faults of `signoff/gavia.toml` | 3 | 3.9 |
+
+A production test runs 323 clocks at about 4.1 s of one core each, a conversion 164 clocks at about
+3.1 s (both from the two-core run). `signoff/pending` keeps ci_cpu_budget open: the eight-core figure sits at the budget, and the
+two-core run leaves 14 minutes of the 120-minute cut.
 
 ## Use
 
