@@ -98,24 +98,23 @@ OTA1 and DAC1 are drawn (`layout/core.py`) from the kit's PCells, with OTA1's in
 
 ## Performance
 
-Every figure is from the CI run of revision 7848a4f (`signoff run signoff/gavia.toml`) at tt (1.2 V,
+Every figure is from the CI run of revision 7c29804 (`signoff run signoff/gavia.toml`) at tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff, 1.32 V, 100 C, fast passives),
 with OTA1 and DAC1 as extracted from their layout (fingers merged) and the rest of the circuit as
-schematic. The README's results table gives each row with its limit. The resolution figures wait for
-the error-and-noise model.
+schematic. The README's results table gives each row with its limit.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.10 / 0 / 0.10 | 0.10 / 0 / 0.10 | 1.15 / 0 / 1.15 |
-| largest integrator output in that test (V differential) | 0.35 | 0.33 | 0.35 |
-| loop-filter samples against 2, 3, 4 (% of peak) | 0.95 | 3.77 | 0.35 |
-| calibrated capacitor code | 32 | 24 | 35 |
+| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.42 / 0 / 0.42 | 0.42 / 0 / 0.94 | 0.63 / 0 / 0.10 |
+| largest integrator output in that test (V differential) | 0.33 | 0.34 | 0.35 |
+| loop-filter samples against 2, 3, 4 (% of peak) | 1.49 | 1.30 | 1.35 |
+| calibrated capacitor code | 32 | 23 | 35 |
 | input-referred noise in 1 kHz to 500 kHz (uV rms, .noise estimate) | 65.8 | 66.5 | 70.5 |
 | DAC1 even-order error over 16 samples, Magic's netlist (% of a unit) | -0.05 to +0.23 | -0.12 to +0.245 | -0.04 to +0.20 |
 | first-integrator PSRR at 300 kHz, worst of 16 samples (dB) | 74.4 | 73.0 | 74.2 |
-| production test sums at +0.4 / -0.4 FS, PASS | 156 / -154, 1 | 154 / -154, 1 | 152 / -152, 1 |
+| production test sums at +0.4 / -0.4 FS, PASS | 154 / -154, 1 | 156 / -156, 1 | 156 / -154, 1 |
 
-Power at 1.2 V and 27 C is 2.86 mW: 1.87 mW of analog supply from the transient at 0 FS and 0.99 mW
+Power at 1.2 V and 27 C is 2.84 mW: 1.85 mW of analog supply from the transient at 0 FS and 0.99 mW
 of logic from OpenSTA on the synthesised netlist with gate-level activity.
 
 | Block | Supply current at tt |
@@ -125,8 +124,12 @@ of logic from OpenSTA on the synthesised netlist with gate-level activity.
 | quantizer (three comparators and the threshold string) | 62 uA |
 | bank drive (park levels) | 20 uA |
 
-The block currents come from the block benches at tt, simulated on the schematic in the previous
+The block currents come from the block benches at tt, simulated on the schematic in an earlier
 revision's CI run. They are not a breakdown of the whole-chip power run.
+
+The logic goes through the stock OpenROAD flow for the kit at 640 MHz with no routing, DRC or antenna
+violation. With a 5 % derate its worst setup and hold slack are 0.070 and 0.196 ns at the slow Liberty
+corner and 0.935 and 0.079 ns at the fast one.
 
 ## Resolution
 
@@ -138,7 +141,8 @@ OTAs' gain and bandwidth, and the input-referred noise, which is an estimate fro
 even-order error is taken at the 0.2 % bound of its mismatch row with the sign that costs more, the
 quantizer thresholds at the bounds of their rows plus one comparator offset, the first integrator's
 rejection of supply ripple at the 40 dB of its row, and clock jitter at an assumed 5 ps rms on every
-DAC edge. The figures below are from the model bench run at b794cde, with a tone near 100 kHz.
+DAC edge. The figures below are from the model bench in the CI run of 7c29804 (the same as its run
+at b794cde), with a tone near 100 kHz.
 
 | Figure (model) | tt | slow_cold | fast_hot |
 |---|---|---|---|
