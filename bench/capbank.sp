@@ -51,6 +51,10 @@ vpb ppb 0 0.6
 x5a top n5a ppb lo lo lo lo lo lo d1 d1 d1 d1 d1 d1 lo lo lo lo lo lo avdd 0 capbank cnom=2p
 v5a n5a 0 0.6
 
+* the first newton pass from zero never converges here and gmin stepping finds the
+* operating point, so the pass is skipped
+.option noopiter
+
 .control
 set num_threads=1
 ac lin 1 10meg 10meg

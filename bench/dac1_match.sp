@@ -37,7 +37,8 @@ rb2 b2s t2 1k
 vw ws 0 pulse(0 {dvdd} {0.1*tclk} 100p 100p {0.65*tclk-100p} {tclk})
 rw ws w 1k
 
-.tran 10p {5*tclk} 0 100p
+* with reltol 1e-5 the step needs no cap below 500 ps
+.tran 10p {5*tclk} 0 500p
 
 .control
 set num_threads=1

@@ -11,10 +11,14 @@ impulse: open-loop loop filter, one clock of dac pulses after calibration
 .param tick = 1.5625n
 
 .include supplies.spice
-* the open loop with the drawn blocks finds no operating point under KLU at slow_cold
-* (gmin, source stepping and the transient fallback all fail), so this deck takes the
-* sparse solver at about twice the time
-.option sparse
+
+* the open loop's operating point is not unique: the second integrator and the idle bank
+* units float until the logic resets them. The four latches start cleared, which leads
+* KLU to the state the sparse solver finds; left free, KLU settles with a balanced second
+* integrator and the figure with CALEN low moves by 0.014 % of peak at tt. The first
+* newton pass never converges here, so it is skipped
+.option noopiter
+.ic v(t2)=0 v(t1)=0 v(t0)=0 v(cal)=0
 
 * input held at its common mode
 vin in_src 0 0.30

@@ -57,6 +57,10 @@ vwit wa 0 dc 0.3 ac 1
 xwit wa wb 0 rsil w=1u l=727u
 iwit 0 wb 1u
 
+* the first newton pass from zero never converges here and gmin stepping finds the
+* operating point, so the pass is skipped
+.option noopiter
+
 .control
 set num_threads=1
 let kboltz = 1.380649e-23

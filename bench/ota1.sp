@@ -60,6 +60,10 @@ cs2n s2n 0 100f
 rs2p s2p vs2 1
 rs2n s2n vs2 1
 
+* the first newton pass from zero never converges here and gmin stepping finds the
+* operating point, so the pass is skipped
+.option noopiter
+
 .control
 set num_threads=1
 op

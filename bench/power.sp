@@ -9,7 +9,8 @@ rinn inn_src inn 50
 vtest test_a 0 0
 vsclk sclk_a 0 0
 
-.tran 50p 2.2u 0 500p
+* the average ends 48 periods after the release at 0.571 us
+.tran 50p 2.1u 0 500p
 .control
 set num_threads=1
 save v(irst) i(vavdd) i(vdvdd) v(avdd_pin) v(dvdd_pin)

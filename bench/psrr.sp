@@ -43,6 +43,10 @@ xr2n on vs2 0 rsil w=1u l=207.2u b=9
 .include ../circuit/integrator1.spice
 .include ../circuit/bankdrive.spice
 
+* the first newton pass from zero never converges here and gmin stepping finds the
+* operating point, so the pass is skipped
+.option noopiter
+
 .control
 set num_threads=1
 ac lin 1 300k 300k

@@ -150,7 +150,7 @@ bench's runs (each run is one ngspice process, except the flow, which runs two):
 | convert (whole circuit, then the model's block runs) | 9 | 79.4 |
 | prodtest | 3 | 65.6 |
 | `signoff/dac1.toml` (Magic's DAC1 netlist, 16 samples at three corners) | 48 | 10.4 |
-| impulse (sparse solver) | 4 | 9.0 |
+| impulse | 4 | 9.0 |
 | flow (stock OpenROAD flow, two cores) | 1 | 7.7 |
 | power | 1 | 7.6 |
 | psrr | 48 | 3.4 |

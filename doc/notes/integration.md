@@ -88,7 +88,7 @@ The changes below were each followed by one whole-circuit conversion at tt and +
 | drawn OTA1 and DAC1, extracted with merged fingers (DAC1 with 4 um switches, nand order turned over) | 471 and the extracted wiring | 1.7969 / 0.10 / 0.298 | 693 |
 | same at -0.6 FS | | -1.7969 / 0.10 / 0.331 | 684 |
 
-The conversion's code sum did not change through the CPU changes. It moved with the drawn core, where the extracted DAC1 delivers about 0.6 % less charge a window at tt. The extracted wiring costs about a fifth more time a clock. Removing the capacitance on the resistor chains' inner nodes (an experiment, 703 s) did not bring it back, so the cost is in the added coupling of the switching nodes rather than in fast poles of the resistor chains. The deck's stop time was cut from 5.2 us to 5.11 us and the production test's shift from 9.95 us to 9.80 us, about 1.5 % each.
+The conversion's code sum did not change through the CPU changes. It moved with the drawn core, where the extracted DAC1 delivers about 0.6 % less charge a window at tt. The extracted wiring seemed to cost about a fifth more time a clock; a later count found the same time points and iterations and about 7 % more time an iteration (see below). Removing the capacitance on the resistor chains' inner nodes (an experiment, 703 s) did not bring it back, so the cost is in the added coupling of the switching nodes rather than in fast poles of the resistor chains. The deck's stop time was cut from 5.2 us to 5.11 us and the production test's shift from 9.95 us to 9.80 us, about 1.5 % each.
 
 ## Calibration comparator kicked its own reference
 With the larger comparators and the calibration comparator's three VREF inputs moved onto a local 1 pF node behind 10 kOhm, the search landed on code 34 at tt and 37 at fast_hot (impulse bench, schematic), 3.9 % of peak at tt.
@@ -100,4 +100,64 @@ At some corners the whole-circuit operating point fails gmin and source stepping
 In the CI run of aef77f6 the fallback was taken by the conversion at fast_hot with 0 FS, the impulse bench at tt (both levels of CALEN) and the production test at fast_hot. Their figures match those of the runs that converged directly (0 % FS at 0 FS, sums 152/-150 with PASS), so the fallback is kept and needs no start state of its own.
 
 ## Open-loop operating point with the drawn blocks
-With the extracted OTA1 and DAC1 the open-loop impulse deck found no operating point at slow_cold under KLU: gmin stepping, source stepping and the transient fallback failed, the last at a singular inner node of one of OTA1's extracted Miller resistor segments. Raising the Newton iterations, skipping gmin stepping and two shorter transient fallbacks (2 us and 5 us) failed as well, and a stronger node shunt (3e7 Ohm) converged but moved the result by 0.5 % of peak through its leakage. The impulse deck therefore runs on the sparse solver, which converges at every corner at about twice the time (two minutes more a run). The whole-circuit decks converge directly under KLU at every locked corner in the CI run of this revision.
+With the extracted OTA1 and DAC1 the open-loop impulse deck found no operating point at slow_cold under KLU: gmin stepping, source stepping and the transient fallback failed, the last at a singular inner node of one of OTA1's extracted Miller resistor segments. Raising the Newton iterations, skipping gmin stepping and two shorter transient fallbacks (2 us and 5 us) failed as well, and a stronger node shunt (3e7 Ohm) converged but moved the result by 0.5 % of peak through its leakage. The impulse deck therefore ran on the sparse solver, which converged at every corner at about twice the time (two minutes more a run). It is back on KLU with the start state described under Solver settings of the benches. Since the node shunt of the whole-circuit decks went down to 0.1 nA/V, some of them reach their operating point only through the transient fallback.
+
+## Where the CPU time of the benches goes
+The figures below come from runs of f97ce4c at tt with the extracted OTA1 and DAC1 and the schematics of the other blocks, one core each. Other simulations were running on the machine, so a single CPU time is good to about 30 %, while counts of time points and Newton iterations are exact. The whole-circuit runs are copies of the convert deck at +0.6 FS whose counts are taken between 0.6 us and 1.0 us, about 13 clocks after the release.
+
+A whole-circuit clock after the release takes 172 accepted time points, 39 rejected ones and 4.5 Newton iterations per accepted point. A profile of the run puts 75 % of the CPU time in PSP evaluation (the model and the power, log and exp calls it makes), 19 % in ngspice itself and 2 % in the resistor models. Raising itl4 to 30 changes no result, so no point is rejected for want of Newton convergence, and every rejection comes from the truncation error. Raising chgtol from 1e-14 to 1e-13 removes a third of the points, so most steps are set by small charges near the chgtol floor, most likely those of the small switches and gates that the bridge edges drive.
+
+The schematic OTA1 and DAC1 give the same counts (2214 accepted, 496 rejected, 10,061 iterations against 2206, 494 and 9920), so the extracted wiring adds no time points. Each iteration costs about 7 % more, mostly in ngspice's capacitor loading and matrix (490 more equations, 18,603 matrix entries against 13,580) and in the 62 resistor segments that OTA1's extraction adds. Magic writes one capacitor for each pair of nets and the fingers are already merged, so no exact reduction is left in the extracted netlists. Merging the rsil segments in series would move their body capacitance and temperature terms, and removing the 76 floating nodes would need a capacitor between every pair of their neighbours.
+
+| Whole-circuit setting, 13 clocks after the release | Accepted | Rejected | Iterations | Codes of the first 12 clocks, loop state at clock 12 (V) |
+|---|---|---|---|---|
+| as in the convert deck (KLU, reltol 1e-3, TMAX 500 ps, xtrtol 7) | 2206 | 494 | 9920 | reference, 0.1911 and 0.1382 |
+| schematic OTA1 and DAC1 | 2214 | 496 | 10,061 | same codes, 0.1897 and 0.1272 |
+| itl4 30 | 2206 | 494 | 9920 | identical |
+| trtol 10 as an option | 2206 | 494 | 9920 | identical, since the XSPICE override (xtrtol) replaces it |
+| xtrtol 10 | 1989 | 432 | 8964 | same codes, 0.1915 and 0.1382 |
+| vntol 1e-5 | 2207 | 486 | 9844 | same codes, 0.1911 and 0.1380 |
+| abstol 1e-10 | 2204 | 476 | 9461 | same codes, 0.1910 and 0.1377 |
+| chgtol 1e-13 | 1446 | 159 | 6375 | codes differ from clock 9 |
+| TMAX 1 ns | 1971 | 520 | 9669 | same codes, 0.1910 and 0.1375 |
+
+None of these settings was taken. Each one that saves time also moves the loop state, and a moved state changes the code sum sooner or later. The operating points of the whole-circuit runs cost little in comparison: 4 to 29 s for each conversion point, 11 to 46 s for each production test and 26 s for the power run, about 200 s of one core in all for a CI run.
+
+## Solver settings of the benches
+The psrr, ota1, noise and capbank benches spent half or more of their analysis time in a first Newton pass from zero that never converges, before gmin stepping found the operating point. These decks now skip that pass (`.option noopiter`), and at every corner and sample of a CI run their figures agree with the former runs to better than 2e-8 of each value.
+
+The open-loop impulse deck had taken the sparse solver because KLU found no operating point at slow_cold. On this revision KLU converges at the three corners, but at tt it settles with a balanced second integrator while the sparse solver's transient fallback leaves the integrator unbalanced. With CALEN low at tt the figure then moved from 1.4786 to 1.4924 % of peak, presumably through the charge that the idle bank units keep. With the four latches cleared by `.ic`, KLU at tt takes the same fallback and lands on the same state, and at the other corners its figures agree within 0.0002 % of peak. Most of the remaining cost of this deck is its operating point (about 10,000 of 28,000 iterations at tt), because the open loop has no unique one. For comparison, the impulse figure moves by 0.0001 % of peak when TMAX is changed by 1 ps and by 0.0011 % when itl1 is changed from 500 to 499 under the sparse solver. At the seven crossed corners of `make cross` the new deck converges as well and reads within 0.0002 % of peak of the sparse runs (CALEN high).
+
+| Bench and runs in a CI run | Change | CPU of those runs, one core (s) | Figures |
+|---|---|---|---|
+| psrr, 48 | skip the first Newton pass | 226 to 92 | psrr1_db within 2e-8 of its value |
+| ota1, 3 (and once in each model and convert run) | skip the first Newton pass | 16.3 to 6.3 | within 4e-9 |
+| noise, 3 (and once in each model run) | skip the first Newton pass | 17.3 to 9.0 | within 5e-9 |
+| capbank, 51 | skip the first Newton pass | 69.7 to 63.8 | within 2e-9 |
+| ota2, 3 | skip the first Newton pass | 4.6 to 4.5 | not kept, no saving |
+| refcell, 3 | skip the first Newton pass | 0.1 s of analysis a run | not kept, the phase margin moved by 0.0007 degrees |
+| carry, comparator, comparator_offset, dac, quantizer, startup | skip the first Newton pass | no change, their operating points cost little | not kept |
+| impulse, 4 | KLU, latches cleared, first Newton pass skipped | 570 to 471 (old and new run side by side) | 1.490874, 1.478599, 1.302384 and 1.345029 to 1.490837, 1.478155, 1.302516 and 1.345211 % of peak (tt, tt with CALEN low, slow_cold, fast_hot) |
+| impulse | KLU alone | 106,391 to 88,641 iterations | tt with CALEN low moves to 1.492437, not kept |
+| impulse | sparse solver, straight to the transient operating point (optran 0 0 0) | | slow_cold finds no operating point and tt lands on the other state, not kept |
+| impulse | KLU, latches cleared, straight to the transient operating point | | slow_cold finds no operating point, not kept |
+| impulse | KLU, latches cleared, itl1 100 | | slow_cold takes another path and moves by 0.0065, not kept |
+| power, 1 | stop at 2.1 us in place of 2.2 us, the average ends at 2.07 us | 4.5 % less | identical |
+
+Together the kept changes save about 5.5 minutes of one core alone in a CI run (the model runs included), which is about 8 CPU-minutes at CI's load (4.7 s a whole-circuit clock in CI against 3.2 s alone). They do not bring CI within 200 CPU-minutes.
+
+## Numerical error of the DAC1 mismatch bench
+The DAC1 mismatch bench runs at reltol 1e-4 with TMAX 100 ps, where TMAX sets nearly every step (1806 points in 156 ns). Its even-order figure moves by up to 0.019 % of a unit when TMAX is changed from 100 ps to 99 ps, so any change to its time grid moves some sample by more than 0.005 %. With reltol 1e-5 the same change moves nine tt samples by under 0.003 %, and the results converge. Against reltol 1e-5 with TMAX 100 ps, the present settings read low at slow_cold by 0.050 % of a unit on average (0.056 at most), high at fast_hot by 0.018 % and within 0.02 % at tt. Eleven slow_cold samples at reltol 1e-6 land within 0.011 % of the reltol 1e-5 values (0.007 % of those with TMAX 500 ps). The trials on Magic's per-finger netlist gave the following, over the 16 tt samples where marked and over all 48 otherwise:
+
+| Setting | CPU of the 16 tt samples, one core (s) | Even-order change against the present settings, % of a unit | Worst sample at slow_cold |
+|---|---|---|---|
+| present, reltol 1e-4, TMAX 100 ps | 205 | | +0.245 |
+| TMAX 500 ps | 113 | up to 0.025 (tt) | |
+| TMAX 200 ps | 141 | up to 0.027 (tt) | |
+| TMAX 99 ps | | up to 0.019 (tt) | |
+| TMAX 50 ps | 271 | up to 0.022 (tt) | |
+| reltol 1e-5, TMAX 100 ps | 267 | mean +0.050 at slow_cold, -0.018 at fast_hot and -0.006 at tt | +0.283 |
+| reltol 1e-5, TMAX 500 ps | 153 | mean +0.055 at slow_cold, -0.020 at fast_hot and -0.006 at tt, within 0.013 of the row above | +0.289 |
+| first Newton pass skipped | about 3 % less, estimated from the operating point's share | up to 0.0001 (8 tt samples) | |
+
+No setting of this bench was changed, because each one moves the figure by more than 0.005 % of a unit. Reltol 1e-5 with TMAX 500 ps would cost about a quarter less than the present settings at tt and remove most of their error, but the worst sample at slow_cold would then read about +0.29 % against +0.245 %, and fast_hot would hold all 16 samples within 0.2 %.
