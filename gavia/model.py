@@ -480,18 +480,8 @@ def simulate(parameters, input_volts, clocks, seed=1, start=None):
 
 def loop_filter_samples(parameters, count=3):
     """V2 at t = 1..count periods after one clock of code +1 from rest, with no input and no offsets (V)."""
-    check(parameters)
-    quiet = replace(parameters,
-                    first=replace(parameters.first, offset=0.0),
-                    second=replace(parameters.second, offset=0.0))
-    mapping = _ClockMap(quiet)
-    level = CODES.index(1)
-    x = quiet.dac1.levels[level] * mapping.unit1 + quiet.dac2.levels[level] * mapping.unit2
-    values = []
-    for _ in range(count):
-        values.append(float(x[mapping.output2]))
-        x = mapping.transition @ x
-    return np.array(values)
+    first, second = pulse_responses(parameters, count)
+    return first + second
 
 
 def pulse_responses(parameters, count=3):
