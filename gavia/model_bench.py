@@ -62,7 +62,9 @@ def figures(text, names, source):
 def simulate(deck, folder, name, names, parameters=None, corner=None):
     try:
         process, log = spice.start(deck, corner, folder, name, parameters)
-        text = spice.finish(process, log, minutes=20)
+        # no clock limit of its own: sign-off stops the bench after its configured minutes, and
+        # a whole-circuit run on a loaded machine took more than 20 minutes
+        text = spice.finish(process, log, minutes=None)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
     return figures(text, names, log)

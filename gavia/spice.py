@@ -127,8 +127,9 @@ def start(deck, corner, folder, name, parameters=None):
 
 
 def finish(process, log, minutes=60):
+    """Waits for ngspice; minutes None waits as long as the caller's own limit allows."""
     try:
-        code = process.wait(timeout=minutes * 60)
+        code = process.wait(timeout=None if minutes is None else minutes * 60)
     except subprocess.TimeoutExpired:
         process.kill()
         raise SpiceError(f"{log}: ngspice ran past {minutes} minutes") from None
