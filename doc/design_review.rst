@@ -123,7 +123,7 @@ with fast passives and the reverse).
      - misses ``sndr``
      - PMOS-only steering over fixed sinks, 648 um2 per source half, sized for a sigma near 0.05 %.
      - ``dac1_even_order`` of ``signoff/dac1.toml``, 16 samples at every corner on Magic's netlist of
-       the drawn DAC1 (missed at 3 of 48, listed in ``signoff/pending``); ``sndr`` takes the row's
+       the drawn DAC1 (missed at 2 of 48, listed in ``signoff/pending``); ``sndr`` takes the row's
        bound
    * - R12
      - DAC1's splitting cascodes gave 328 uV of flicker noise in band.

@@ -67,11 +67,13 @@ The drawn blocks' own configurations, on Magic's netlists:
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | OTA1 gain (dB) / UGB (MHz) / PM (deg), 4.7 pF feedback | 55 / 80 / 55 | 67.9 / 154 / 73.0 | 68.3 / 151 / 79.0 | 62.1 / 147 / 66.2 |
-| DAC1 even-order error, 16 mismatch samples (% of a unit) | +-0.2 | -0.05 to +0.23 | -0.12 to +0.245 | -0.04 to +0.20 |
+| DAC1 even-order error, 16 mismatch samples (% of a unit) | +-0.2 | -0.06 to +0.22 | -0.06 to +0.29 | -0.05 to +0.18 |
 
 Both pass the kit's DRC deck and LVS, and the planted fault that wires one DAC1 source unit to the
-wrong cell fails LVS. The DAC1 even-order row misses at 3 of 48 samples and is listed in
-`signoff/pending` with its attempts (`doc/notes/layout.md`); the schematic holds -0.10 to +0.13 %.
+wrong cell fails LVS. The DAC1 even-order row misses at 2 of 48 samples and is listed in
+`signoff/pending` with its attempts (`doc/notes/layout.md`); the schematic holds -0.10 to +0.13 %. Its
+figures are from the CI run of 924ed63, where the bench runs at reltol 1e-5: at the former 1e-4 the
+error read 0.05 % of a unit low at slow_cold.
 The model takes that row's bound of 0.2 %, so the SNDR above holds for any sample that meets it, not
 for the three that miss.
 
@@ -159,7 +161,9 @@ bench's runs (each run is one ngspice process, except the flow, which runs two):
 | planted faults of `signoff/gavia.toml` | 3 | 3.9 |
 
 A production test runs 323 clocks at about 4.1 s of one core each, a conversion 164 clocks at about
-3.1 s (both from the two-core run). `signoff/pending` keeps ci_cpu_budget open: the eight-core figure sits at the budget, and the
+3.1 s (both from the two-core run). A CI run of 924ed63, made while a second CI run shared the
+machine, stopped 8 of the 9 conversions at a 20-minute limit of the model's bench's own; that limit is
+gone since 387e6c9, so sign-off's 60 minutes for the bench govern. `signoff/pending` keeps ci_cpu_budget open: the eight-core figure sits at the budget, and the
 two-core run leaves 14 minutes of the 120-minute cut.
 
 ## Use

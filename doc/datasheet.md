@@ -110,7 +110,7 @@ schematic. The README's results table gives each row with its limit.
 | loop-filter samples against 2, 3, 4 (% of peak) | 1.49 | 1.30 | 1.35 |
 | calibrated capacitor code | 32 | 23 | 35 |
 | input-referred noise in 1 kHz to 500 kHz (uV rms, .noise estimate) | 65.8 | 66.5 | 70.5 |
-| DAC1 even-order error over 16 samples, Magic's netlist (% of a unit) | -0.05 to +0.23 | -0.12 to +0.245 | -0.04 to +0.20 |
+| DAC1 even-order error over 16 samples, Magic's netlist, CI run of 924ed63 (% of a unit) | -0.06 to +0.22 | -0.06 to +0.29 | -0.05 to +0.18 |
 | first-integrator PSRR at 300 kHz, worst of 16 samples (dB) | 74.4 | 73.0 | 74.2 |
 | production test sums at +0.4 / -0.4 FS, PASS | 154 / -154, 1 | 156 / -156, 1 | 156 / -154, 1 |
 
@@ -161,7 +161,7 @@ even-order error at its bound alone.
 
 ## Not yet characterised
 
-See `signoff/pending` for every figure that is not met. The DAC1 even-order row misses at 3 of 48
+See `signoff/pending` for every figure that is not met. The DAC1 even-order row misses at 2 of 48
 samples on the drawn block, the CI run is over its CPU budget, and at crossings of the specification's
 ranges outside the locked corners the noise, DAC2's drain excursion, the loop-filter samples and OTA2's
 unity-gain frequency miss their rows (README, crossed corners). The rest of the circuit beyond OTA1 and

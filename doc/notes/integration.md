@@ -161,3 +161,6 @@ The DAC1 mismatch bench runs at reltol 1e-4 with TMAX 100 ps, where TMAX sets ne
 | first Newton pass skipped | about 3 % less, estimated from the operating point's share | up to 0.0001 (8 tt samples) | |
 
 No setting of this bench was changed, because each one moves the figure by more than 0.005 % of a unit. Reltol 1e-5 with TMAX 500 ps would cost about a quarter less than the present settings at tt and remove most of their error, but the worst sample at slow_cold would then read about +0.29 % against +0.245 %, and fast_hot would hold all 16 samples within 0.2 %.
+
+## A wall-clock limit in the convert bench
+The convert bench's Python waited at most 20 minutes for the whole-circuit ngspice run. A CI run of 924ed63 that shared the machine with a second CI run (sixteen jobs on eight cores) took longer than that for 8 of its 9 conversions, and the bench failed them, although sign-off allows the bench 60 minutes. On a quiet machine a conversion takes about 9 minutes of one core, and with twelve jobs on eight cores a conversion took about 16 minutes on average. The bench now sets no limit of its own and leaves the time-out to sign-off's `minutes` for the bench.

@@ -101,6 +101,7 @@ These runs then located the cause, each on the merged extracted netlist (dac1_ma
 
 Two effects were at work. The charge that a dp node's capacitance carries from one summing node to the other at each edge follows the switch's drain-source voltage and its mismatch, so four times the switch width makes the block far less sensitive to that wire. The remaining offset came from the keep-line drivers. The nand gate of the idle half had its W input next to the output, so when W rose its floating stack node shared charge with the keep line and dipped it, and the two halves' different wire loads turned that dip into an a/b difference. With W at the bottom of the stack the idle half's stack node is discharged on its own and the keep line stays put. Removing groups of capacitors from the extracted netlist (dp nodes, gate nets, summing nodes) had pointed there before the change was made.
 The merged netlist is kinder than Magic's own. In the kit's model a device of four fingers has less gate capacitance than four separate one-finger devices (4.6 fF against 5.8 fF for the 4 um switch at tt), and the layout draws separate devices, so Magic's netlist is the one that judges the drawn block: the DAC1 even-order row sits in `signoff/dac1.toml`, on Magic's netlist, and it still misses there at three of 48 samples. Drivers of two fingers lowered the worst sample from +0.33 to +0.245 %. The remaining error has a mean of +0.04 to +0.08 % and a sigma of 0.063 to 0.084 % over the corners, against about 0.05 % on the schematic, so both the a/b asymmetry of the driver wiring and the mismatch of single-finger units would have to shrink.
+The bench's own numerical error was measured later: changing TMAX from 100 ps to 99 ps moved samples by up to 0.019 % of a unit, and against reltol 1e-5 (and 1e-6 on eleven samples) the bench at reltol 1e-4 read 0.050 % low on average at slow_cold, 0.018 % high at fast_hot and within 0.02 % at tt. `signoff/dac1.toml` therefore runs at reltol 1e-5 with TMAX 500 ps, which is also a quarter cheaper. In its CI run (924ed63) the row reads -0.06 to +0.22, -0.06 to +0.29 and -0.05 to +0.18 % at tt, slow_cold and fast_hot, 2 of 48 samples outside, with a mean of +0.06 to +0.10 % and a sigma of 0.057 to 0.085 %.
 The 4 um switches raised DAC1's charge per window by about 1.4 % at tt, so the diode xpd was widened from 108.45 um to 109.935 um (unit current 6.371 uA at tt on the schematic, against 6.372 before).
 
 ## DAC1 DRC and LVS failures met
