@@ -6,13 +6,23 @@ LOGIC = logic/gavia_phases.sv logic/gavia_control.sv logic/gavia_logic.sv
 COSIM = build/logic/gavia_cosim
 export STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all logic logic-bench logic-power flow layout extracted layout-pictures test check signoff convert noise coefficients plots track cross clean
+.PHONY: all python logic logic-bench logic-power flow layout extracted layout-pictures test check signoff convert noise coefficients plots track cross clean
 
 DRAWN = ota1 dac1
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: logic logic-power extracted
+all: python logic logic-power extracted
+
+# the pinned python packages, installed once for every target that runs python
+PACKAGES = build/python.stamp
+
+$(PACKAGES): requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --no-cache-dir -q --root-user-action=ignore -r requirements.txt
+	touch $@
+
+python: $(PACKAGES)
 
 logic: $(COSIM)
 
@@ -52,7 +62,7 @@ $(DRAWN:%=build/layout/%.gds) &: layout/core.py
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # magic writes one device a finger; the whole-circuit benches take the fingers merged
-build/extracted/%_merged.spice: build/layout/%.gds signoff/%.toml gavia/fingers.py
+build/extracted/%_merged.spice: build/layout/%.gds signoff/%.toml gavia/fingers.py $(PACKAGES)
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) -m gavia.fingers build/extracted/$*.spice $@
 
@@ -75,7 +85,7 @@ convert: all
 coefficients: all
 	$(PYTHON) -m gavia.impulse_fit
 
-plots:
+plots: $(PACKAGES)
 	$(PYTHON) -m gavia.plots
 
 noise:

@@ -64,7 +64,7 @@ def simulate(deck, folder, name, names, parameters=None, corner=None):
         process, log = spice.start(deck, corner, folder, name, parameters)
         # no clock limit of its own: sign-off stops the bench after its configured minutes, and
         # a whole-circuit run on a loaded machine took more than 20 minutes
-        text = spice.finish(process, log, minutes=None)
+        text = spice.finish(process, log)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
     return figures(text, names, log)

@@ -126,13 +126,9 @@ def start(deck, corner, folder, name, parameters=None):
     return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT), folder / f"{name}.log"
 
 
-def finish(process, log, minutes=60):
-    """Waits for ngspice; minutes None waits as long as the caller's own limit allows."""
-    try:
-        code = process.wait(timeout=None if minutes is None else minutes * 60)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise SpiceError(f"{log}: ngspice ran past {minutes} minutes") from None
+def finish(process, log):
+    """Waits for ngspice without a time limit of its own; every deck ends at its stop time."""
+    code = process.wait()
     text = Path(log).read_text(errors="replace")
     problems = [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
     if code != 0 or problems:
