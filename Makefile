@@ -6,7 +6,7 @@ LOGIC = logic/gavia_phases.sv logic/gavia_control.sv logic/gavia_logic.sv
 COSIM = build/logic/gavia_cosim
 export STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all python logic logic-bench logic-power flow layout extracted layout-pictures test check signoff convert noise coefficients plots track cross clean
+.PHONY: all python logic logic-bench logic-power flow layout extracted layout-pictures test check signoff convert noise coefficients plots track cross spectrum clean
 
 DRAWN = ota1 dac1
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -99,6 +99,21 @@ track: all
 
 cross: all
 	signoff sim bench/outside_ci.toml $(CROSS_BENCHES) --corner $(CROSSED) --samples 0 -j 2 --out build/signoff/cross
+
+# the transistor spectrum: four noise seeds in parallel, one core each, about two hours
+SEEDS = 1 2 3 4
+
+spectrum: all
+	for seed in $(SEEDS); do $(PYTHON) -m gavia.input_noise $$seed build/spectrum/noise_$$seed.spice || exit 1; done
+	status=0; runs=""; \
+	for seed in $(SEEDS); do \
+	    signoff sim bench/spectrum.toml spectrum --corner tt -D seed=$$seed --out build/signoff/spectrum_$$seed > build/spectrum/run_$$seed.txt 2>&1 & \
+	    runs="$$runs $$!"; \
+	done; \
+	signoff sim signoff/gavia.toml model --corner tt --out build/signoff/spectrum_model > build/spectrum/model.txt 2>&1 || status=1; \
+	for run in $$runs; do wait $$run || status=1; done; \
+	exit $$status
+	$(PYTHON) -m gavia.spectrum $(SEEDS:%=build/signoff/spectrum_%/spec/spectrum/tt/codes.txt) --blocks build/signoff/spectrum_model/spec/model/tt
 
 clean:
 	rm -rf build
