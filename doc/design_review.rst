@@ -241,3 +241,59 @@ with fast passives and the reverse).
      - Not mended: its phase margin there is 75 to 80 degrees, but 63.9 degrees at ff, 1.32 V and 0 C
        leaves little room for a smaller Miller capacitor.
      - ``make cross``; ``signoff/pending`` (cross_ota2_ugb)
+
+Third review
+------------
+
+The first build was rerun on a clean clone and read netlist by netlist, a whole-circuit run at tt was
+read as waveforms, block benches were run at crossings beyond those of ``make cross``, and the plan's
+additions (DAC1 rotation, a quieter DAC1 bias, an overload flag, more drawn blocks) were reviewed once
+more. Each finding was reproduced before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - A resistor of some MOhm in series with DAC1's source gates (what a 1 kHz corner on 35 to 50 pF
+       needs) turns 1 nA of gate leakage into 3.5 mV, which lowers every cell by about 1.75 % and
+       moves the mean code at +-0.6 FS by about 1 % FS, and settles for about 0.8 ms after reset.
+     - misses ``convert`` and ``model_agreement`` in settled operation
+     - No large resistor on the gates. DAC1's bias noise is lowered at its source, and the DAC1
+       bench prints the bias line's gate current.
+     - ``noise`` at every corner and crossing; ``dac1_match`` (gate current)
+   * - R24
+     - A reset on a run of 32 full-scale codes spoils valid readings near full scale: with states
+       clipped at the OTA swing, DC inputs of 0.97 to 0.99 FS give runs of 32 to 46 and read 2.7 to
+       4.7 % FS low.
+     - breaks the overload mode and the convert accuracy near full scale
+     - OVL is a flag only. Recovery after overload is shown on transistors, and a reset may only
+       trip on a condition that no input within full scale produces.
+     - not built yet; ``signoff/pending`` (ovl)
+   * - R25
+     - The ROT-low mode keeps a static DAC1 row that the drawn DAC1 fails (0.29 % on 2 of 48
+       samples), and a per-cell row of +-0.3 % alone would allow 0.6 % in ROT low.
+     - misses the DAC1 rows and ``sndr`` in ROT low
+     - The DC levels of the extracted DAC1 show no systematic part, so the +0.06 to +0.10 % is charge
+       moved at the window edges. DAC1 is drawn so that every cell and half sees the same capacitance
+       on its switching nodes, and the static row stays beside the per-cell rows.
+     - ``dac1_even_order`` and the per-cell rows of ``signoff/dac1.toml``
+   * - R26
+     - The new parts spend CPU time that the budget does not have: a selector of about 24 MOS adds
+       4 %, pointer lines with a phase of their own add about 10 time points a clock, and running
+       the whole-circuit benches in both ROT modes would double their cost.
+     - blocks landing on two cores
+     - P changes at W2's closing edge, where time points are already taken. The whole-circuit benches
+       of CI run with ROT high only, and ROT low is shown by the DAC1 rows and the model.
+     - CPU time of CI in the README; the CPU ledger in the integration notes
+
+Also measured in that review: at the CKQ rising edge the second integrator's outputs drop by 75 mV
+in common mode and 15 mV differentially, and at the falling edge (inside W2) rise by 60 mV and 25 mV,
+recovering in 2 to 3 ns (to be mended with the comparator's layout). VREF stays within 0.3 mV, the
+second integrator's common mode averages 0.597 V, and a tracked move from code 40 reached 32 one step
+every 8 clocks with every change of the code lines between 0.90T and 0.95T.
