@@ -242,10 +242,7 @@ with fast passives and the reverse).
        leaves little room for a smaller Miller capacitor.
      - ``make cross``; ``signoff/pending`` (cross_ota2_ugb)
 
-Third review
-------------
-
-The first build was rerun on a clean clone and read netlist by netlist, a whole-circuit run at tt was
+For findings R23 to R26 the first build was rerun on a clean clone and read netlist by netlist, a whole-circuit run at tt was
 read as waveforms, block benches were run at crossings beyond those of ``make cross``, and the plan's
 additions (DAC1 rotation, a quieter DAC1 bias, an overload flag, more drawn blocks) were reviewed once
 more. Each finding was reproduced before the plan was changed.
