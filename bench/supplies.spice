@@ -2,6 +2,7 @@
 
 .param calen_level = {dvdd}
 .param calen_rise = 1
+.param rot_level = {dvdd}
 
 * klu for speed; its operating point needs a shunt on every node and more newton
 * iterations than the default 100. The shunt is 0.1 nA/V: at 10 nA/V it pulled the bias
@@ -30,3 +31,5 @@ vr2 rctrim2_a 0 0
 vr3 rctrim3_a 0 0
 vr4 rctrim4_a 0 0
 vr5 rctrim5_a 0 {dvdd}
+* DAC1 cell rotation on unless a deck lowers it
+vrot rot_a 0 {rot_level}

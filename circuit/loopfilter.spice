@@ -3,15 +3,16 @@
 .include bankdrive.spice
 
 .subckt loopfilter S1P S1N O1P O1N O2P O2N VREF VBP IRST C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5
-+ T2 T1 T0 W1 W2 AVDD AVSS DVDD params: r2_scale=1 iu2_scale=1
++ T2 T1 T0 CELL2 CELL1 CELL0 W1 W2 AVDD AVSS DVDD params: r2_scale=1 iu2_scale=1
 
 xdrive C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5 cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 VBP AVDD AVSS bankdrive
 xint1 S1P S1N O1P O1N VREF VBP IRST C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5 park1 AVDD AVSS integrator1
 xint2 O1P O1N s2p s2n O2P O2N VREF VBP IRST C0 C1 C2 C3 C4 C5
 + cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park2 AVDD AVSS integrator2 r2_scale={r2_scale}
 
-* feedback, a high code takes current from the positive side
-xdac1 S1N S1P T2 T1 T0 W1 VBP AVDD AVSS DVDD dac1
+* feedback, a high code takes current from the positive side; DAC1's cells take
+* their lines through the rotator, DAC2 takes the thermometer as it is
+xdac1 S1N S1P CELL2 CELL1 CELL0 W1 VBP AVDD AVSS DVDD dac1
 xdac2 s2n s2p T2 T1 T0 W2 VBP AVDD AVSS DVDD dac2 iu2_scale={iu2_scale}
 
 * estimated wiring

@@ -3,8 +3,8 @@
 // d_cosim reorders named ports, so the logic is seen through one input vector and
 // two output vectors; the Icarus shim carries at most 32 bits in one port
 module gavia_cosim (
-    input  logic [14:0] stimulus,
-    output logic [19:0] response,
+    input  logic [15:0] stimulus,
+    output logic [22:0] response,
     output logic [12:0] tracking
 );
 
@@ -17,6 +17,7 @@ module gavia_cosim (
         .sclk         (stimulus[10]),
         .thermometer  (stimulus[13:11]),
         .cal          (stimulus[14]),
+        .rot          (stimulus[15]),
         .ckq          (response[0]),
         .w1           (response[1]),
         .w2           (response[2]),
@@ -31,6 +32,7 @@ module gavia_cosim (
         .sdo          (response[17]),
         .pass         (response[18]),
         .tdone        (response[19]),
+        .rotation     (response[22:20]),
         .ckc          (tracking[0]),
         .trim_connect (tracking[6:1]),
         .trim_park    (tracking[12:7])

@@ -9,6 +9,7 @@ module gavia_logic (
     input  logic       sclk,
     input  logic [2:0] thermometer,
     input  logic       cal,
+    input  logic       rot,
     output logic       ckq,
     output logic       ckc,
     output logic       w1,
@@ -25,7 +26,8 @@ module gavia_logic (
     output logic       dclk,
     output logic       sdo,
     output logic       pass,
-    output logic       tdone
+    output logic       tdone,
+    output logic [2:0] rotation
 );
 
     logic        irst_request;
@@ -45,6 +47,8 @@ module gavia_logic (
         .charge_request        (charge_request),
         .replica_reset_request (replica_reset_request),
         .code                  (code),
+        .rot                   (rot),
+        .ones                  (dout),
         .ckq                   (ckq),
         .ckc                   (ckc),
         .w1                    (w1),
@@ -53,7 +57,8 @@ module gavia_logic (
         .crst                  (crst),
         .dclk                  (dclk),
         .trim_connect          (trim_connect),
-        .trim_park             (trim_park)
+        .trim_park             (trim_park),
+        .rotation              (rotation)
     );
 
     gavia_control control (

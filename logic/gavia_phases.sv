@@ -7,6 +7,8 @@ module gavia_phases (
     input  logic       charge_request,
     input  logic       replica_reset_request,
     input  logic [5:0] code,
+    input  logic       rot,
+    input  logic [1:0] ones,
     output logic       ckq,
     output logic       ckc,
     output logic       w1,
@@ -15,7 +17,8 @@ module gavia_phases (
     output logic       crst,
     output logic       dclk,
     output logic [5:0] trim_connect,
-    output logic [5:0] trim_park
+    output logic [5:0] trim_park,
+    output logic [2:0] rotation
 );
 
     logic [1:0] reset_sync;
@@ -35,6 +38,8 @@ module gavia_phases (
     logic       irst_next;
     logic       charge_next;
     logic       replica_reset_next;
+    logic       rotation_clock;
+    logic [1:0] rot_sync;
 
     always_ff @(posedge clk20 or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
@@ -112,5 +117,28 @@ module gavia_phases (
         else          compare_window <= charge_held;
 
     assign ckc = ckq & compare_window;
+
+    // DAC1 cell pointer, one-hot, moved at tick 17 as W2 closes and so never inside W1.
+    // ones is the count that DCLK took at tick 10 from this period's decision. A period
+    // whose windows IRST held shut moves nothing.
+    assign rotation_clock = ~johnson[6];
+
+    function automatic logic [2:0] advance(input logic [2:0] pointer, input logic [1:0] count);
+        case (count)
+            2'd1:    return {pointer[1:0], pointer[2]};
+            2'd2:    return {pointer[0], pointer[2:1]};
+            default: return pointer;
+        endcase
+    endfunction
+
+    always_ff @(posedge rotation_clock or negedge running)
+        if (!running) begin
+            rot_sync <= 2'b00;
+            rotation <= 3'b001;
+        end else begin
+            rot_sync <= {rot_sync[0], rot};
+            if (!rot_sync[1])    rotation <= 3'b001;
+            else if (!irst_held) rotation <= advance(rotation, ones);
+        end
 
 endmodule

@@ -8,9 +8,11 @@
     logic       sclk = 1'b0;
     logic [2:0] thermometer = 3'b011;
     logic       cal = 1'b0;
+    logic       rot = 1'b1;
     logic       ckq, ckc, w1, w2, chg, crst, irst, ten, tapsel, dclk, sdo, pass, tdone;
     logic [5:0] trim_connect, trim_park, replica_trim;
     logic [1:0] dout;
+    logic [2:0] rotation;
 
     gavia_logic dut (.*);
 

@@ -116,6 +116,80 @@ module gavia_logic_bench;
         end
     end
 
+    // DAC1 cell pointer against a reference of the rotation. The reference takes ROT
+    // through two stages at tick 17 and moves by the count of ones that W1 saw.
+    function automatic int ones_of(input logic [2:0] lines);
+        return lines[0] + lines[1] + lines[2];
+    endfunction
+
+    function automatic int pointer_of(input logic [2:0] lines);
+        for (int element = 0; element < 3; element++)
+            if (lines == 3'b001 << element) return element;
+        return -1;
+    endfunction
+
+    int pointer_reference = 0;
+    bit [1:0] rot_stages = '0;
+    bit window_seen = 0;
+    int window_ones = 0;
+    int rotation_windows = 0;
+    int rotation_moves = 0;
+    int cell_uses [3] = '{0, 0, 0};
+
+    always @(negedge rst_n) begin
+        pointer_reference = 0;
+        rot_stages = '0;
+        window_seen = 0;
+        cell_uses = '{0, 0, 0};
+    end
+
+    always @(posedge ckq) begin
+        #(17.5 * TICK);
+        if (rst_n && dut.phases.running) begin
+            if (!rot_stages[1]) begin
+                pointer_reference = 0;
+                cell_uses = '{0, 0, 0};
+            end else if (window_seen) begin
+                pointer_reference = (pointer_reference + window_ones) % 3;
+            end
+            rot_stages = {rot_stages[0], rot};
+            window_seen = 0;
+            check(rotation == 3'b001 << pointer_reference,
+                  $sformatf("pointer %03b, reference %0d", rotation, pointer_reference));
+        end
+    end
+
+    // each cell goes positive on line (cell - pointer) mod 3, so in rotation the cells' use
+    // never differs by more than one
+    always @(posedge w1) begin
+        int pointer;
+        pointer = pointer_of(rotation);
+        check(pointer >= 0, $sformatf("pointer %03b is not one-hot", rotation));
+        window_seen = 1;
+        window_ones = ones_of(thermometer);
+        if (pointer >= 0 && rot_stages[1]) begin
+            int most, least;
+            for (int element = 0; element < 3; element++)
+                cell_uses[element] += thermometer[(element - pointer + 3) % 3];
+            most = cell_uses[0];
+            least = cell_uses[0];
+            for (int element = 1; element < 3; element++) begin
+                if (cell_uses[element] > most) most = cell_uses[element];
+                if (cell_uses[element] < least) least = cell_uses[element];
+            end
+            check(most - least <= 1, $sformatf("cell uses %0d, %0d, %0d", cell_uses[0], cell_uses[1], cell_uses[2]));
+            rotation_windows++;
+        end
+    end
+
+    always @(rotation) if (rst_n && dut.phases.running) begin
+        int tick;
+        tick = $rtoi(($realtime - ckq_rise) / TICK + 0.5);
+        rotation_moves++;
+        check(tick == 17, $sformatf("pointer changes at tick %0d", tick));
+        check(!w1, "pointer changes while w1 is high");
+    end
+
     // the tracked code is the smallest that reaches 25 ns; the search ends one below
     // it and hands the integrators the next code up
     function automatic int tracked_code(input real ratio);
@@ -316,6 +390,30 @@ module gavia_logic_bench;
         #(4 * PERIOD);
     endtask
 
+    // a varied code stream in rotation, a spell with ROT low, and a reset while rotating
+    task automatic rotation_case();
+        int windows_before;
+        restart(1'b1, 1.0);
+        windows_before = rotation_windows;
+        for (int clock = 0; clock < 4096; clock++) begin
+            @(posedge dclk);
+            input_units = 2.7 * $sin(6.2832 * clock / 97.3) + 0.2 * $sin(6.2832 * clock / 1531.0);
+            if (clock == 1500) rot = 1'b0;
+            if (clock == 1800) rot = 1'b1;
+            if (clock == 3000) restart(1'b1, 1.0);
+        end
+        check(rotation_windows - windows_before > 3500,
+              $sformatf("%0d windows in rotation", rotation_windows - windows_before));
+        input_units = 0.0;
+        rot = 1'b0;
+        restart(1'b1, 1.0);
+        input_units = 1.3;
+        repeat (256) @(posedge dclk);
+        check(rotation == 3'b001, "rot low does not hold the static order");
+        input_units = 0.0;
+        rot = 1'b1;
+    endtask
+
     // reset from unknown, so every asynchronous reset sees its edge
     initial begin
         #10 rst_n = 1'b0;
@@ -345,8 +443,12 @@ module gavia_logic_bench;
         rctrim_case();
         drift_case();
 
+        rotation_case();
+
         $display("tracking_error_steps = %0d", worst_error);
         $display("tracking_offset_steps = %0.2f", worst_offset);
+        $display("rotation_windows = %0d", rotation_windows);
+        $display("rotation_moves = %0d", rotation_moves);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

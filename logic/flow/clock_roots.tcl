@@ -7,6 +7,7 @@ foreach {root register} {
     request_root  phases.irst_held*
     break_root    phases.code_break*
     make_root     phases.code_make*
+    rotation_root phases.rotation*
 } {
     set net [get_nets -of_objects [lindex [get_pins $register/CLK] 0]]
     set sinks {}

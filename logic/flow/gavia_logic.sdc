@@ -12,6 +12,7 @@ set counter_clocks {
     request_clock  request_root  {41 61 81}
     break_clock    break_root    {37 57 77}
     make_clock     make_root     {39 59 79}
+    rotation_clock rotation_root {35 55 75}
 }
 set roots_placed [llength [get_cells -quiet dclk_root]]
 if {$roots_placed} {
@@ -28,7 +29,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sg13g2_buf_2 [all_inputs]
 set_load 0.01 [all_outputs]
 
-set phase_outputs [get_ports {ckq ckc w1 w2 chg crst dclk trim_connect* trim_park*}]
+set phase_outputs [get_ports {ckq ckc w1 w2 chg crst dclk trim_connect* trim_park* rotation*}]
 set_output_delay -clock clk20 -max 0 $phase_outputs
 set_output_delay -clock clk20 -min 0 $phase_outputs
 
@@ -44,8 +45,8 @@ if {$roots_placed} {
     set_output_delay -clock dclk -min 0 $conversion_outputs
 
     # the comparators' latches change only after tick 0, half a dclk period after its rising
-    # edge. calen and test pass synchronisers, and rctrim is static.
-    set conversion_inputs [get_ports {thermometer* cal calen rctrim* test}]
+    # edge. calen, test and rot pass synchronisers, and rctrim is static.
+    set conversion_inputs [get_ports {thermometer* cal calen rctrim* test rot}]
     set_input_delay -clock dclk -max [expr {0.7 * $conversion}] $conversion_inputs
     set_input_delay -clock dclk -min [expr {0.5 * $conversion}] $conversion_inputs
 
