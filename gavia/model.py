@@ -23,6 +23,7 @@ JITTER_ASSUMED = 5e-12
 RIPPLE_PEAK = 0.010
 RIPPLE_HZ = 300e3
 TONE_HZ = 100e3
+CELLS = 3
 
 
 class ModelError(ValueError):
@@ -48,11 +49,17 @@ class Integrator:
 @dataclass
 class Dac:
     """Feedback DAC: unit_current is one unit's differential current (A), window the pulse in fractions
-    of T, and levels the currents of codes -3, -1, +1, +3 in units."""
+    of T, and levels the currents of codes -3, -1, +1, +3 in units.
+
+    cells holds the current error of each of the three cells (fraction of a unit). A cell adds its
+    error when it goes positive and subtracts it when it goes negative, on top of levels, so with
+    the static order the levels become static_levels(cells, levels).
+    """
 
     unit_current: float
     window: tuple
     levels: tuple = CODES
+    cells: tuple = (0.0, 0.0, 0.0)
 
 
 @dataclass
@@ -63,7 +70,9 @@ class Parameters:
     input-referred noise in uV rms over 1 kHz to 500 kHz, jitter_s_rms the timing error of every
     DAC pulse edge (s rms), and the supply ripple adds ripple_gain x ripple_volts x sin(2 pi
     ripple_hz t) to the input, with ripple_volts the peak on AVDD and DVDD together and
-    ripple_gain in V of differential input per V of supply.
+    ripple_gain in V of differential input per V of supply. rotation is the ROT input: high takes
+    DAC1's positive cells from a pointer that steps by their count every clock, low keeps the static
+    order. DAC2 keeps the static order in both modes.
     """
 
     first: Integrator
@@ -78,29 +87,35 @@ class Parameters:
     ripple_hz: float = RIPPLE_HZ
     period: float = PERIOD
     full_scale: float = FULL_SCALE
+    rotation: bool = False
 
 
 @dataclass
 class State:
-    """Integrator outputs at a clock edge (V, differential) and the code that the latch holds after it."""
+    """Integrator outputs at a clock edge (V, differential), the code that the latch holds after it,
+    and the rotation pointer of the clock that follows."""
 
     v1: float
     v2: float
     code: int
+    pointer: int = 0
 
 
 @dataclass
 class Record:
-    """codes[n] drives the DAC pulses of clock n; v1[n] and v2[n] are the outputs at its opening edge."""
+    """codes[n] drives the DAC pulses of clock n; v1[n] and v2[n] are the outputs at its opening edge,
+    and pointers[n] is the first positive cell of DAC1 in clock n (the last entry is the next clock's)."""
 
     codes: np.ndarray
     v1: np.ndarray
     v2: np.ndarray
     thresholds: tuple = field(default=(-0.12, 0.0, 0.12), repr=False)
+    pointers: np.ndarray = field(default=None, repr=False)
 
     @property
     def final(self):
-        return State(float(self.v1[-1]), float(self.v2[-1]), quantize(self.v2[-1], self.thresholds))
+        pointer = 0 if self.pointers is None else int(self.pointers[-1])
+        return State(float(self.v1[-1]), float(self.v2[-1]), quantize(self.v2[-1], self.thresholds), pointer)
 
 
 # checks
@@ -148,6 +163,10 @@ def _check_dac(dac, name):
     if not 0.0 <= start < stop <= 1.0:
         raise ModelError(f"{name}.window is ({start:g}, {stop:g}), must rise within 0 to 1 of the period")
     _sequence(dac.levels, f"{name}.levels", 4)
+    for index, error in enumerate(_sequence(dac.cells, f"{name}.cells", CELLS)):
+        # beyond half a unit the cell order would no longer rank the levels
+        if abs(error) >= 0.5:
+            raise ModelError(f"{name}.cells[{index}] is {error:g}, must lie within half a unit")
 
 
 def check(parameters):
@@ -168,6 +187,8 @@ def check(parameters):
     _number(parameters.ripple_hz, "ripple_hz", 0.0)
     _number(parameters.period, "period", 0.0, strict=True)
     _number(parameters.full_scale, "full_scale", 0.0, strict=True)
+    if not isinstance(parameters.rotation, (bool, np.bool_)):
+        raise ModelError(f"rotation is {parameters.rotation!r}, not True or False")
     return parameters
 
 
@@ -178,6 +199,8 @@ def _check_state(state):
     _number(state.v2, "start.v2")
     if state.code not in CODES:
         raise ModelError(f"start.code is {state.code!r}, not one of {CODES}")
+    if isinstance(state.pointer, bool) or state.pointer not in range(CELLS):
+        raise ModelError(f"start.pointer is {state.pointer!r}, not a cell 0 to {CELLS - 1}")
 
 
 # parameters
@@ -186,6 +209,30 @@ def even_order_levels(error):
     """DAC levels with an even-order error (fraction of a unit) shared by codes -1 and +1."""
     error = _number(error, "even-order error")
     return (-3.0, -1.0 + error, 1.0 + error, 3.0)
+
+
+def positive_cells(code, pointer=0):
+    """Cells that go positive for a code: (code + 3)/2 of them from pointer on; pointer 0 is the static order."""
+    count = (code + 3) // 2
+    return tuple((pointer + offset) % CELLS for offset in range(count))
+
+
+def next_pointer(code, pointer):
+    """Pointer of the next clock with rotation: it steps past the cells that went positive."""
+    return (pointer + (code + 3) // 2) % CELLS
+
+
+def cell_error(cells, code, pointer=0):
+    """Level error of a code from the cells' errors (fraction of a unit): positive cells add theirs, the rest subtract."""
+    positive = positive_cells(code, pointer)
+    return float(sum(error if cell in positive else -error for cell, error in enumerate(cells)))
+
+
+def static_levels(cells, levels=CODES):
+    """Levels of the static order with the cells' errors; their even-order error is cells[0] - cells[2]."""
+    cells = _sequence(cells, "cells", CELLS)
+    levels = _sequence(levels, "levels", 4)
+    return tuple(level + cell_error(cells, code) for level, code in zip(levels, CODES))
 
 
 def ideal_parameters(period=PERIOD, full_scale=FULL_SCALE):
@@ -446,10 +493,13 @@ def simulate(parameters, input_volts, clocks, seed=1, start=None):
         jitter2 = np.outer(timing[3], mapping.edge_gain(close2, mapping.charge2)) \
             - np.outer(timing[2], mapping.edge_gain(open2, mapping.charge2))
 
-    levels1 = [float(value) for value in parameters.dac1.levels]
-    levels2 = [float(value) for value in parameters.dac2.levels]
-    feedback = [(level1 * mapping.unit1 + level2 * mapping.unit2 + mapping.constant).tolist()
-                for level1, level2 in zip(levels1, levels2)]
+    # dac1's level for every pointer and code; without rotation the pointer stays at the static order
+    rotation = bool(parameters.rotation)
+    levels1 = dac1_levels(parameters.dac1, rotation)
+    levels2 = static_levels(parameters.dac2.cells, parameters.dac2.levels)
+    feedback = [[(level1 * mapping.unit1 + level2 * mapping.unit2 + mapping.constant).tolist()
+                 for level1, level2 in zip(row, levels2)] for row in levels1]
+    steps = [(code + 3) // 2 if rotation else 0 for code in CODES]
 
     # the clock loop runs on plain floats, because numpy's cost per call outweighs a 4 x 4 product
     rows = mapping.transition.tolist()
@@ -460,22 +510,33 @@ def simulate(parameters, input_volts, clocks, seed=1, start=None):
     low, middle, high = thresholds
     x = _initial(parameters, loop, float(start.v1), float(start.v2)).tolist()
     codes = np.empty(clocks, dtype=int)
+    pointers = np.zeros(clocks + 1, dtype=int)
     v1 = np.empty(clocks + 1)
     v2 = np.empty(clocks + 1)
     v1[0], v2[0] = x[output1], x[output2]
     level = CODES.index(start.code)
+    pointer = int(start.pointer) if rotation else 0
     for clock in range(clocks):
         codes[clock] = CODES[level]
+        pointers[clock] = pointer
         fixed = drive[clock]
         if jitter1 is not None:
-            fixed = [value + levels1[level] * edge1 + levels2[level] * edge2
+            fixed = [value + levels1[pointer][level] * edge1 + levels2[level] * edge2
                      for value, edge1, edge2 in zip(fixed, jitter1[clock], jitter2[clock])]
         x = [sum([weight * value for weight, value in zip(row, x)]) + own + code
-             for row, own, code in zip(rows, fixed, feedback[level])]
+             for row, own, code in zip(rows, fixed, feedback[pointer][level])]
         value = x[output2]
         v1[clock + 1], v2[clock + 1] = x[output1], value
+        pointer = (pointer + steps[level]) % CELLS
         level = (3 if value >= high else 2) if value >= middle else (1 if value >= low else 0)
-    return Record(codes, v1, v2, thresholds)
+    pointers[clocks] = pointer
+    return Record(codes, v1, v2, thresholds, pointers)
+
+
+def dac1_levels(dac, rotation):
+    """DAC1's level of each code (columns) for each pointer (rows); without rotation every row is the static order."""
+    return [[float(level) + cell_error(dac.cells, code, pointer if rotation else 0)
+             for level, code in zip(dac.levels, CODES)] for pointer in range(CELLS)]
 
 
 def loop_filter_samples(parameters, count=3):
@@ -494,7 +555,7 @@ def pulse_responses(parameters, count=3):
     level = CODES.index(1)
     responses = []
     for dac, unit in ((quiet.dac1, mapping.unit1), (quiet.dac2, mapping.unit2)):
-        x = dac.levels[level] * unit
+        x = static_levels(dac.cells, dac.levels)[level] * unit
         values = []
         for _ in range(count):
             values.append(float(x[mapping.output2]))

@@ -6,9 +6,9 @@ import pytest
 
 from gavia import model
 from gavia.coefficients import ideal_response, plan_coefficients, pulse_to_second
-from gavia.model import (Integrator, ModelError, State, dynamic_range, even_order_levels, ideal_parameters,
-                         loop_filter_samples, mean_code, model_sndr, peak_sndr, simulate, sndr_db, tone, tone_level,
-                         unit_v1)
+from gavia.model import (CODES, Integrator, ModelError, State, cell_error, dynamic_range, even_order_levels,
+                         ideal_parameters, loop_filter_samples, mean_code, model_sndr, next_pointer, peak_sndr,
+                         positive_cells, simulate, sndr_db, static_levels, tone, tone_level, unit_v1)
 
 PERIOD = model.PERIOD
 CLOCKS = 65536
@@ -197,6 +197,86 @@ def test_even_order_error_costs_its_in_band_power(ideal, ideal_run, error, table
 
 def test_even_order_levels():
     assert even_order_levels(0.005) == (-3.0, -0.995, 1.005, 3.0)
+
+
+# dac1 cells and rotation
+
+BOUND_CELLS = (0.003, 0.0, -0.003)
+
+
+def test_rotation_keeps_the_ideal_figure(ideal, ideal_run):
+    rotated = replace(with_dac1(ideal, cells=BOUND_CELLS), rotation=True)
+    assert model_sndr(rotated) == pytest.approx(ideal_run[2], abs=0.5)
+
+
+def test_static_cells_cost_what_a_discrete_time_loop_says(ideal, ideal_run):
+    static = with_dac1(ideal, cells=BOUND_CELLS)
+    measured = model_sndr(static)
+    signal, frequency = tone(-3.0, CLOCKS)
+    units = 3 * signal(np.arange(CLOCKS) * PERIOD) / 0.5
+
+    # ntf (1 - z^-1)^2 around a feedback that carries each code's static level error
+    error = {code: level - code for code, level in zip(CODES, static_levels(BOUND_CELLS))}
+    codes = np.empty(CLOCKS)
+    last = before = 0.0
+    for clock, value in enumerate(units):
+        wanted = value - 2 * last + before
+        codes[clock] = quantize_units(wanted)
+        before, last = last, codes[clock] + error[codes[clock]] - wanted
+    reference = sndr_db(codes, frequency, PERIOD)
+
+    assert measured == pytest.approx(reference, abs=0.5)
+    assert measured < ideal_run[2] - 5.0
+    assert model_sndr(replace(static, rotation=True)) > measured + 5.0
+
+
+def test_static_order_gives_the_static_levels(ideal):
+    levels = static_levels(BOUND_CELLS)
+    assert levels == pytest.approx((-3.0, -0.994, 1.006, 3.0), abs=1e-12)
+    assert (levels[1] + 1 + levels[2] - 1) / 2 == pytest.approx(BOUND_CELLS[0] - BOUND_CELLS[2], abs=1e-12)
+
+    cells = (0.004, -0.001, 0.002)
+    signal, _ = tone(-3.0, 4096)
+    by_cells = simulate(with_dac1(ideal, cells=cells), signal, 4096)
+    by_levels = simulate(with_dac1(ideal, levels=static_levels(cells)), signal, 4096)
+    assert np.array_equal(by_cells.codes, by_levels.codes)
+    assert by_cells.v2 == pytest.approx(by_levels.v2, abs=1e-12)
+    assert not by_cells.pointers.any()
+
+
+def test_pointer_sequence_by_hand():
+    codes = [1, -1, 3, -3, 1, 1, -1, -1, -1, 3, 1]
+    positives = [(0, 1), (2,), (0, 1, 2), (), (0, 1), (2, 0), (1,), (2,), (0,), (1, 2, 0), (1, 2)]
+    pointers = [0, 2, 0, 0, 0, 2, 1, 2, 0, 1, 1, 0]
+    pointer = 0
+    for clock, code in enumerate(codes):
+        assert pointer == pointers[clock]
+        assert positive_cells(code, pointer) == positives[clock]
+        pointer = next_pointer(code, pointer)
+    assert pointer == pointers[-1]
+    assert positive_cells(1) == (0, 1) and positive_cells(-1) == (0,) and positive_cells(-3) == ()
+
+
+def test_pointer_steps_through_a_run(ideal):
+    rotated = replace(ideal, rotation=True)
+    signal, _ = tone(-3.0, 2048)
+    record = simulate(rotated, signal, 2048, start=State(0.0, 0.0, 1, pointer=1))
+    assert record.pointers[0] == 1
+    for clock, code in enumerate(record.codes):
+        assert record.pointers[clock + 1] == next_pointer(int(code), int(record.pointers[clock]))
+    assert record.final.pointer == record.pointers[-1]
+    assert set(record.pointers) == {0, 1, 2}
+
+
+@pytest.mark.parametrize("rotation, pointer, level", [(True, 2, 0.8), (True, 0, 1.4), (False, 2, 1.4), (True, 1, 1.0)])
+def test_cells_set_the_first_integrator_step(ideal, rotation, pointer, level):
+    # code +1 sends two cells positive: from pointer 2 cells 2 and 0 (0.8), from 1 cells 1 and 2 (1.0)
+    cells = (0.1, 0.2, -0.1)
+    assert cell_error(cells, 1, pointer if rotation else 0) == pytest.approx(level - 1, abs=1e-12)
+    chosen = replace(with_dac1(ideal, cells=cells), rotation=rotation)
+    record = simulate(chosen, 0.0, 1, start=State(0.0, 0.0, 1, pointer=pointer))
+    assert record.v1[1] == pytest.approx(level * unit_v1(ideal), rel=1e-9)
+    assert record.pointers[1] == ((pointer + 2) % 3 if rotation else 0)
 
 
 # parameters moved
@@ -400,6 +480,12 @@ def test_clock_map_against_direct_integration(ideal):
     (lambda p: with_dac2(p, window=(-0.05, 0.85)), "dac2.window"),
     (lambda p: with_dac1(p, levels=(-3, -1, 1)), "dac1.levels needs 4"),
     (lambda p: with_dac1(p, levels=(-3, -1, float("nan"), 3)), r"dac1.levels\[2\]"),
+    (lambda p: with_dac1(p, cells=(0.003, 0.0)), "dac1.cells needs 3"),
+    (lambda p: with_dac1(p, cells=(0.003, float("nan"), 0.0)), r"dac1.cells\[1\]"),
+    (lambda p: with_dac1(p, cells=(0.003, 0.0, -0.6)), r"dac1.cells\[2\] is -0.6"),
+    (lambda p: with_dac2(p, cells="0.3%"), "dac2.cells"),
+    (lambda p: replace(p, rotation="high"), "rotation is 'high'"),
+    (lambda p: replace(p, rotation=1), "rotation is 1"),
     (lambda p: replace(p, thresholds=(-0.12, 0.12, 0.0)), "rising order"),
     (lambda p: replace(p, thresholds=(-0.12, 0.0)), "thresholds needs 3"),
     (lambda p: replace(p, noise_uv_rms=-10.0), "noise_uv_rms"),
@@ -418,6 +504,10 @@ def test_garbled_runs_fail(ideal):
         simulate(ideal, 0.0, 0)
     with pytest.raises(ModelError, match="start.code"):
         simulate(ideal, 0.0, 4, start=State(0.0, 0.0, 2))
+    with pytest.raises(ModelError, match="start.pointer"):
+        simulate(ideal, 0.0, 4, start=State(0.0, 0.0, 1, pointer=3))
+    with pytest.raises(ModelError, match="start.pointer"):
+        simulate(ideal, 0.0, 4, start=State(0.0, 0.0, 1, pointer=None))
     with pytest.raises(ModelError, match="finite"):
         simulate(ideal, lambda time: np.full_like(time, np.nan), 4)
     with pytest.raises(ModelError, match="not Parameters"):
