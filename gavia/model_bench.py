@@ -2,13 +2,14 @@
 
 import argparse
 import dataclasses
+import itertools
 import math
 import os
 import re
 import sys
 from pathlib import Path
 
-from . import model, spice
+from . import model, spectrum, spice
 
 BENCH = spice.ROOT / "bench"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -28,14 +29,27 @@ PSRR_BOUND_DB = 40.0
 RIPPLE_VOLTS = 0.010
 JITTER_ASSUMED = 5e-12
 
+# each dac1 cell's error at the bound of the cell row (fraction of a unit), in every sign pattern
+CELL_BOUND = 0.003
+PATTERNS = list(itertools.product((1, -1), repeat=model.CELLS))
+
 # six seeds at 2^18 clocks spread over 0.25 dB, at 2^16 over 0.73 dB
 CLOCKS = 262144
+SEARCH_CLOCKS = 65536
+
+# idle tones: dc inputs (FS), each a long record whose periodograms are averaged over shorter ones
+IDLE_INPUTS = (("0", 0.0), ("0p1", 0.1), ("0p33", 1 / 3), ("0p5", 0.5))
+IDLE_CLOCKS = 262144
+IDLE_SEGMENT = 32768
+IDLE_SETTLE = 256
 
 # the convert deck's seeded input noise, 400 uV a clock over the clock rate
 CONVERT_NOISE_UV = 70.0
 
 DACS = [f"dac{dac}_{kind}_{clock}" for dac in (1, 2) for kind in ("charge", "moment") for clock in range(2, 6)]
 RESPONSES = [f"dac{dac}_response_{clock}" for dac in (1, 2) for clock in (1, 2, 3)]
+BLOCK_NAMES = ["cal_code", "r1_ohm", "r2_ohm", "c1_pf", "c2_pf", *DACS, *RESPONSES,
+               "ota1_gain_db", "ota1_ugb_mhz", "ota2_gain_db", "ota2_ugb_mhz", "input_uv_rms"]
 
 
 class BenchError(RuntimeError):
@@ -172,18 +186,66 @@ def report(values, prefix=""):
         print(f"{prefix}{name} = {value:.6g}")
 
 
+def rotated(found, cells):
+    """ROT high with the cells' errors, which stand for every static error of DAC1's levels, so
+    the measured even-order error is taken out."""
+    chosen = parameters(found, even_order=0.0)
+    return dataclasses.replace(chosen, dac1=dataclasses.replace(chosen.dac1, cells=tuple(cells)), rotation=True)
+
+
+def pattern_name(cells):
+    return "".join("p" if error > 0 else "m" for error in cells)
+
+
+def worst_cells(found, clocks=None):
+    """The sign pattern of the cells at their bound that costs most, and each pattern's SNDR, all with one seed."""
+    clocks = SEARCH_CLOCKS if clocks is None else clocks
+    results = {}
+    for signs in PATTERNS:
+        cells = tuple(sign * CELL_BOUND for sign in signs)
+        results[cells] = model.model_sndr(rotated(found, cells), clocks=clocks)
+    return min(results, key=results.get), results
+
+
+def idle_tones(chosen):
+    """Strongest in-band spur over the floor (dB) and its frequency for each dc input."""
+    tones = {}
+    for name, level in IDLE_INPUTS:
+        record = model.simulate(chosen, level * chosen.full_scale, IDLE_SETTLE + IDLE_CLOCKS)
+        tones[name] = spectrum.idle_spur(record.codes[IDLE_SETTLE:], IDLE_SEGMENT, chosen.period)
+    return tones
+
+
+def static_sndr(found, clocks=None):
+    """ROT low: SNDR at the worse sign of the static even-order bound, with the sign."""
+    clocks = CLOCKS if clocks is None else clocks
+    results = {sign: model.model_sndr(parameters(found, sign * EVEN_ORDER_BOUND), clocks=clocks) for sign in (1, -1)}
+    worse = min(results, key=results.get)
+    return results[worse], worse
+
+
 def resolution(folder):
-    """SNDR of the model at this corner, at the worse sign of the even-order bound."""
+    """SNDR of the model at this corner with ROT high and the cells at their bound, and with ROT low."""
     found = blocks(folder)
     report(found)
-    results = {}
-    for sign in (1, -1):
-        chosen = parameters(found, sign * EVEN_ORDER_BOUND)
-        rippled = dataclasses.replace(chosen, ripple_volts=RIPPLE_VOLTS)
-        results[sign] = (model.model_sndr(chosen, clocks=CLOCKS), model.model_sndr(rippled, clocks=CLOCKS), chosen)
-    worse = min(results, key=lambda sign: results[sign][0])
-    clean, rippled, chosen = results[worse]
-    print(f"even_order_pct = {100 * worse * EVEN_ORDER_BOUND:.3g}")
+
+    cells, search = worst_cells(found)
+    for pattern, value in search.items():
+        print(f"search_{pattern_name(pattern)}_db = {value:.4g}")
+    for index, error in enumerate(cells):
+        print(f"cell{index}_pct = {100 * error:.3g}")
+    chosen = rotated(found, cells)
+
+    rot_low, sign = static_sndr(found)
+    print(f"even_order_pct = {100 * sign * EVEN_ORDER_BOUND:.3g}")
+    print(f"sndr_rot_low_db = {rot_low:.4g}")
+
+    for name, (frequency, level) in idle_tones(chosen).items():
+        print(f"idle_tone_{name}_khz = {frequency / 1e3:.4g}")
+        print(f"idle_tone_{name}_db = {level:.3g}")
+
+    clean = model.model_sndr(chosen, clocks=CLOCKS)
+    rippled = model.model_sndr(dataclasses.replace(chosen, ripple_volts=RIPPLE_VOLTS), clocks=CLOCKS)
     # the sweep at 2^16 clocks, with the -3 dBFS point from the longer run
     sweep = model.level_sweep(chosen, list(range(-60, 1, 6))) + [(-3.0, clean)]
     for level, value in sorted(sweep):
@@ -234,7 +296,7 @@ def main(argv=None):
         return 1
     try:
         agreement(options.folder) if options.convert else resolution(options.folder)
-    except (BenchError, spice.SpiceError, model.ModelError) as error:
+    except (BenchError, spice.SpiceError, model.ModelError, spectrum.SpectrumError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -149,3 +149,82 @@ def test_pulse_match_needs_the_pulse_runs():
         bench.parameters(found)
     plain = bench.parameters(found, bounds=False, match=False)
     assert plain.second.resistor == pytest.approx(model.ideal_parameters().second.resistor)
+
+
+# rotation, cell search and the printed figures
+
+def test_rotated_takes_the_cells_in_place_of_the_even_order_error():
+    found = ideal_figures()
+    found["dac1_charge_3"] *= 1.01
+    chosen = bench.rotated(found, (0.003, -0.003, 0.003))
+    levels = chosen.dac1.levels
+    assert (levels[1] + levels[2]) / 2 - (levels[0] + levels[3]) / 2 == pytest.approx(0.0, abs=1e-12)
+    assert chosen.dac1.cells == (0.003, -0.003, 0.003)
+    assert chosen.rotation is True
+    assert chosen.thresholds == pytest.approx((-0.093, 0.021, 0.147))
+
+
+@pytest.mark.parametrize("worst", [(0.003, 0.003, -0.003), (-0.003, -0.003, 0.003)])
+def test_cell_search_picks_the_lowest_pattern(monkeypatch, worst):
+    def fake(parameters, clocks):
+        assert parameters.rotation and clocks == bench.SEARCH_CLOCKS
+        return 60.0 if parameters.dac1.cells == worst else 66.0 + sum(parameters.dac1.cells)
+
+    monkeypatch.setattr(bench.model, "model_sndr", fake)
+    cells, search = bench.worst_cells(ideal_figures())
+    assert cells == worst
+    assert len(search) == 8 and search[worst] == 60.0
+    assert bench.pattern_name(worst) in ("ppm", "mmp")
+
+
+@pytest.mark.parametrize("values, sign", [({0.002: 65.0, -0.002: 64.0}, -1), ({0.002: 63.0, -0.002: 64.0}, 1)])
+def test_rot_low_takes_the_worse_sign(monkeypatch, values, sign):
+    def fake(parameters, clocks):
+        assert not parameters.rotation
+        levels = parameters.dac1.levels
+        return values[round((levels[1] + levels[2]) / 2, 6)]
+
+    monkeypatch.setattr(bench.model, "model_sndr", fake)
+    assert bench.static_sndr(ideal_figures()) == (min(values.values()), sign)
+
+
+def short_runs(monkeypatch):
+    found = ideal_figures()
+    found["input_uv_rms"] = 60.0
+    monkeypatch.setattr(bench, "blocks", lambda folder: found)
+    monkeypatch.setattr(bench, "CLOCKS", 8192)
+    monkeypatch.setattr(bench, "SEARCH_CLOCKS", 4096)
+    monkeypatch.setattr(bench, "IDLE_CLOCKS", 16384)
+    monkeypatch.setattr(bench, "IDLE_SEGMENT", 4096)
+    sweep = bench.model.level_sweep
+    monkeypatch.setattr(bench.model, "level_sweep", lambda chosen, levels: sweep(chosen, levels, clocks=4096))
+
+
+def test_resolution_prints_every_figure(monkeypatch, tmp_path, capsys):
+    short_runs(monkeypatch)
+    assert bench.main(["--folder", str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    names = ["sndr_db", "sndr_ripple_db", "sndr_rot_low_db", "even_order_pct", "peak_sndr_db", "dynamic_range_db",
+             "sndr_at_m3_dbfs", "sndr_at_m60_dbfs", "cell0_pct", "cell1_pct", "cell2_pct", "search_ppp_db", "search_mmm_db"]
+    names += [f"idle_tone_{name}_{unit}" for name, _ in bench.IDLE_INPUTS for unit in ("db", "khz")]
+    values = bench.figures(text, names, "log")
+    assert abs(values["cell0_pct"]) == abs(values["cell1_pct"]) == abs(values["cell2_pct"]) == pytest.approx(0.3)
+    assert abs(values["even_order_pct"]) == pytest.approx(0.2)
+    assert values["sndr_db"] > values["sndr_rot_low_db"]
+    assert all(0 < values[f"idle_tone_{name}_khz"] <= 500 for name, _ in bench.IDLE_INPUTS)
+    assert values["sndr_db"] == values["sndr_at_m3_dbfs"]
+
+
+def test_garbled_block_output_fails_the_bench(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(bench, "simulate", lambda deck, folder, name, names, *rest, **keywords: bench.figures("cal_code = x\n", names, name))
+    assert bench.main(["--folder", str(tmp_path)]) == 1
+    assert "no figure cal_code" in capsys.readouterr().err
+
+
+def test_block_failure_fails_the_bench(monkeypatch, tmp_path, capsys):
+    def failing(*arguments):
+        raise bench.BenchError("passives.log: ngspice failed: Error: no such vector c1_pf")
+
+    monkeypatch.setattr(bench, "blocks", failing)
+    assert bench.main(["--folder", str(tmp_path)]) == 1
+    assert "no such vector" in capsys.readouterr().err
