@@ -256,6 +256,33 @@ def resolution(folder):
     print(f"sndr_ripple_db = {rippled:.4g}")
 
 
+def mean_sndr(chosen, seeds):
+    return sum(model.model_sndr(chosen, clocks=CLOCKS, seed=seed) for seed in range(1, seeds + 1)) / seeds
+
+
+def code_step(folder, seeds=8):
+    """Mean SNDR over seeds at the searched capacitor code and one step either side, ROT high and low.
+
+    The passives and pulse responses are rerun at each code; the DACs, OTAs and noise do not depend on it.
+    """
+    found = blocks(folder)
+    report(found)
+    code = found["cal_code"]
+    cells, _ = worst_cells(found)
+    _, sign = static_sndr(found)
+    for step, name in ((-1, "below"), (0, "found"), (1, "above")):
+        moved = dict(found)
+        if step:
+            if not 0 <= code + step <= 63:
+                raise BenchError(f"code {code + step} is outside 0 to 63")
+            moved |= simulate(BENCH / "model" / "passives.sp", folder, f"passives_{name}",
+                              ["r1_ohm", "r2_ohm", "c1_pf", "c2_pf"], {"code": code + step})
+            moved |= simulate(BENCH / "model" / "pulses.sp", folder, f"pulses_{name}", RESPONSES, {"code": code + step})
+        print(f"code_{name} = {code + step}")
+        print(f"code_{name}_sndr_db = {mean_sndr(rotated(moved, cells), seeds):.4g}")
+        print(f"code_{name}_sndr_rot_low_db = {mean_sndr(parameters(moved, sign * EVEN_ORDER_BOUND), seeds):.4g}")
+
+
 def agreement(folder):
     """The whole circuit converts a DC input, then the model runs the same 128 codes from its state."""
     setting = os.environ.get("SIGNOFF_DC_FS")
@@ -290,12 +317,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (sign-off's by default)")
     parser.add_argument("--convert", action="store_true", help="the convert bench: whole circuit, then the model")
+    parser.add_argument("--code-step", action="store_true",
+                        help="SNDR at the searched capacitor code and one step either side (outside CI)")
     options = parser.parse_args(argv)
     if not options.folder:
         print("model_bench: no run folder; run it as a command bench of sign-off", file=sys.stderr)
         return 1
     try:
-        agreement(options.folder) if options.convert else resolution(options.folder)
+        if options.convert:
+            agreement(options.folder)
+        elif options.code_step:
+            code_step(options.folder)
+        else:
+            resolution(options.folder)
     except (BenchError, spice.SpiceError, model.ModelError, spectrum.SpectrumError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

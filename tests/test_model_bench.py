@@ -228,3 +228,26 @@ def test_block_failure_fails_the_bench(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(bench, "blocks", failing)
     assert bench.main(["--folder", str(tmp_path)]) == 1
     assert "no such vector" in capsys.readouterr().err
+
+
+def test_code_step_reruns_the_code_dependent_blocks(monkeypatch, tmp_path, capsys):
+    found = ideal_figures()
+    runs = []
+
+    def fake(deck, folder, name, names, parameters=None, corner=None):
+        runs.append((name, parameters))
+        # a code step below nominal leaves the capacitors 1/64 smaller
+        scale = 1 + (parameters["code"] - 32) / 64
+        values = {"c1_pf": found["c1_pf"] * scale, "c2_pf": found["c2_pf"] * scale}
+        return {name: values.get(name, found[name]) for name in names}
+
+    monkeypatch.setattr(bench, "blocks", lambda folder: found)
+    monkeypatch.setattr(bench, "simulate", fake)
+    monkeypatch.setattr(bench, "CLOCKS", 4096)
+    monkeypatch.setattr(bench, "SEARCH_CLOCKS", 4096)
+    bench.code_step(tmp_path, seeds=1)
+    assert runs == [("passives_below", {"code": 31}), ("pulses_below", {"code": 31}),
+                    ("passives_above", {"code": 33}), ("pulses_above", {"code": 33})]
+    values = bench.figures(capsys.readouterr().out, ["code_below", "code_found", "code_above", "code_found_sndr_db",
+                                                     "code_above_sndr_rot_low_db"], "log")
+    assert (values["code_below"], values["code_found"], values["code_above"]) == (31, 32, 33)
