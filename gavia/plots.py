@@ -78,7 +78,7 @@ def dbfs(power, count):
 def spectrum_axis(axis, count, title):
     axis.axvline(model.BAND / 1e3, color="red", linewidth=0.8, label="500 kHz band edge")
     axis.set_xscale("log")
-    axis.set_xlim(1e3 / (count * model.PERIOD * 1e3), 0.5 / model.PERIOD / 1e3)
+    axis.set_xlim(1 / (count * model.PERIOD) / 1e3, 0.5 / model.PERIOD / 1e3)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("power per bin (dBFS, Hann)")
     axis.set_title(title, fontsize=9)
@@ -106,8 +106,8 @@ def model_spectrum_plot(folder, output, source, clocks=65536):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     bins = np.arange(clocks // 2 + 1) / (clocks * chosen.period) / 1e3
     axis.plot(bins[1:], dbfs(spectrum.periodogram(codes), clocks)[1:], linewidth=0.5, label=f"model, SNDR {sndr:.1f} dB")
-    spectrum_axis(axis, clocks, f"model, ROT high, cells at +-0.3 %, 2^16 clocks, {source}")
-    axis.set_ylim(-160, 5)
+    spectrum_axis(axis, clocks, f"model at -3 dBFS, ROT high, cells at 0.3 %, 2^16 clocks, {source}")
+    axis.set_ylim(-140, 5)
     figure.tight_layout()
     figure.savefig(output)
 
