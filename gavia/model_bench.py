@@ -265,6 +265,8 @@ def code_step(folder, seeds=8):
 
     The passives and pulse responses are rerun at each code; the DACs, OTAs and noise do not depend on it.
     """
+    if isinstance(seeds, bool) or not isinstance(seeds, int) or seeds < 1:
+        raise BenchError(f"seeds is {seeds!r}, not a count")
     found = blocks(folder)
     report(found)
     code = found["cal_code"]
@@ -319,6 +321,7 @@ def main(argv=None):
     parser.add_argument("--convert", action="store_true", help="the convert bench: whole circuit, then the model")
     parser.add_argument("--code-step", action="store_true",
                         help="SNDR at the searched capacitor code and one step either side (outside CI)")
+    parser.add_argument("--seeds", type=int, default=8, help="seeds of each code step's mean SNDR")
     options = parser.parse_args(argv)
     if not options.folder:
         print("model_bench: no run folder; run it as a command bench of sign-off", file=sys.stderr)
@@ -327,7 +330,7 @@ def main(argv=None):
         if options.convert:
             agreement(options.folder)
         elif options.code_step:
-            code_step(options.folder)
+            code_step(options.folder, options.seeds)
         else:
             resolution(options.folder)
     except (BenchError, spice.SpiceError, model.ModelError, spectrum.SpectrumError) as error:

@@ -251,3 +251,8 @@ def test_code_step_reruns_the_code_dependent_blocks(monkeypatch, tmp_path, capsy
     values = bench.figures(capsys.readouterr().out, ["code_below", "code_found", "code_above", "code_found_sndr_db",
                                                      "code_above_sndr_rot_low_db"], "log")
     assert (values["code_below"], values["code_found"], values["code_above"]) == (31, 32, 33)
+
+
+def test_code_step_needs_a_seed_count(tmp_path):
+    with pytest.raises(bench.BenchError, match="seeds"):
+        bench.code_step(tmp_path, seeds=0)
