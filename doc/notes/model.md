@@ -108,7 +108,7 @@ The model runs the same record length, tone and bin over 16 seeds, from reset wi
 | `SOURCE_hd2_db`, `SOURCE_hd3_db` | second and third harmonic (219 and 328 kHz) over the averaged in-band floor per bin |
 | `SOURCE_hd2_dbfs`, `SOURCE_hd3_dbfs` | the same harmonics in dBFS |
 
-SOURCE is `transistor` or `model`. The harmonics are read from the periodograms of the records averaged, with the window of `sndr_db()`. A harmonic's power is summed over its bin and two on each side, and the floor is the mean over the band's bins without DC (bins 0 to 2), the signal and the in-band harmonics (bins 14, 21 and 28), which at 2,048 codes leaves ten bins. A harmonic buried in the noise therefore reads the noise of its five bins, about 7 dB where the shaped noise equals the band's mean and less below it: on model records without distortion the second harmonic read about 2 dB and the third about 8 dB.
+SOURCE is `transistor` or `model`. The harmonics are read from the periodograms of the records averaged, with the window of `sndr_db()`. A harmonic's power is summed over its bin and two on each side, and the floor is the mean over the band's bins without DC (bins 0 to 2), the signal and the in-band harmonics (bins 14, 21 and 28), which at 2,048 codes leaves ten bins. A harmonic buried in the noise therefore reads the noise of its five bins, about 7 dB where the shaped noise equals the band's mean and less below it: on records of the model at tt, which has no distortion beyond DAC1's measured levels, the second harmonic read 1 to 2 dB and the third about 8 dB.
 
 `python3 -m gavia.plots tone_spectrum SOURCE FOLDER FILE...` draws both averaged periodograms into `doc/tone_spectrum.png`. Neither has been run on whole-circuit records, because none exist yet.
 
