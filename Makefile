@@ -102,6 +102,7 @@ cross: all
 
 # the transistor spectrum: four noise seeds in parallel, one core each, about two hours
 SEEDS = 1 2 3 4
+RECORDS = $(SEEDS:%=build/signoff/spectrum_%/spec/spectrum/tt/codes.txt)
 
 spectrum: all
 	for seed in $(SEEDS); do $(PYTHON) -m gavia.input_noise $$seed build/spectrum/noise_$$seed.spice || exit 1; done
@@ -113,7 +114,8 @@ spectrum: all
 	signoff sim signoff/gavia.toml model --corner tt --out build/signoff/spectrum_model > build/spectrum/model.txt 2>&1 || status=1; \
 	for run in $$runs; do wait $$run || status=1; done; \
 	exit $$status
-	$(PYTHON) -m gavia.spectrum $(SEEDS:%=build/signoff/spectrum_%/spec/spectrum/tt/codes.txt) --blocks build/signoff/spectrum_model/spec/model/tt
+	$(PYTHON) -m gavia.spectrum $(RECORDS) --blocks build/signoff/spectrum_model | tee build/spectrum/figures.txt
+	$(PYTHON) -m gavia.plots tone_spectrum "make spectrum" build/signoff/spectrum_model $(RECORDS)
 
 clean:
 	rm -rf build
