@@ -114,7 +114,8 @@ spectrum: all
 	signoff sim signoff/gavia.toml model --corner tt --out build/signoff/spectrum_model > build/spectrum/model.txt 2>&1 || status=1; \
 	for run in $$runs; do wait $$run || status=1; done; \
 	exit $$status
-	$(PYTHON) -m gavia.spectrum $(RECORDS) --blocks build/signoff/spectrum_model | tee build/spectrum/figures.txt
+	$(PYTHON) -m gavia.spectrum $(RECORDS) --blocks build/signoff/spectrum_model > build/spectrum/figures.txt; \
+	status=$$?; cat build/spectrum/figures.txt; exit $$status
 	$(PYTHON) -m gavia.plots tone_spectrum "make spectrum" build/signoff/spectrum_model $(RECORDS)
 
 clean:
