@@ -185,6 +185,15 @@ if vecmin(latch) le 0 or vecmax(total) ge 15 or vecmin(selector) lt -0.05
   quit 1
 end
 
+* each pointer move connects a low cell input to the high latch output, which sags
+let from = tb + tclk + 26e-9
+let to = from + 5e-9
+meas tran t1_low1 min v(t1) from=$&from to=$&to
+let from = tb + 3 * tclk + 26e-9
+let to = from + 5e-9
+meas tran t1_low2 min v(t1) from=$&from to=$&to
+let pointer_sag_mv = (2 * vhalf - min(t1_low1, t1_low2)) * 1e3
+
 let delay_p0_ns = max(total[0], total[1])
 let delay_p1_ns = max(total[2], total[3])
 let delay_p2_ns = max(total[4], total[5])
@@ -192,7 +201,7 @@ let delay_ns = vecmax(total)
 let comparator_ns = vecmax(latch)
 let selector_ns = vecmax(selector)
 print delay_p0_ns delay_p1_ns delay_p2_ns
-print comparator_ns selector_ns
+print comparator_ns selector_ns pointer_sag_mv
 print delay_ns
 .endc
 .end

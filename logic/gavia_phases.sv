@@ -118,9 +118,12 @@ module gavia_phases (
 
     assign ckc = ckq & compare_window;
 
-    // DAC1 cell pointer, one-hot, moved at tick 17 as W2 closes and so never inside W1.
-    // ones is the count that DCLK took at tick 10 from this period's decision. A period
+    // DAC1 cell pointer, one-hot, moved at tick 17 as W2 closes, so never inside W1.
+    // ones is the count that dclk took at tick 10 from this period's decision. A period
     // whose windows IRST held shut moves nothing.
+    // rst_n clears these registers itself, because their clocks first rise 10 and 17
+    // ticks after the reset ends; a clear from running would need a removal delay
+    // that slows the recovery of the phase registers.
     assign rotation_clock = ~johnson[6];
 
     function automatic logic [2:0] advance(input logic [2:0] pointer, input logic [1:0] count);
@@ -131,14 +134,13 @@ module gavia_phases (
         endcase
     endfunction
 
-    always_ff @(posedge rotation_clock or negedge running)
-        if (!running) begin
-            rot_sync <= 2'b00;
-            rotation <= 3'b001;
-        end else begin
-            rot_sync <= {rot_sync[0], rot};
-            if (!rot_sync[1])    rotation <= 3'b001;
-            else if (!irst_held) rotation <= advance(rotation, ones);
-        end
+    always_ff @(posedge dclk or negedge rst_n)
+        if (!rst_n) rot_sync <= 2'b00;
+        else        rot_sync <= {rot_sync[0], rot};
+
+    always_ff @(posedge rotation_clock or negedge rst_n)
+        if (!rst_n)            rotation <= 3'b001;
+        else if (!rot_sync[1]) rotation <= 3'b001;
+        else if (!irst_held)   rotation <= advance(rotation, ones);
 
 endmodule

@@ -117,7 +117,7 @@ module gavia_logic_bench;
     end
 
     // DAC1 cell pointer against a reference of the rotation. The reference takes ROT
-    // through two stages at tick 17 and moves by the count of ones that W1 saw.
+    // through two stages at dclk and moves by the count of ones that W1 saw.
     function automatic int ones_of(input logic [2:0] lines);
         return lines[0] + lines[1] + lines[2];
     endfunction
@@ -143,6 +143,8 @@ module gavia_logic_bench;
         cell_uses = '{0, 0, 0};
     end
 
+    always @(posedge dclk) if (rst_n) rot_stages <= {rot_stages[0], rot};
+
     always @(posedge ckq) begin
         #(17.5 * TICK);
         if (rst_n && dut.phases.running) begin
@@ -152,7 +154,6 @@ module gavia_logic_bench;
             end else if (window_seen) begin
                 pointer_reference = (pointer_reference + window_ones) % 3;
             end
-            rot_stages = {rot_stages[0], rot};
             window_seen = 0;
             check(rotation == 3'b001 << pointer_reference,
                   $sformatf("pointer %03b, reference %0d", rotation, pointer_reference));
@@ -398,8 +399,8 @@ module gavia_logic_bench;
         for (int clock = 0; clock < 4096; clock++) begin
             @(posedge dclk);
             input_units = 2.7 * $sin(6.2832 * clock / 97.3) + 0.2 * $sin(6.2832 * clock / 1531.0);
-            if (clock == 1500) rot = 1'b0;
-            if (clock == 1800) rot = 1'b1;
+            if (clock == 1500) rot <= #(PERIOD / 4) 1'b0;
+            if (clock == 1800) rot <= #(PERIOD / 4) 1'b1;
             if (clock == 3000) restart(1'b1, 1.0);
         end
         check(rotation_windows - windows_before > 3500,

@@ -130,3 +130,18 @@ After DAC2's drivers were rebuilt around one window complement and its sink swit
 
 ## Mux ladder moved to rsil against the specification
 To stop the divider taps drifting at crossed corners (-0.33 % FS with slow transistors and fast passives at 0 C), the ladder was first redrawn in rsil like the tap pair, which held -0.13 to +0.02 % FS at the seven crossings. The specification names an rppd divider, so the change was taken back. The ladder is rppd again at half its former resistance (1 kOhm segments, 40 um enable switch), so the rsil tap pair loads it by 2.5 % and their drift apart moves the taps half as much: -0.13 to +0.18 % FS at the seven crossings (inmux bench, schematic).
+
+## DAC1 cell selector
+The selector (`circuit/rotator.spice`, 24 MOS on DVDD) sits between the quantizer's T lines and DAC1's driver inputs and gives cell c the line T((c - p) mod 3) while ROTp is high. Each cell has three transmission gates of 1 um nmos and 1 um pmos, and three inverters make the pmos gates' complements. The pointer is one-hot, so each T line reaches exactly one cell in every state and the latches see the same load whatever the pointer. DAC2 stays on the lines as they are.
+
+The selector's delay counts against the 3.1 ns between CKQ and the opening of W1. The rotator bench clocks one quantizer comparator through the quantizer's clock buffer at 1 mV of overdrive about its own offset (found by a ramp of 0.25 mV a clock), with its SR latch on 30 fF of T-line wiring and DAC2 gates, through the selector into the extracted DAC1 with W low, and reads CKQ to the cell input for both edges in each of the three pointer states.
+
+| Corner | CKQ to cell input | CKQ to T line | T line to cell input | Offset found |
+|---|---|---|---|---|
+| tt | 1.054 ns | 0.924 ns | 0.130 ns | -0.87 mV |
+| slow_cold | 1.718 ns | 1.408 ns | 0.311 ns | -0.62 mV |
+| fast_hot | 0.803 ns | 0.743 ns | 0.065 ns | -1.62 mV |
+
+The three pointer states differ by under 2 ps. The latch part is slower than the comparator row's 0.78 ns and 1.21 ns, because that bench loads Q with 20 fF alone while here the line also carries the selector's drains and the cell behind the conducting gate. The figures come from the rotator bench on the revision that added the selector, schematic selector and comparator with the extracted DAC1, and each corner took 42 to 50 s of one core (a ramp of 24 clocks for the offset, then 8 clocks).
+
+When the pointer moves at tick 17, a cell input that sat at one level is switched onto a line at the other, and the latch on that line sags while it charges the cell input. The rotator bench reads a sag of 191 mV at tt, 149 mV at slow_cold and 226 mV at fast_hot on a high line, and a whole-circuit run at tt showed 175 to 200 mV on T0 and T2 at every move. The latches hold, and the next clock's delay is measured from that state. DAC1 ignores its inputs then, because W1 closed at tick 15. DAC2 takes the same lines while its window closes in that tick, so a sag can move a little of its closing charge. The conversion at tt with rotation read the same error as the last CI run without it (see the integration notes).

@@ -164,3 +164,6 @@ No setting of this bench was changed, because each one moves the figure by more 
 
 ## A wall-clock limit in the convert bench
 The convert bench's Python waited at most 20 minutes for the whole-circuit ngspice run. A CI run of 924ed63 that shared the machine with a second CI run (sixteen jobs on eight cores) took longer than that for 8 of its 9 conversions, and the bench failed them, although sign-off allows the bench 60 minutes. On a quiet machine a conversion takes about 9 minutes of one core, and with twelve jobs on eight cores a conversion took about 16 minutes on average. The bench now sets no limit of its own and leaves the time-out to sign-off's `minutes` for the bench.
+
+## Whole circuit with DAC1 cell rotation
+The DAC1 cell selector adds 24 MOS to the whole circuit (495 with the extracted OTA1 and DAC1 merged), and the ROT pin and the three pointer lines join the logic's bridges. Every whole-circuit deck of CI runs with ROT high (`rot_level` in `bench/supplies.spice`). One conversion at tt and +0.6 FS (`signoff sim signoff/gavia.toml convert --corner tt --at dc_fs=0.6`, logic of 3bb1b55, extracted OTA1 and DAC1) gave a mean code of 1.8125, an error of 0.417 % FS and a largest integrator output of 0.339 V, against 0.42 % FS and 0.33 V in the last CI run without rotation. The model, which does not rotate, read one code step lower on the same record (model_agreement 0.52 % FS, model_terms 0.051 % FS). The whole-circuit ngspice run took about 824 s of one core for its 163.5 clocks (5.0 s a clock, from the run's wall time on a machine shared with two other jobs), against 693 s for the same conversion after the drawn core, so the figure is good to about 15 %.

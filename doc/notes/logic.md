@@ -12,13 +12,15 @@ Ports that are not listed here are unchanged. The former TRIM[5:0] output is gon
 | trim_park[5:0] | out | unit i is held on its quiet node while bit i is high |
 | replica_trim[5:0] | out | code of the replica bank |
 | ckc | out | clock of the calibration comparator, high from tick 0 to tick 10 in the periods whose CAL is read, low otherwise |
+| rot | in | DAC1 cell rotation on while high, static order while low |
+| rotation[2:0] | out | one-hot DAC1 cell pointer (ROT0 to ROT2 of the analog top), bit p high for pointer p |
 
-In ngspice the logic is seen through `gavia_cosim`, with one input vector and two output vectors. The Icarus shim of d_cosim holds at most 32 bits in one port, so the 33 outputs cannot share one vector. d_cosim takes each vector most significant bit first, and the second output vector follows the first in the node list.
+In ngspice the logic is seen through `gavia_cosim`, with one input vector and two output vectors. The Icarus shim of d_cosim holds at most 32 bits in one port, so the 36 outputs cannot share one vector. d_cosim takes each vector most significant bit first, and the second output vector follows the first in the node list.
 
 | Vector | Bits in d_cosim node order |
 |---|---|
-| stimulus[14:0] (input) | cal, thermometer[2], thermometer[1], thermometer[0], sclk, test, rctrim[5] to rctrim[0], calen, rst_n, clk20 |
-| response[19:0] (output) | tdone, pass, sdo, dclk, dout[1], dout[0], tapsel, ten, replica_trim[5] to replica_trim[0], irst, crst, chg, w2, w1, ckq |
+| stimulus[15:0] (input) | rot, cal, thermometer[2], thermometer[1], thermometer[0], sclk, test, rctrim[5] to rctrim[0], calen, rst_n, clk20 |
+| response[22:0] (output) | rotation[2] to rotation[0], tdone, pass, sdo, dclk, dout[1], dout[0], tapsel, ten, replica_trim[5] to replica_trim[0], irst, crst, chg, w2, w1, ckq |
 | tracking[12:0] (output) | trim_park[5] to trim_park[0], trim_connect[5] to trim_connect[0], ckc |
 
 ## Period timing
@@ -32,13 +34,30 @@ One tick is a CLK20 period, T/20. The DCLK domain updates its registers at tick 
 | 2 | W1 and W2 open unless IRST is asserted |
 | 10 | DCLK rises. CKQ and CKC fall. CAL is read, and the codes and requests change |
 | 15 | W1 closes |
-| 17 | W2, CHG and CRST fall |
+| 17 | W2, CHG and CRST fall, and the DAC1 cell pointer moves |
 | 18 | break: a unit that leaves drops trim_connect, a unit that joins drops trim_park |
 | 19 | make: a unit that left raises trim_park, a unit that joined raises trim_connect |
 
 The integrators' code is taken at tick 18 and again, from the first register, at tick 19. A bank line is high only where both registers agree (trim_connect is their AND and trim_park their NOR), so the two lines of a unit are never high together and a unit that changes line is open for exactly one tick. Each gate has one input switching at a time, so the lines are free of glitches. Ticks 18 and 19 lie after both windows and the charge, and before the next decision at tick 0.
 
-The requests from the DCLK domain, the two bank registers and the CKC window are clocked by counter bits (the falling edges of johnson[9], johnson[7] and johnson[8]), which switch once a period. The flow must declare them as generated clocks of CLK20, as it does for DCLK. OpenSTA gives 0.988 mW for the logic (`make logic-power`, typical library, 256 conversion clocks of the gate-level netlist), against 1.013 mW before tracking was added.
+The requests from the DCLK domain, the two bank registers, the CKC window and the DAC1 cell pointer are clocked by counter bits (the falling edges of johnson[9], johnson[7], johnson[8] and johnson[6]), which switch once a period. The flow must declare them as generated clocks of CLK20, as it does for DCLK. OpenSTA gives 1.011 mW for the logic (`make logic-power`, typical library, 256 conversion clocks of the gate-level netlist, 722 cells from Yosys), against 0.988 mW (694 cells) before the DAC1 cell pointer and 1.013 mW before tracking was added.
+
+## DAC1 cell rotation
+
+With ROT high the cells of DAC1 that go positive in a window are taken in rotation (data-weighted averaging). A window of code k turns n = (k + 3)/2 cells positive, starting at the pointer p, and p becomes (p + n) mod 3 for the next window. The logic keeps p as the one-hot vector rotation[2:0], and the selector between the quantizer and DAC1 gives cell c the thermometer line T((c - p) mod 3). T0 is high for n of at least 1, T1 for at least 2 and T2 for 3, so the static order p = 0 gives cell c the line Tc. DAC2 takes the lines as they are.
+
+| Condition | Pointer at tick 17 |
+|---|---|
+| RST_N low | 001, cleared at once |
+| ROT low at the second stage of its synchroniser | 001 |
+| ROT high, a period with windows | advanced by the count of ones that DCLK took at tick 10 |
+| ROT high, a period whose windows IRST held shut | unchanged |
+
+The pointer registers are clocked by the complement of johnson[6], which rises at tick 17 as W2 closes, so the pointer never moves while W1 is open, and the whole-circuit runs take its edges at a time where the solver already places points. The count comes from DOUT, which holds the decision of the same period from tick 10. ROT passes two DCLK flip-flops, like CALEN, so a change of ROT reaches the pointer at the tick 17 after the second DCLK edge that follows it. The pointer lines come straight from their registers and have no glitches. Rotation adds five flip-flops, all clocked at fs.
+
+RST_N clears the pointer and the ROT synchroniser directly, as it clears the reset and CALEN synchronisers. The first flow run cleared them from the reset synchroniser's output instead. The removal checks of the new registers against their divided clocks then made the flow insert a 0.78 ns delay gate on that net, which also fed the phase registers, and their recovery checks failed by 0.14 ns at the slow corner. The registers' clocks first rise 10 and 17 ticks after the reset ends, so the direct clear is safe, and RST_N is already a false path.
+
+In a whole-circuit run at tt (schematic, 1.2 us from reset, +0.6 FS) the pointer followed (p + n) mod 3 in all 20 windows, moved only at tick 17, and every DAC1 cell took the line that the pointer selects. With ROT low the same run took 5,910 accepted time points against 5,936, so the pointer edges cost about one point a clock.
 
 ## Search
 
@@ -94,10 +113,13 @@ The logic testbench runs the RTL around a behavioural loop and replica model (`l
 | CALEN falling | code 20 within 4 clocks, no replica activity in 128 clocks |
 | drift of tau at a fixed code from 1.34 to 0.75 and back | reset at 1.34, then 1/rho moves linearly over 8,192 clocks (256 us) each way, so that the ideal code moves one step every 6.8 us. Code within one step of the ideal in every clock after the acquisition, and a hold of 8 checks at each end |
 | hold in mid-step (rho 0.8828, ideal code 41) | no move in 32 checks, with exactly 2 CKC, 2 CHG and 3 CRST pulses per check |
+| DAC1 cell rotation, input 2.7 sin(2 pi k/97.3) + 0.2 sin(2 pi k/1531) units over 4,096 clocks | ROT low from clock 1,500 to 1,800 and a reset at clock 3,000; more than 3,500 windows in rotation |
+| ROT low from reset, input 1.3 units | pointer 001 after 256 clocks |
 
 Monitors run through every case. The bank lines change only at ticks 18 and 19 with W1, W2 and CHG low, are never high together, leave a unit open for exactly one tick, and are complementary at every DCLK. The replica code changes only while CRST is high and CHG is low. CKC pulses only in the period after a charge, rises with CKQ, is 0.50T wide, and its pulses are 2 or 62 clocks apart. Every move is a single step, comes after at least four comparisons, and never passes the ideal code.
+The DAC1 cell pointer is compared in every period, half a tick after tick 17, with a reference that takes ROT through two DCLK stages, holds the static order while ROT is low, and moves by the count of thermometer ones seen at the opening of W1 in periods that had a window. It must be one-hot at every W1 and change only at tick 17 with W1 low. In rotation, each cell's positive windows are counted through the selector's mapping, and no two cells' counts may differ by more than one, which holds only for a pointer that moves by exactly n.
 
-The testbench prints `checks = 183874`, `failures = 0`, `tracking_error_steps = 1` (the largest distance from the ideal code once acquired) and `tracking_offset_steps = 1.59` (the largest distance from the unrounded code 64 (1/rho - 0.5)). It simulates 707 us in 5.1 s of one core on a quiet machine, and in 8.1 s while other simulations shared it. The reset test finds no unknown output.
+The testbench prints `checks = 341792`, `failures = 0`, `tracking_error_steps = 1` (the largest distance from the ideal code once acquired), `tracking_offset_steps = 1.59` (the largest distance from the unrounded code 64 (1/rho - 0.5)), `rotation_windows = 26130` (windows checked in rotation) and `rotation_moves = 23473`. It simulates 844 us in 12 s of one core while other simulations shared the machine. The reset test finds no unknown output, the pointer included. With the planted fault `rot_pointer` (the pointer one cell too far) it reports 40,520 failures.
 
 ## Bank lines at 640 MHz cost half a milliwatt
 The first bank registers ran on CLK20 with an enable at ticks 18 and 19, which put twelve more flip-flops on the 640 MHz clock. OpenSTA gave 1.55 mW for the logic, against 1.013 mW before.
@@ -123,11 +145,12 @@ The check now requires the local reset to be still released when it compares.
 | request_clock | buffer request_root after the inverter of DCLK | tick 0 | held requests |
 | break_clock | buffer break_root after the inverter of johnson[7] | tick 18 | first bank register |
 | make_clock | buffer make_root after the inverter of johnson[8] | tick 19 | second bank register and the CKC window |
+| rotation_clock | buffer rotation_root after the inverter of johnson[6] | tick 17 | DAC1 cell pointer |
 | sclk | port sclk | 100 MHz | shift index |
 
-The four divided clocks are generated clocks of clk20, each on a buffer that `clock_roots.tcl` puts in front of its registers' clock pins at floorplan. Defined on a counter register's output, a generated clock would also start the data paths that leave it, and the inverters after johnson[8] and DCLK feed the data pins of CKQ and johnson[0] as well. The buffers exist from the floorplan on, and the SDC leaves the divided clocks out before that. OpenSTA traces each one's latency through the register and the inverter, so the crossings to and from clk20 are timed with the real edges.
+The five divided clocks are generated clocks of clk20, each on a buffer that `clock_roots.tcl` puts in front of its registers' clock pins at floorplan. Defined on a counter register's output, a generated clock would also start the data paths that leave it, and the inverters after johnson[8] and DCLK feed the data pins of CKQ and johnson[0] as well. The buffers exist from the floorplan on, and the SDC leaves the divided clocks out before that. OpenSTA traces each one's latency through the register and the inverter, so the crossings to and from clk20 are timed with the real edges.
 
-The SDC adds three exceptions. Paths from dclk to clk20 get 10 ticks, because the requests change at tick 10 and pass the phase logic's multiplexers only at tick 0. Paths from dclk to sclk (TDONE and the result into SDO and the shift index) are bounded at one SCLK period without hold checks, because the result stands still while SCLK runs. RST_N is a false path, because it reaches only the clears of the synchronisers. Every output must settle within one period of its clock into 10 fF. The inputs of the dclk domain arrive half to 0.7 of a DCLK period after its edge, because the comparators' latches change only after tick 0, CALEN and TEST pass synchronisers, and RCTRIM is static. The derate is also in the SDC, so the flow repairs against the derated timing.
+The SDC adds three exceptions. Paths from dclk to clk20 get 10 ticks, because the requests change at tick 10 and pass the phase logic's multiplexers only at tick 0. Paths from dclk to sclk (TDONE and the result into SDO and the shift index) are bounded at one SCLK period without hold checks, because the result stands still while SCLK runs. RST_N is a false path, because it reaches only the clears of the synchronisers and of the DAC1 cell pointer. Every output must settle within one period of its clock into 10 fF. The inputs of the dclk domain arrive half to 0.7 of a DCLK period after its edge, because the comparators' latches change only after tick 0, CALEN and TEST pass synchronisers, and RCTRIM is static. The derate is also in the SDC, so the flow repairs against the derated timing.
 
 Each of these settings was tried in one full run:
 
@@ -148,5 +171,7 @@ The run of `signoff sim signoff/gavia.toml flow` on the revision that added the 
 | hold slack, slow | 0.196 ns | removal of code_make's clear after the reset synchroniser |
 | setup slack, fast | 0.935 ns | code_make to trim_connect |
 | hold slack, fast | 0.079 ns | removal of code_make's clear |
+
+With the DAC1 cell pointer the same flow gives no violation, 0.086 ns of setup and 0.267 ns of hold slack at the slow corner and 0.940 ns and 0.108 ns at the fast corner (`make flow` on the revision that added the pointer). The worst paths are the same kinds as above. The pointer lines reach their pins with 0.18 ns to spare at the slow corner without the derate, and the path from DOUT to the pointer has 8.7 ns. The run took 427 s of user and 22 s of system time (7.5 CPU-minutes) in 309 s of wall time, on a machine shared with other simulations.
 
 The removal checks on the registers of the divided clocks are pessimistic, because the counter is held at zero in reset and the first rising edge of its clocks comes 18 ticks after the reset ends. The flow repairs them all the same.
