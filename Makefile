@@ -82,7 +82,7 @@ noise:
 	signoff sim signoff/gavia.toml noise --corner $(CORNER)
 
 CROSSED = ss_hot_low,ff_hot_low,fs_hot_low,sf_hot_low,ff_cold_high,ss_fastpass,ff_slowpass
-CROSS_BENCHES = ota1 ota2 refcell startup capbank carry comparator quantizer dac dac1_match noise inmux impulse
+CROSS_BENCHES = ota1 ota2 refcell startup capbank carry comparator rotator quantizer dac dac1_match noise inmux impulse
 
 track: all
 	signoff sim bench/outside_ci.toml track --corner slow_cold,fast_hot -j 2 --out build/signoff/track

@@ -23,6 +23,7 @@ modulator converts.
 | RST_N | in | active-low reset |
 | CALEN | in | high: calibrate after reset and track; low: use RCTRIM |
 | RCTRIM[5:0] | in | capacitor code when CALEN is low (32 is nominal) |
+| ROT | in | high: DAC1's cells taken in rotation; low: static order |
 | TEST | in | starts the production test |
 | SCLK | in | shift clock of the test result |
 | DOUT[1:0], DCLK | out | code in offset binary (00, 01, 10, 11 for -3, -1, +1, +3), valid at the rising edge of DCLK |
@@ -50,6 +51,8 @@ The integrators' code reaches the banks as two lines a bit, connect and park, wh
 ticks 18 and 19 of the 20 in a period, outside both DAC windows. A unit that changes over is open
 for the one tick between them.
 
+The DAC1 cell pointer changes only at tick 17 (0.85T), when W2 closes.
+
 ## Modes
 
 **Calibration.** After RST_N rises with CALEN high, the integrators stay in reset while a binary
@@ -68,6 +71,13 @@ of the integral.
 
 **Override.** With CALEN low, RCTRIM[5:0] sets the code and the replica stays idle. CALEN rising while
 the modulator converts starts tracking from the present code.
+
+**DAC1 cell rotation.** With ROT high, a code k turns n = (k + 3)/2 of DAC1's three cells positive,
+starting at a pointer p, and p becomes (p + n) mod 3 for the next window. A static error of one cell
+then leaves the band with first-order shaping instead of making a second harmonic. The pointer is
+cleared by RST_N and held at 0 while IRST keeps the windows shut. ROT passes two DCLK flip-flops,
+and with ROT low the pointer stays at 0, so that cell c always takes thermometer line c. DAC2 is not
+rotated. The performance and resolution figures below were taken before rotation was added.
 
 **Production test.** With TEST high the logic connects the divider taps at +0.4 FS, resets the
 integrators, waits 16 clocks and sums 128 codes. It then does the same at -0.4 FS. Each sum must lie
