@@ -25,7 +25,8 @@ vinp inp 0 0.3
 vinn inn 0 0.3
 csp sp 0 80f
 csn sn 0 80f
-xdac sp sn t2 t1 t0 w vbp avdd 0 dvdd dac1
+vgate vbp vbpd 0
+xdac sp sn t2 t1 t0 w vbpd avdd 0 dvdd dac1
 
 * codes -3 -3 -1 +1 +3, one a clock, bits change 1.5 ns into the clock
 vb0 b0s 0 pwl(0 0 {2*tclk+1.5n} 0 {2*tclk+1.6n} {dvdd})
@@ -42,7 +43,7 @@ rw ws w 1k
 
 .control
 set num_threads=1
-save i(vvgp) i(vvgn) i(vinp) i(vinn) i(vline)
+save i(vvgp) i(vvgn) i(vinp) i(vinn) i(vline) i(vgate)
 run
 let tclk = 31.25e-9
 let window = 0.65*tclk
@@ -70,9 +71,20 @@ let offset_pct = 100*(level_p3_ua + level_m3_ua)/2/unit
 let even_pct = 100*((level_p1_ua + level_m1_ua)/2 - (level_p3_ua + level_m3_ua)/2)/unit
 print offset_pct even_pct
 
+* each cell's step in the static order, against the mean of the three
+let cell0_pct = 100*((level_m1_ua - level_m3_ua)/2/unit - 1)
+let cell1_pct = 100*((level_p1_ua - level_m1_ua)/2/unit - 1)
+let cell2_pct = 100*((level_p3_ua - level_p1_ua)/2/unit - 1)
+print cell0_pct cell1_pct cell2_pct
+
 * gain against 3 Iu1 of 6.41 uA for Iref of 30 uA; the line load is 25 reference cells
 let iref_ua = 1e6*abs(line_a)/25
 let gain_pct = 100*((level_p3_ua - level_m3_ua)/2/iref_ua/(3*6.41/30) - 1)
 print iref_ua gain_pct
+
+* the bias line's gate current into dac1 at the operating point, positive into the block
+let gate = i(vgate)
+let vbp_gate_pa = 1e12*gate[0]
+print vbp_gate_pa
 .endc
 .end
