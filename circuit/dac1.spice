@@ -8,12 +8,12 @@
 * charge of a positive and a negative window cancels in the offset.
 
 * bias chain, a long copy of the reference current into a cascoded diode
-* The copy is 46 fingers of the source halves' 12 um by 18 um, so its own flicker noise no
+* The copy is 45 fingers of the source halves' 12 um by 18 um, so its own flicker noise no
 * longer moves all cells together inside the window; at VBP it runs near 10 /V like the
 * 1 um reference units and tracks them within 2 % over the corners.
 * The resistor drop sets the cascodes so that the diode and the source-bias mirror see the
 * same drain.
-xref na VBP AVDD AVDD sg13_lv_pmos w=552u l=18u ng=46
+xref na VBP AVDD AVDD sg13_lv_pmos w=540u l=18u ng=45
 xrb na nb AVSS rsil w=1u l=520u b=0
 xndc nb na nd AVSS sg13_lv_nmos w=75u l=4u ng=25
 xnd nd nb AVSS AVSS sg13_lv_nmos w=75u l=24u ng=25
@@ -23,10 +23,10 @@ xksp OUTP nb AVSS AVSS sg13_lv_nmos w=36u l=24u ng=12
 xksn OUTN nb AVSS AVSS sg13_lv_nmos w=36u l=24u ng=12
 
 * source bias, three halves of current into a diode of three halves
-* The diode is 109.08u wide, not 108u, which trims the full-scale level at tt.
+* The diode is 106.65u wide, not 108u, which trims the full-scale level at tt.
 xnmc pg na nm AVSS sg13_lv_nmos w=36u l=4u ng=12
 xnm nm nb AVSS AVSS sg13_lv_nmos w=36u l=24u ng=12
-xpd pg pg AVDD AVDD sg13_lv_pmos w=109.08u l=18u ng=9
+xpd pg pg AVDD AVDD sg13_lv_pmos w=106.65u l=18u ng=9
 
 * cell 0 source halves
 * 648 um2 a half keeps the even-order sigma near 0.05 % of a unit at every corner.

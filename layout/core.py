@@ -579,6 +579,10 @@ SINK_PATTERN = [
     "x m d n n p m d d p d p d d m p n n d m x",
     "p d n m d d d m m d n d p d p n n m p d d",
 ]
+# the mirror diode's finger, 106.65 um in nine, and the reference copy, 45 units in five rows
+DIODE_FINGER = 11.85
+COPY_ROWS = 5
+COPY_UNITS = 9
 SOURCE_NETS = {"a0": "dpa0", "b0": "dpb0", "a1": "dpa1", "b1": "dpb1", "a2": "dpa2", "b2": "dpb2", "d": "pg"}
 SINK_NETS = {"d": "nd", "p": "OUTP", "n": "OUTN", "m": "nm"}
 DP_NETS = ["dpa0", "dpb0", "dpa1", "dpb1", "dpa2", "dpb2"]
@@ -595,7 +599,7 @@ def draw_dac1(layout):
     source_units = len(SOURCE_PATTERN[0].split()) + 2
     sink_units = len(SINK_PATTERN[0].split()) + 2
     column_right = left + max(source_units * source_pitch, 37 * cascode_pitch) + 3.0
-    spine = ["AVDD", "AVSS", "pg", "nb", "nd", "nm", "na", "OUTP", "OUTN"] + DP_NETS
+    spine = ["VBP", "AVDD", "AVSS", "pg", "nb", "nd", "nm", "na", "OUTP", "OUTN"] + DP_NETS
     trunk = {net: column_right + 1.0 + 1.6 * index for index, net in enumerate(spine)}
     spine_right = trunk[spine[-1]] + 1.5
     reach_spine = {net: [] for net in spine}
@@ -665,7 +669,7 @@ def draw_dac1(layout):
         slots = [None]
         reach = {"pg": (source_left, trunk["pg"] + 0.3)}
         for index, name in enumerate(pattern.split()):
-            slots.append((12.215 if name == "d" else 12.0, "AVDD", SOURCE_NETS[name]))
+            slots.append((DIODE_FINGER if name == "d" else 12.0, "AVDD", SOURCE_NETS[name]))
             if name != "d":
                 net = SOURCE_NETS[name]
                 reach[net] = (source_left + (index + 1) * source_pitch, trunk[net] + 0.3)
@@ -679,11 +683,23 @@ def draw_dac1(layout):
             reach_spine[net].append(y0 + offset)
     for net in DP_NETS:
         dp_length[net] += source_y[-1] + source_tracks[net] - drivers.track_y[net] + drivers.dp_reach[net] - trunk[net]
-    source_top = source_y[-1] + unit_length(18.0)
+
+    # the reference copy, rows of 12 um by 18 um units above the sources
+    copy_tracks = {"VBP": 1.5, "na": 3.7}
+    copy_y = [source_y[-1] + (row + 1) * source_row_pitch for row in range(COPY_ROWS)]
+    for y0 in copy_y:
+        slots = [None] + [(12.0, "AVDD", "na")] * COPY_UNITS + [None]
+        reach = {"VBP": (source_left, trunk["VBP"] + 0.3), "na": (source_left + source_pitch, trunk["na"] + 0.3)}
+        unit_row(wiring, "pmos", 18.0, slots, source_left, y0, source_pitch, copy_tracks, "AVDD", "VBP", reach,
+                 full_stubs=False)
+        tap_rail(wiring, "ntap1", "AVDD", source_left - 1.5, source_right + 0.5, y0)
+        for net, offset in copy_tracks.items():
+            reach_spine[net].append(y0 + offset)
+    source_top = copy_y[-1] + unit_length(18.0)
     bar = source_right - source_pitch + 12.0 + 0.6
     for x in (source_left - 0.6, bar):
         wiring.metal("AVDD", "Metal1", x - 0.15, source_y[0] - RAIL_GAP - RAIL_WIDTH, x + 0.15, source_top - 0.07)
-    for y0 in source_y:
+    for y0 in source_y + copy_y:
         yr = y0 - RAIL_GAP - RAIL_WIDTH / 2
         wiring.via("AVDD", bar, yr)
         wiring.metal("AVDD", "Metal2", bar - 0.15, yr - 0.15, trunk["AVDD"] + 0.3, yr + 0.15)
@@ -700,15 +716,11 @@ def draw_dac1(layout):
     wiring.metal("AVSS", "Metal2", trunk["AVSS"] - 0.3, drivers.rail_y - 0.15, drivers.x0 + 0.5, drivers.rail_y + 0.15)
     wiring.via("AVSS", drivers.x0 + 0.3, drivers.rail_y)
 
-    # reference units and the cascode bias resistor, joined to the spine in the free
-    # upper part of the lowest sink row
+    # the cascode bias resistor, joined to the spine in the free upper part of the lowest
+    # sink row
     bias_x = spine_right + 2.0
     na_y = sink_y[0] + 13.7
-    reference = draw_reference(wiring, bias_x, na_y + 1.3)
-    wiring.metal("AVDD", "Metal2", trunk["AVDD"] - 0.3, reference["avdd_y"] - 0.15, reference["avdd_x"],
-                 reference["avdd_y"] + 0.15)
-    reach_spine["AVDD"].append(reference["avdd_y"])
-    resistor_x = reference["right"] + 3.0
+    resistor_x = bias_x + 14.4
     nb_y = sink_y[1] + 16.0
     ends = draw_resistor(wiring, resistor_x, na_y, nb_y)
     wiring.metal("na", "Metal2", trunk["na"] - 0.3, na_y - 0.15, ends["na"], na_y + 0.15)
@@ -722,7 +734,7 @@ def draw_dac1(layout):
         wiring.metal(net, "Metal3", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
         for y in ys:
             wiring.via(net, x, y, "Metal2", "Metal3")
-    for net in ("OUTP", "OUTN"):
+    for net in ("OUTP", "OUTN", "VBP"):
         label(cell, "Metal3", trunk[net], sum(reach_spine[net]) / len(reach_spine[net]), net)
     label(cell, "Metal1", sink_left - 0.6, sink_top - 1.0, "AVSS")
 
@@ -903,44 +915,6 @@ class DriverStrip:
         for net in ("T0", "T1", "T2", "W"):
             x1, x2 = self.spans["gates"][net]
             label(cell, "Metal2", (x1 + x2) / 2, self.gate_y[net], net)
-
-
-def draw_reference(wiring, x0, y0):
-    """the eight reference units as one PCell of eight fingers: sources up to AVDD,
-    drains down to na, gates on a poly bar below"""
-    cell = wiring.cell
-    pitch = 1.38
-    unit = device(cell.layout(), "pmos", w="32u", l="1u", ng="8")
-    place_on_grid(cell, unit, x0, y0)
-    right = x0 + 8 * pitch + 0.34
-    strips = [x0 + 0.15 + index * pitch for index in range(9)]
-    for index, x in enumerate(strips):
-        net = "AVDD" if index % 2 == 0 else "na"
-        wiring.metal(net, "Metal1", x - 0.08, y0, x + 0.08, y0 + 4.0, draw=False)
-        if net == "AVDD":
-            wiring.metal(net, "Metal1", x - 0.08, y0 + 2.0, x + 0.08, y0 + 4.8)
-        else:
-            wiring.via(net, x, y0 + 2.0)
-            wiring.metal(net, "Metal2", x - 0.15, y0 - 1.45, x + 0.15, y0 + 2.1)
-    wiring.metal("na", "Metal2", strips[1] - 0.15, y0 - 1.45, strips[-1] + 6.0, y0 - 1.15)
-    wiring.metal("AVDD", "Metal1", x0, y0 + 4.6, right, y0 + 5.0)
-
-    # gate bar
-    for index in range(8):
-        gx = x0 + 0.34 + index * pitch
-        box(cell, "GatPoly", gx, y0 - 0.6, gx + 1.0, y0 - 0.18)
-        box(cell, "Cont", gx + 0.42, y0 - 0.88, gx + 0.58, y0 - 0.72)
-    box(cell, "GatPoly", x0 + 0.34, y0 - 1.0, right - 0.34, y0 - 0.6)
-    wiring.metal("VBP", "Metal1", x0 + 0.34, y0 - 0.95, right - 0.34, y0 - 0.65)
-    label(cell, "Metal1", x0 + 1.0, y0 - 0.8, "VBP")
-
-    # well tie above
-    tie = device(cell.layout(), "ntap1", w="1u", l="%gu" % (right - x0))
-    place_on_grid(cell, tie, right, y0 + 5.6, rotation=90)
-    wiring.metal("AVDD", "Metal1", x0, y0 + 4.6, right, y0 + 6.6)
-    box(cell, "NWell", x0 - 1.5, y0 - 1.2, right + 1.5, y0 + 8.0)
-    wiring.via("AVDD", x0 + 0.5, y0 + 6.1)
-    return {"right": right, "avdd_x": x0 + 0.65, "avdd_y": y0 + 6.1}
 
 
 def draw_resistor(wiring, x0, y_low, y_high):
