@@ -658,7 +658,8 @@ def draw_dac1(layout):
     source_y = [source_y0 + row * source_row_pitch for row in range(3)]
 
     # source array; each dp track runs only from its unit to the spine, because every
-    # femtofarad on a switch's source node moves charge between the summing nodes
+    # femtofarad on a switch's source node moves charge between the summing nodes. Every
+    # drain stub still runs the whole gate, so that the six halves couple the same wire to pg.
     source_tracks = {"pg": 1.5}
     source_tracks.update({net: 3.7 + 2.2 * index for index, net in enumerate(DP_NETS)})
     source_shields = [2.6 + 2.2 * index for index in range(7)]
@@ -677,7 +678,7 @@ def draw_dac1(layout):
         slots.append(None)
         y0 = source_y[row]
         unit_row(wiring, "pmos", 18.0, slots, source_left, y0, source_pitch, source_tracks, "AVDD", "pg", reach,
-                 source_shields, full_stubs=False)
+                 source_shields)
         tap_rail(wiring, "ntap1", "AVDD", source_left - 1.5, source_right + 0.5, y0)
         for net, offset in source_tracks.items():
             reach_spine[net].append(y0 + offset)
@@ -713,6 +714,9 @@ def draw_dac1(layout):
     for net in DP_NETS + ["OUTP", "OUTN"]:
         reach_spine[net].append(drivers.track_y[net])
     reach_spine["AVSS"].append(drivers.rail_y)
+    for y in drivers.shield_y:
+        wiring.metal("AVSS", "Metal2", trunk["AVSS"] - 0.3, y - 0.15, drivers.dp_far, y + 0.15)
+        reach_spine["AVSS"].append(y)
     wiring.metal("AVSS", "Metal2", trunk["AVSS"] - 0.3, drivers.rail_y - 0.15, drivers.x0 + 0.5, drivers.rail_y + 0.15)
     wiring.via("AVSS", drivers.x0 + 0.3, drivers.rail_y)
 
@@ -815,9 +819,12 @@ class DriverStrip:
         self.dp_reach = {net: self.spans["lower"][net][1] for net in DP_NETS + ["OUTP", "OUTN"]}
         self.track_y = {}
         y = y0 + RAIL_WIDTH + 0.9
+        # an AVSS shield below, between and above the dp tracks gives each the same neighbours
+        self.shield_y = [y - TRACK]
         for cell in (2, 1, 0):
             for half in "ba":
                 self.track_y["dp%s%d" % (half, cell)] = y
+                self.shield_y.append(y + TRACK)
                 y += 2 * TRACK
         for net in ("OUTN", "OUTP"):
             self.track_y[net] = y
@@ -838,6 +845,15 @@ class DriverStrip:
         layout = cell.layout()
         for net in self.dp_reach:
             self.spans["lower"][net] = (trunk[net] - 0.3, self.spans["lower"][net][1])
+
+        # Every dp track runs on to the far end of cell 2's switches, so that each source
+        # node carries the same wire whatever the distance of its cell from the spine. The
+        # charge that a source node's wiring moves at each edge otherwise made cell 0 the
+        # largest and cell 2 the smallest step.
+        far = max(self.spans["lower"][net][1] for net in DP_NETS)
+        for net in DP_NETS:
+            self.spans["lower"][net] = (self.spans["lower"][net][0], far)
+        self.dp_far = far
 
         # rails and wells
         tie = device(layout, "ptap1", w="1u", l="%gu" % (self.right - self.x0))
@@ -870,7 +886,10 @@ class DriverStrip:
                     wiring.metal(net, "Metal1", xs - 0.08, self.y0 + 0.5, xs + 0.08, top)
                 elif net in self.track_y:
                     y = self.track_y[net]
-                    wiring.metal(net, "Metal1", xs - 0.08, y, xs + 0.08, top)
+                    # each dp stub runs down to the lowest dp track, so that every cell's
+                    # stubs cross the same tracks and shields
+                    low = min(self.track_y[dp] for dp in DP_NETS) if net in DP_NETS else y
+                    wiring.metal(net, "Metal1", xs - 0.08, low, xs + 0.08, top)
                     wiring.via(net, xs, y)
 
             gate = nmos[2]
