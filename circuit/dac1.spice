@@ -23,10 +23,10 @@ xksp OUTP nb AVSS AVSS sg13_lv_nmos w=36u l=24u ng=12
 xksn OUTN nb AVSS AVSS sg13_lv_nmos w=36u l=24u ng=12
 
 * source bias, three halves of current into a diode of three halves
-* The diode is 106.65u wide, not 108u, which trims the full-scale level at tt.
+* The diode is 106.56u wide, not 108u, which trims the full-scale level at tt.
 xnmc pg na nm AVSS sg13_lv_nmos w=36u l=4u ng=12
 xnm nm nb AVSS AVSS sg13_lv_nmos w=36u l=24u ng=12
-xpd pg pg AVDD AVDD sg13_lv_pmos w=106.65u l=18u ng=9
+xpd pg pg AVDD AVDD sg13_lv_pmos w=106.56u l=18u ng=9
 
 * cell 0 source halves
 * 648 um2 a half keeps the even-order sigma near 0.05 % of a unit at every corner.

@@ -579,8 +579,8 @@ SINK_PATTERN = [
     "x m d n n p m d d p d p d d m p n n d m x",
     "p d n m d d d m m d n d p d p n n m p d d",
 ]
-# the mirror diode's finger, 106.65 um in nine, and the reference copy, 45 units in five rows
-DIODE_FINGER = 11.85
+# the mirror diode's finger, 106.56 um in nine, and the reference copy, 45 units in five rows
+DIODE_FINGER = 11.84
 COPY_ROWS = 5
 COPY_UNITS = 9
 SOURCE_NETS = {"a0": "dpa0", "b0": "dpb0", "a1": "dpa1", "b1": "dpb1", "a2": "dpa2", "b2": "dpb2", "d": "pg"}
@@ -683,7 +683,7 @@ def draw_dac1(layout):
         for net, offset in source_tracks.items():
             reach_spine[net].append(y0 + offset)
     for net in DP_NETS:
-        dp_length[net] += source_y[-1] + source_tracks[net] - drivers.track_y[net] + drivers.dp_reach[net] - trunk[net]
+        dp_length[net] += source_y[-1] + source_tracks[net] - drivers.track_y[net] + drivers.dp_far - trunk[net]
 
     # the reference copy, rows of 12 um by 18 um units above the sources
     copy_tracks = {"VBP": 1.5, "na": 3.7}
@@ -817,6 +817,7 @@ class DriverStrip:
 
         self.rail_y = y0 + RAIL_WIDTH / 2
         self.dp_reach = {net: self.spans["lower"][net][1] for net in DP_NETS + ["OUTP", "OUTN"]}
+        self.dp_far = max(self.dp_reach[net] for net in DP_NETS)
         self.track_y = {}
         y = y0 + RAIL_WIDTH + 0.9
         # an AVSS shield below, between and above the dp tracks gives each the same neighbours
@@ -850,10 +851,8 @@ class DriverStrip:
         # node carries the same wire whatever the distance of its cell from the spine. The
         # charge that a source node's wiring moves at each edge otherwise made cell 0 the
         # largest and cell 2 the smallest step.
-        far = max(self.spans["lower"][net][1] for net in DP_NETS)
         for net in DP_NETS:
-            self.spans["lower"][net] = (self.spans["lower"][net][0], far)
-        self.dp_far = far
+            self.spans["lower"][net] = (self.spans["lower"][net][0], self.dp_far)
 
         # rails and wells
         tie = device(layout, "ptap1", w="1u", l="%gu" % (self.right - self.x0))

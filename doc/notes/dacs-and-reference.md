@@ -58,9 +58,9 @@ PMOS-only steering was chosen because it needs about a third of the matched area
 It carries twice the current, so its thermal noise is higher, and the noise row is met with the sinks at a gm/ID near 7 /V and 864 um2 each.
 
 The halves cannot take their gate from VBP. At VBP's density a PMOS runs at about 10 /V, and a long channel at that gate voltage tracks the 4 um by 1 um reference unit badly (a 16 um long copy moved by -10 % and +12 % between slow_cold and fast_hot).
-DAC1 therefore has its own bias chain. Eight reference units (32 um by 1 um in 8 fingers) feed a cascoded NMOS diode, which sets the sinks and a cascoded mirror into a PMOS diode of the halves' geometry.
-A 3.6 kOhm rsil between the cascode gates and the diode gate keeps the reference units' drain near 0.60 V, like the reference cell's own, and holds both NMOS bottom devices at the same drain voltage.
-The PMOS diode is 108.45 um wide, not 108 um, which trims the full-scale level at tt.
+DAC1 therefore has its own bias chain. A long copy of the reference current (xref, 540 um by 18 um in 45 fingers, see "A quieter DAC1 bias" below) feeds a cascoded NMOS diode, which sets the sinks and a cascoded mirror into a PMOS diode of the halves' geometry.
+A 3.6 kOhm rsil between the cascode gates and the diode gate holds both NMOS bottom devices at the same drain voltage.
+The PMOS diode is 106.56 um wide, not 108 um, which trims the full-scale level at tt.
 
 ## DAC1 gain, offset and even-order error
 The DAC1 mismatch testbench drives codes -3, -1, +1 and +3 through 1 kOhm with 100 ps edges, one a clock, and takes each level as the differential charge of its clock over the window length.
@@ -130,3 +130,66 @@ After DAC2's drivers were rebuilt around one window complement and its sink swit
 
 ## Mux ladder moved to rsil against the specification
 To stop the divider taps drifting at crossed corners (-0.33 % FS with slow transistors and fast passives at 0 C), the ladder was first redrawn in rsil like the tap pair, which held -0.13 to +0.02 % FS at the seven crossings. The specification names an rppd divider, so the change was taken back. The ladder is rppd again at half its former resistance (1 kOhm segments, 40 um enable switch), so the rsil tap pair loads it by 2.5 % and their drift apart moves the taps half as much: -0.13 to +0.18 % FS at the seven crossings (inmux bench, schematic).
+
+## A quieter DAC1 bias
+Inside W1 every cell takes its current from one bias line, so the line's noise reaches the summing nodes as a differential current at codes +-1 and +-3 and cancels only between windows.
+A .noise run of the noise testbench with each generator's integrated share showed where the in-window noise came from (DAC1 schematic, 1 kHz to 500 kHz, ngspice's own integration, which reads about 5 % above the testbench's):
+
+| Contribution inside W1, uV rms | tt | ss, 1.08 V, 100 C, slow passives |
+|---|---|---|
+| DAC1 source halves, all six | 35.9 | 45.2 |
+| DAC1 sinks | 23.6 | 29.2 |
+| DAC1 copy xref (32 um by 1 um) | 21.6 | 25.0 |
+| DAC1 xpd, xnm, xnd with their cascodes | 22.3 | 27.2 |
+| reference cell, six reference units | 36.3 | 42.1 |
+| reference cell, amplifier loads, pair and the rest | 26.7 | 32.8 |
+| OTA1, input mux | 23.6, 23.7 | 28.3, 30.1 |
+| total | 77.5 | 94.3 |
+
+The copy xref was 93 % flicker noise. It is now 540 um by 18 um in 45 fingers of the halves' 12 um, about 9,700 um2 against 32 um2, and its own share fell from 25.0 to 15.1 uV at ss, 1.08 V, 100 C, where what remains is thermal.
+At VBP a PMOS runs near 10 /V whatever its length (10.4 /V at 1 um, 10.1 /V at 18 um at tt), so the reference cell's own noise on VBP reaches the copy unchanged. Only source degeneration would lower that, and at VBP's current density a drop of 50 mV needs about four times the width (weak-inversion estimate), so the copy has none.
+A DC run of copies against the reference current at the three locked corners and the seven crossings gave the long copy within -2.4 % and +1.6 % of its tt ratio and the 1 um copy exactly on it.
+
+| Noise in 1 kHz to 500 kHz (noise testbench), uV rms | between windows | inside W1 | weighted |
+|---|---|---|---|
+| tt, before (32 um by 1 um copy, extracted DAC1 of 2eb5569) | 49.3 | 73.1 | 65.8 |
+| tt, after (extracted DAC1 of 5b54ce0) | 49.2 | 66.4 | 61.0 |
+| slow_cold, after | 49.5 | 67.9 | 62.1 |
+| fast_hot, after | 53.7 | 70.2 | 64.9 |
+| ss, 1.08 V, 100 C, slow passives, before / after | 63.6 / 63.4 | 88.9 / 81.7 | 80.9 / 75.8 |
+| ff, 1.32 V, 100 C, slow passives, before / after | 63.8 / 63.3 | 88.0 / 80.3 | 80.3 / 74.8 |
+| fs, 1.08 V, 100 C, after | 58.7 | 76.5 | 70.8 |
+| sf, 1.08 V, 100 C, after | 58.8 | 76.1 | 70.6 |
+| ff, 1.08 V, 100 C, fast passives, after | 53.9 | 70.7 | 65.3 |
+| ff, 1.32 V, 0 C, fast passives, after | 41.7 | 57.6 | 52.6 |
+| ss, 1.08 V, 0 C, fast passives, after | 42.2 | 59.2 | 53.9 |
+
+The noise row now holds at every crossing, but with 4.2 uV to spare at ss, 1.08 V, 100 C with slow passives, not the 10 uV wanted. What is left inside the window at that crossing (same .noise breakdown, schematic) is about 43 uV of source halves, 28 uV of sinks, 49 uV from the reference cell, 26 uV from xpd, xnm and xnd and 15 uV from the copy, all but the reference cell mostly thermal.
+
+Attempts that were simulated on the schematic at ss, 1.08 V, 100 C with slow passives and not kept (in-window figure from ngspice's integration, long copy in place, 86.4 uV):
+- rsil degeneration of the NMOS diode, the sinks and xnm, matched to their ratio, 80 mV and 160 mV at tt: 85.7 and 84.3 uV. The resistors' own noise takes back most of what the devices lose, and the sinks' drain at 0.30 V leaves no room for more.
+- the reference cell with twelve reference units and half its resistor: 81.8 uV, and with its amplifier pair and loads four times the area as well: 79.5 uV. Both change VBP for every block, so they were left for the reference cell's own design.
+The source halves cannot take degeneration either. At slow_cold their VSG is 0.72 V and the cascoded mirror under xpd needs pg above about 0.25 V, so only a few tens of mV are free, and a resistor carrying the drop makes about the same thermal noise as the device it replaces.
+
+The long copy puts its 9,700 um2 of thin-oxide gate on VBP, with the gate current below (the DAC1 mismatch testbench prints it as `vbp_gate_pa`):
+
+| Bias line at the operating point (dac1_match, Magic's netlist, 5b54ce0) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| gate current into DAC1, before (32 um by 1 um copy, schematic) | -41 pA | -17 pA | -97 pA |
+| gate current into DAC1, after | -10.0 nA | -4.6 nA | -22.8 nA |
+
+The current flows out of DAC1 into the line, and the reference cell's amplifier takes it up with no resistor in series. The reference cell's start-up and loop benches load VBP with thirty unit mirrors and do not include the copy's gate, so they were not rerun with it.
+
+The long copy tracks the 1 um reference units less well, so DAC1's gain moves more over the corners. The diode xpd was retrimmed to 106.56 um, which holds the unit current of the DAC testbench at tt (merged extracted netlist) at 6.326 uA.
+
+| DAC1 figures, nominal | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| gain error, before (dac1_match, schematic) | -0.34 % | -0.87 % | +0.43 % |
+| gain error, after, xpd 106.65 um (dac1_match, schematic) | -0.28 % | | |
+| gain error, after (dac1_match, Magic's netlist, 5b54ce0) | -0.88 % | +0.51 % | -2.79 % |
+| gain error, before (dac1_match, Magic's netlist, 2eb5569) | -0.69 % | -1.04 % | -0.16 % |
+| full-scale level +3, before / after (dac1_match, Magic's netlist), uA | 18.948 / 18.905 | 18.040 / 18.318 | 18.052 / 17.557 |
+| unit current, before / after (dac, merged extracted), uA | 6.326 / 6.321 | 6.022 / 6.123 | 6.031 / 5.873 |
+
+The figures after were taken with xpd at 106.65 um. The retrim to 106.56 um moved the DAC testbench's unit current at tt from 6.321 to 6.326 uA. The gain now moves by +1.4 % and -1.9 % about tt, against -0.35 % and +0.53 % before, which moves the convert error at +-0.6 FS by up to about 1.1 % FS at the corners. The convert bench was not rerun.
+

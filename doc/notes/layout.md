@@ -73,16 +73,17 @@ LVS matched at its first run.
 
 ## DAC1 floorplan
 
-DAC1 is 287.3 um by 169.0 um (48,562 um2, bounding box). On the left, from the top, lie the source array, the cascode row (25 units of xndc and 12 of xnmc, 3 um by 4 um) and the sink array. To their right runs a spine of vertical Metal3 trunks, one for every shared net at a pitch of 1.6 um. Right of the spine are the driver and switch strip, xref as one PCell of 8 fingers, and xrb as eight straight rsil segments of 65 um.
+DAC1 is 288.9 um by 276.4 um (79,861 um2, bounding box). On the left, from the top, lie the reference copy xref (five rows of nine 12 um by 18 um units), the source array, the cascode row (25 units of xndc and 12 of xnmc, 3 um by 4 um) and the sink array. To their right runs a spine of vertical Metal3 trunks, one for every shared net at a pitch of 1.6 um, with VBP on the left. Right of the spine are the driver and switch strip and xrb as eight straight rsil segments of 65 um.
 Every unit is a one-finger PCell turned by 90 degrees. The units of a row share one poly sheet, contacted in the gaps between them, and every row has tie rails.
 
 | Array | Units | Pattern |
 |---|---|---|
-| sources xpa0 to xpb2 (A0 to B2) and diode xpd (D) | 3 rows of 9, 12 um by 18 um, dummies at both ends | `D B2 A0 A2 D B1 A1 B0 D` / `D B1 B0 A0 D A1 B2 A2 D` / `D A1 A2 B0 D B2 B1 A0 D` |
+| sources xpa0 to xpb2 (A0 to B2) and diode xpd (D) | 3 rows of 9, 12 um by 18 um (D 11.84 um), dummies at both ends | `D B2 A0 A2 D B1 A1 B0 D` / `D B1 B0 A0 D A1 B2 A2 D` / `D A1 A2 B0 D B2 B1 A0 D` |
 | sinks xksp, xksn, xnm, xnd | 3 rows of 21, 3 um by 24 um, dummies at both ends | rows that are point images of each other, xnd at the centre |
 
 Every source half has one unit in each row and its centroid in the centre column, and the six halves have the same second moment, so a linear gradient in either direction leaves their ratios unchanged.
 Each DAC switch is four 1 um fingers side by side in the driver strip, each driver device two, and the strip of each cell is mirror-symmetric about its T inverter (the b half's drivers and switches on one side, the a half's on the other).
+Every source node (dp) carries the same wire. Its drain stubs in the source array run the whole gate, its track in the driver strip runs on to the far end of cell 2's switches, AVSS shields lie below, between and above the six dp tracks, and every switch stub on a dp net runs down to the lowest dp track.
 
 ## DAC1 even-order error on the drawn block
 
@@ -121,3 +122,42 @@ The bench is therefore a command. `bench/ota1_pex.sh` joins the corner's header,
 
 ### The analog configuration takes no other block
 A row in `signoff/ota1.toml` from `bench/ota1.sp` fails, because that bench needs `capbank_n` and `bankdrive`, which have no layout. The row there is the extracted gain from the side-by-side bench, which uses kit devices only.
+
+## DAC1 switching nodes with equal wire
+Once the switches were 4 um wide, the drawn DAC1 still read an even-order mean of +0.06 to +0.10 % of a unit, while operating points of its four levels showed little systematic error. The charge moved at the window edges was suspected, so every cell and half was drawn to see the same capacitance on its switching nodes. `python3 -m gavia.node_caps build/extracted/dac1.spice` sums every capacitor of Magic's netlist that touches each node:
+
+| Wiring capacitance (fF), Magic's netlist | cell 0 a | cell 0 b | cell 1 a | cell 1 b | cell 2 a | cell 2 b | spread |
+|---|---|---|---|---|---|---|---|
+| dp, before (2eb5569) | 64.27 | 63.45 | 67.35 | 67.41 | 71.28 | 69.99 | 7.84 |
+| dp, reference copy drawn (c64c507) | 64.49 | 63.97 | 67.87 | 67.94 | 71.82 | 70.49 | 7.85 |
+| dp, after (5b54ce0) | 100.33 | 101.11 | 101.10 | 101.39 | 101.37 | 101.36 | 1.05 |
+| keep, before and after | 10.18 | 8.79 | 10.18 | 8.78 | 10.12 | 8.78 | 1.40 |
+| swap, before and after | 8.25 | 7.83 | 8.25 | 7.84 | 8.20 | 7.84 | 0.41 |
+
+The keep and swap lines differ between halves a and b but not between cells. Because a cell's b half switches in a positive window and its a half in a negative one, that difference is common to all cells and lands in the offset. The dp nodes were the ones that grew from cell 0 to cell 2, with their track in the driver strip, and after the change they differ by 1 fF at most, at the cost of about 33 fF more on each.
+
+| DAC1 even-order error (% of a unit), Magic's netlist | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| DC, four operating points with the window held open, 16 samples, mean / sigma, before (2eb5569) | -0.023 / 0.059 | | |
+| DC, same, after (5b54ce0) | +0.041 / 0.065 | | |
+| transient (dac1_match), 16 samples, mean / sigma, before (CI run of 924ed63) | +0.06 to +0.10 / 0.057 to 0.085 over the corners | | |
+| transient, reference copy drawn (c64c507) | +0.131 / 0.064 | +0.151 / 0.068 | +0.117 / 0.061 |
+| transient, after (5b54ce0) | +0.109 / 0.063 | +0.130 / 0.069 | +0.089 / 0.061 |
+| transient, after, range | -0.028 to +0.267 | -0.041 to +0.286 | -0.025 to +0.248 |
+
+The DC figures come from an operating-point deck outside the project (the mismatch testbench's circuit with T and W held by sources), so the sample draws differ from the transient's, and between the two layouts too, because the extracted netlists list their devices in another order. With the copy drawn, the 16 samples at each corner put 5 of 48 outside +-0.2 % (worst +0.306 % at slow_cold), and with the equal dp wire 3 of 48 (worst +0.286 % at slow_cold). The row still misses.
+
+| Cell errors, transient, 16 samples, mean (% of a unit), after (5b54ce0) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| cell 0 | +0.053 | +0.061 | +0.054 |
+| cell 1 | +0.003 | +0.009 | -0.020 |
+| cell 2 | -0.056 | -0.069 | -0.035 |
+| worst of any cell | +0.166 | +0.178 | +0.166 |
+
+The per-cell rows hold, with the largest cell error at +0.178 % against 0.3 %. The even-order error is cell 0's less cell 2's, and the systematic part falls steadily from cell 0 to cell 2 in every run, with almost the same figures before and after the dp nodes were made equal. Cells 0 and 1 have the same capacitance on their keep, swap, nand and T-inverter nets to within 0.05 fF and on their dp nodes to within 0.8 fF, yet their mean errors differ by 0.05 %. The remaining systematic part therefore follows the order in which the testbench steps the cells (T0 in the second measured clock, T1 in the third, T2 in the fourth) rather than the cells' wiring. It was not traced further.
+
+Checks made on the nominal sample at tt (even-order error 0.076 %, cells +0.040, -0.005 and -0.035 %) that did not move it:
+- the dp-to-pg capacitors (13 fF on each dp node) taken out of the extracted netlist: 0.076 %.
+- eight more clocks at code -3 before the sequence: 0.077 %.
+- AVSS shields added between the two output tracks and between OUTP and the cells' local tracks in the driver strip: 0.091 %, so they were taken out again.
+
