@@ -5,7 +5,12 @@ vref vrefs 0 0.6
 rvref vrefs vref 1k
 xdut vref vbp avdd 0 refcell
 
-* vbp line: wiring and thirty unit mirrors in saturation
+* vbp line: DAC1's long copy of the reference current, whose 9,700 um2 of gate
+* dominates the line's capacitance and gate current
+xcopy dcopy vbp avdd avdd sg13_lv_pmos w=540u l=18u ng=45
+vcopy dcopy 0 0.6
+
+* wiring and thirty unit mirrors in saturation
 cwire vbp 0 40f
 xl1 dl vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1 m=29
 vmeas dm 0 0.6
