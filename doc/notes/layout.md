@@ -161,3 +161,6 @@ Checks made on the nominal sample at tt (even-order error 0.076 %, cells +0.040,
 - eight more clocks at code -3 before the sequence: 0.077 %.
 - AVSS shields added between the two output tracks and between OUTP and the cells' local tracks in the driver strip: 0.091 %, so they were taken out again.
 
+
+### Held codes in the mismatch bench
+The bench steps the codes -3, -1, +1 and +3 one a clock, so three of the four levels are read in the clock in which a cell has just changed its line, and -3 is read in a clock after the same code. A charge that follows each change would then read as an even-order error of half its size. A copy of the bench that held each code for two clocks and read the second was run on Magic's netlist at tt (nominal devices, after the equal source-node wire): the held levels gave an even-order error of +0.088 % of a unit against +0.076 % from the bench as it stands, and the clocks right after a change differed from the held ones by 0.03 % of a unit at most. The systematic part is therefore a property of the levels and not of the sequence, and the bench was left as it is.
