@@ -8,7 +8,8 @@ The injection coefficients are fitted by least squares to the impulse samples 2,
 prototype NTF (1 - z^-1)^2, with each DAC pulse simulated through the transistor integrators. The
 integrators' capacitor code is found after reset against a replica bank and then tracked while the
 modulator converts, and every capacitor unit out of use hangs on its integrator output, so that a code
-change carries no charge.
+change carries no charge. With the ROT pin high (the default) DAC1's three cells are used in rotation,
+so that their mismatch leaves the band with first-order shaping.
 
 ```
             +-------+   R1   +-----------+   R2   +-----------+        +-------------+  T2..T0
@@ -18,10 +19,10 @@ change carries no charge.
         |   +-------+        +-----------+        +-----------+        +-------------+   |
         |                      ^ DAC1 (W1)  ^ banks  ^ DAC2 (W2)              ^ CKQ      |
         +-->[refcell]--> VBP   |   [bankdrive: park levels, complements] <- connect, park lines
-        |                      +---- DAC drivers gate T with W1, W2 <-----------+--------+
+        |                      +---- DAC1 via [rotator] (W1), DAC2 (W2) <-------+--------+
         +-->[rccal: replica bank on its own code, comparator on filtered VREF] --> CAL --> logic
- CLK20 --> [logic: Johnson divider, search and tracking, production test]
-              --> CKQ, CKC, W1, W2, CHG, CRST, IRST, connect[5:0], park[5:0], replica[5:0], DCLK, SDO
+ CLK20, ROT --> [logic: Johnson divider, search and tracking, DAC1 cell pointer, production test]
+              --> CKQ, CKC, W1, W2, CHG, CRST, IRST, connect[5:0], park[5:0], replica[5:0], ROT2..ROT0, DCLK, SDO
 ```
 
 ## Results
