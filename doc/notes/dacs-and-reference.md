@@ -193,7 +193,7 @@ The long copy puts its 9,700 um2 of thin-oxide gate on VBP, with the gate curren
 | gate current into DAC1, before (32 um by 1 um copy, schematic) | -41 pA | -17 pA | -97 pA |
 | gate current into DAC1, after | -10.0 nA | -4.6 nA | -22.8 nA |
 
-The current flows out of DAC1 into the line, and the reference cell's amplifier takes it up with no resistor in series. The reference cell's start-up and loop benches load VBP with thirty unit mirrors and do not include the copy's gate, so they were not rerun with it.
+The current flows out of DAC1 into the line, and the reference cell's amplifier takes it up with no resistor in series. The reference cell's loop and start-up benches now load VBP with the copy as well as the thirty unit mirrors. Run one corner at a time by sign-off's `sim` on the schematic at the three locked corners, the reference loop gave 88.9 to 89.2 degrees of phase margin at a unity-gain frequency of 0.38 to 0.53 MHz, the copy's gate capacitance now setting the loop's dominant pole, and the start-up bench 0 us after the supply ramp; the CI run recorded in the README gives the figures that the rows judge.
 
 The long copy tracks the 1 um reference units less well, so DAC1's gain moves more over the corners. The diode xpd was retrimmed to 106.56 um, which holds the unit current of the DAC testbench at tt (merged extracted netlist) at 6.326 uA.
 

@@ -154,7 +154,7 @@ The DC figures come from an operating-point deck outside the project (the mismat
 | cell 2 | -0.056 | -0.069 | -0.035 |
 | worst of any cell | +0.166 | +0.178 | +0.166 |
 
-The per-cell rows hold, with the largest cell error at +0.178 % against 0.3 %. The even-order error is cell 0's less cell 2's, and the systematic part falls steadily from cell 0 to cell 2 in every run, with almost the same figures before and after the dp nodes were made equal. Cells 0 and 1 have the same capacitance on their keep, swap, nand and T-inverter nets to within 0.05 fF and on their dp nodes to within 0.8 fF, yet their mean errors differ by 0.05 %. The remaining systematic part therefore follows the order in which the testbench steps the cells (T0 in the second measured clock, T1 in the third, T2 in the fourth) rather than the cells' wiring. It was not traced further.
+The per-cell rows hold, with the largest cell error at +0.178 % against 0.3 %. The even-order error is cell 0's less cell 2's, and the systematic part falls steadily from cell 0 to cell 2 in every run, with almost the same figures before and after the dp nodes were made equal. Cells 0 and 1 have the same capacitance on their keep, swap, nand and T-inverter nets to within 0.05 fF and on their dp nodes to within 0.8 fF, yet their mean errors differ by 0.05 %. The order in which the testbench steps the cells (T0 in the second measured clock, T1 in the third, T2 in the fourth) was suspected next, but the run with each code held two clocks (below) moved the figure by only 0.012 % of a unit, so the sequence is not the cause either. The remaining systematic part was not traced further.
 
 Checks made on the nominal sample at tt (even-order error 0.076 %, cells +0.040, -0.005 and -0.035 %) that did not move it:
 - the dp-to-pg capacitors (13 fF on each dp node) taken out of the extracted netlist: 0.076 %.
