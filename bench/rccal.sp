@@ -27,9 +27,11 @@ cw_vbp vbp 0 40f
 xload vbp_load vbp avdd_ref avdd_ref sg13_lv_pmos w=4u l=1u ng=1 m=24
 vload vbp_load 0 0.6
 
-* clock rises at t0 + k tclk; CRST fills the first period and CHG the second (0.05T to 0.85T),
-* and the decision is taken at t0 + 2 tclk
-vck ck_src 0 pulse(0 {vdd} {t0-50p} 100p 100p {tclk/2-100p} {tclk})
+* CRST fills the first period and CHG the second (0.05T to 0.85T), and the decision is taken
+* at t0 + 2 tclk. The comparator's clock pulses only in that decision period, as CKC does in the
+* product (CKQ gated by the logic's compare window): a free-running clock kicked the replica plate
+* in the middle of the charge and put the search one step low at tt and two at fast_hot
+vck ck_src 0 pwl(0 0 {t0+2*tclk-50p} 0 {t0+2*tclk+50p} {vdd} {t0+2.5*tclk-50p} {vdd} {t0+2.5*tclk+50p} 0)
 rck ck_src ck 1k
 vcrst crst_src 0 pwl(0 0 {t0+0.05*tclk-50p} 0 {t0+0.05*tclk+50p} {vdd} {t0+0.85*tclk-50p} {vdd} {t0+0.85*tclk+50p} 0)
 rcrst crst_src crst 1k

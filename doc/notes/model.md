@@ -174,7 +174,7 @@ The `convert` bench runs the whole circuit from reset (`bench/convert.sp`), then
 | dynamic range (dB) | 67.1 | 67.5 | 67.2 |
 | with the planted DAC2 mirror fault (dB) | 52.8 | | |
 
-The calibration cell's search, run on its own in the model's bench, lands on codes 31, 23 and 33, while the whole circuit's search and tracking hold 32, 23 and 35 at the same corners (convert runs of the two-core CI run on 3a29cd7). The model's loop filter is fitted at its own code, so its time constant differs from the circuit's by up to two steps (3 %) at fast_hot. The cause of the difference was not traced. `python3 -m gavia.model_bench --code-step --seeds 16` (outside CI, run with sign-off's header, netlist and spiceinit of a model bench run) reruns the passives and pulse responses one code either side of the search's and gives the mean SNDR over 16 seeds at 2^18 clocks, with the same cell pattern and even-order sign at the three codes. The standard error of a difference between two codes is about 0.04 dB.
+The calibration cell's search, run on its own in the model's bench, lands on codes 31, 23 and 33, while the whole circuit's search and tracking hold 32, 23 and 35 at the same corners (convert runs of the two-core CI run on 3a29cd7). The model's loop filter is fitted at its own code, so its time constant differs from the circuit's by up to two steps (3 %) at fast_hot. The cause is traced below (search in the model's bench). `python3 -m gavia.model_bench --code-step --seeds 16` (outside CI, run with sign-off's header, netlist and spiceinit of a model bench run) reruns the passives and pulse responses one code either side of the search's and gives the mean SNDR over 16 seeds at 2^18 clocks, with the same cell pattern and even-order sign at the three codes. The standard error of a difference between two codes is about 0.04 dB.
 
 | Code step (a8ceee8, blocks rerun by the command) | code - 1 | code | code + 1 |
 |---|---|---|---|
@@ -190,3 +190,14 @@ The fault figure is from one run at tt with the patch applied to a copy. The arc
 Convert runs at +0.6 FS on f97ce4c (extracted OTA1 and DAC1): at tt the transistors and the model both summed 232 codes, with 0.037 % FS left after the end-state correction; at fast_hot both summed 230, with 0.019 % FS.
 
 The first agreement run found the model's gain 0.6 % above the transistors' after the end-state correction. The whole-circuit decks then carried a shunt of 10 nA/V on every node for KLU's operating point, which moved DAC1's source gate by 1 mV and raised its current by 0.6 %. The shunt is now 0.1 nA/V, and every whole-circuit deck still reaches its operating point at the three corners, some through the transient fallback.
+
+## Search in the model's bench
+The model's bench found its code with `bench/rccal.sp`, whose comparator clock ran free at 32 MHz. Its falling edge at 1.5T, in the middle of the replica's charge, kicked the replica plate, which a current source charges and nothing restores, so the plate ended the charge a little high and the search a step or two low. In the product CKC is CKQ gated by the logic's compare window and pulses only in the decision period. Copies of the bench's run at each corner (same header and cells as the model bench run of make spectrum on f6d0ec8), with the clock as it was and with one pulse from 2T to 2.5T:
+
+| Search code | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| free-running clock, as before | 31 | 23 | 33 |
+| clock pulsing only in the decision period, as CKC | 32 | 24 | 35 |
+| whole circuit, search and tracking (CI run of 7c29804) | 32 | 23 | 35 |
+
+The bench now clocks the comparator as CKC does, and the model runs at the circuit's own code at tt and fast_hot. At slow_cold, where the RC product puts the threshold at 23.7, the bench lands one step above the circuit. `signoff sim signoff/gavia.toml model` on the changed bench (three corners, schematic of the blocks that are not drawn) gave 66.29, 66.73 and 66.38 dB with ROT high, against 66.42 dB at tt at code 31 on f6d0ec8.
