@@ -104,33 +104,39 @@ are not met.
 
 ### Tracking and crossed corners
 
-`make track` (outside CI) starts the whole circuit, with the extracted OTA1 and DAC1, at code 32 with
-CALEN low and raises CALEN 300 ns after reset. On 439ba85, with the node shunt of the whole-circuit
-decks cut to 0.1 nA/V, the code reached 23 at slow_cold and 34 at
-fast_hot by the window's start and 35 at its end, within one step of the codes that the search finds
-in the whole circuit there, and the 128 codes at +0.6 FS gave 0.10 % FS and 0.63 % FS of error with
-0.32 V of largest integrator output. It took 22 CPU-minutes.
+`make track` (outside CI) starts the whole circuit, with the extracted OTA1 and DAC1 and ROT high, at
+code 32 with CALEN low and raises CALEN 300 ns after reset. On f6d0ec8 the code reached 23 at
+slow_cold by the window's start and 34 at fast_hot by the window's start and 35 at its end, the codes
+that the search finds in the whole circuit there, and the 128 codes at +0.6 FS gave 1.15 % FS and
+1.46 % FS of error (limit 2.5) with 0.38 V of largest integrator output (limit 0.45). Its two runs
+took about 21 minutes each while the machine ran eight jobs. The run on 439ba85, before the quieter
+DAC1 bias and the cell rotation, gave 0.10 % FS and 0.63 % FS; the gain of the drawn DAC1 now moves
+by +1.4 % and -1.9 % about tt over the corners (DAC notes).
 
 `make cross` runs the block benches at seven crossings of the specification's ranges (ss, ff, fs and
 sf at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse),
-with the extracted OTA1 and DAC1. Its last run, on the same revision (34 CPU-minutes), met every row
-there except these, which `signoff/pending` lists:
+with the extracted OTA1 and DAC1. Its last run, on f6d0ec8 (105 runs, about 60 minutes of run time
+summed over them while the machine ran eight jobs), met every row there except these, which
+`signoff/pending` lists:
 
 | Row | Limit | Crossing | Figure |
 |---|---|---|---|
-| noise (uV, .noise estimate) | 80 | ss, 1.08 V, 100 C, slow passives / ff, 1.32 V, 100 C, slow passives | 80.9 / 80.3 |
-| DAC2 drain excursion (mV) | 50 | ss, 1.08 V, 0 C, fast passives | 51.9 |
-| loop-filter samples (% of peak) | 6 | ss, 1.08 V, 100 C, slow passives (code 9) | 8.27 |
+| DAC2 drain excursion (mV) | 50 | ss, 1.08 V, 0 C, fast passives | 52.1 |
+| loop-filter samples (% of peak) | 6 | ss, 1.08 V, 100 C, slow passives (code 9) | 8.45 |
 | OTA2 unity-gain frequency (MHz) | 80 | ss, 1.08 V, 100 C, slow passives / sf, 1.08 V, 100 C | 74.0 / 79.1 |
 
-Elsewhere the loop filter stays within 4.65 % of peak (ff, 1.32 V, 100 C, slow passives, code 9), OTA1
-and OTA2 within 58.5 dB of gain and 63.9 degrees of phase margin, the thresholds within 127.3 mV, and
-the divider taps within -0.13 to +0.18 % FS. The rows with a typical-only limit (loop filter at tt and
-at code 32) are printed there too and mean nothing at a crossing. The model's bench stops at three
-crossings, because its loop filter, fitted to the transistors' pulse responses, stays 2.0 to 2.9 % of
-peak from them where its own check allows 2 %. With that check lifted for a look, it gives 65.0 to
-65.4 dB of SNDR at -3 dBFS at ss, 1.08 V, 100 C with slow passives, sf, 1.08 V, 100 C and ff, 1.32 V,
-100 C with slow passives.
+The noise row holds at every crossing, at 75.8 uV (ss, 1.08 V, 100 C, slow passives) and 74.8 uV
+(ff, 1.32 V, 100 C, slow passives) at worst, but not with the 10 uV to spare that the design aims at;
+before the quieter DAC1 bias these read 80.9 and 80.3 uV. Elsewhere the loop filter stays within
+5.99 % of peak (ff, 1.32 V, 100 C, slow passives, code 9), OTA1 and OTA2 within 58.5 and 59.2 dB of
+gain and 64.4 and 63.9 degrees of phase margin, the thresholds within 127.3 mV, the divider taps
+within -0.13 to +0.18 % FS, the comparator's delay within 1.24 ns and the DAC1 cell selector's delay
+within 1.72 ns. The rows with a typical-only limit (loop filter at tt and at code 32) are printed
+there too and mean nothing at a crossing. On 439ba85 the model's bench stopped at three crossings,
+because its loop filter, fitted to the transistors' pulse responses, stays 2.0 to 2.9 % of peak from
+them where its own check allows 2 %; with that check lifted for a look, it gave 65.0 to 65.4 dB of
+SNDR at -3 dBFS at ss, 1.08 V, 100 C with slow passives, sf, 1.08 V, 100 C and ff, 1.32 V, 100 C with
+slow passives. That look was not repeated on f6d0ec8.
 
 ### Run times
 

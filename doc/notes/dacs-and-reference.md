@@ -206,5 +206,5 @@ The long copy tracks the 1 um reference units less well, so DAC1's gain moves mo
 | full-scale level +3, before / after (dac1_match, Magic's netlist), uA | 18.948 / 18.905 | 18.040 / 18.318 | 18.052 / 17.557 |
 | unit current, before / after (dac, merged extracted), uA | 6.326 / 6.321 | 6.022 / 6.123 | 6.031 / 5.873 |
 
-The figures after were taken with xpd at 106.65 um. The retrim to 106.56 um moved the DAC testbench's unit current at tt from 6.321 to 6.326 uA. The gain now moves by +1.4 % and -1.9 % about tt, against -0.35 % and +0.53 % before, which moves the convert error at +-0.6 FS by up to about 1.1 % FS at the corners. The convert bench was not rerun.
+The figures after were taken with xpd at 106.65 um. The retrim to 106.56 um moved the DAC testbench's unit current at tt from 6.321 to 6.326 uA. The gain now moves by +1.4 % and -1.9 % about tt, against -0.35 % and +0.53 % before, which moves the convert error at +-0.6 FS by up to about 1.1 % FS at the corners. Conversions with this DAC1 and cell rotation (`signoff sim ... convert`, one corner and input at a time, extracted OTA1 and DAC1) gave 0.625 % FS at -0.6 and +0.6 FS at slow_cold and 1.458 and 0.9375 % FS at fast_hot, against the 2.5 % FS limit; the README's CI run gives the figures that the rows judge.
 

@@ -200,4 +200,4 @@ The model's bench found its code with `bench/rccal.sp`, whose comparator clock r
 | clock pulsing only in the decision period, as CKC | 32 | 24 | 35 |
 | whole circuit, search and tracking (CI run of 7c29804) | 32 | 23 | 35 |
 
-The bench now clocks the comparator as CKC does, and the model runs at the circuit's own code at tt and fast_hot. At slow_cold, where the RC product puts the threshold at 23.7, the bench lands one step above the circuit. `signoff sim signoff/gavia.toml model` on the changed bench (three corners, schematic of the blocks that are not drawn) gave 66.29, 66.73 and 66.38 dB with ROT high, against 66.42 dB at tt at code 31 on f6d0ec8.
+The bench now clocks the comparator as CKC does, and the model runs at the circuit's own code at tt and fast_hot. At slow_cold, where the RC product puts the threshold at 23.7, the bench lands one step above the circuit. `python3 -m gavia.model_bench --code-step --seeds 16` on a copy of that run's slow_cold folder (sign-off's header and cells, 1d6f4d2) gave, for codes 23, 24 and 25, 66.69, 66.69 and 66.68 dB with ROT high and 65.93, 65.90 and 65.88 dB with ROT low at the even-order bound, so the step to the circuit's code moves the model's SNDR by 0.03 dB at most. `signoff sim signoff/gavia.toml model` on the changed bench (three corners, schematic of the blocks that are not drawn) gave 66.29, 66.73 and 66.38 dB with ROT high, against 66.42 dB at tt at code 31 on f6d0ec8.
