@@ -88,7 +88,7 @@ coefficients: all
 plots: $(PACKAGES)
 	$(PYTHON) -m gavia.plots
 
-noise:
+noise: all
 	signoff sim signoff/gavia.toml noise --corner $(CORNER)
 
 CROSSED = ss_hot_low,ff_hot_low,fs_hot_low,sf_hot_low,ff_cold_high,ss_fastpass,ff_slowpass

@@ -202,7 +202,12 @@ and prints its violations and slack. `python3 -m gavia.plots sndr RUNS TITLE` re
 `doc/sndr_level.png` (generated) from the run folders of the model bench. Two targets run
 outside CI from `bench/outside_ci.toml`: `make track` starts the whole circuit at code 32 with CALEN
 low, raises CALEN after reset and converts +0.6 FS at slow_cold and fast_hot, and `make cross` runs the
-block benches at the crossed corners of the specification's ranges.
+block benches at the crossed corners of the specification's ranges. `make spectrum`, also outside CI,
+runs the whole circuit at tt for 2,048 codes with a -3 dBFS tone four times with four noise seeds (four
+ngspice runs in parallel, about two to three hours of one core each), runs the model bench at tt
+beside them, prints both spectra's figures (`gavia/spectrum.py`) into `build/spectrum/figures.txt` and
+redraws `doc/tone_spectrum.png` (generated). Every target that runs Python first installs the pinned
+packages of `requirements.txt`, once.
 
 ## Layout of the repository
 
