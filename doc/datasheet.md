@@ -95,12 +95,12 @@ Every resistor is rsil except these, which are rppd:
 
 ## Layout
 
-OTA1 and DAC1 are drawn (`layout/core.py`) from the kit's PCells, with OTA1's input pair and first-stage loads and DAC1's sources and sinks in common centroid with dummies at the ends. Both pass the kit's KLayout DRC deck and LVS, and their extracted netlists (Magic, capacitance only) stand in for the schematics in every bench of `signoff/gavia.toml`. The rest of the circuit is not drawn. Its area below is an estimate, not a layout: the sum of its device areas (gate, capacitor and resistor body areas, 48,700 um2) times the ratio of drawn area to device area of the two drawn blocks (3.3 for OTA1, 4.3 for DAC1).
+OTA1 and DAC1 are drawn (`layout/core.py`) from the kit's PCells, with OTA1's input pair and first-stage loads and DAC1's sources and sinks in common centroid with dummies at the ends. Both pass the kit's KLayout DRC deck and LVS, and their extracted netlists (Magic, capacitance only) stand in for the schematics in every bench of `signoff/gavia.toml`. The rest of the circuit is not drawn. Its area below is an estimate, not a layout: the sum of its device areas (gate, capacitor and resistor body areas, 48,700 um2) times the ratio of drawn area to device area of the two drawn blocks (3.3 for OTA1, 4.3 for DAC1 before its reference copy grew to 540 um by 18 um). DAC1 now carries its own copy of the reference current, 9,700 um2 of gate, which no other block needs.
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| OTA1 | 16,359 | drawn, bounding box |
-| DAC1 | 48,562 | drawn, bounding box |
+| OTA1 | 16,359 | drawn, bounding box (90.6 um by 180.6 um, `make layout`) |
+| DAC1 | 79,861 | drawn, bounding box (288.9 um by 276.4 um, `make layout`) |
 | OTA2, DAC2, quantizer, calibration cell, reference, mux, banks, bank drive | 160,000 to 210,000 | estimate |
 
 ![OTA1 layout](ota1_layout.png)

@@ -68,3 +68,16 @@ The second bank against the replica read -0.77 % (mean and 3 sigma) at slow_cold
 
 ## Parking the second bank through PMOS only
 The second bank's park switches were transmission gates whose NMOS half adds little at 0.60 V. With PMOS alone at the former width the parked units' time constant reached 33 ns at tt; at four times that width it is 6.1, 9.2 and 4.2 ns at tt, slow_cold and fast_hot, against 7.7, 110 and 4.6 ns for the old gates (capbank bench, schematic). OTA2's bandwidth at fast_hot fell from 111 to 99 MHz with the heavier park load, 10 % above its margin.
+
+## OTA2's unity-gain frequency at hot, low-supply crossings
+At ss, 1.08 V, 100 C with slow passives and at sf, 1.08 V, 100 C, OTA2's unity-gain frequency reads 74.0 and 79.1 MHz against 80 (`make cross` on f6d0ec8), with 80 and 75 degrees of phase margin, while ff, 1.32 V, 0 C with fast passives has only 63.9 degrees. Smaller Miller capacitors, with the nulling resistors lengthened to keep the zero near the second pole, were tried on a scratch copy at the ten corners (locked and crossed) with the OTA2 bench, and the best also with the open-loop impulse bench:
+
+| Miller capacitor (um square) / nulling rsil (um) | worst UGB (MHz) | worst PM (deg) | tt UGB / PM | fast_hot UGB / PM |
+|---|---|---|---|---|
+| 23 / 250, as drawn in the schematic | 74.0 | 63.9 | 122 / 72.1 | 98.9 / 68.6 |
+| 21.5 / 250 | 80.7 | 57.0 | 137 / 65.2 | 110 / 61.8 |
+| 21.5 / 290 | 90.3 | 58.2 | 165 / 65.7 | 120 / 63.2 |
+| 21 / 300 | 96.1 | 51.8, misses 55 | 183 / 62.7 | 128 / 60.5 |
+| 22 / 280 | 85.1 | 60.8 | 150 / 68.4 | 113 / 65.5 |
+
+With 22 / 280 the OTA rows hold everywhere, but the loop filter, whose R2 and DAC2 current were fitted to the present OTA2, moved from 1.49, 1.30 and 1.35 % of peak to 1.08, 0.77 and 2.40 % at tt, slow_cold and fast_hot, the loop-filter crossing at ss, 1.08 V, 100 C with slow passives only from 8.45 to 7.56 % against 6, and the open-loop impulse deck at slow_cold with CALEN low stopped with "timestep too small" at the impulse edge. A change of OTA2 needs a refit of the loop coefficients and a new run of every whole-circuit bench, so it was not kept; the miss stays listed.
