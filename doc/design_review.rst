@@ -289,8 +289,16 @@ more. Each finding was reproduced before the plan was changed.
        of CI run with ROT high only, and ROT low is shown by the DAC1 rows and the model.
      - CPU time of CI in the README; the CPU ledger in the integration notes
 
-Also measured in that review: at the CKQ rising edge the second integrator's outputs drop by 75 mV
-in common mode and 15 mV differentially, and at the falling edge (inside W2) rise by 60 mV and 25 mV,
-recovering in 2 to 3 ns (to be mended with the comparator's layout). VREF stays within 0.3 mV, the
-second integrator's common mode averages 0.597 V, and a tracked move from code 40 reached 32 one step
-every 8 clocks with every change of the code lines between 0.90T and 0.95T.
+Also measured in that review, with what covers each now:
+
+- At the CKQ rising edge the second integrator's outputs drop by 75 mV in common mode and 15 mV
+  differentially, and at the falling edge (inside W2) rise by 60 mV and 25 mV, recovering in 2 to
+  3 ns. Not covered yet: the quantizer bench has no kickback row, and the comparator is to be
+  redesigned with its layout.
+- VREF stays within 0.3 mV: the whole-circuit run at tt recorded under "CPU time of the whole-circuit
+  runs" in the integration notes (calibration comparator clocked only in the clocks that check).
+- The second integrator's common mode averages 0.597 V: no row; the OTA2 bench's common-mode loop rows
+  cover its loop, not this average.
+- A tracked move from code 40 reached 32 one step every 8 clocks with every change of the code lines
+  between 0.90T and 0.95T: the logic testbench's tracking cases (``logic_tracking``) and its checks
+  that the code lines change only at ticks 18 and 19.
