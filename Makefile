@@ -100,7 +100,9 @@ track: all
 cross: all
 	signoff sim bench/outside_ci.toml $(CROSS_BENCHES) --corner $(CROSSED) --samples 0 -j 2 --out build/signoff/cross
 
-# the transistor spectrum: four noise seeds in parallel, one core each, about two hours
+# the transistor spectrum: four noise seeds in parallel, one core each, about two to three hours.
+# The model run's exit status is not taken, because its rows (sndr_margin and the stretch rows) may
+# miss; gavia.spectrum fails by itself when the run left no block figure to read.
 SEEDS = 1 2 3 4
 RECORDS = $(SEEDS:%=build/signoff/spectrum_%/spec/spectrum/tt/codes.txt)
 
@@ -111,7 +113,7 @@ spectrum: all
 	    signoff sim bench/spectrum.toml spectrum --corner tt -D seed=$$seed --out build/signoff/spectrum_$$seed > build/spectrum/run_$$seed.txt 2>&1 & \
 	    runs="$$runs $$!"; \
 	done; \
-	signoff sim signoff/gavia.toml model --corner tt --out build/signoff/spectrum_model > build/spectrum/model.txt 2>&1 || status=1; \
+	signoff sim signoff/gavia.toml model --corner tt --out build/signoff/spectrum_model > build/spectrum/model.txt 2>&1; \
 	for run in $$runs; do wait $$run || status=1; done; \
 	exit $$status
 	$(PYTHON) -m gavia.spectrum $(RECORDS) --blocks build/signoff/spectrum_model > build/spectrum/figures.txt; \

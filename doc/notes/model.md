@@ -110,7 +110,19 @@ The model runs the same record length, tone and bin over 16 seeds, from reset wi
 
 SOURCE is `transistor` or `model`. The harmonics are read from the periodograms of the records averaged, with the window of `sndr_db()`. A harmonic's power is summed over its bin and two on each side, and the floor is the mean over the band's bins without DC (bins 0 to 2), the signal and the in-band harmonics (bins 14, 21 and 28), which at 2,048 codes leaves ten bins. A harmonic buried in the noise therefore reads the noise of its five bins, about 7 dB where the shaped noise equals the band's mean and less below it: on records of the model at tt, which has no distortion beyond DAC1's measured levels, the second harmonic read 1 to 2 dB and the third about 8 dB.
 
-`python3 -m gavia.plots tone_spectrum SOURCE FOLDER FILE...` draws both averaged periodograms into `doc/tone_spectrum.png`. Neither has been run on whole-circuit records, because none exist yet.
+`python3 -m gavia.plots tone_spectrum SOURCE FOLDER FILE...` draws both averaged periodograms into `doc/tone_spectrum.png`.
+
+### First run of `make spectrum`
+Four whole-circuit runs of f6d0ec8 at tt (extracted OTA1 and DAC1, the rest schematic, ROT high, CALEN high, noise seeds 1 to 4) each took about 2 h 40 min of one core while the machine ran eight jobs for the first 40 minutes and four after, and the model bench run beside them landed on code 31 (the search before the fix above). The measurement printed:
+
+| Figure | transistors, 4 records | model, 16 seeds |
+|---|---|---|
+| SNDR mean (dB) | 65.66 | 66.77 |
+| SNDR lowest / highest (dB) | 64.19 / 66.94 | 64.52 / 71.17 |
+| second / third harmonic over the floor (dB) | 5.4 / 5.3 | 2.5 / 7.4 |
+| second / third harmonic (dBFS) | -77.5 / -77.6 | -80.9 / -76.0 |
+
+The mean gap is 1.11 dB, over the 1 dB that the design allows, and neither harmonic stands 6 dB above the model's. The records' SNDRs have a standard deviation of 1.13 dB, so the mean of four is good to about 0.6 dB. A look outside the make target (the same records, the model over 64 seeds) gave a model mean of 66.57 dB on the f6d0ec8 blocks and 66.62 dB on the blocks of the corrected search at code 32 (model bench run on 1d6f4d2), gaps of 0.91 and 0.96 dB, and 2 and 1 of 16 groups of four model seeds averaged at or below the transistors' 65.66 dB. The gap is therefore about 1.6 standard errors from zero and not proven, but it has a shape. Against the 64-seed model the averaged transistor spectrum carries the same signal power (62.51 dB in both), 0.7 dB more noise in the top third of the band (bins 21 to 32), where the shaped quantization noise dominates, about 2.5 dB more in bins 3 to 16 (flat, bin by bin), where the model's floor is the deck's input noise, a second harmonic 5.5 dB above the model's bin 14, and much more power in bins 0 and 1 (+14 and +8 dB), which the SNDR leaves out, from a drift slower than the record. A flat excess at low frequencies acts like an input-referred white source of about 60 uV in band beside the deck's 70.6 uV. The model has no such source. The transient solver's charge error at reltol 1e-3 would act so (0.07 % of full scale a clock would do), and so would any clock-to-clock error in DAC1's charge; neither was tested, because a run at a tighter tolerance costs several CPU-hours. The gap stays listed (spectrum_gap in `signoff/pending`).
 
 ## Agreement runs
 
