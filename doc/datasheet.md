@@ -77,7 +77,8 @@ starting at a pointer p, and p becomes (p + n) mod 3 for the next window. A stat
 then leaves the band with first-order shaping instead of making a second harmonic. The pointer is
 cleared by RST_N and held at 0 while IRST keeps the windows shut. ROT passes two DCLK flip-flops,
 and with ROT low the pointer stays at 0, so that cell c always takes thermometer line c. DAC2 is not
-rotated. The performance and resolution figures below were taken before rotation was added.
+rotated. The performance and resolution figures below are taken with ROT high; ROT low is
+characterised by DAC1's static mismatch row and by the model.
 
 **Production test.** With TEST high the logic connects the divider taps at +0.4 FS, resets the
 integrators, waits 16 clocks and sums 128 codes. It then does the same at -0.4 FS. Each sum must lie
@@ -147,27 +148,58 @@ The resolution figures are from the error-and-noise model (`gavia/model.py`), wh
 from block simulations at each corner that the model's bench runs through the same header and
 netlist as sign-off (extracted OTA1 and DAC1): the calibrated code, both input resistors and banks,
 each DAC level's charge and pulse centre, each DAC's pulse through the transistor integrators, both
-OTAs' gain and bandwidth, and the input-referred noise, which is an estimate from .noise. DAC1's
-even-order error is taken at the 0.2 % bound of its mismatch row with the sign that costs more, the
-quantizer thresholds at the bounds of their rows plus one comparator offset, the first integrator's
-rejection of supply ripple at the 40 dB of its row, and clock jitter at an assumed 5 ps rms on every
-DAC edge. The figures below are from the model bench in the CI run of 7c29804 (the same as its run
-at b794cde), with a tone near 100 kHz.
+OTAs' gain and bandwidth, and the input-referred noise, which is an estimate from .noise. With ROT
+high, DAC1's three cells are set at the +-0.3 % of a unit that their row allows, in the sign pattern
+that costs most of the eight; the quantizer thresholds sit at the bounds of their rows plus one
+comparator offset, the first integrator's rejection of supply ripple at the 40 dB of its row, and
+clock jitter at an assumed 5 ps rms on every DAC edge. The figures below are from the model bench in
+the CI run of 133bb9c, with a tone near 100 kHz.
 
 | Figure (model) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR at -3 dBFS in 500 kHz (dB), against 64 | 65.55 | 65.54 | 65.34 |
-| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD (dB), against 61 | 64.15 | 64.44 | 64.04 |
-| peak SNDR (dB) | 65.55 | 65.54 | 65.34 |
-| dynamic range (dB) | 67.1 | 67.5 | 67.2 |
-| input-referred noise used (uV rms, .noise estimate) | 65.8 | 66.5 | 70.5 |
+| SNDR at -3 dBFS in 500 kHz, ROT high, cells at +-0.3 % (dB), against 64 | 66.29 | 66.73 | 66.38 |
+| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD (dB), against 61 | 64.89 | 65.12 | 64.85 |
+| SNDR at -3 dBFS, ROT low, DAC1 even-order error at its 0.2 % bound (dB) | 65.69 | 65.79 | 65.47 |
+| dynamic range (dB) | 68.2 | 68.1 | 67.9 |
+| capacitor code of the model's search | 32 | 24 | 35 |
+| input-referred noise used (uV rms, .noise estimate, weighted between and inside W1) | 61.0 | 62.1 | 64.9 |
 
 The SNDR at -3 dBFS is from 2^18 clocks, where six seeds spread over 0.25 dB, and the sweep below from
-2^16 clocks. At 0 dBFS the 2-bit loop overloads and the SNDR falls to about 40 dB. The stretch figure
-of 68 dB is not reached: with ideal blocks the loop gives 69.1 dB at 2^18 clocks, and 67.3 dB with DAC1's
-even-order error at its bound alone.
+2^16 clocks. At 0 dBFS the 2-bit loop overloads and the SNDR falls to 34 to 47 dB. The design aims at
+67 dB (3 dB over the specification) with ROT high and the cells at their bound, and misses that by 0.3
+to 0.7 dB; the stretch figure of 68 dB is not reached either. With ideal blocks the loop gives 69.1 dB
+at 2^18 clocks; the input-referred noise takes most of the difference (`signoff/pending`,
+sndr_margin).
+
+Idle tones with ROT high and the cells at their bound, as the strongest in-band tone over the floor
+per bin around it (dB), from the same runs; a record of white noise of the same length reads 8 to
+11 dB:
+
+| DC input (FS) | 0 | 0.1 | 1/3 | 0.5 |
+|---|---|---|---|---|
+| tt | 8.5 | 7.9 | 12.9 (4.9 kHz) | 9.6 |
+| slow_cold | 8.2 | 9.2 | 14.0 (376 kHz) | 9.5 |
+| fast_hot | 9.5 | 8.9 | 13.9 (362 kHz) | 8.7 |
 
 ![SNDR against input level](sndr_level.png)
+
+The model's output spectrum at -3 dBFS at tt, the corner with the lowest SNDR in these runs, is drawn
+below (`python3 -m gavia.plots model_spectrum`, from the model bench run of 1d6f4d2 at tt, which gave
+the same figures as CI, 2^16 clocks with seed 1). The SNDR sweep above comes from the same three runs.
+
+![model spectrum](model_spectrum.png)
+
+### On transistors
+
+`make spectrum` (outside CI) ran the whole circuit of f6d0ec8 at tt, ROT high, extracted OTA1 and
+DAC1 and the rest schematic, for 2,048 codes after 16 settling clocks with a -3 dBFS tone at 109.4 kHz
+and 70.6 uV of seeded input noise, four times with four noise seeds, and the model under the same
+conditions over 16 seeds. The transistor records gave a mean SNDR of 65.66 dB (64.19 to 66.94), the
+model 66.77 dB (64.52 to 71.17). Neither the second nor the third harmonic stands out of the noise
+(-77.5 and -77.6 dBFS, 5.4 and 5.3 dB over the floor per bin). The gap of 1.1 dB lies in flat noise
+below about 250 kHz, which the model lacks, and is listed (spectrum_gap).
+
+![transistor and model spectra](tone_spectrum.png)
 
 ## Not yet characterised
 

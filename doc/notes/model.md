@@ -168,7 +168,7 @@ One corner took 156 to 162 s of one core (user time of `signoff sim`, two benche
 
 The margin row misses at every corner, by 0.7 to 1.1 dB. At tt the mean of four seeds at 2^18 clocks was 66.3 dB with the bench's parameters, 67.7 dB without input noise, 67.0 dB with the input noise at 45 uV (the stretch noise row) and 66.6 dB at 55 uV. Jitter, the threshold bounds and the cells each moved it by less than the scatter. Without noise, jitter and bounds the transistor blocks give 68.1 dB against 69.1 dB for ideal blocks. The row therefore needs the input noise near 45 uV, or more from the loop itself.
 
-`doc/sndr_level.png` is drawn from these three runs, and `doc/model_spectrum.png` from the fast_hot run (`python3 -m gavia.plots model_spectrum FOLDER SOURCE`, which rebuilds the model from the printed figures and runs 2^16 clocks at -3 dBFS with seed 1, giving 65.6 dB).
+`doc/sndr_level.png` and `doc/model_spectrum.png` were first drawn from these three runs (fast_hot for the spectrum) and are now drawn from the model bench runs of 1d6f4d2 (tt for the spectrum) (`python3 -m gavia.plots model_spectrum FOLDER SOURCE`, which rebuilds the model from the printed figures and runs 2^16 clocks at -3 dBFS with seed 1, giving 65.6 dB).
 
 ### Idle tones
 
