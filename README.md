@@ -27,80 +27,92 @@ so that their mismatch leaves the band with first-order shaping.
 
 ## Results
 
-Every figure below comes from the CI run of revision 7c29804 on a clean clone (`make check`, which
+Every figure below comes from the CI run of revision 133bb9c on a clean clone (`make check`, which
 runs `signoff run` on `signoff/gavia.toml`, `signoff/ota1.toml` and `signoff/dac1.toml`), at the
 three locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff,
-1.32 V, 100 C, fast passives). It ended in SIGNOFF PASS for `gavia.toml` and `ota1.toml` and SIGNOFF
-OPEN for `dac1.toml`, whose one miss is listed in `signoff/pending`. OTA1 and DAC1 are drawn: in
+1.32 V, 100 C, fast passives). It ended in SIGNOFF PASS for `ota1.toml` and SIGNOFF OPEN for
+`gavia.toml` and `dac1.toml`, whose misses are listed in `signoff/pending`: the production test stops
+in the solver at slow_cold, sndr_margin misses 67 dB, and the DAC1 even-order row misses at 3 of 48
+samples. Nothing here is signed off; only SIGNOFF PASS is. OTA1 and DAC1 are drawn: in
 `signoff/gavia.toml` every bench runs their extracted netlists with the fingers merged (marked
 extracted below), and the rest of the circuit is schematic; sign-off's own report calls these figures
 schematic. `signoff/ota1.toml` and `signoff/dac1.toml` judge Magic's own netlists of the two blocks.
 The resolution rows are from the model, with its parameters from block runs at each corner. The
-whole-circuit benches run with CALEN high, so the search and the tracking checks are active in them.
+whole-circuit benches run with CALEN high and ROT high, so the search, the tracking checks and DAC1's
+cell rotation are active in them.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.42 / 0 / 0.42 | 0.42 / 0 / 0.94 | 0.63 / 0 / 0.10 |
-| Largest integrator output in that test (V), extracted core | 0.45 | 0.33 | 0.34 | 0.35 |
-| Model against transistors on the same 128 codes (% FS) | 1.0 | 0 / 0.52 / 0 | 0 / 0 / 0.52 | 0 / 0 / 0 |
-| SNDR at -3 dBFS in 500 kHz (dB), model | 64 (68 stretch) | 65.55 | 65.54 | 65.34 |
-| Same with 20 mVpp ripple at 300 kHz (dB), model | 61 | 64.15 | 64.44 | 64.04 |
-| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 1.49 | 1.30 | 1.35 |
-| Same with CALEN low at code 32 (% of peak) | 3 | 1.48 | | |
-| Calibrated capacitor code | | 32 | 23 | 35 |
+| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.10 / 0 / 0.10 | 0.63 / 0 / 0.63 | 1.46 / 0 / 0.94 |
+| Largest integrator output in that test (V), extracted core | 0.45 | 0.34 | 0.34 | 0.36 |
+| Model against transistors on the same 128 codes (% FS) | 1.0 | 0 / 0 / 0 | 0 / 0 / 0.52 | 0 / 0 / 0 |
+| SNDR at -3 dBFS in 500 kHz (dB), model, ROT high, DAC1 cells at +-0.3 % | 64 (68 stretch) | 66.29 | 66.73 | 66.38 |
+| Same with 20 mVpp ripple at 300 kHz (dB), model | 61 | 64.89 | 65.12 | 64.85 |
+| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 1.63 | 1.09 | 2.97 |
+| Same with CALEN low at code 32 (% of peak) | 3 | 1.59 | | |
 | OTA1 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 67.9 / 102 / 73.3 | 68.3 / 108 / 79.4 | 62.1 / 96.8 / 66.7 |
 | OTA2 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60 | 55 / 80 / 55 | 63.6 / 122 / 72.1 | 61.6 / 122 / 76.8 | 63.8 / 98.9 / 68.6 |
 | OTA1 / OTA2 common-mode loop PM (deg) | 45 | 72.5 / 63.2 | 79.9 / 68.8 | 66.8 / 59.1 |
-| Reference loop PM (deg) | 45 | 62.9 | 62.3 | 65.7 |
+| Reference loop PM (deg), VBP loaded with DAC1's reference copy | 45 | 89.0 | 88.9 | 89.2 |
 | Reference start-up after the supply ramp (us) | 5 | 0 | 0 | 0 |
-| First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB), extracted DAC1 and OTA1 | 40 | 74.4 | 73.0 | 74.2 |
-| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 154 / -154, 1 | 156 / -156, 1 | 156 / -154, 1 |
-| Power (mW), extracted core | 3.2 at tt | 2.84 | | |
+| First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB), extracted DAC1 and OTA1 | 40 | 77.4 | 76.3 | 77.0 |
+| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 154 / -154, 1 | no figure: solver stop at 3.52 us | 158 / -158, 1 |
+| Power (mW), extracted core | 3.2 at tt | 2.86 | | |
 | OTA1 bandwidth lost to extraction (%), stretch | 15 | 1.6 | 1.1 | 2.1 |
 
-The logic's rows, at their own corners: the testbench and the reset test find no failure and no
-unknown output, and the stock OpenROAD flow routes it with no violation, with worst setup and hold
-slack of 0.070 and 0.196 ns at the slow Liberty corner and 0.935 and 0.079 ns at the fast one, each
-with a 5 % derate.
+The whole circuit holds capacitor code 32 at tt and 35 at fast_hot in the production test, and 23 at
+slow_cold in the copies of that deck below. The logic's rows, at their own corners: the testbench and
+the reset test find no failure and no unknown output, and the stock OpenROAD flow routes it with no
+violation, with worst setup and hold slack of 0.086 and 0.267 ns at the slow Liberty corner and 0.940
+and 0.108 ns at the fast one, each with a 5 % derate.
+
+The production test at slow_cold stopped with "Timestep too small" at 3.52 us in both CI runs of this
+revision's circuit (ce8c02a and 133bb9c). Copies of the deck run outside CI, one with a node shunt of
+1 nA/V and one with TMAX 400 ps, each ran through at slow_cold with sums 152 and -152 and PASS; the
+deck does not take either yet (`signoff/pending`, prodtest).
 
 The drawn blocks' own configurations, on Magic's netlists:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | OTA1 gain (dB) / UGB (MHz) / PM (deg), 4.7 pF feedback | 55 / 80 / 55 | 67.9 / 154 / 73.0 | 68.3 / 151 / 79.0 | 62.1 / 147 / 66.2 |
-| DAC1 even-order error, 16 mismatch samples (% of a unit) | +-0.2 | -0.06 to +0.22 | -0.06 to +0.29 | -0.05 to +0.18 |
+| DAC1 even-order error, 16 mismatch samples (% of a unit) | +-0.2 | -0.03 to +0.27 | -0.04 to +0.29 | -0.03 to +0.25 |
+| DAC1 cells 0 / 1 / 2, worst of 16 samples (% of a unit) | +-0.3 | +0.17 / +0.07 / -0.10 | +0.18 / +0.09 / -0.12 | +0.17 / -0.09 / -0.08 |
 
 Both pass the kit's DRC deck and LVS, and the planted fault that wires one DAC1 source unit to the
-wrong cell fails LVS. The DAC1 even-order row misses at 2 of 48 samples and is listed in
-`signoff/pending` with its attempts (`doc/notes/layout.md`); the schematic holds -0.10 to +0.13 %. Its
-figures are from the CI run of 924ed63, where the bench runs at reltol 1e-5: at the former 1e-4 the
-error read 0.05 % of a unit low at slow_cold.
-The model takes that row's bound of 0.2 %, so the SNDR above holds for any sample that meets it, not
-for the three that miss.
+wrong cell fails LVS. DAC1 is 288.9 um by 276.4 um (79,861 um2) with its own 540 um by 18 um copy of
+the reference current, and OTA1 90.6 um by 180.6 um (16,359 um2). The DAC1 even-order row misses at
+one sample at each corner and is listed in `signoff/pending` with its attempts (`doc/notes/layout.md`):
+its mean is +0.09 to +0.13 % and its sigma 0.063 to 0.071 % over the corners. The per-cell rows that
+DAC1's rotation needs hold with the largest error at +0.18 %. The model takes the cell rows' bound of
+0.3 % with ROT high, and the static row's 0.2 % with ROT low.
 
 The project's own rows of `signoff/gavia.toml`, from the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.032 | 0.067 | 0.045 |
-| Input-referred noise, 1 kHz to 500 kHz (uV rms, .noise estimate), extracted DAC1 and OTA1 | 80 (45 stretch) | 65.8 | 66.5 | 70.5 |
+| SNDR with ROT high and the cells at +-0.3 % (dB), model (sndr_margin) | 67 | 66.29 | 66.73 | 66.38 |
+| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.059 | 0.106 | 0.085 |
+| Input-referred noise, 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1), extracted DAC1 and OTA1 | 80 (45 stretch) | 61.0 | 62.1 | 64.9 |
 | Output step, code 32 to 31 and back with 0.3 V held, first / second integrator (%) | 2 | 0.04 / 0.13 | 0.03 / 0.15 | 0.06 / 0.13 |
-| First / second bank against the replica, mean +- 3 sigma of 16 samples (% of ratio) | +-0.78 | -0.11 to +0.08 / -0.13 to +0.11 | -0.09 to +0.09 / -0.28 to -0.04 | -0.23 to -0.05 / -0.23 to 0.00 |
 | Comparator offset, 16 samples (mV) | +-15 | -10.5 to +5.5 | | |
 | Quantizer thresholds, clock running (mV) | +-120 within 12, 0 within 6 | 123.5 / -119.8, 0.2 | 125.9 / -119.8, 0.2 | 120.2 / -119.8, 0.2 |
 | Comparator delay for 1 mV (ns) | 1.5 | 0.78 | 1.21 | 0.63 |
-| DAC1 / DAC2 drain excursion between windows (mV), extracted DAC1 | 50 | 2.7 / 25.7 | 5.2 / 39.8 | 2.1 / 21.7 |
+| DAC1 cell selector delay (ns) | 3.1 | 1.05 | 1.72 | 0.80 |
+| DAC1 / DAC2 drain excursion between windows (mV), extracted DAC1 | 50 | 2.6 / 25.7 | 5.1 / 39.8 | 2.0 / 21.7 |
 | Divider tap error under load (% FS) | +-0.25 | +0.03 | -0.02 | +0.09 |
 | Largest unit's switch, first / second bank (Ohm) | 3000 | 120 / 326 | 154 / 882 | 131 / 237 |
 
-The logic testbench's tracking case keeps the code within one step of the ideal code while a replica's
-time constant drifts from 1.34 to 0.75 of nominal and back (`logic_tracking`). The power is 1.85 mW of
-analog supply from the transient at 0 FS plus 0.99 mW of logic from OpenSTA on the synthesised netlist
-(typical library, ideal clocks) with the activity of a gate-level run of 256 conversion clocks. The
-three planted faults of `signoff/gavia.toml` are caught: OTA1's Miller capacitors halved in schematic
-and layout (phase margin), a window decoded one count late (logic bench), and DAC2's mirror ratio
-doubled (the model's SNDR falls to 52.6 to 53.0 dB). The stretch rows of noise (45 uV) and SNDR (68 dB)
-are not met.
+The bank-against-replica rows hold within their +-0.78 % (mean +- 3 sigma of 16 samples). The logic
+testbench's tracking case keeps the code within one step of the ideal code while a replica's time
+constant drifts from 1.34 to 0.75 of nominal and back (`logic_tracking`), and its rotation checks
+compare DAC1's pointer with a reference model over a long code stream. The power is the analog supply
+from the transient at 0 FS plus the logic from OpenSTA on the synthesised netlist (typical library,
+ideal clocks) with the activity of a gate-level run of 256 conversion clocks. The four planted faults
+of `signoff/gavia.toml` are caught: OTA1's Miller capacitors halved in schematic and layout (phase
+margin), a window decoded one count late (logic bench), DAC2's mirror ratio doubled (the model's SNDR)
+and DAC1's pointer advanced one cell too far (logic bench). The stretch rows of noise (45 uV) and SNDR
+(68 dB) are not met, and sndr_margin misses 67 dB by 0.3 to 0.7 dB.
 
 ### Tracking and crossed corners
 
@@ -141,37 +153,28 @@ slow passives. That look was not repeated on f6d0ec8.
 ### Run times
 
 CI must fit a machine of two cores within its 120-minute cut, so its CPU time, summed over all runs,
-has a budget of 200 minutes. Two runs of `.ci/run` on clean clones of 7c29804 with an empty HOME
-measured it (user and system time of `time bash .ci/run`):
+has a budget of 200 minutes. Runs of `.ci/run` on clean clones with an empty HOME measured it (user and
+system time of `time bash .ci/run`):
 
-| Run | Wall | CPU |
-|---|---|---|
-| on two cores (`taskset -c 6,7`, so sign-off ran two jobs at a time) | 106 min | 181 min |
-| on eight cores, while the two-core run and one other job shared the machine | 46.7 min | 198 min |
+| Revision | Run | Wall | CPU |
+|---|---|---|---|
+| 7c29804, before DAC1 rotation | two cores (`taskset -c 6,7`, so sign-off ran two jobs at a time) | 106 min | 181 min |
+| 7c29804 | eight cores, while the two-core run and one other job shared the machine | 46.7 min | 198 min |
+| ce8c02a | four cores (`taskset -c 4-7`), four one-core jobs beside it for its first 15 minutes | 60.4 min | 214.4 min |
+| 133bb9c | six cores (`taskset -c 2-7`), two one-core jobs beside it for its first 30 minutes | 51.3 min | 229.7 min |
 
-The same work costs more CPU time on a loaded machine: a whole-circuit clock takes about 3.2 s of one
-core alone and 4.7 s with eight jobs running. The previous revision took 233 and 214 CPU-minutes in
-two eight-core runs. The two-core run split as follows, in minutes of wall time summed over each
-bench's runs (each run is one ngspice process, except the flow, which runs two):
+Neither run of this revision's circuit was on an otherwise idle machine, and both are over the budget,
+which `signoff/pending` keeps open (ci_cpu_budget). A conversion of 164 clocks now takes about 12.3
+minutes of one core with six jobs running, 4.5 s a whole-circuit clock, against 3.1 s in the two-core
+run of 7c29804; the DAC1 cell selector, the larger extracted DAC1 and the machine's load all add to it.
+The integration notes keep a ledger of each bench's time before and after (CPU ledger with DAC1
+rotation). The largest shares in the run of 133bb9c, in minutes of wall time summed over each bench's
+runs: convert 110.7 (9 runs), prodtest 57.1 (3 runs, one stopped at 3.52 us), `signoff/dac1.toml`
+15.3 (48 runs), impulse 7.9, flow 6.3, model 5.7, power 5.2, planted faults about 6, the rest about 15.
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| convert (whole circuit, then the model's block runs) | 9 | 79.4 |
-| prodtest | 3 | 65.6 |
-| `signoff/dac1.toml` (Magic's DAC1 netlist, 16 samples at three corners) | 48 | 10.4 |
-| impulse | 4 | 9.0 |
-| flow (stock OpenROAD flow, two cores) | 1 | 7.7 |
-| power | 1 | 7.6 |
-| psrr | 48 | 3.4 |
-| model | 3 | 3.0 |
-| all other benches | | about 17 |
-| planted faults of `signoff/gavia.toml` | 3 | 3.9 |
-
-A production test runs 323 clocks at about 4.1 s of one core each, a conversion 164 clocks at about
-3.1 s (both from the two-core run). A CI run of 924ed63, made while a second CI run shared the
-machine, stopped 8 of the 9 conversions at a 20-minute limit of the model's bench's own; that limit is
-gone since 387e6c9, so sign-off's 60 minutes for the bench govern. `signoff/pending` keeps ci_cpu_budget open: the eight-core figure sits at the budget, and the
-two-core run leaves 14 minutes of the 120-minute cut.
+Outside CI, on f6d0ec8 with eight jobs on the machine for part of the time: `make cross` about 60
+minutes of run time summed over its 105 runs, `make track` two runs of about 21 minutes, and `make
+spectrum` four runs of about 2 h 40 min of one core each plus one model bench run.
 
 ## Use
 
