@@ -109,24 +109,26 @@ OTA1 and DAC1 are drawn (`layout/core.py`) from the kit's PCells, with OTA1's in
 
 ## Performance
 
-Every figure is from the CI run of revision 7c29804 (`signoff run signoff/gavia.toml`) at tt (1.2 V,
+Every figure is from the CI run of revision 133bb9c (`signoff run signoff/gavia.toml`) at tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff, 1.32 V, 100 C, fast passives),
-with OTA1 and DAC1 as extracted from their layout (fingers merged) and the rest of the circuit as
-schematic. The README's results table gives each row with its limit.
+with ROT and CALEN high, OTA1 and DAC1 as extracted from their layout (fingers merged) and the rest of
+the circuit as schematic. The README's results table gives each row with its limit.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.42 / 0 / 0.42 | 0.42 / 0 / 0.94 | 0.63 / 0 / 0.10 |
-| largest integrator output in that test (V differential) | 0.33 | 0.34 | 0.35 |
-| loop-filter samples against 2, 3, 4 (% of peak) | 1.49 | 1.30 | 1.35 |
-| calibrated capacitor code | 32 | 23 | 35 |
-| input-referred noise in 1 kHz to 500 kHz (uV rms, .noise estimate) | 65.8 | 66.5 | 70.5 |
-| DAC1 even-order error over 16 samples, Magic's netlist, CI run of 924ed63 (% of a unit) | -0.06 to +0.22 | -0.06 to +0.29 | -0.05 to +0.18 |
-| first-integrator PSRR at 300 kHz, worst of 16 samples (dB) | 74.4 | 73.0 | 74.2 |
-| production test sums at +0.4 / -0.4 FS, PASS | 154 / -154, 1 | 156 / -156, 1 | 156 / -154, 1 |
+| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.10 / 0 / 0.10 | 0.63 / 0 / 0.63 | 1.46 / 0 / 0.94 |
+| largest integrator output in that test (V differential) | 0.34 | 0.34 | 0.36 |
+| loop-filter samples against 2, 3, 4 (% of peak) | 1.63 | 1.09 | 2.97 |
+| calibrated capacitor code (whole circuit) | 32 | 23 | 35 |
+| input-referred noise in 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1) | 61.0 | 62.1 | 64.9 |
+| DAC1 even-order error over 16 samples, Magic's netlist (% of a unit) | -0.03 to +0.27 | -0.04 to +0.29 | -0.03 to +0.25 |
+| DAC1 cell errors over 16 samples, worst (% of a unit) | +0.17 | +0.18 | +0.17 |
+| DAC1 gain error, nominal (%, Magic's netlist, DAC notes) | -0.88 | +0.51 | -2.79 |
+| first-integrator PSRR at 300 kHz, worst of 16 samples (dB) | 77.4 | 76.3 | 77.0 |
+| production test sums at +0.4 / -0.4 FS, PASS | 154 / -154, 1 | no figure (solver stop) | 158 / -158, 1 |
 
-Power at 1.2 V and 27 C is 2.84 mW: 1.85 mW of analog supply from the transient at 0 FS and 0.99 mW
-of logic from OpenSTA on the synthesised netlist with gate-level activity.
+Power at 1.2 V and 27 C is 2.86 mW (CI run of 133bb9c): the analog supply from the transient at 0 FS
+plus the logic from OpenSTA on the synthesised netlist with gate-level activity.
 
 | Block | Supply current at tt |
 |---|---|
@@ -139,8 +141,8 @@ The block currents come from the block benches at tt, simulated on the schematic
 revision's CI run. They are not a breakdown of the whole-chip power run.
 
 The logic goes through the stock OpenROAD flow for the kit at 640 MHz with no routing, DRC or antenna
-violation. With a 5 % derate its worst setup and hold slack are 0.070 and 0.196 ns at the slow Liberty
-corner and 0.935 and 0.079 ns at the fast one.
+violation. With a 5 % derate its worst setup and hold slack are 0.086 and 0.267 ns at the slow Liberty
+corner and 0.940 and 0.108 ns at the fast one.
 
 ## Resolution
 
@@ -203,8 +205,11 @@ below about 250 kHz, which the model lacks, and is listed (spectrum_gap).
 
 ## Not yet characterised
 
-See `signoff/pending` for every figure that is not met. The DAC1 even-order row misses at 2 of 48
-samples on the drawn block, the CI run is over its CPU budget, and at crossings of the specification's
-ranges outside the locked corners the noise, DAC2's drain excursion, the loop-filter samples and OTA2's
-unity-gain frequency miss their rows (README, crossed corners). The rest of the circuit beyond OTA1 and
-DAC1 is not drawn.
+See `signoff/pending` for every figure that is not met. The production test stops in the solver at
+slow_cold, so it has no figure there; the SNDR with ROT high and the cells at their bound misses the
+design's own 67 dB by 0.3 to 0.7 dB; the DAC1 even-order row misses at 3 of 48 samples on the drawn
+block; the whole-circuit spectrum on transistors sits 1.1 dB under the model's; the CI run is over its
+CPU budget; and at crossings of the specification's ranges outside the locked corners DAC2's drain
+excursion, the loop-filter samples and OTA2's unity-gain frequency miss their rows, while the noise
+holds without the 10 uV of spare that the design aims at (README, crossed corners). The overload flag
+(OVL) is not built, and the rest of the circuit beyond OTA1 and DAC1 is not drawn.
