@@ -186,3 +186,6 @@ Each deck's time, before and after the DAC1 cell selector (24 MOS in every whole
 | planted faults of `signoff/gavia.toml` | 3 / 4 | 3.9 | about 6 |
 
 A conversion now takes about 12.3 minutes of one core for its 164 clocks with six jobs on the machine, 4.5 s a clock, against 3.1 s a clock in the two-core run of 7c29804 and 5.0 s in the single conversion measured after the selector went in (see "Whole circuit with DAC1 cell rotation" above). Part of the rise is the machine's load (a whole-circuit clock took 3.2 s of one core alone and 4.7 s with eight jobs before), and part is the circuit: the selector's 24 MOS, the larger extracted DAC1 (320 MOS merged into 68, with the longer source-node wire) and its reference copy. The production test's whole-circuit runs at tt and fast_hot took about 25 minutes each. The model bench's rotation runs (eight sign patterns, idle tones) add about 35 s of one core a corner.
+
+## Production test stopped by the solver at slow_cold
+In both CI runs of the circuit with DAC1's long reference copy and cell rotation (ce8c02a and 133bb9c), the production-test deck at slow_cold stopped with "Timestep too small" at 3.52 us, inside the first sum, and ngspice named no node; tt and fast_hot ran through. The deck and its inputs are fixed, so the stop repeats. Copies of the deck run one core each, one with `.option rshunt=1e9` (1 nA/V, the whole-circuit decks' former node shunt) and one with TMAX 400 ps in place of 500 ps, both ran through at slow_cold with sums 152 and -152 and PASS, so the stop is a numerical accident of the time grid and not the circuit's. The cause inside the solver was not traced, and neither setting is in the deck yet (`signoff/pending`, prodtest).
