@@ -20,7 +20,10 @@ csclk sclk_a 0 100f
 vshift shift 0 {sclk_start}
 rshift shift 0 1meg
 
-.tran 50p {sclk_start + 280n} 0 500p
+* TMAX 400 ps, not the 500 ps of the other whole-circuit decks: at slow_cold the 500 ps
+* grid stopped the solver ("Timestep too small" at 3.52 us, inside the first sum), an
+* accident of the time grid that the finer step does not meet (integration notes)
+.tran 50p {sclk_start + 280n} 0 400p
 .control
 set num_threads=1
 save v(shift) v(tdone) v(sdo) v(irst) v(sclk_a)

@@ -9,14 +9,17 @@ xpb2 nsc VBP AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
 xrsc nsc ns AVSS rsil w=1u l=1430u b=0
 xns ns ns AVSS AVSS sg13_lv_nmos w=8u l=2u ng=2
 
-* input pair and its 130 uA tail, 3 um long for first-stage gain at slow_cold
-xnt tail nb AVSS AVSS sg13_lv_nmos w=104u l=1u ng=26
+* input pair and its 170 uA tail, 3 um long for first-stage gain at slow_cold; the tail
+* was 130 uA, which left the unity gain at 74 MHz, under its 80, at ss, 1.08 V, 100 C
+* with slow passives
+xnt tail nb AVSS AVSS sg13_lv_nmos w=136u l=1u ng=34
 xn1 n1p INP tail AVSS sg13_lv_nmos w=36u l=3u ng=6
 xn2 n1n INN tail AVSS sg13_lv_nmos w=36u l=3u ng=6
 
-* first-stage loads, 5 uA fixed for start-up and 60 uA from the common-mode loop;
+* first-stage loads, 5 uA fixed for start-up and 80 uA from the common-mode loop;
 * with most of the load under the loop, its gain holds the output common mode
-* within a mV of VCM at every corner (a 45 uA fixed share left it 45 mV low)
+* within a mV of VCM at every corner (a 45 uA fixed share left it 45 mV low, and the
+* 170 uA tail with the loop's former 60 uA left it 62 mV high)
 xp3 n1p VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
 xp4 n1n VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
 xp3c n1p cmc AVDD AVDD sg13_lv_pmos w=32u l=1u ng=8
@@ -48,12 +51,12 @@ xrsn OUTN cms AVSS rppd w=0.5u l=290u b=0
 xcsp OUTP cms cap_cmim w=8u l=8u
 xcsn OUTN cms cap_cmim w=8u l=8u
 
-* common-mode amplifier, 60 uA, steering the load share above at twice its own
+* common-mode amplifier, 80 uA, steering the load share above at twice its own
 * current; the diodes carry enough current to keep the pole at cmc well above the
 * loop's crossing
 xnc1 cmc cms cmt AVSS sg13_lv_nmos w=8u l=1u ng=2
 xnc2 cmo VCM cmt AVSS sg13_lv_nmos w=8u l=1u ng=2
-xnct cmt nb AVSS AVSS sg13_lv_nmos w=48u l=1u ng=12
+xnct cmt nb AVSS AVSS sg13_lv_nmos w=64u l=1u ng=16
 xpc1 cmc cmc AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
 xpc2 cmo cmo AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
 .ends
