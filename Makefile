@@ -6,7 +6,7 @@ LOGIC = logic/gavia_phases.sv logic/gavia_control.sv logic/gavia_logic.sv
 COSIM = build/logic/gavia_cosim
 export STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all python logic logic-bench logic-power flow layout extracted layout-pictures test check signoff convert noise coefficients plots track cross spectrum clean
+.PHONY: all python logic logic-bench logic-power flow layout extracted layout-pictures test check signoff convert noise coefficients plots track overload cross spectrum clean
 
 DRAWN = ota1 dac1
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -96,6 +96,10 @@ CROSS_BENCHES = ota1 ota2 refcell startup capbank carry comparator rotator quant
 
 track: all
 	signoff sim bench/outside_ci.toml track --corner slow_cold,fast_hot -j 2 --out build/signoff/track
+
+# the whole circuit at tt through 64 clocks at 1.2 FS and back to 0.6 FS, about 20 minutes of one core
+overload: all
+	signoff sim bench/outside_ci.toml overload --corner tt --out build/signoff/overload
 
 cross: all
 	signoff sim bench/outside_ci.toml $(CROSS_BENCHES) --corner $(CROSSED) --samples 0 -j 2 --out build/signoff/cross

@@ -21,7 +21,7 @@ asclk [sclk_a] [sclk] bridge_clock
 * icarus shim takes at most 32 bits a port
 acosim [rot cal_d t2_d t1_d t0_d sclk test rctrim5 rctrim4 rctrim3 rctrim2 rctrim1 rctrim0 calen rst_n clk20]
 + [rot2_d rot1_d rot0_d tdone_d pass_d sdo_d dclk_d dout1_d dout0_d tapsel_d ten_d r5_d r4_d r3_d r2_d r1_d r0_d irst_d crst_d chg_d w2_d w1_d ckq_d
-+ p5_d p4_d p3_d p2_d p1_d p0_d c5_d c4_d c3_d c2_d c1_d c0_d ckc_d] logic
++ ovl_d p5_d p4_d p3_d p2_d p1_d p0_d c5_d c4_d c3_d c2_d c1_d c0_d ckc_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/gavia_cosim"]
 
 * phases and controls with 100 ps edges and 1 kOhm of drive
@@ -62,10 +62,11 @@ rrot1 rot1_b rot1 1k
 rrot2 rot2_b rot2 1k
 
 * digital outputs, each into a 100 fF pin load
-aport [dout1_d dout0_d dclk_d sdo_d pass_d tdone_d] [dout1 dout0 dclk sdo pass tdone] bridge_out
+aport [dout1_d dout0_d dclk_d sdo_d pass_d tdone_d ovl_d] [dout1 dout0 dclk sdo pass tdone ovl] bridge_out
 cdout1 dout1 0 100f
 cdout0 dout0 0 100f
 cdclk dclk 0 100f
 csdo sdo 0 100f
 cpass pass 0 100f
 ctdone tdone 0 100f
+covl ovl 0 100f

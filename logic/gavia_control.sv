@@ -23,7 +23,8 @@ module gavia_control #(
     output logic [9:0] sum_positive,
     output logic [9:0] sum_negative,
     output logic       pass,
-    output logic       tdone
+    output logic       tdone,
+    output logic       ovl
 );
 
     typedef enum logic [2:0] {
@@ -49,6 +50,8 @@ module gavia_control #(
     localparam int SETTLE_CLOCKS = 16;
     localparam int SUM_CLOCKS    = 128;
     localparam int CHECK_CLOCKS  = 64;
+    localparam int RUN_CLOCKS    = 32;
+    localparam int QUIET_CLOCKS  = 128;
 
     state_t      state;
     replica_t    replica;
@@ -79,6 +82,10 @@ module gavia_control #(
     logic [5:0]  search_code;
     logic [5:0]  code_after;
     logic        acquiring_after;
+    logic        full_scale;
+    logic [5:0]  run_length;
+    logic        run_reached;
+    logic [6:0]  quiet;
 
     always_ff @(posedge dclk or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
@@ -107,6 +114,31 @@ module gavia_control #(
     always_ff @(posedge dclk or negedge local_rst_n)
         if (!local_rst_n) dout <= 2'b00;
         else              dout <= ones;
+
+    // overload flag: high from a run of 32 equal full-scale codes until 128 clocks pass
+    // without such a run. It resets nothing, and codes count only while the integrators
+    // run. run_length is the length of the run that ends at dout.
+    assign full_scale  = (ones == 2'd3) || (ones == 2'd0);
+    assign run_reached = !irst && full_scale && (run_length != 6'd0) && (ones == dout)
+                         && (run_length >= 6'(RUN_CLOCKS - 1));
+
+    always_ff @(posedge dclk or negedge local_rst_n)
+        if (!local_rst_n)                          run_length <= 6'd0;
+        else if (irst || !full_scale)              run_length <= 6'd0;
+        else if (run_length == 6'd0 || ones != dout) run_length <= 6'd1;
+        else if (run_length != 6'(RUN_CLOCKS))     run_length <= run_length + 6'd1;
+
+    always_ff @(posedge dclk or negedge local_rst_n)
+        if (!local_rst_n) begin
+            ovl   <= 1'b0;
+            quiet <= 7'd0;
+        end else if (run_reached) begin
+            ovl   <= 1'b1;
+            quiet <= 7'd0;
+        end else if (ovl) begin
+            if (quiet == 7'(QUIET_CLOCKS - 1)) ovl <= 1'b0;
+            quiet <= quiet + 7'd1;
+        end
 
     // replica requests, taken by the phase logic at the next period start
     assign charge_request        = (replica == REPLICA_CHARGE);

@@ -5,7 +5,7 @@
 module gavia_cosim (
     input  logic [15:0] stimulus,
     output logic [22:0] response,
-    output logic [12:0] tracking
+    output logic [13:0] tracking
 );
 
     gavia_logic logic_core (
@@ -35,7 +35,8 @@ module gavia_cosim (
         .rotation     (response[22:20]),
         .ckc          (tracking[0]),
         .trim_connect (tracking[6:1]),
-        .trim_park    (tracking[12:7])
+        .trim_park    (tracking[12:7]),
+        .ovl          (tracking[13])
     );
 
 endmodule

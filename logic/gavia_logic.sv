@@ -27,6 +27,7 @@ module gavia_logic (
     output logic       sdo,
     output logic       pass,
     output logic       tdone,
+    output logic       ovl,
     output logic [2:0] rotation
 );
 
@@ -81,7 +82,8 @@ module gavia_logic (
         .sum_positive          (sum_positive),
         .sum_negative          (sum_negative),
         .pass                  (pass),
-        .tdone                 (tdone)
+        .tdone                 (tdone),
+        .ovl                   (ovl)
     );
 
     // test result, MSB first on sclk once tdone is high

@@ -9,7 +9,7 @@
     logic [2:0] thermometer = 3'b011;
     logic       cal = 1'b0;
     logic       rot = 1'b1;
-    logic       ckq, ckc, w1, w2, chg, crst, irst, ten, tapsel, dclk, sdo, pass, tdone;
+    logic       ckq, ckc, w1, w2, chg, crst, irst, ten, tapsel, dclk, sdo, pass, tdone, ovl;
     logic [5:0] trim_connect, trim_park, replica_trim;
     logic [1:0] dout;
     logic [2:0] rotation;

@@ -363,6 +363,7 @@ module gavia_logic_bench;
         end
         check(total >= 384.0 * level - 4 && total <= 384.0 * level + 4,
               $sformatf("input %.2f FS: sum of 128 codes %0d, expected %.0f", level, total, 384.0 * level));
+        check(!ovl, $sformatf("input %.2f FS: ovl high", level));
     endtask
 
     task automatic production_case(input real taps, input bit should_pass);
@@ -380,6 +381,7 @@ module gavia_logic_bench;
             word[bit_index] = sdo;
         end
         check(pass == should_pass, $sformatf("taps %.3f: pass %0b, expected %0b", taps, pass, should_pass));
+        check(!ovl, $sformatf("taps %.3f: ovl high", taps));
         check(word[6] == pass, "pass shifted out differs from the pin");
         check(word[5:0] == trim_connect, "code shifted out differs from the integrators' code");
         check(word[26:17] == dut.sum_positive && word[16:7] == dut.sum_negative, "sums shifted out differ from the registers");
@@ -415,6 +417,84 @@ module gavia_logic_bench;
         rot = 1'b1;
     endtask
 
+    // overload flag: the longest run of equal full-scale codes that the logic has counted
+    int longest_run = 0;
+    always @(posedge dclk) if (dut.control.run_length > longest_run) longest_run = dut.control.run_length;
+
+    // inputs within full scale give no run of 32 once the loop has settled, stay inside
+    // the states' swing and leave OVL low; 64 clocks at 1.2 FS raise it, and after a step
+    // back to 0.6 FS it falls 128 clocks after the last run while the codes read 0.6 FS
+    task automatic overload_case();
+        real levels[2] = '{0.95, -0.95};
+        int clocks_to_fall;
+        int total;
+        foreach (levels[index]) begin
+            restart(1'b1, 1.0);
+            longest_run = 0;
+            input_units = 3.0 * levels[index];
+            // the start from reset is a step of the full input into empty integrators,
+            // whose run is reported but not judged
+            repeat (64) @(posedge dclk);
+            $display("overload_dc_%0d_start_run = %0d", index, longest_run);
+            longest_run = 0;
+            first_peak = 0.0;
+            second_peak = 0.0;
+            repeat (2048) @(posedge dclk);
+            check(longest_run < 32 && !ovl, $sformatf("input %.2f FS: run of %0d, ovl %0b", levels[index], longest_run, ovl));
+            check(first_peak < SWING && second_peak < SWING,
+                  $sformatf("input %.2f FS: states reach %.2f and %.2f units", levels[index], first_peak, second_peak));
+            $display("overload_dc_%0d_longest_run = %0d", index, longest_run);
+        end
+        // a -1 dBFS tone at 250 kHz, judged after its first period
+        restart(1'b1, 1.0);
+        for (int clock = 0; clock < 4096 + 128; clock++) begin
+            @(posedge dclk);
+            input_units = 3.0 * 0.8913 * $sin(6.2832 * clock / 128.0);
+            if (clock == 127) begin
+                longest_run = 0;
+                first_peak = 0.0;
+                second_peak = 0.0;
+            end
+        end
+        check(longest_run < 32 && !ovl, $sformatf("-1 dBFS tone: run of %0d, ovl %0b", longest_run, ovl));
+        check(first_peak < SWING && second_peak < SWING,
+              $sformatf("-1 dBFS tone: states reach %.2f and %.2f units", first_peak, second_peak));
+        $display("overload_tone_longest_run = %0d", longest_run);
+        $display("overload_tone_peaks = %.2f %.2f", first_peak, second_peak);
+
+        input_units = 3.0 * 1.2;
+        repeat (64) @(posedge dclk);
+        #100;
+        check(ovl, "ovl did not rise after 64 clocks at 1.2 FS");
+        input_units = 3.0 * 0.6;
+        clocks_to_fall = 0;
+        total = 0;
+        for (int clock = 0; clock < 400 && ovl; clock++) begin
+            @(posedge dclk);
+            #100;
+            clocks_to_fall++;
+        end
+        check(!ovl, "ovl did not fall within 400 clocks of the step back to 0.6 FS");
+        check(clocks_to_fall >= 128 && clocks_to_fall <= 160,
+              $sformatf("ovl fell %0d clocks after the step back", clocks_to_fall));
+        $display("overload_fall_clocks = %0d", clocks_to_fall);
+        restart(1'b1, 1.0);
+        input_units = 3.0 * 1.2;
+        repeat (64) @(posedge dclk);
+        input_units = 3.0 * 0.6;
+        repeat (16) @(posedge dclk);
+        repeat (128) begin
+            @(posedge dclk);
+            #100;
+            total += 2 * dout - 3;
+        end
+        check(total >= 384.0 * 0.6 - 4 && total <= 384.0 * 0.6 + 4,
+              $sformatf("after 1.2 FS: sum of 128 codes %0d, expected %.0f", total, 384.0 * 0.6));
+        input_units = 0.0;
+        repeat (160) @(posedge dclk);
+        check(!ovl, "ovl high at 0 FS");
+    endtask
+
     // reset from unknown, so every asynchronous reset sees its edge
     initial begin
         #10 rst_n = 1'b0;
@@ -446,6 +526,8 @@ module gavia_logic_bench;
 
         rotation_case();
 
+        overload_case();
+
         $display("tracking_error_steps = %0d", worst_error);
         $display("tracking_offset_steps = %0.2f", worst_offset);
         $display("rotation_windows = %0d", rotation_windows);
@@ -456,7 +538,7 @@ module gavia_logic_bench;
     end
 
     initial begin
-        #(1_000_000_000);
+        #(2_000_000_000);
         $display("FAIL: the bench ran out of time");
         $display("failures = %0d", failures + 1);
         $finish;

@@ -15,6 +15,16 @@
         return {level >= 2.0, level >= 0.0, level >= -2.0};
     endfunction
 
+    // both states stop at the OTAs' swing, 12 units (about 0.7 V differential at the
+    // second integrator's 60 mV a unit), above every peak of an input within full scale
+    localparam real SWING = 12.0;
+    real first_peak = 0.0;
+    real second_peak = 0.0;
+
+    function automatic real clip(input real level);
+        return level > SWING ? SWING : (level < -SWING ? -SWING : level);
+    endfunction
+
     function automatic real time_constant(input logic [5:0] code);
         return rho * (0.5 + code / 64.0);
     endfunction
@@ -34,8 +44,12 @@
             decision = quantize(second);
             thermometer <= #1000 decision;
             feedback = 2 * (decision[2] + decision[1] + decision[0]) - 3;
-            first = first + gain * (drive - feedback);
-            second = second + gain * (first + drive - feedback);
+            first = clip(first + gain * (drive - feedback));
+            second = clip(second + gain * (first + drive - feedback));
+            if (first > first_peak) first_peak = first;
+            if (-first > first_peak) first_peak = -first;
+            if (second > second_peak) second_peak = second;
+            if (-second > second_peak) second_peak = -second;
         end
     end
 

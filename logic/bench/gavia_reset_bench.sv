@@ -9,8 +9,8 @@ module gavia_reset_bench;
     int unknowns = 0;
 
     task automatic look(input string when_seen);
-        logic [35:0] outputs;
-        outputs = {ckq, ckc, w1, w2, chg, crst, irst, trim_connect, trim_park, replica_trim, ten, tapsel, dout, dclk, sdo, pass, tdone, rotation};
+        logic [36:0] outputs;
+        outputs = {ckq, ckc, w1, w2, chg, crst, irst, trim_connect, trim_park, replica_trim, ten, tapsel, dout, dclk, sdo, pass, tdone, ovl, rotation};
         foreach (outputs[index])
             if (outputs[index] === 1'bx || outputs[index] === 1'bz) begin
                 unknowns++;

@@ -41,7 +41,7 @@ set_output_delay -clock sclk -min 0 [get_ports sdo]
 set_false_path -from [get_ports rst_n]
 
 if {$roots_placed} {
-    set conversion_outputs [get_ports {irst replica_trim* ten tapsel dout* pass tdone}]
+    set conversion_outputs [get_ports {irst replica_trim* ten tapsel dout* pass tdone ovl}]
     set_output_delay -clock dclk -max 0 $conversion_outputs
     set_output_delay -clock dclk -min 0 $conversion_outputs
 

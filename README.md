@@ -21,8 +21,8 @@ so that their mismatch leaves the band with first-order shaping.
         +-->[refcell]--> VBP   |   [bankdrive: park levels, complements] <- connect, park lines
         |                      +---- DAC1 via [rotator] (W1), DAC2 (W2) <-------+--------+
         +-->[rccal: replica bank on its own code, comparator on filtered VREF] --> CAL --> logic
- CLK20, ROT --> [logic: Johnson divider, search and tracking, DAC1 cell pointer, production test]
-              --> CKQ, CKC, W1, W2, CHG, CRST, IRST, connect[5:0], park[5:0], replica[5:0], ROT2..ROT0, DCLK, SDO
+ CLK20, ROT --> [logic: Johnson divider, search and tracking, DAC1 cell pointer, production test, overload flag]
+              --> CKQ, CKC, W1, W2, CHG, CRST, IRST, connect[5:0], park[5:0], replica[5:0], ROT2..ROT0, DCLK, SDO, OVL
 ```
 
 ## Results
@@ -202,10 +202,12 @@ draws OTA1 and DAC1 with `layout/core.py`, `make extracted` extracts both and me
 (`gavia/fingers.py`), and `make layout-pictures` redraws `doc/ota1_layout.png` and
 `doc/dac1_layout.png` (generated files). `make flow` takes the logic through the stock OpenROAD flow
 and prints its violations and slack. `python3 -m gavia.plots sndr RUNS TITLE` redraws
-`doc/sndr_level.png` (generated) from the run folders of the model bench. Two targets run
+`doc/sndr_level.png` (generated) from the run folders of the model bench. Three targets run
 outside CI from `bench/outside_ci.toml`: `make track` starts the whole circuit at code 32 with CALEN
-low, raises CALEN after reset and converts +0.6 FS at slow_cold and fast_hot, and `make cross` runs the
-block benches at the crossed corners of the specification's ranges. `make spectrum`, also outside CI,
+low, raises CALEN after reset and converts +0.6 FS at slow_cold and fast_hot, `make overload` takes the
+whole circuit at tt through 64 clocks at 1.2 FS and a step back to 0.6 FS and reads OVL and the 128
+codes after 16 clocks (about 20 minutes of one core), and `make cross` runs the block benches at the
+crossed corners of the specification's ranges. `make spectrum`, also outside CI,
 runs the whole circuit at tt for 2,048 codes with a -3 dBFS tone four times with four noise seeds (four
 ngspice runs in parallel, about two to three hours of one core each), runs the model bench at tt
 beside them, prints both spectra's figures (`gavia/spectrum.py`) into `build/spectrum/figures.txt` and

@@ -28,6 +28,7 @@ modulator converts.
 | SCLK | in | shift clock of the test result |
 | DOUT[1:0], DCLK | out | code in offset binary (00, 01, 10, 11 for -3, -1, +1, +3), valid at the rising edge of DCLK |
 | SDO, PASS, TDONE | out | test sums, verdict and the integrators' code |
+| OVL | out | overload flag: high from a run of 32 equal full-scale codes until 128 clocks pass without one |
 
 The code is the count of thermometer ones from three comparators with thresholds at -120, 0 and
 +120 mV at the second integrator output. A mean code of +3 is +1 FS, so the mean code is
@@ -79,6 +80,14 @@ cleared by RST_N and held at 0 while IRST keeps the windows shut. ROT passes two
 and with ROT low the pointer stays at 0, so that cell c always takes thermometer line c. DAC2 is not
 rotated. The performance and resolution figures below are taken with ROT high; ROT low is
 characterised by DAC1's static mismatch row and by the model.
+
+**Overload flag.** OVL rises, at a DCLK edge, when the integrators have run for 32 clocks in a row
+with the same full-scale code (+3 or -3), and falls when 128 clocks have passed without such a run.
+It resets nothing: an input at full scale gives an endless run of +3, which is the right reading, so
+OVL only tells that the readings sat at the rail. Codes count only while IRST is low. A start from
+reset with a DC input near full scale can raise it once: in the logic testbench's prototype loop,
+-0.95 FS from empty integrators gives a first run of 32 codes, while no run reaches 32 once the loop
+has settled at +-0.95 FS or with a -1 dBFS tone.
 
 **Production test.** With TEST high the logic connects the divider taps at +0.4 FS, resets the
 integrators, waits 16 clocks and sums 128 codes. It then does the same at -0.4 FS. Each sum must lie

@@ -188,4 +188,19 @@ Each deck's time, before and after the DAC1 cell selector (24 MOS in every whole
 A conversion now takes about 12.3 minutes of one core for its 164 clocks with six jobs on the machine, 4.5 s a clock, against 3.1 s a clock in the two-core run of 7c29804 and 5.0 s in the single conversion measured after the selector went in (see "Whole circuit with DAC1 cell rotation" above). Part of the rise is the machine's load (a whole-circuit clock took 3.2 s of one core alone and 4.7 s with eight jobs before), and part is the circuit: the selector's 24 MOS, the larger extracted DAC1 (320 MOS merged into 68, with the longer source-node wire) and its reference copy. The production test's whole-circuit runs at tt and fast_hot took about 25 minutes each. The model bench's rotation runs (eight sign patterns, idle tones) add about 35 s of one core a corner.
 
 ## Production test stopped by the solver at slow_cold
-In both CI runs of the circuit with DAC1's long reference copy and cell rotation (ce8c02a and 133bb9c), the production-test deck at slow_cold stopped with "Timestep too small" at 3.52 us, inside the first sum, and ngspice named no node; tt and fast_hot ran through. The deck and its inputs are fixed, so the stop repeats. Copies of the deck run one core each, one with `.option rshunt=1e9` (1 nA/V, the whole-circuit decks' former node shunt) and one with TMAX 400 ps in place of 500 ps, both ran through at slow_cold with sums 152 and -152 and PASS, so the stop is a numerical accident of the time grid and not the circuit's. The cause inside the solver was not traced, and neither setting is in the deck yet (`signoff/pending`, prodtest).
+In both CI runs of the circuit with DAC1's long reference copy and cell rotation (ce8c02a and 133bb9c), the production-test deck at slow_cold stopped with "Timestep too small" at 3.52 us, inside the first sum, and ngspice named no node; tt and fast_hot ran through. The deck and its inputs are fixed, so the stop repeats. Copies of the deck run one core each, one with `.option rshunt=1e9` (1 nA/V, the whole-circuit decks' former node shunt) and one with TMAX 400 ps in place of 500 ps, both ran through at slow_cold with sums 152 and -152 and PASS, so the stop is a numerical accident of the time grid and not the circuit's. The cause inside the solver was not traced. The deck now runs at TMAX 400 ps, which only refines the grid; the node shunt would have leaked 1 nA/V from every node.
+
+## Accuracy of the whole-circuit solver settings
+The whole-circuit decks run at reltol 1e-3 (`bench/supplies.spice`), TMAX 500 ps and xtrtol 7. To see what that costs in accuracy, and whether a looser setting would save CPU time without losing more, copies of the convert deck at +0.6 FS (CI run of 133bb9c) printed both integrators' differential outputs at each decision for 40 clocks after the release. They were compared with the same deck at reltol 1e-4, which agrees with reltol 1e-5 within 0.05 mV on the first integrator and 0.6 mV on the second, with the same codes, over the 19 clocks that the reltol 1e-5 run covered at tt. The loop is chaotic, so the comparison holds only until a code differs. One core each, several runs on the machine at once, so the seconds are good to about 15 %; the iteration counts are exact.
+
+| Setting, tt, 1.85 us | Seconds | Newton iterations | Codes as at reltol 1e-4 through clock | Largest error before that, first / second integrator (mV) |
+|---|---|---|---|---|
+| present (reltol 1e-3, TMAX 500 ps, xtrtol 7, chgtol 1e-14) | 242 | 41,999 | 7 | 3.6 / 16.7 |
+| reltol 1e-4 (reference) | 459 | 83,101 | | |
+| chgtol 1e-13 | 155 | 28,132 | 7 | 5.7 / 28.7 |
+| chgtol 3e-14 | 180 | 33,461 | 7 | 3.4 / 18.1 |
+| xtrtol 10, TMAX 1 ns | 209 | 36,362 | 7 | 3.3 / 13.8 |
+| xtrtol 10, TMAX 1 ns, chgtol 3e-14 | 168 | 27,879 | 19 | 1.7 / 15.0 |
+| reltol 1e-4, xtrtol 10, TMAX 1 ns | 410 | 73,434 | 39, the end of the run | 0.05 / 1.1 |
+
+At slow_cold (1.5 us, against reltol 1e-4) the order turns round: the present setting keeps the codes through clock 17 with errors of at most 0.7 and 6.2 mV, while xtrtol 10 with TMAX 1 ns keeps them only through clock 8 (1.8 / 7.0 mV by then), and the setting that did best at tt drifts to 2.7 / 23.8 mV by clock 17. With that setting the production-test deck at slow_cold stopped at 26 ns with "Timestep too small". At both corners the present setting's error on the first integrator, which sets the mean code, stays within a few mV and does not grow from clock to clock (0.05 mV a clock at most at slow_cold, about 0.03 % FS), while the second integrator carries an offset of up to 31 mV at tt (clocks 11 to 19, where the codes agree again after differing at clocks 8 to 10), which the loop holds and does not pass on to the mean code. No looser setting was taken, because each one moves some corner further from the reference than the present one does, and reltol 1e-4 would double the cost. The second integrator's offset at reltol 1e-3 is also a candidate cause of the gap between the transistor and model spectra (model notes). Running the deck with ROT low instead of high gave the same number of iterations (41,732 against 41,999), so rotation adds no time points.

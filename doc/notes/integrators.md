@@ -81,3 +81,18 @@ At ss, 1.08 V, 100 C with slow passives and at sf, 1.08 V, 100 C, OTA2's unity-g
 | 22 / 280 | 85.1 | 60.8 | 150 / 68.4 | 113 / 65.5 |
 
 With 22 / 280 the OTA rows hold everywhere, but the loop filter, whose R2 and DAC2 current were fitted to the present OTA2, moved from 1.49, 1.30 and 1.35 % of peak to 1.08, 0.77 and 2.40 % at tt, slow_cold and fast_hot, the loop-filter crossing at ss, 1.08 V, 100 C with slow passives only from 8.45 to 7.56 % against 6, and the open-loop impulse deck at slow_cold with CALEN low stopped with "timestep too small" at the impulse edge. A change of OTA2 needs a refit of the loop coefficients and a new run of every whole-circuit bench, so it was not kept; the miss stays listed.
+
+## OTA2's tail raised to 170 uA
+OTA2's unity-gain frequency falls by 39 % from tt to ss, 1.08 V, 100 C with slow passives in its own bench, whose bias is a fixed 30 uA, so the fall comes from the devices and the Miller capacitor's corner, not from the bias line. The input pair's tail is now 170 uA instead of 130 uA (tail device 136 um in 34 fingers). The first try raised the tail alone. The common-mode loop then had to supply 80 uA a side through a mirror set up for 60, and the output common mode rose by 62 mV at that crossing. The common-mode amplifier's tail is therefore 80 uA as well (64 um in 16 fingers), which holds the output common mode within 1 mV of VCM at tt, at the crossing and at ff, 1.32 V, 0 C with fast passives. All figures are from the OTA2 bench on the schematic at code 8 and code 60, the worse of the two.
+
+| | tt gain / UGB / PM | slow_cold | fast_hot | worst UGB of the seven crossings | worst PM of the crossings | supply current at tt |
+|---|---|---|---|---|---|---|
+| 130 uA tail, 60 uA common-mode amplifier (CI run of 133bb9c, `make cross` on f6d0ec8) | 63.6 dB / 122 MHz / 72.1 deg | 61.6 / 122 / 76.8 | 63.8 / 98.9 / 68.6 | 74.0 MHz (ss, 1.08 V, 100 C, slow passives) | 63.9 deg (ff, 1.32 V, 0 C, fast passives) | 591 uA |
+| 170 uA tail, 80 uA common-mode amplifier | 63.5 / 155 / 68.5 | 61.6 / 163 / 72.7 | 63.5 / 118 / 65.6 | 88.3 MHz (same crossing) | 60.5 deg (same crossing) | 643 uA |
+
+The common-mode loop's phase margin stays at 54.0 degrees at the worst crossing and 60.0 at fast_hot. The loop coefficients were fitted again at tt (`make coefficients`: r2_scale 0.93733 to 0.93579, iu2_scale 1.20412 to 1.19460). The open-loop impulse bench then reads 0.91 % of peak at tt, against 1.63 % before (`signoff sim` of the impulse bench at tt on 1760506). At the crossings of `make cross` (impulse, OTA2 and DAC benches run on 1760506, outside CI) the loop filter reads 7.20 % at ss, 1.08 V, 100 C with slow passives against 8.45 % before, 4.81 % at ff, 1.32 V, 100 C with slow passives against 5.99 %, and at most 3.50 % elsewhere. DAC2's drain return is unchanged at 52.1 mV at ss, 1.08 V, 0 C with fast passives.
+
+## Why the loop filter reads low at the hot slow crossing
+The impulse bench was run at tt and at ss, 1.08 V, 100 C with slow passives with one DAC at a time (`dac1_on`, `dac2_on`; 130 uA OTA2, coefficients of 133bb9c). DAC2's part of the three samples reads 1.43 there against 1.54 at tt, 7 % low, which is more than the share of its charge that leaves through R2 while OTA2 settles (from 4.6 % to 7.4 % as OTA2's bandwidth falls from 122 to 74 MHz). DAC1's part rises with the same slope, but its first sample reads 0.309 against 0.434. The first integrator's output shows why: there its ramp starts about 2 ns later than at tt and ends about 2 ns later, with the same step at the end. DAC1's switch drivers run on DVDD, here 1.08 V at ss and 100 C, and they turn the switches on and off later, so the DAC1 pulse is late, not short. The second integrator has integrated less of it by the first sample.
+
+The loop coefficients are fitted at tt, and every corner's samples except two fall below the prototype, so a fit that sits between the corners would help the hot crossings. With DAC2's current raised 7.5 % on the 130 uA OTA2 (iu2_scale 1.29443, a scratch copy), the crossing read 5.59 % and tt 2.25 %, against 8.45 % and 1.63 %. Raising it was not kept. It gives up a third of tt's figure for one crossing, and the coefficients are fitted at tt by their generator.
