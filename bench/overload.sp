@@ -8,9 +8,10 @@ overload: 64 clocks at 1.2 FS after the release, a step back to 0.6 FS, OVL and 
 .param over_fs = 1.2
 .param dc_fs = 0.6
 
-* the input through 50 ohm with the convert bench's seeded noise, its step 100 ps long
-vinp inp_src 0 pwl(0 {0.30 + 0.25*over_fs} {step_at} {0.30 + 0.25*over_fs} {step_at + 100p} {0.30 + 0.25*dc_fs})
-+ trrandom(2 31.25n 0 400u 0)
+* the input through 50 ohm with the convert bench's seeded noise, its step 100 ps long;
+* the noise has a source of its own, since ngspice takes one transient function a source
+vinp inp_mid 0 pwl(0 {0.30 + 0.25*over_fs} {step_at} {0.30 + 0.25*over_fs} {step_at + 100p} {0.30 + 0.25*dc_fs})
+vnoise inp_src inp_mid dc 0 trrandom(2 31.25n 0 400u 0)
 vinn inn_src 0 pwl(0 {0.30 - 0.25*over_fs} {step_at} {0.30 - 0.25*over_fs} {step_at + 100p} {0.30 - 0.25*dc_fs})
 rinp inp_src inp 50
 rinn inn_src inn 50

@@ -204,3 +204,6 @@ The whole-circuit decks run at reltol 1e-3 (`bench/supplies.spice`), TMAX 500 ps
 | reltol 1e-4, xtrtol 10, TMAX 1 ns | 410 | 73,434 | 39, the end of the run | 0.05 / 1.1 |
 
 At slow_cold (1.5 us, against reltol 1e-4) the order turns round: the present setting keeps the codes through clock 17 with errors of at most 0.7 and 6.2 mV, while xtrtol 10 with TMAX 1 ns keeps them only through clock 8 (1.8 / 7.0 mV by then), and the setting that did best at tt drifts to 2.7 / 23.8 mV by clock 17. With that setting the production-test deck at slow_cold stopped at 26 ns with "Timestep too small". At both corners the present setting's error on the first integrator, which sets the mean code, stays within a few mV and does not grow from clock to clock (0.05 mV a clock at most at slow_cold, about 0.03 % FS), while the second integrator carries an offset of up to 31 mV at tt (clocks 11 to 19, where the codes agree again after differing at clocks 8 to 10), which the loop holds and does not pass on to the mean code. No looser setting was taken, because each one moves some corner further from the reference than the present one does, and reltol 1e-4 would double the cost. The second integrator's offset at reltol 1e-3 is also a candidate cause of the gap between the transistor and model spectra (model notes). Running the deck with ROT low instead of high gave the same number of iterations (41,732 against 41,999), so rotation adds no time points.
+
+## One transient function a source
+The first overload deck gave its input a PWL step and the convert bench's seeded noise on the same source (`pwl(...) trrandom(...)`). ngspice kept only one of the two functions, so the input never reached 1.2 FS, OVL never rose and the codes read -0.89 against +1.8. The noise now has a series source of its own, as a source takes one transient function.
