@@ -271,7 +271,8 @@ more. Each finding was reproduced before the plan was changed.
      - breaks the overload mode and the convert accuracy near full scale
      - OVL is a flag only. Recovery after overload is shown on transistors, and a reset may only
        trip on a condition that no input within full scale produces.
-     - not built yet; ``signoff/pending`` (ovl)
+     - the logic bench's overload case (no run of 32 once settled at +-0.95 FS or with a -1 dBFS
+       tone, OVL set at 1.2 FS and cleared after the return); ``make overload`` (outside CI, README)
    * - R25
      - The ROT-low mode keeps a static DAC1 row that the drawn DAC1 fails (0.29 % on 2 of 48
        samples), and a per-cell row of +-0.3 % alone would allow 0.6 % in ROT low.

@@ -125,6 +125,14 @@ took about 21 minutes each while the machine ran eight jobs. The run on 439ba85,
 DAC1 bias and the cell rotation, gave 0.10 % FS and 0.63 % FS; the gain of the drawn DAC1 now moves
 by +1.4 % and -1.9 % about tt over the corners (DAC notes).
 
+`make overload` (outside CI) ran the whole circuit of 002a25b at tt, with the extracted OTA1 and
+DAC1 and ROT high, through 64 clocks at 1.2 FS after the integrators' release and a step back to 0.6
+FS. OVL rose 34 clocks after the release and fell 149 clocks after the step. The 128 codes read from
+16 clocks after the step gave a mean of 1.8125, 0.42 % FS of error against the convert limit of 1.0 at
+tt. During the overload the integrators' differential outputs reached 1.15 and 1.22 V. At the start
+of the read window the second integrator still stood at 1.18 V, and it was back within 0.17 V five
+clocks later. The run took about 22 minutes of one core.
+
 `make cross` runs the block benches at seven crossings of the specification's ranges (ss, ff, fs and
 sf at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse),
 with the extracted OTA1 and DAC1. Its last run, on f6d0ec8 (105 runs, about 60 minutes of run time

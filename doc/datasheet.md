@@ -89,6 +89,10 @@ reset with a DC input near full scale can raise it once: in the logic testbench'
 -0.95 FS from empty integrators gives a first run of 32 codes, while no run reaches 32 once the loop
 has settled at +-0.95 FS or with a -1 dBFS tone.
 
+In the whole circuit at tt (`make overload` on 002a25b, outside CI), 64 clocks at 1.2 FS raised OVL
+34 clocks after the release, and after a step back to 0.6 FS it fell 149 clocks later while the 128
+codes read from 16 clocks after the step were within 0.42 % FS of the input.
+
 **Production test.** With TEST high the logic connects the divider taps at +0.4 FS, resets the
 integrators, waits 16 clocks and sums 128 codes. It then does the same at -0.4 FS. Each sum must lie
 within 154 +- 9 (2.5 % FS of 128 x 3). SDO then shifts out SUM_P and SUM_N (10-bit two's complement,
@@ -220,5 +224,5 @@ design's own 67 dB by 0.3 to 0.7 dB; the DAC1 even-order row misses at 3 of 48 s
 block; the whole-circuit spectrum on transistors sits 1.1 dB under the model's; the CI run is over its
 CPU budget; and at crossings of the specification's ranges outside the locked corners DAC2's drain
 excursion, the loop-filter samples and OTA2's unity-gain frequency miss their rows, while the noise
-holds without the 10 uV of spare that the design aims at (README, crossed corners). The overload flag
-(OVL) is not built, and the rest of the circuit beyond OTA1 and DAC1 is not drawn.
+holds without the 10 uV of spare that the design aims at (README, crossed corners). The circuit
+beyond OTA1 and DAC1 is not drawn.
