@@ -130,8 +130,8 @@ DAC1 and ROT high, through 64 clocks at 1.2 FS after the integrators' release an
 FS. OVL rose 34 clocks after the release and fell 149 clocks after the step. The 128 codes read from
 16 clocks after the step gave a mean of 1.8125, 0.42 % FS of error against the convert limit of 1.0 at
 tt. During the overload the integrators' differential outputs reached 1.15 and 1.22 V. At the start
-of the read window the second integrator still stood at 1.18 V, and it was back within 0.17 V five
-clocks later. The run took about 22 minutes of one core.
+of the read window the second integrator still stood at 1.18 V; 5.6 clocks later it was at its lowest
+in the window, -0.17 V, and the first integrator stayed within 0.27 V there. The run took about 22 minutes of one core.
 
 `make cross` runs the block benches at seven crossings of the specification's ranges (ss, ff, fs and
 sf at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse),
