@@ -27,13 +27,12 @@ so that their mismatch leaves the band with first-order shaping.
 
 ## Results
 
-Every figure below comes from the CI run of revision 133bb9c on a clean clone (`make check`, which
+Every figure below comes from the CI run of revision b998941 on a clean clone (`make check`, which
 runs `signoff run` on `signoff/gavia.toml`, `signoff/ota1.toml` and `signoff/dac1.toml`), at the
 three locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff,
 1.32 V, 100 C, fast passives). It ended in SIGNOFF PASS for `ota1.toml` and SIGNOFF OPEN for
-`gavia.toml` and `dac1.toml`, whose misses are listed in `signoff/pending`: the production test stops
-in the solver at slow_cold, sndr_margin misses 67 dB, and the DAC1 even-order row misses at 3 of 48
-samples. Nothing here is signed off; only SIGNOFF PASS is. OTA1 and DAC1 are drawn: in
+`gavia.toml` and `dac1.toml`, whose misses are listed in `signoff/pending`: sndr_margin misses 67 dB,
+and the DAC1 even-order row misses at 3 of 48 samples. Nothing here is signed off; only SIGNOFF PASS is. OTA1 and DAC1 are drawn: in
 `signoff/gavia.toml` every bench runs their extracted netlists with the fingers merged (marked
 extracted below), and the rest of the circuit is schematic; sign-off's own report calls these figures
 schematic. `signoff/ota1.toml` and `signoff/dac1.toml` judge Magic's own netlists of the two blocks.
@@ -43,33 +42,33 @@ cell rotation are active in them.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.10 / 0 / 0.10 | 0.63 / 0 / 0.63 | 1.46 / 0 / 0.94 |
-| Largest integrator output in that test (V), extracted core | 0.45 | 0.34 | 0.34 | 0.36 |
-| Model against transistors on the same 128 codes (% FS) | 1.0 | 0 / 0 / 0 | 0 / 0 / 0.52 | 0 / 0 / 0 |
-| SNDR at -3 dBFS in 500 kHz (dB), model, ROT high, DAC1 cells at +-0.3 % | 64 (68 stretch) | 66.29 | 66.73 | 66.38 |
-| Same with 20 mVpp ripple at 300 kHz (dB), model | 61 | 64.89 | 65.12 | 64.85 |
-| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 1.63 | 1.09 | 2.97 |
-| Same with CALEN low at code 32 (% of peak) | 3 | 1.59 | | |
+| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.42 / 0 / 0.42 | 0.63 / 0 / 0.63 | 1.46 / 0 / 1.46 |
+| Largest integrator output in that test (V), extracted core | 0.45 | 0.33 | 0.31 | 0.36 |
+| Model against transistors on the same 128 codes (% FS) | 1.0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| SNDR at -3 dBFS in 500 kHz (dB), model, ROT high, DAC1 cells at +-0.3 % | 64 (68 stretch) | 66.48 | 66.70 | 66.41 |
+| Same with 20 mVpp ripple at 300 kHz (dB), model | 61 | 64.87 | 65.11 | 64.88 |
+| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 0.91 | 0.72 | 2.23 |
+| Same with CALEN low at code 32 (% of peak) | 3 | 0.91 | | |
 | OTA1 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 67.9 / 102 / 73.3 | 68.3 / 108 / 79.4 | 62.1 / 96.8 / 66.7 |
-| OTA2 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60 | 55 / 80 / 55 | 63.6 / 122 / 72.1 | 61.6 / 122 / 76.8 | 63.8 / 98.9 / 68.6 |
-| OTA1 / OTA2 common-mode loop PM (deg) | 45 | 72.5 / 63.2 | 79.9 / 68.8 | 66.8 / 59.1 |
+| OTA2 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60 | 55 / 80 / 55 | 63.5 / 155 / 68.5 | 61.6 / 163 / 72.7 | 63.5 / 118 / 65.6 |
+| OTA1 / OTA2 common-mode loop PM (deg) | 45 | 72.5 / 64.2 | 79.9 / 71.3 | 66.8 / 60.0 |
 | Reference loop PM (deg), VBP loaded with DAC1's reference copy | 45 | 89.0 | 88.9 | 89.2 |
 | Reference start-up after the supply ramp (us) | 5 | 0 | 0 | 0 |
 | First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB), extracted DAC1 and OTA1 | 40 | 77.4 | 76.3 | 77.0 |
-| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 154 / -154, 1 | no figure: solver stop at 3.52 us | 158 / -158, 1 |
-| Power (mW), extracted core | 3.2 at tt | 2.86 | | |
+| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 154 / -154, 1 | 154 / -154, 1 | 158 / -158, 1 |
+| Power (mW), extracted core | 3.2 at tt | 2.97 | | |
 | OTA1 bandwidth lost to extraction (%), stretch | 15 | 1.6 | 1.1 | 2.1 |
 
-The whole circuit holds capacitor code 32 at tt and 35 at fast_hot in the production test, and 23 at
-slow_cold in the copies of that deck below. The logic's rows, at their own corners: the testbench and
-the reset test find no failure and no unknown output, and the stock OpenROAD flow routes it with no
-violation, with worst setup and hold slack of 0.086 and 0.267 ns at the slow Liberty corner and 0.940
-and 0.108 ns at the fast one, each with a 5 % derate.
+The whole circuit holds capacitor code 32 at tt, 23 at slow_cold and 34 at fast_hot in the
+production test. The logic's rows, at their own corners: the testbench and the reset test find no
+failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with worst
+setup and hold slack of 0.057 and 0.226 ns at the slow Liberty corner and 0.930 and 0.086 ns at the
+fast one, each with a 5 % derate.
 
-The production test at slow_cold stopped with "Timestep too small" at 3.52 us in both CI runs of this
-revision's circuit (ce8c02a and 133bb9c). Copies of the deck run outside CI, one with a node shunt of
-1 nA/V and one with TMAX 400 ps, each ran through at slow_cold with sums 152 and -152 and PASS; the
-deck does not take either yet (`signoff/pending`, prodtest).
+The production-test deck now runs at TMAX 400 ps. At 500 ps its slow_cold run had stopped with
+"Timestep too small" at 3.52 us in the two CI runs before (integration notes). Since then OTA2's input
+pair runs at 170 uA instead of 130 uA, and the loop coefficients were fitted again (integrator notes),
+which moved the convert error at tt by one code step of the 128 (0.10 to 0.42 % FS).
 
 The drawn blocks' own configurations, on Magic's netlists:
 
@@ -91,10 +90,10 @@ The project's own rows of `signoff/gavia.toml`, from the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| SNDR with ROT high and the cells at +-0.3 % (dB), model (sndr_margin) | 67 | 66.29 | 66.73 | 66.38 |
-| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.059 | 0.106 | 0.085 |
+| SNDR with ROT high and the cells at +-0.3 % (dB), model (sndr_margin) | 67 | 66.48 | 66.70 | 66.41 |
+| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.062 | 0.099 | 0.085 |
 | Input-referred noise, 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1), extracted DAC1 and OTA1 | 80 (45 stretch) | 61.0 | 62.1 | 64.9 |
-| Output step, code 32 to 31 and back with 0.3 V held, first / second integrator (%) | 2 | 0.04 / 0.13 | 0.03 / 0.15 | 0.06 / 0.13 |
+| Output step, code 32 to 31 and back with 0.3 V held, first / second integrator (%) | 2 | 0.04 / 0.13 | 0.03 / 0.15 | 0.06 / 0.14 |
 | Comparator offset, 16 samples (mV) | +-15 | -10.5 to +5.5 | | |
 | Quantizer thresholds, clock running (mV) | +-120 within 12, 0 within 6 | 123.5 / -119.8, 0.2 | 125.9 / -119.8, 0.2 | 120.2 / -119.8, 0.2 |
 | Comparator delay for 1 mV (ns) | 1.5 | 0.78 | 1.21 | 0.63 |
@@ -108,11 +107,12 @@ testbench's tracking case keeps the code within one step of the ideal code while
 constant drifts from 1.34 to 0.75 of nominal and back (`logic_tracking`), and its rotation checks
 compare DAC1's pointer with a reference model over a long code stream. The power is the analog supply
 from the transient at 0 FS plus the logic from OpenSTA on the synthesised netlist (typical library,
-ideal clocks) with the activity of a gate-level run of 256 conversion clocks. The four planted faults
+ideal clocks) with the activity of a gate-level run of 256 conversion clocks. The logic testbench also runs the overload flag's case (no run of 32 within full scale once the
+loop has settled, OVL set at 1.2 FS and cleared after the return). The four planted faults
 of `signoff/gavia.toml` are caught: OTA1's Miller capacitors halved in schematic and layout (phase
 margin), a window decoded one count late (logic bench), DAC2's mirror ratio doubled (the model's SNDR)
 and DAC1's pointer advanced one cell too far (logic bench). The stretch rows of noise (45 uV) and SNDR
-(68 dB) are not met, and sndr_margin misses 67 dB by 0.3 to 0.7 dB.
+(68 dB) are not met, and sndr_margin misses 67 dB by 0.3 to 0.6 dB.
 
 ### Tracking and crossed corners
 
@@ -135,28 +135,32 @@ in the window, -0.17 V, and the first integrator stayed within 0.27 V there. The
 
 `make cross` runs the block benches at seven crossings of the specification's ranges (ss, ff, fs and
 sf at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse),
-with the extracted OTA1 and DAC1. Its last run, on f6d0ec8 (105 runs, about 60 minutes of run time
-summed over them while the machine ran eight jobs), met every row there except these, which
-`signoff/pending` lists:
+with the extracted OTA1 and DAC1. Its last full run, on f6d0ec8 (105 runs, about 60 minutes of run
+time summed over them while the machine ran eight jobs), met every row there except DAC2's drain
+excursion, the loop filter and OTA2's unity-gain frequency. OTA2's input pair then went from 130 to
+170 uA, and the impulse, OTA2 and DAC benches were run again at all seven crossings on 1760506
+(`signoff sim bench/outside_ci.toml impulse ota2 dac`, outside CI). OTA2 now meets its rows at every
+crossing (unity-gain frequency 88.3 MHz at worst, at ss, 1.08 V, 100 C with slow passives; phase
+margin 60.5 degrees at worst, at ff, 1.32 V, 0 C with fast passives). These rows still miss, and `signoff/pending` lists them:
 
 | Row | Limit | Crossing | Figure |
 |---|---|---|---|
-| DAC2 drain excursion (mV) | 50 | ss, 1.08 V, 0 C, fast passives | 52.1 |
-| loop-filter samples (% of peak) | 6 | ss, 1.08 V, 100 C, slow passives (code 9) | 8.45 |
-| OTA2 unity-gain frequency (MHz) | 80 | ss, 1.08 V, 100 C, slow passives / sf, 1.08 V, 100 C | 74.0 / 79.1 |
+| DAC2 drain excursion (mV) | 50 | ss, 1.08 V, 0 C, fast passives | 52.1 (f6d0ec8 and 1760506) |
+| loop-filter samples (% of peak) | 6 | ss, 1.08 V, 100 C, slow passives (code 9) | 7.20 on 1760506, 8.45 on f6d0ec8 |
 
 The noise row holds at every crossing, at 75.8 uV (ss, 1.08 V, 100 C, slow passives) and 74.8 uV
-(ff, 1.32 V, 100 C, slow passives) at worst, but not with the 10 uV to spare that the design aims at;
-before the quieter DAC1 bias these read 80.9 and 80.3 uV. Elsewhere the loop filter stays within
-5.99 % of peak (ff, 1.32 V, 100 C, slow passives, code 9), OTA1 and OTA2 within 58.5 and 59.2 dB of
-gain and 64.4 and 63.9 degrees of phase margin, the thresholds within 127.3 mV, the divider taps
-within -0.13 to +0.18 % FS, the comparator's delay within 1.24 ns and the DAC1 cell selector's delay
-within 1.72 ns. The rows with a typical-only limit (loop filter at tt and at code 32) are printed
-there too and mean nothing at a crossing. On 439ba85 the model's bench stopped at three crossings,
-because its loop filter, fitted to the transistors' pulse responses, stays 2.0 to 2.9 % of peak from
-them where its own check allows 2 %; with that check lifted for a look, it gave 65.0 to 65.4 dB of
-SNDR at -3 dBFS at ss, 1.08 V, 100 C with slow passives, sf, 1.08 V, 100 C and ff, 1.32 V, 100 C with
-slow passives. That look was not repeated on f6d0ec8.
+(ff, 1.32 V, 100 C, slow passives) at worst on f6d0ec8, but not with the 10 uV to spare that the
+design aims at; before the quieter DAC1 bias these read 80.9 and 80.3 uV. The noise bench was not run
+again after OTA2's change. On 1760506 the loop filter stays within 4.81 % of peak at the other
+crossings (ff, 1.32 V, 100 C, slow passives). On f6d0ec8 OTA1 stayed within 58.5 dB of gain and 64.4
+degrees of phase margin, the thresholds within 127.3 mV, the divider taps within -0.13 to +0.18 % FS,
+the comparator's delay within 1.24 ns and the DAC1 cell selector's delay within 1.72 ns. The rows
+with a typical-only limit (loop filter at tt and at code 32) are printed there too and mean nothing
+at a crossing. On 439ba85 the model's bench stopped at three crossings, because its loop filter,
+fitted to the transistors' pulse responses, stays 2.0 to 2.9 % of peak from them where its own check
+allows 2 %; with that check lifted for a look, it gave 65.0 to 65.4 dB of SNDR at -3 dBFS at ss, 1.08
+V, 100 C with slow passives, sf, 1.08 V, 100 C and ff, 1.32 V, 100 C with slow passives. That look was
+not repeated since.
 
 ### Run times
 
@@ -170,19 +174,23 @@ system time of `time bash .ci/run`):
 | 7c29804 | eight cores, while the two-core run and one other job shared the machine | 46.7 min | 198 min |
 | ce8c02a | four cores (`taskset -c 4-7`), four one-core jobs beside it for its first 15 minutes | 60.4 min | 214.4 min |
 | 133bb9c | six cores (`taskset -c 2-7`), two one-core jobs beside it for its first 30 minutes | 51.3 min | 229.7 min |
+| b998941 | eight cores, nothing else running on the machine | 45.3 min | 250.0 min |
 
-Neither run of this revision's circuit was on an otherwise idle machine, and both are over the budget,
-which `signoff/pending` keeps open (ci_cpu_budget). A conversion of 164 clocks now takes about 12.3
-minutes of one core with six jobs running, 4.5 s a whole-circuit clock, against 3.1 s in the two-core
-run of 7c29804; the DAC1 cell selector, the larger extracted DAC1 and the machine's load all add to it.
-The integration notes keep a ledger of each bench's time before and after (CPU ledger with DAC1
-rotation). The largest shares in the run of 133bb9c, in minutes of wall time summed over each bench's
-runs: convert 110.7 (9 runs), prodtest 57.1 (3 runs, one stopped at 3.52 us), `signoff/dac1.toml`
-15.3 (48 runs), impulse 7.9, flow 6.3, model 5.7, power 5.2, planted faults about 6, the rest about 15.
+The run of b998941 is the first on an otherwise idle machine, and it is 50 minutes over the budget,
+which `signoff/pending` keeps open (ci_cpu_budget). It is also the first in which the production test
+ran through at slow_cold (before, that run stopped at 3.52 of 10.1 us), now at TMAX 400 ps. A
+conversion of 164 clocks took 12.5 minutes of one core, 4.6 s a whole-circuit clock, and each
+production test about 24.5 minutes for its 322 clocks. The integration notes keep a ledger of each
+bench's time (CPU ledger with DAC1 rotation), and a study of what looser solver settings would save
+and cost in accuracy (accuracy of the whole-circuit solver settings). The largest shares in the run of
+b998941, in minutes of wall time summed over each bench's runs: convert 112.9 (9 runs), prodtest 73.4
+(3 runs), `signoff/dac1.toml` 12.2 (48 runs), impulse 8.2, model 7.7, flow 6.7, power 6.0, planted
+faults 5.6, the rest about 16.
 
 Outside CI, on f6d0ec8 with eight jobs on the machine for part of the time: `make cross` about 60
 minutes of run time summed over its 105 runs, `make track` two runs of about 21 minutes, and `make
-spectrum` four runs of about 2 h 40 min of one core each plus one model bench run.
+spectrum` four runs of about 2 h 40 min of one core each plus one model bench run. `make overload` on
+002a25b took about 22 minutes of one core.
 
 ## Use
 

@@ -122,40 +122,41 @@ OTA1 and DAC1 are drawn (`layout/core.py`) from the kit's PCells, with OTA1's in
 
 ## Performance
 
-Every figure is from the CI run of revision 133bb9c (`signoff run signoff/gavia.toml`) at tt (1.2 V,
+Every figure is from the CI run of revision b998941 (`signoff run signoff/gavia.toml`) at tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff, 1.32 V, 100 C, fast passives),
 with ROT and CALEN high, OTA1 and DAC1 as extracted from their layout (fingers merged) and the rest of
 the circuit as schematic. The README's results table gives each row with its limit.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.10 / 0 / 0.10 | 0.63 / 0 / 0.63 | 1.46 / 0 / 0.94 |
-| largest integrator output in that test (V differential) | 0.34 | 0.34 | 0.36 |
-| loop-filter samples against 2, 3, 4 (% of peak) | 1.63 | 1.09 | 2.97 |
-| calibrated capacitor code (whole circuit) | 32 | 23 | 35 |
+| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.42 / 0 / 0.42 | 0.63 / 0 / 0.63 | 1.46 / 0 / 1.46 |
+| largest integrator output in that test (V differential) | 0.33 | 0.31 | 0.36 |
+| loop-filter samples against 2, 3, 4 (% of peak) | 0.91 | 0.72 | 2.23 |
+| calibrated capacitor code (whole circuit, production test) | 32 | 23 | 34 |
 | input-referred noise in 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1) | 61.0 | 62.1 | 64.9 |
 | DAC1 even-order error over 16 samples, Magic's netlist (% of a unit) | -0.03 to +0.27 | -0.04 to +0.29 | -0.03 to +0.25 |
 | DAC1 cell errors over 16 samples, worst (% of a unit) | +0.17 | +0.18 | +0.17 |
 | DAC1 gain error, nominal (%, Magic's netlist, DAC notes) | -0.88 | +0.51 | -2.79 |
 | first-integrator PSRR at 300 kHz, worst of 16 samples (dB) | 77.4 | 76.3 | 77.0 |
-| production test sums at +0.4 / -0.4 FS, PASS | 154 / -154, 1 | no figure (solver stop) | 158 / -158, 1 |
+| production test sums at +0.4 / -0.4 FS, PASS | 154 / -154, 1 | 154 / -154, 1 | 158 / -158, 1 |
 
-Power at 1.2 V and 27 C is 2.86 mW (CI run of 133bb9c): the analog supply from the transient at 0 FS
-plus the logic from OpenSTA on the synthesised netlist with gate-level activity.
+Power at 1.2 V and 27 C is 2.97 mW (CI run of b998941): the analog supply from the transient at 0 FS
+(1.91 mW) plus the logic from OpenSTA on the synthesised netlist with gate-level activity (1.05 mW).
 
 | Block | Supply current at tt |
 |---|---|
 | OTA1 | 689 uA |
-| OTA2 | 591 uA |
+| OTA2 | 643 uA (input pair 170 uA, common-mode amplifier 80 uA) |
 | quantizer (three comparators and the threshold string) | 62 uA |
 | bank drive (park levels) | 20 uA |
 
-The block currents come from the block benches at tt, simulated on the schematic in an earlier
-revision's CI run. They are not a breakdown of the whole-chip power run.
+The block currents come from the block benches at tt on the schematic, OTA1 extracted (CI run of
+b998941 for OTA1 and OTA2, an earlier revision's CI run for the other two). They are not a breakdown
+of the whole-chip power run.
 
 The logic goes through the stock OpenROAD flow for the kit at 640 MHz with no routing, DRC or antenna
-violation. With a 5 % derate its worst setup and hold slack are 0.086 and 0.267 ns at the slow Liberty
-corner and 0.940 and 0.108 ns at the fast one.
+violation. With a 5 % derate its worst setup and hold slack are 0.057 and 0.226 ns at the slow Liberty
+corner and 0.930 and 0.086 ns at the fast one (CI run of b998941).
 
 ## Resolution
 
@@ -168,21 +169,22 @@ high, DAC1's three cells are set at the +-0.3 % of a unit that their row allows,
 that costs most of the eight; the quantizer thresholds sit at the bounds of their rows plus one
 comparator offset, the first integrator's rejection of supply ripple at the 40 dB of its row, and
 clock jitter at an assumed 5 ps rms on every DAC edge. The figures below are from the model bench in
-the CI run of 133bb9c, with a tone near 100 kHz.
+the CI run of b998941, with a tone near 100 kHz.
 
 | Figure (model) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR at -3 dBFS in 500 kHz, ROT high, cells at +-0.3 % (dB), against 64 | 66.29 | 66.73 | 66.38 |
-| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD (dB), against 61 | 64.89 | 65.12 | 64.85 |
-| SNDR at -3 dBFS, ROT low, DAC1 even-order error at its 0.2 % bound (dB) | 65.69 | 65.79 | 65.47 |
-| dynamic range (dB) | 68.2 | 68.1 | 67.9 |
+| SNDR at -3 dBFS in 500 kHz, ROT high, cells at +-0.3 % (dB), against 64 | 66.48 | 66.70 | 66.41 |
+| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD (dB), against 61 | 64.87 | 65.11 | 64.88 |
+| SNDR at -3 dBFS, ROT low, DAC1 even-order error at its 0.2 % bound (dB) | 65.73 | 65.85 | 65.55 |
+| dynamic range (dB) | 68.4 | 68.4 | 68.1 |
 | capacitor code of the model's search | 32 | 24 | 35 |
 | input-referred noise used (uV rms, .noise estimate, weighted between and inside W1) | 61.0 | 62.1 | 64.9 |
 
-The SNDR at -3 dBFS is from 2^18 clocks, where six seeds spread over 0.25 dB, and the sweep below from
-2^16 clocks. At 0 dBFS the 2-bit loop overloads and the SNDR falls to 34 to 47 dB. The design aims at
+The SNDR at -3 dBFS is from 2^18 clocks, where six seeds spread over 0.25 dB, and the sweep in the
+CI run from 2^16 clocks (at tt from -60 to -3 dBFS: 11.8, 17.2, 23.2, 29.4, 35.5, 41.2, 47.4, 53.3,
+58.5, 64.5 and 66.5 dB in 6 dB steps). At 0 dBFS the 2-bit loop overloads and the SNDR falls to 34 to 45 dB. The design aims at
 67 dB (3 dB over the specification) with ROT high and the cells at their bound, and misses that by 0.3
-to 0.7 dB; the stretch figure of 68 dB is not reached either. With ideal blocks the loop gives 69.1 dB
+to 0.6 dB; the stretch figure of 68 dB is not reached either. With ideal blocks the loop gives 69.1 dB
 at 2^18 clocks; the input-referred noise takes most of the difference (`signoff/pending`,
 sndr_margin).
 
@@ -192,15 +194,16 @@ per bin around it (dB), from the same runs; a record of white noise of the same 
 
 | DC input (FS) | 0 | 0.1 | 1/3 | 0.5 |
 |---|---|---|---|---|
-| tt | 8.5 | 7.9 | 12.9 (4.9 kHz) | 9.6 |
-| slow_cold | 8.2 | 9.2 | 14.0 (376 kHz) | 9.5 |
-| fast_hot | 9.5 | 8.9 | 13.9 (362 kHz) | 8.7 |
+| tt | 9.5 | 9.6 | 12.9 (28 kHz) | 8.5 |
+| slow_cold | 9.0 | 8.6 | 11.3 (496 kHz) | 9.4 |
+| fast_hot | 9.3 | 8.3 | 12.0 (361 kHz) | 8.8 |
 
 ![SNDR against input level](sndr_level.png)
 
-The model's output spectrum at -3 dBFS at tt, the corner with the lowest SNDR in these runs, is drawn
-below (`python3 -m gavia.plots model_spectrum`, from the model bench run of 1d6f4d2 at tt, which gave
-the same figures as CI, 2^16 clocks with seed 1). The SNDR sweep above comes from the same three runs.
+The plot of SNDR against level above and the model's output spectrum at -3 dBFS at tt below are
+drawn from the model bench runs of 1d6f4d2, before OTA2's change, which gave the same figures as the
+CI run of 133bb9c (`python3 -m gavia.plots sndr` and `model_spectrum`; the spectrum from 2^16 clocks
+with seed 1). They were not redrawn from the run of b998941, whose SNDR at -3 dBFS differs from 133bb9c's by at most 0.19 dB.
 
 ![model spectrum](model_spectrum.png)
 
@@ -218,11 +221,10 @@ below about 250 kHz, which the model lacks, and is listed (spectrum_gap).
 
 ## Not yet characterised
 
-See `signoff/pending` for every figure that is not met. The production test stops in the solver at
-slow_cold, so it has no figure there; the SNDR with ROT high and the cells at their bound misses the
-design's own 67 dB by 0.3 to 0.7 dB; the DAC1 even-order row misses at 3 of 48 samples on the drawn
+See `signoff/pending` for every figure that is not met. The SNDR with ROT high and the cells at their
+bound misses the design's own 67 dB by 0.3 to 0.6 dB; the DAC1 even-order row misses at 3 of 48 samples on the drawn
 block; the whole-circuit spectrum on transistors sits 1.1 dB under the model's; the CI run is over its
 CPU budget; and at crossings of the specification's ranges outside the locked corners DAC2's drain
-excursion, the loop-filter samples and OTA2's unity-gain frequency miss their rows, while the noise
+excursion and the loop-filter samples miss their rows, while the noise
 holds without the 10 uV of spare that the design aims at (README, crossed corners). The circuit
 beyond OTA1 and DAC1 is not drawn.
