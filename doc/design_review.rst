@@ -225,8 +225,9 @@ with fast passives and the reverse).
      - With the second bank's wider switches and the new ladder the operating point is found by gmin
        stepping there, and the bench reads 3.83 % of peak (code 20). The last ``make cross`` reads
        4.05 % there, but 8.27 % at slow transistors and slow passives at 1.08 V and 100 C (code 9),
-       where the model, fitted to that corner's pulse responses, still gives 65.2 dB of SNDR. Not
-       mended.
+       where the model, fitted to that corner's pulse responses, still gives 65.2 dB of SNDR. With
+       OTA2's tail at 170 uA it reads 7.20 % there; DAC1's pulse arrives about 2 ns late at that
+       crossing (integrator notes). Not mended.
      - ``make cross``; ``signoff/pending`` (cross_loop_filter)
    * - C6
      - Calibration lands on code 60 at ff, 1.32 V and 0 C with fast passives, above the code 56 of the
@@ -238,9 +239,10 @@ with fast passives and the reverse).
      - With the OTA benches at code 60, OTA2's unity-gain frequency reads 74.0 MHz at slow transistors
        and slow passives at 1.08 V and 100 C and 79.1 MHz at sf, 1.08 V and 100 C.
      - ``ota2_ugb`` at crossed corners
-     - Not mended: its phase margin there is 75 to 80 degrees, but 63.9 degrees at ff, 1.32 V and 0 C
-       leaves little room for a smaller Miller capacitor.
-     - ``make cross``; ``signoff/pending`` (cross_ota2_ugb)
+     - Its phase margin there is 75 to 80 degrees, but 63.9 degrees at ff, 1.32 V and 0 C left little
+       room for a smaller Miller capacitor. OTA2's input pair now runs at 170 uA instead of 130 uA,
+       with its common-mode amplifier at 80 uA: 88.3 MHz there, 60.5 degrees at ff, 1.32 V and 0 C.
+     - ``make cross``; the OTA2 bench at the seven crossings on 1760506 (integrator notes)
 
 For findings R23 to R26 the first build was rerun on a clean clone and read netlist by netlist, a whole-circuit run at tt was
 read as waveforms, block benches were run at crossings beyond those of ``make cross``, and the plan's

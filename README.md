@@ -135,32 +135,31 @@ in the window, -0.17 V, and the first integrator stayed within 0.27 V there. The
 
 `make cross` runs the block benches at seven crossings of the specification's ranges (ss, ff, fs and
 sf at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse),
-with the extracted OTA1 and DAC1. Its last full run, on f6d0ec8 (105 runs, about 60 minutes of run
-time summed over them while the machine ran eight jobs), met every row there except DAC2's drain
-excursion, the loop filter and OTA2's unity-gain frequency. OTA2's input pair then went from 130 to
-170 uA, and the impulse, OTA2 and DAC benches were run again at all seven crossings on 1760506
-(`signoff sim bench/outside_ci.toml impulse ota2 dac`, outside CI). OTA2 now meets its rows at every
-crossing (unity-gain frequency 88.3 MHz at worst, at ss, 1.08 V, 100 C with slow passives; phase
-margin 60.5 degrees at worst, at ff, 1.32 V, 0 C with fast passives). These rows still miss, and `signoff/pending` lists them:
+with the extracted OTA1 and DAC1. Its last run, on 968517c (the circuit of the CI run above; 105 runs,
+39 CPU-minutes, 20 minutes with two jobs on an otherwise idle machine), met every row there except
+these, which `signoff/pending` lists:
 
 | Row | Limit | Crossing | Figure |
 |---|---|---|---|
-| DAC2 drain excursion (mV) | 50 | ss, 1.08 V, 0 C, fast passives | 52.1 (f6d0ec8 and 1760506) |
-| loop-filter samples (% of peak) | 6 | ss, 1.08 V, 100 C, slow passives (code 9) | 7.20 on 1760506, 8.45 on f6d0ec8 |
+| DAC2 drain excursion (mV) | 50 | ss, 1.08 V, 0 C, fast passives | 52.1 |
+| loop-filter samples (% of peak) | 6 | ss, 1.08 V, 100 C, slow passives (code 9) | 7.20 |
 
-The noise row holds at every crossing, at 75.8 uV (ss, 1.08 V, 100 C, slow passives) and 74.8 uV
-(ff, 1.32 V, 100 C, slow passives) at worst on f6d0ec8, but not with the 10 uV to spare that the
-design aims at; before the quieter DAC1 bias these read 80.9 and 80.3 uV. The noise bench was not run
-again after OTA2's change. On 1760506 the loop filter stays within 4.81 % of peak at the other
-crossings (ff, 1.32 V, 100 C, slow passives). On f6d0ec8 OTA1 stayed within 58.5 dB of gain and 64.4
-degrees of phase margin, the thresholds within 127.3 mV, the divider taps within -0.13 to +0.18 % FS,
-the comparator's delay within 1.24 ns and the DAC1 cell selector's delay within 1.72 ns. The rows
-with a typical-only limit (loop filter at tt and at code 32) are printed there too and mean nothing
-at a crossing. On 439ba85 the model's bench stopped at three crossings, because its loop filter,
-fitted to the transistors' pulse responses, stays 2.0 to 2.9 % of peak from them where its own check
-allows 2 %; with that check lifted for a look, it gave 65.0 to 65.4 dB of SNDR at -3 dBFS at ss, 1.08
-V, 100 C with slow passives, sf, 1.08 V, 100 C and ff, 1.32 V, 100 C with slow passives. That look was
-not repeated since.
+On f6d0ec8, before OTA2's input pair went from 130 to 170 uA, the loop filter read 8.45 % there and
+OTA2's unity-gain frequency missed 80 MHz at two crossings (74.0 and 79.1 MHz). It now reads 88.3 MHz
+at worst (ss, 1.08 V, 100 C, slow passives), with 60.5 degrees of phase margin at worst (ff, 1.32 V,
+0 C, fast passives). The noise row holds at every crossing, but not with the 10 uV to spare that the
+design aims at: 75.8 uV (ss, 1.08 V, 100 C, slow passives), 74.8 uV (ff, 1.32 V, 100 C, slow
+passives), 70.8 uV (fs, 1.08 V, 100 C) and 70.6 uV (sf, 1.08 V, 100 C); before the quieter DAC1 bias
+the first two read 80.9 and 80.3 uV. Elsewhere the loop filter stays within 4.81 % of peak (ff, 1.32
+V, 100 C, slow passives), OTA1 and OTA2 within 58.5 and 59.1 dB of gain and 64.4 and 60.5 degrees of
+phase margin, the thresholds within 127.3 mV, the divider taps within -0.13 to +0.18 % FS, the
+comparator's delay within 1.24 ns and the DAC1 cell selector's delay within 1.72 ns. The rows with a
+typical-only limit (loop filter at tt and at code 32) are printed there too and mean nothing at a
+crossing. On 439ba85 the model's bench stopped at three crossings, because its loop filter, fitted to
+the transistors' pulse responses, stays 2.0 to 2.9 % of peak from them where its own check allows 2
+%; with that check lifted for a look, it gave 65.0 to 65.4 dB of SNDR at -3 dBFS at ss, 1.08 V, 100 C
+with slow passives, sf, 1.08 V, 100 C and ff, 1.32 V, 100 C with slow passives. That look was not
+repeated since.
 
 ### Run times
 
@@ -187,9 +186,10 @@ b998941, in minutes of wall time summed over each bench's runs: convert 112.9 (9
 (3 runs), `signoff/dac1.toml` 12.2 (48 runs), impulse 8.2, model 7.7, flow 6.7, power 6.0, planted
 faults 5.6, the rest about 16.
 
-Outside CI, on f6d0ec8 with eight jobs on the machine for part of the time: `make cross` about 60
-minutes of run time summed over its 105 runs, `make track` two runs of about 21 minutes, and `make
-spectrum` four runs of about 2 h 40 min of one core each plus one model bench run. `make overload` on
+Outside CI: `make cross` on 968517c took 39 CPU-minutes for its 105 runs (20 minutes with two jobs
+on an otherwise idle machine); on f6d0ec8, with eight jobs on the machine for part of the time, `make
+track` took two runs of about 21 minutes and `make spectrum` four runs of about 2 h 40 min of one core
+each plus one model bench run. `make overload` on
 002a25b took about 22 minutes of one core.
 
 ## Use
