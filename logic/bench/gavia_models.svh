@@ -15,9 +15,10 @@
         return {level >= 2.0, level >= 0.0, level >= -2.0};
     endfunction
 
-    // both states stop at the OTAs' swing, 12 units (about 0.7 V differential at the
-    // second integrator's 60 mV a unit), above every peak of an input within full scale
-    localparam real SWING = 12.0;
+    // both states stop at the OTAs' swing, 20 units, as the integrators' outputs stopped
+    // at 1.15 and 1.22 V differential in the whole circuit at 1.2 FS (make overload), with
+    // 60 mV a unit at the second integrator
+    localparam real SWING = 20.0;
     real first_peak = 0.0;
     real second_peak = 0.0;
 

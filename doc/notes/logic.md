@@ -115,14 +115,14 @@ The logic testbench runs the RTL around a behavioural loop and replica model (`l
 | hold in mid-step (rho 0.8828, ideal code 41) | no move in 32 checks, with exactly 2 CKC, 2 CHG and 3 CRST pulses per check |
 | DAC1 cell rotation, input 2.7 sin(2 pi k/97.3) + 0.2 sin(2 pi k/1531) units over 4,096 clocks | ROT low from clock 1,500 to 1,800 and a reset at clock 3,000; more than 3,500 windows in rotation |
 | ROT low from reset, input 1.3 units | pointer 001 after 256 clocks |
-| overload flag: +0.95 and -0.95 FS from reset, each judged over 2,048 clocks after 64 of settling; a -1 dBFS tone at 250 kHz over 4,096 clocks after its first period; 64 clocks at 1.2 FS and a step back to 0.6 FS | no run of 32 equal full-scale codes, OVL low and both states under their 12-unit swing for the in-range inputs; OVL high after the 64 clocks at 1.2 FS and low again 128 to 160 clocks after the step; from a new reset, the 128 codes read 16 clocks after the step sum to within 4 of 230.4; OVL low at the end of each conversion and production-test case |
+| overload flag: +0.95 and -0.95 FS from reset, each judged over 2,048 clocks after 64 of settling; a -1 dBFS tone at 250 kHz over 4,096 clocks after its first period; 64 clocks at 1.2 FS and a step back to 0.6 FS | no run of 32 equal full-scale codes, OVL low and both states under their 20-unit swing for the in-range inputs; OVL high after the 64 clocks at 1.2 FS and low again 128 to 160 clocks after the step; from a new reset, the 128 codes read 16 clocks after the step sum to within 4 of 230.4; OVL low at the end of each conversion and production-test case |
 
 Monitors run through every case. The bank lines change only at ticks 18 and 19 with W1, W2 and CHG low, are never high together, leave a unit open for exactly one tick, and are complementary at every DCLK. The replica code changes only while CRST is high and CHG is low. CKC pulses only in the period after a charge, rises with CKQ, is 0.50T wide, and its pulses are 2 or 62 clocks apart. Every move is a single step, comes after at least four comparisons, and never passes the ideal code.
 The DAC1 cell pointer is compared in every period, half a tick after tick 17, with a reference that takes ROT through two DCLK stages, holds the static order while ROT is low, and moves by the count of thermometer ones seen at the opening of W1 in periods that had a window. It must be one-hot at every W1 and change only at tick 17 with W1 low. In rotation, each cell's positive windows are counted through the selector's mapping, and no two cells' counts may differ by more than one, which holds only for a pointer that moves by exactly n.
 
-Both states of the loop model stop at 12 units, about 0.7 V differential at the second integrator's 60 mV a unit, so that an input beyond full scale winds them up only as far as the OTAs' swing would. The prototype loop with its four-level quantizer is close to its stability limit at 0.95 FS. From empty integrators, -0.95 FS gives a first run of 32 codes and a second state at the 12-unit stop before the loop settles, and +0.95 FS a first run of 23. After 64 clocks the longest runs are 14 and 19 (`overload_dc_*_start_run` and `overload_dc_*_longest_run` in the output). A start from reset near full scale can therefore raise OVL once, and the datasheet says so. OVL falls 141 clocks after the step back from 1.2 FS, since the loop model keeps the run going for 13 clocks while its states unwind. These figures are from the logic bench run on the revision that added OVL.
+Both states of the loop model stop at 20 units, so that an input beyond full scale winds them up only as far as the OTAs' swing would: in the whole circuit at 1.2 FS (`make overload`) the integrators' differential outputs stopped at 1.15 and 1.22 V, about 20 units of the second integrator's 60 mV. The first version stopped them at 12 units, a guess, and OVL then fell 141 clocks after the step back; at 20 units it falls after 149, as in the whole circuit. The prototype loop with its four-level quantizer is close to its stability limit at 0.95 FS. From empty integrators, -0.95 FS gives a first run of 32 codes before the loop settles, and +0.95 FS a first run of 23. After 64 clocks the longest runs are 14 and 18 (`overload_dc_*_start_run` and `overload_dc_*_longest_run` in the output). A start from reset near full scale can therefore raise OVL once, and the datasheet says so. OVL falls 149 clocks after the step back from 1.2 FS, since the loop model keeps the run going for 21 clocks while its states unwind.
 
-The testbench prints `checks = 439787`, `failures = 0`, `tracking_error_steps = 1` (the largest distance from the ideal code once acquired), `tracking_offset_steps = 1.59` (the largest distance from the unrounded code 64 (1/rho - 0.5)), `rotation_windows = 35151` (windows checked in rotation) and `rotation_moves = 26248` (run on the revision that added OVL). It simulates 1.13 ms in 16 s of one core while other simulations shared the machine. The reset test finds no unknown output, the pointer and OVL included. With the planted fault `rot_pointer` (the pointer one cell too far) it reported 40,520 failures on the revision before OVL.
+The testbench prints `checks = 439811`, `failures = 0`, `tracking_error_steps = 1` (the largest distance from the ideal code once acquired), `tracking_offset_steps = 1.59` (the largest distance from the unrounded code 64 (1/rho - 0.5)), `rotation_windows = 35159` (windows checked in rotation) and `rotation_moves = 26220` (run with the 20-unit swing). It simulates 1.13 ms in 16 s of one core while other simulations shared the machine. The reset test finds no unknown output, the pointer and OVL included. With the planted fault `rot_pointer` (the pointer one cell too far) it reported 40,520 failures on the revision before OVL.
 
 ## Bank lines at 640 MHz cost half a milliwatt
 The first bank registers ran on CLK20 with an enable at ticks 18 and 19, which put twelve more flip-flops on the 640 MHz clock. OpenSTA gave 1.55 mW for the logic, against 1.013 mW before.
