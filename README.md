@@ -125,6 +125,13 @@ took about 21 minutes each while the machine ran eight jobs. The run on 439ba85,
 DAC1 bias and the cell rotation, gave 0.10 % FS and 0.63 % FS; the gain of the drawn DAC1 now moves
 by +1.4 % and -1.9 % about tt over the corners (DAC notes).
 
+`make spectrum` (outside CI) last ran on f6d0ec8, before OTA2's tail went to 170 uA and the loop
+coefficients were fitted again: four whole-circuit records at tt, ROT high, 2,048 codes each with a
+-3 dBFS tone at 109.4 kHz and four noise seeds, gave a mean SNDR of 65.66 dB (64.19 to 66.94), against
+66.77 dB for the model over 16 seeds. The gap of 1.1 dB misses the 1 dB that the design allows and is
+listed (spectrum_gap); its excess is flat noise in bins 3 to 16 (model notes). It was not run again on
+this revision, because its four runs take about 2 h 40 min of one core each.
+
 `make overload` (outside CI) ran the whole circuit of 002a25b at tt, with the extracted OTA1 and
 DAC1 and ROT high, through 64 clocks at 1.2 FS after the integrators' release and a step back to 0.6
 FS. OVL rose 34 clocks after the release and fell 149 clocks after the step. The 128 codes read from

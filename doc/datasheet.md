@@ -215,7 +215,8 @@ and 70.6 uV of seeded input noise, four times with four noise seeds, and the mod
 conditions over 16 seeds. The transistor records gave a mean SNDR of 65.66 dB (64.19 to 66.94), the
 model 66.77 dB (64.52 to 71.17). Neither the second nor the third harmonic stands out of the noise
 (-77.5 and -77.6 dBFS, 5.4 and 5.3 dB over the floor per bin). The gap of 1.1 dB lies in flat noise
-below about 250 kHz, which the model lacks, and is listed (spectrum_gap).
+below about 250 kHz, which the model lacks, and is listed (spectrum_gap). The run was not repeated
+after OTA2's tail went to 170 uA and the loop coefficients were fitted again.
 
 ![transistor and model spectra](tone_spectrum.png)
 
