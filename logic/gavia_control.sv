@@ -84,7 +84,6 @@ module gavia_control #(
     logic        acquiring_after;
     logic        full_scale;
     logic [5:0]  run_length;
-    logic [5:0]  run_next;
     logic        run_reached;
     logic [6:0]  quiet;
 
@@ -118,21 +117,16 @@ module gavia_control #(
 
     // overload flag: high from a run of 32 equal full-scale codes until 128 clocks pass
     // without such a run. It resets nothing, and codes count only while the integrators
-    // run. run_length is the length of the run that ends at dout, saturating at 32, and
-    // run_next the length with the present decision.
-    assign full_scale = (ones == 2'd3) || (ones == 2'd0);
-
-    always_comb
-        if (irst || !full_scale)                     run_next = 6'd0;
-        else if (run_length == 6'd0 || ones != dout) run_next = 6'd1;
-        else if (run_length != 6'(RUN_CLOCKS))       run_next = run_length + 6'd1;
-        else                                         run_next = run_length;
-
-    assign run_reached = (run_next == 6'(RUN_CLOCKS));
+    // run. run_length is the length of the run that ends at dout.
+    assign full_scale  = (ones == 2'd3) || (ones == 2'd0);
+    assign run_reached = !irst && full_scale && (run_length != 6'd0) && (ones == dout)
+                         && (run_length >= 6'(RUN_CLOCKS - 1));
 
     always_ff @(posedge dclk or negedge local_rst_n)
-        if (!local_rst_n) run_length <= 6'd0;
-        else              run_length <= run_next;
+        if (!local_rst_n)                          run_length <= 6'd0;
+        else if (irst || !full_scale)              run_length <= 6'd0;
+        else if (run_length == 6'd0 || ones != dout) run_length <= 6'd1;
+        else if (run_length != 6'(RUN_CLOCKS))     run_length <= run_length + 6'd1;
 
     always_ff @(posedge dclk or negedge local_rst_n)
         if (!local_rst_n) begin
