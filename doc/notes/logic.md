@@ -178,3 +178,6 @@ The run of `signoff sim signoff/gavia.toml flow` on the revision that added the 
 With the DAC1 cell pointer the same flow gives no violation, 0.086 ns of setup and 0.267 ns of hold slack at the slow corner and 0.940 ns and 0.108 ns at the fast corner (`make flow` on the revision that added the pointer). The worst paths are the same kinds as above. The pointer lines reach their pins with 0.18 ns to spare at the slow corner without the derate, and the path from DOUT to the pointer has 8.7 ns. The run took 427 s of user and 22 s of system time (7.5 CPU-minutes) in 309 s of wall time, on a machine shared with other simulations.
 
 The removal checks on the registers of the divided clocks are pessimistic, because the counter is held at zero in reset and the first rising edge of its clocks comes 18 ticks after the reset ends. The flow repairs them all the same.
+
+## An equivalent rewrite of the overload counter missed hold
+The overload counter was rewritten once so that its next run length is computed in one place and the flag reads it. The logic bench gave identical results (the same checks, runs and fall time), but the stock flow on that netlist ended with hold slack of -0.097 ns at the slow Liberty corner and -0.045 ns at the fast one, against 0.226 and 0.086 ns for the original. The cause was not traced beyond the different synthesised netlist and placement. The rewrite was reverted, and the counter stays as it was in the CI run of b998941.
