@@ -117,13 +117,12 @@ and DAC1's pointer advanced one cell too far (logic bench). The stretch rows of 
 ### Tracking and crossed corners
 
 `make track` (outside CI) starts the whole circuit, with the extracted OTA1 and DAC1 and ROT high, at
-code 32 with CALEN low and raises CALEN 300 ns after reset. On f6d0ec8 the code reached 23 at
-slow_cold by the window's start and 34 at fast_hot by the window's start and 35 at its end, the codes
-that the search finds in the whole circuit there, and the 128 codes at +0.6 FS gave 1.15 % FS and
-1.46 % FS of error (limit 2.5) with 0.38 V of largest integrator output (limit 0.45). Its two runs
-took about 21 minutes each while the machine ran eight jobs. The run on 439ba85, before the quieter
-DAC1 bias and the cell rotation, gave 0.10 % FS and 0.63 % FS; the gain of the drawn DAC1 now moves
-by +1.4 % and -1.9 % about tt over the corners (DAC notes).
+code 32 with CALEN low and raises CALEN 300 ns after reset. On the circuit of b998941 (run after its CI
+run, 31 CPU-minutes for the two runs) the code reached 23 at slow_cold by the window's start and held
+it, and 34 at fast_hot by the window's start and 35 at its end, within one step of the search's own
+codes there (23 and 34 in the production test of the same CI run). The 128 codes at +0.6 FS gave
+0.63 % FS and 0.94 % FS of error (limit 2.5) with 0.33 and 0.32 V of largest integrator output (limit
+0.45). On f6d0ec8, before OTA2's change, the same run gave 1.15 and 1.46 % FS.
 
 `make spectrum` (outside CI) last ran on f6d0ec8, before OTA2's tail went to 170 uA and the loop
 coefficients were fitted again: four whole-circuit records at tt, ROT high, 2,048 codes each with a
@@ -194,9 +193,9 @@ b998941, in minutes of wall time summed over each bench's runs: convert 112.9 (9
 faults 5.6, the rest about 16.
 
 Outside CI: `make cross` on 968517c took 39 CPU-minutes for its 105 runs (20 minutes with two jobs
-on an otherwise idle machine); on f6d0ec8, with eight jobs on the machine for part of the time, `make
-track` took two runs of about 21 minutes and `make spectrum` four runs of about 2 h 40 min of one core
-each plus one model bench run. `make overload` on
+on an otherwise idle machine), `make track` on the same circuit 31 CPU-minutes for its two runs, and
+on f6d0ec8, with eight jobs on the machine for part of the time, `make spectrum` four runs of about 2 h
+40 min of one core each plus one model bench run. `make overload` on
 002a25b took about 22 minutes of one core.
 
 ## Use
