@@ -180,8 +180,9 @@ system time of `time bash .ci/run`):
 | ce8c02a | four cores (`taskset -c 4-7`), four one-core jobs beside it for its first 15 minutes | 60.4 min | 214.4 min |
 | 133bb9c | six cores (`taskset -c 2-7`), two one-core jobs beside it for its first 30 minutes | 51.3 min | 229.7 min |
 | b998941 | eight cores, nothing else running on the machine | 45.3 min | 250.0 min |
+| f9eeb3e, the same circuit and figures, later logic-bench model | eight cores, nothing else running on the machine | 43.7 min | 231.0 min |
 
-The run of b998941 is the first on an otherwise idle machine, and it is 50 minutes over the budget,
+The runs of b998941 and f9eeb3e are the first on an otherwise idle machine (250.0 and 231.0 CPU-minutes for the same benches, so a single measurement is good to about 8 %), and both are over the budget,
 which `signoff/pending` keeps open (ci_cpu_budget). It is also the first in which the production test
 ran through at slow_cold (before, that run stopped at 3.52 of 10.1 us), now at TMAX 400 ps. A
 conversion of 164 clocks took 12.5 minutes of one core, 4.6 s a whole-circuit clock, and each
