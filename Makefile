@@ -55,9 +55,9 @@ logic-power: build/logic/power.txt
 flow:
 	bash logic/flow/run.sh
 
-# the drawn core: one script draws every drawn cell
-$(DRAWN:%=build/layout/%.gds) &: layout/core.py
-	$(KLAYOUT) -r layout/core.py -rd out=build/layout
+# the drawn core: each drawn block has its own script, on the shared module layout/common.py
+build/layout/%.gds: layout/%.py layout/common.py
+	$(KLAYOUT) -r layout/$*.py -rd out=build/layout
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -69,7 +69,7 @@ build/extracted/%_merged.spice: build/layout/%.gds signoff/%.toml gavia/fingers.
 extracted: $(DRAWN:%=build/extracted/%_merged.spice)
 
 layout-pictures:
-	$(KLAYOUT) -r layout/core.py -rd out=build/layout -rd pictures=doc
+	for block in $(DRAWN); do $(KLAYOUT) -r layout/$$block.py -rd out=build/layout -rd pictures=doc || exit 1; done
 
 test: all
 	$(PYTHON) -m pytest -q tests

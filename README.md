@@ -221,7 +221,7 @@ Other targets: `make coefficients` refits the DAC2 current and R2 at tt and rewr
 Icarus, `make logic-power` synthesises the logic and reports its power from OpenSTA, `make noise` runs
 the .noise bench of the first integrator, and `make plots` redraws `doc/impulse_response.png` (a
 generated file, drawn by `gavia/plots.py`) from the last runs of `make coefficients`. `make layout`
-draws OTA1 and DAC1 with `layout/core.py`, `make extracted` extracts both and merges their fingers
+draws OTA1 and DAC1 with `layout/ota1.py` and `layout/dac1.py`, `make extracted` extracts both and merges their fingers
 (`gavia/fingers.py`), and `make layout-pictures` redraws `doc/ota1_layout.png` and
 `doc/dac1_layout.png` (generated files). `make flow` takes the logic through the stock OpenROAD flow
 and prints its violations and slack. `python3 -m gavia.plots sndr RUNS TITLE` redraws

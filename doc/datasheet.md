@@ -109,7 +109,7 @@ Every resistor is rsil except these, which are rppd:
 
 ## Layout
 
-OTA1 and DAC1 are drawn (`layout/core.py`) from the kit's PCells, with OTA1's input pair and first-stage loads and DAC1's sources and sinks in common centroid with dummies at the ends. Both pass the kit's KLayout DRC deck and LVS, and their extracted netlists (Magic, capacitance only) stand in for the schematics in every bench of `signoff/gavia.toml`. The rest of the circuit is not drawn. Its area below is an estimate, not a layout: the sum of its device areas (gate, capacitor and resistor body areas, 48,700 um2) times the ratio of drawn area to device area of the two drawn blocks (3.3 for OTA1, 4.3 for DAC1 before its reference copy grew to 540 um by 18 um). DAC1 now carries its own copy of the reference current, 9,700 um2 of gate, which no other block needs.
+OTA1 and DAC1 are drawn (`layout/ota1.py`, `layout/dac1.py`) from the kit's PCells, with OTA1's input pair and first-stage loads and DAC1's sources and sinks in common centroid with dummies at the ends. Both pass the kit's KLayout DRC deck and LVS, and their extracted netlists (Magic, capacitance only) stand in for the schematics in every bench of `signoff/gavia.toml`. The rest of the circuit is not drawn. Its area below is an estimate, not a layout: the sum of its device areas (gate, capacitor and resistor body areas, 48,700 um2) times the ratio of drawn area to device area of the two drawn blocks (3.3 for OTA1, 4.3 for DAC1 before its reference copy grew to 540 um by 18 um). DAC1 now carries its own copy of the reference current, 9,700 um2 of gate, which no other block needs.
 
 | Block | Area (um2) | Source |
 |---|---|---|

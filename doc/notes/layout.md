@@ -1,13 +1,13 @@
 # Drawn core: design notes
 
-OTA1 and DAC1 are drawn by `layout/core.py`, a klayout.db script that places the kit's own PCells (nmos, pmos, rsil, rppd, cmim, ntap1, ptap1) and draws every wire as a straight box.
+OTA1 and DAC1 are drawn by their own klayout.db scripts, `layout/ota1.py` and `layout/dac1.py`, on the shared module `layout/common.py` (layers, primitives, device rows, resistor banks, cmim capacitors, the picture writer). Each script places the kit's own PCells (nmos, pmos, rsil, rppd, cmim, ntap1, ptap1) and draws every wire as a straight box.
 The larger devices are split into unit devices of the same finger width and length, which LVS merges back into the schematic's devices.
 
 ```
-KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota1.py
 ```
 
-This writes `build/layout/ota1.gds` and `build/layout/dac1.gds` (another folder with `-rd out=FOLDER`). With `-rd pictures=doc` it also renders both pictures in `doc/` (`make layout-pictures`).
+This writes `build/layout/ota1.gds` (another folder with `-rd out=FOLDER`), and `layout/dac1.py` writes `build/layout/dac1.gds`. With `-rd pictures=doc` each also renders its picture in `doc/` (`make layout-pictures`).
 
 ## OTA1 floorplan
 
