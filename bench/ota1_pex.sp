@@ -1,6 +1,6 @@
 ota1 bandwidth lost to extraction, schematic and extracted side by side
 
-* bench/ota1_pex.sh puts the corner's header, the configured ota1 and the schematic
+* bench/ota_pex.sh puts the corner's header, the configured ota1 and the schematic
 * renamed to ota1_schematic in front of this deck
 
 vdd avdd 0 {vdd}

@@ -1,6 +1,6 @@
 """What the drawn blocks share: layers, primitives, device rows of the kit's PCells, resistor
 banks, cmim capacitors and the picture writer. Each drawn block has its own short script
-beside this one (ota1.py, dac1.py), run as
+beside this one (ota1.py, ota2.py, dac1.py), run as
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/<block>.py -rd out=FOLDER
 
@@ -140,12 +140,14 @@ class Wiring:
                     pin(cell, "Metal3", x, top - 0.3, net, size=0.38)
 
 
-def mos_row(wiring, kind, finger, units, x0, y0, gap=0.8, ties=None):
+def mos_row(wiring, kind, finger, units, x0, y0, gap=0.8, ties=None, order=None, matched=()):
     """mos units left to right from (x0, y0), returning the row's extent
 
     A unit is (ng, l, source, drain, gate), and a gate of None makes a dummy with every
     terminal on its source net. ties names the net of a tap at each end of the row, and
-    a unit "tap" puts one more inside it."""
+    a unit "tap" puts one more inside it. order lists the stripes from the bottom up,
+    None for a level left empty, ahead of the nets it leaves out; the stripes of the
+    matched nets run over the same span."""
     cell = wiring.cell
     layout = cell.layout()
     placed = []
@@ -170,7 +172,7 @@ def mos_row(wiring, kind, finger, units, x0, y0, gap=0.8, ties=None):
     right = x - gap
 
     # stripe places: source and drain nets over the active area while they fit
-    nets = [ties] if ties else []
+    nets = list(order) if order else [ties] if ties else []
     for _, _, _, source, drain, gate in placed:
         for net in (source, drain):
             if net not in nets:
@@ -178,6 +180,8 @@ def mos_row(wiring, kind, finger, units, x0, y0, gap=0.8, ties=None):
     fit = int((finger - 0.7) / STRIPE_PITCH) + 1
     level = {}
     for index, net in enumerate(nets):
+        if net is None:
+            continue
         if index < fit:
             level[net] = y0 + 0.45 + index * STRIPE_PITCH
         else:
@@ -236,6 +240,10 @@ def mos_row(wiring, kind, finger, units, x0, y0, gap=0.8, ties=None):
             spans[ties].append(tx + 0.5)
         right += 1.0 + gap
 
+    if matched:
+        common = [x for net in matched for x in spans[net]]
+        for net in matched:
+            spans[net] = [min(common), max(common)]
     for key, xs in spans.items():
         if isinstance(key, tuple):
             wiring.stripe(key[1], gate_level[key[1]], min(xs), max(xs))
@@ -289,6 +297,32 @@ def mim(wiring, side, x0, y0, top_net, bottom_net, top_line, bottom_line):
     box(cell, "Metal5", cx - 0.6, bottom_line - 0.3, cx + 0.6, y0)
     via(cell, cx, bottom_line, "Metal4", "Metal5")
     wiring.line(bottom_net, bottom_line, cx)
+
+
+# what both OTAs share
+
+def miller_network(wiring, width, y, segments, length):
+    """the nulling rsil at both sides, the miller cmims inside them and the common-mode sense
+    cmims in the middle, above a row ending at y; returns the resistors' extent and the
+    height of the capacitors' top-plate lines"""
+    zero = resistor_bank(wiring, "rsil", [(segments, length, 1.0, "n1p", "zp")], x0=2.0, y0=y + 3.5, spacing=1.3)
+    resistor_bank(wiring, "rsil", [(segments, length, 1.0, "zn", "n1n")], x0=width - 2.0 - zero.width(), y0=y + 3.5,
+                  spacing=1.3)
+    caps_y = y + 4.5
+    lines_top = caps_y + 23.0 + 3.0
+    inset = zero.right + 2.8
+    mim(wiring, 23.0, inset, caps_y, "zp", "OUTP", lines_top, y + 2.9)
+    mim(wiring, 23.0, width - inset - 23.0, caps_y, "zn", "OUTN", lines_top, y + 2.9)
+    mim(wiring, 8.0, width / 2 - 10.0, caps_y + 7.0, "OUTP", "cms", lines_top + 1.5, y + 1.7)
+    mim(wiring, 8.0, width / 2 + 2.0, caps_y + 7.0, "OUTN", "cms", lines_top + 1.5, y + 1.7)
+    return zero, lines_top
+
+
+def track_order(wiring, order, width, pitch=1.5):
+    """one vertical track a net, in the given order, centred on the cell"""
+    start = width / 2 - pitch * (len(order) - 1) / 2
+    for index, net in enumerate(order):
+        wiring.tracks.setdefault(net, []).append(start + index * pitch)
 
 
 

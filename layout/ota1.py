@@ -52,15 +52,7 @@ def draw_ota1(layout):
 
     # miller networks and common-mode sense capacitors
     y = row.top + 2.0
-    zero = resistor_bank(wiring, "rsil", [(4, 35.0, 1.0, "n1p", "zp")], x0=2.0, y0=y + 3.5, spacing=1.3)
-    resistor_bank(wiring, "rsil", [(4, 35.0, 1.0, "zn", "n1n")], x0=width - 2.0 - zero.width(), y0=y + 3.5,
-                  spacing=1.3)
-    caps_y = y + 4.5
-    lines_top = caps_y + 23.0 + 3.0
-    mim(wiring, 23.0, 10.0, caps_y, "zp", "OUTP", lines_top, y + 2.9)
-    mim(wiring, 23.0, width - 10.0 - 23.0, caps_y, "zn", "OUTN", lines_top, y + 2.9)
-    mim(wiring, 8.0, width / 2 - 10.0, caps_y + 7.0, "OUTP", "cms", lines_top + 1.5, y + 1.7)
-    mim(wiring, 8.0, width / 2 + 2.0, caps_y + 7.0, "OUTN", "cms", lines_top + 1.5, y + 1.7)
+    zero, lines_top = miller_network(wiring, width, y, 4, 35.0)
 
     # input pair in its own well at the tail, a palindrome so that both centroids sit
     # at the middle; the inner taps keep every active area within 20 um of a well tie
@@ -92,11 +84,7 @@ def draw_ota1(layout):
     left = ["AVSS", "AVDD", "zp", "OUTP", "n1p", "s3p", "INP"]
     middle = ["vbc2", "vbc", "nr", "nbd", "VCM", "cms", "cmc", "cmo", "RST", "tail", "VBP"]
     right = ["INN", "s3n", "n1n", "OUTN", "zn", "AVDD", "AVSS"]
-    order = left + middle + right
-    pitch = 1.5
-    start = width / 2 - pitch * (len(order) - 1) / 2
-    for index, net in enumerate(order):
-        wiring.tracks.setdefault(net, []).append(start + index * pitch)
+    track_order(wiring, left + middle + right, width)
     wiring.finish(["INP", "INN", "OUTP", "OUTN", "VCM", "VBP", "RST", "AVDD", "AVSS"])
     return cell
 
