@@ -1,13 +1,13 @@
 # Drawn core: design notes
 
-OTA1 and DAC1 are drawn by their own klayout.db scripts, `layout/ota1.py` and `layout/dac1.py`, on the shared module `layout/common.py` (layers, primitives, device rows, resistor banks, cmim capacitors, the picture writer). Each script places the kit's own PCells (nmos, pmos, rsil, rppd, cmim, ntap1, ptap1) and draws every wire as a straight box.
+OTA1, OTA2 and DAC1 are drawn by their own klayout.db scripts, `layout/ota1.py`, `layout/ota2.py` and `layout/dac1.py`, on the shared module `layout/common.py` (layers, primitives, device rows, resistor banks, cmim capacitors, the two OTAs' Miller network and track order, the picture writer). Each script places the kit's own PCells (nmos, pmos, rsil, rppd, cmim, ntap1, ptap1) and draws every wire as a straight box.
 The larger devices are split into unit devices of the same finger width and length, which LVS merges back into the schematic's devices.
 
 ```
 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota1.py
 ```
 
-This writes `build/layout/ota1.gds` (another folder with `-rd out=FOLDER`), and `layout/dac1.py` writes `build/layout/dac1.gds`. With `-rd pictures=doc` each also renders its picture in `doc/` (`make layout-pictures`).
+This writes `build/layout/ota1.gds` (another folder with `-rd out=FOLDER`), and the other scripts write `build/layout/ota2.gds` and `build/layout/dac1.gds`. With `-rd pictures=doc` each also renders its picture in `doc/` (`make layout-pictures`).
 
 ## OTA1 floorplan
 
@@ -50,7 +50,7 @@ The OTA1 bench (`bench/ota1.sp`, loaded by the capacitor banks at codes 8 and 56
 | slow_cold | 68.2 / 68.3 | 109.4 / 107.4 | 78.2 / 77.4 |
 | fast_hot | 62.5 / 62.1 | 98.7 / 95.8 | 65.2 / 64.5 |
 
-The side-by-side bench (`bench/ota1_pex.sh` with `bench/ota1_pex.sp`, a 4.7 pF cmim in place of each bank) gives `ugb_loss_pct` of 1.08 % at tt, 0.39 % at slow_cold and 1.97 % at fast_hot, against the 15 % of the specification's stretch row.
+The side-by-side bench (`bench/ota_pex.sh ota1` with `bench/ota1_pex.sp`, a 4.7 pF cmim in place of each bank) gives `ugb_loss_pct` of 1.08 % at tt, 0.39 % at slow_cold and 1.97 % at fast_hot, against the 15 % of the specification's stretch row.
 
 The extracted netlist holds every finger as its own device: 247 MOS (12 of them dummy fingers) and 802 capacitors, against 25 MOS in the schematic. The whole circuit would then run with 40 % more devices, and its benches cost in proportion. `gavia/fingers.py` therefore merges the fingers that share gate, bulk, length, width and their pair of source and drain nets into one device with `ng` fingers and the summed widths and junction areas, drops the dummies whose four terminals sit on one net, and sums parallel capacitors. The merged netlist (25 MOS) is the `extracted` netlist of OTA1 in `signoff/gavia.toml`, while `signoff/ota1.toml` judges Magic's own netlist.
 The two are not identical in simulation, because the kit's model takes `ng` as a number of fingers of one device, while Magic's netlist has each finger as a device of its own. At tt the OTA1 bench (codes 8 and 60) reads 102.1 MHz and 73.3 degrees on the merged netlist and 101.3 MHz and 71.3 degrees on Magic's, and 96.8 MHz, 66.7 degrees against 95.8 MHz, 64.5 degrees at fast_hot. The difference is kept in mind where the margins are read.
@@ -70,6 +70,72 @@ A dummy's gate bar spanned its gates only, and the outer source columns, extende
 Gate contacts spaced evenly along the poly bar landed off the 5 nm grid (cont_drw_Offgrid). Every drawn box is now snapped to the grid.
 
 LVS matched at its first run.
+
+## OTA2 floorplan
+
+OTA2 is drawn like OTA1, with the same row and track scheme, and is 93.0 um wide and 177.4 um high (16,496 um2, bounding box). Its input pair is NMOS and sits in the substrate, so only the PMOS rows at the top share one NWell on AVDD. Rows are stacked from the bottom up:
+
+| Row | Devices | Finger width, length |
+|---|---|---|
+| resistor bank | xrsp (6 segments of 48.335 um), xrsc (30 of 47.665 um), xrsn (6 of 48.335 um) | rppd 0.5 um, rsil 1 um |
+| nmos bias | xns, xnb, xnct in two halves of 8 fingers, xnc1 and xnc2 between them | 4 um |
+| output sinks | xn8 and xn7, one half each, a tap between them | 4 um, 2 um |
+| second stage | xn7c, the other halves of xn7 and xn8, xn8c | 4 um, 0.5 um and 2 um |
+| tail | xnt in two halves of 17 fingers, xnclamp between them | 4 um, 1 um and 0.13 um |
+| input pair | xn1, xn2 in centroid | 6 um, 3 um |
+| compensation | xrzp, xccp, xcsp, xcsn, xccn, xrzn | rsil 6 segments of 41.665 um, cmim 23 um and 8 um |
+| first-stage loads | xp3c, xp4c in centroid, xp3 and xp4 at the centre | 4 um, 1 um |
+| second stage | xp5, xp6 in centroid | 4 um, 0.5 um |
+| pmos bias | xpb, xpc1, xpc2, xpb2 | 4 um, 1 um |
+
+The Miller network and the common-mode sense capacitors are drawn by the same function as OTA1's (`miller_network` in `layout/common.py`), with six segments in each nulling resistor. The vertical tracks are ordered as in OTA1, the p side mirrored by the n side about the centre line, with x7p, x7n, nsc, ns and nb in place of OTA1's cascode and bias nets.
+
+## OTA2 matched devices
+
+| Devices | Units | Row pattern |
+|---|---|---|
+| xn1 (A), xn2 (B) | 4 of 18 um, ng = 3 | D A B B A D |
+| xp3c (A), xp4c (B), xp3 (a), xp4 (b) | A and B 4 of 16 um, ng = 4, a and b one finger of 4 um | D A B T a b T B A D |
+| xp5 (A), xp6 (B) | 8 of 16 um, ng = 4 | A B B A T A B B A |
+| xn7 (A), xn8 (B) | 4 of 40 um, ng = 10 | B T A in the sink row, A B in the row above |
+
+D is a dummy of the same finger width and length with every terminal on the row's supply. The pair's dummies are on AVSS, because the pair's bulk is the substrate, so that both LVS and `gavia/fingers.py` drop them. T is a tap. xp3 and xp4 are one finger each, so they cannot share a centroid without a split that the schematic does not have. They are placed side by side at the row's centre, mirrored, and carry 5 uA of the 85 uA load of each side. The load row's two inner taps keep every PMOS active area within 20 um of a well tie.
+
+Each ABBA row first put the outer device's stripe over the whole row and the inner device's over its middle half, and the stripe order put n1p between tail and n1n. Magic then read 53.6 fF on n1p against 44.0 fF on n1n, and 54.6 fF on OUTP against 49.5 fF on OUTN. `mos_row` therefore takes an order of the stripes and a set of matched nets whose stripes run over the same span. The pair row has its stripes in the order AVSS, an empty level, n1p, tail, n1n, the load row n1p, AVDD, n1n, and the PMOS second stage OUTP, AVDD, OUTN. The common-mode sense resistors lie on either side of xrsc, so that OUTP and OUTN run equal stripes to their tracks, and the clamp sits between the tail halves.
+
+## OTA2 results
+
+`signoff run signoff/ota2.toml` on d56e8ef passes: zero DRC errors in the kit's KLayout deck, an LVS match, and the gain, unity-gain and phase-margin rows on Magic's netlist from the side-by-side bench. Magic extracts 922 fF of wiring capacitance in all, of which 51.3 fF is on n1p, 50.1 fF on n1n, 52.5 fF on OUTP and 51.6 fF on OUTN. Its netlist has 207 MOS (8 of them dummy fingers) and 662 capacitors, and `gavia/fingers.py` merges it into the schematic's 23 MOS, which is OTA2's `extracted` netlist in `signoff/gavia.toml`.
+
+The side-by-side bench (`bench/ota_pex.sh ota2` with `bench/ota2_pex.sp`) closes each OTA as in the second integrator at its nominal code: a 2 pF cmim in place of each bank, R2 of 207.2 um rsil from a 0.60 V source, 150 fF on each summing node and 90 fF on each output.
+
+| Corner | Gain (dB), schematic / extracted | UGB (MHz), schematic / extracted | PM (deg), schematic / extracted | ugb_loss_pct |
+|---|---|---|---|---|
+| tt | 63.53 / 63.63 | 300.0 / 273.8 | 68.9 / 66.1 | 8.7 |
+| slow_cold | 61.61 / 61.66 | 337.1 / 300.4 | 67.4 / 64.7 | 10.9 |
+| fast_hot | 63.53 / 63.69 | 252.7 / 236.1 | 67.7 / 65.2 | 6.6 |
+
+These unity-gain frequencies lie close to the nulling zero, so they follow the nulling resistor. The six segments of each rsil add five contact pairs, about 45 Ohm on 1.74 kOhm (2.6 %), and the schematic with 256.6 um in place of 250 um reads 324 MHz and 65.6 degrees at tt. Magic's netlist without its wiring capacitors reads 341 MHz and 68.8 degrees at tt, so the capacitance takes the extracted block from there to 274 MHz.
+
+The OTA2 bench (`bench/ota2.sp`, loaded by the capacitor banks at codes 8 and 60, worse of the two), run by `signoff sim signoff/gavia.toml ota2` on d56e8ef, with the rest of the circuit as schematic:
+
+| Corner | Gain (dB), schematic / merged / Magic's | UGB (MHz), schematic / merged / Magic's | PM (deg), schematic / merged / Magic's | CMFB PM (deg), schematic / merged / Magic's |
+|---|---|---|---|---|
+| tt | 63.53 / 63.63 / 63.63 | 154.9 / 156.8 / 152.9 | 68.5 / 68.5 / 67.2 | 64.2 / 65.9 / 65.1 |
+| slow_cold | 61.61 / 61.66 / 61.66 | 163.3 / 166.4 / 161.3 | 72.7 / 72.4 / 71.1 | 71.3 / 72.7 / 71.8 |
+| fast_hot | 63.53 / 63.69 / 63.69 | 118.3 / 118.6 / 116.4 | 65.6 / 65.8 / 64.6 | 60.0 / 61.4 / 60.6 |
+
+Merged is the netlist that the whole-circuit benches use, and Magic's is the unmerged one from the same extraction. As with OTA1, the merged netlist reads a little faster than Magic's (2 to 5 MHz and 1.2 to 1.3 degrees), because the kit's model gives a device of several fingers less gate capacitance than the same fingers as separate devices.
+
+## OTA2 DRC and LVS failures met
+
+### Miller and sense capacitors too close
+With six segments the nulling resistors are 2.6 um wider than OTA1's, and the Miller cmims beside them came within 0.4 um of the sense cmims (MIM.b, TM1.b). Their Metal5 bottom plates overlapped, so OUTP and OUTN were both shorted to cms, and LVS reported the ports OUTP and OUTN shorted. `miller_network` now places each Miller cmim 2.8 um from its resistor, as in OTA1, and the script draws OTA2 95 um wide where OTA1 is 92 um.
+
+### Resistor segments shortened
+The rsil segments were once shortened to cancel the contact resistance of the extra segments (46.41 um and 40.585 um). LVS compares the summed length of series resistors and reported xrsc at 1392.3 um against 1430 um and each nulling resistor at 243.51 um against 250 um. The segments are back at the schematic's lengths, and the extracted resistors read about 2.6 % above the schematic's, as OTA1's do.
+
+DRC found nothing else, and LVS matched once the short was gone.
 
 ## DAC1 floorplan
 
@@ -118,7 +184,7 @@ LVS matched at the first run. The planted fault `tests/faults/centroid_unit.patc
 
 ### A deck cannot hold both OTAs
 signoff drops a deck's own copy of a listed cell, including an `.include` of its schematic, so a wrapper around the schematic inside `bench/ota1_pex.sp` simulated the extracted OTA twice and read 0 % loss.
-The bench is therefore a command. `bench/ota1_pex.sh` joins the corner's header, the configured (extracted) `ota1` and the schematic renamed to `ota1_schematic` in front of the deck, runs ngspice once, and prints nothing when ngspice reports an error or a failed measure.
+The bench is therefore a command. `bench/ota_pex.sh CELL` joins the corner's header, the configured (extracted) cell and its schematic renamed to `CELL_schematic` in front of `bench/CELL_pex.sp`, runs ngspice once, and prints nothing when ngspice reports an error or a failed measure. The same script serves OTA1 and OTA2. For OTA1 it writes the same deck as the former `bench/ota1_pex.sh`, and `signoff run signoff/ota1.toml` on d56e8ef gave the same figures as the CI run of 7848a4f to the last printed digit.
 
 ### The analog configuration takes no other block
 A row in `signoff/ota1.toml` from `bench/ota1.sp` fails, because that bench needs `capbank_n` and `bankdrive`, which have no layout. The row there is the extracted gain from the side-by-side bench, which uses kit devices only.
