@@ -16,9 +16,9 @@ def draw_ota2(layout):
         return (width - row_width) / 2
 
     # sink bias resistor between the common-mode sense resistors
-    left = resistor_bank(wiring, "rppd", [(6, 48.335, 0.5, "OUTP", "cms")], x0=centred(63.0), y0=8.0, spacing=1.5,
-                         first_level=2)
-    bank = resistor_bank(wiring, "rsil", [(30, 47.665, 1.0, "nsc", "ns")], x0=left.right + 3.0, y0=8.0, spacing=1.3)
+    sense = resistor_bank(wiring, "rppd", [(6, 48.335, 0.5, "OUTP", "cms")], x0=centred(63.0), y0=8.0, spacing=1.5,
+                          first_level=2)
+    bank = resistor_bank(wiring, "rsil", [(30, 47.665, 1.0, "nsc", "ns")], x0=sense.right + 3.0, y0=8.0, spacing=1.3)
     resistor_bank(wiring, "rppd", [(6, 48.335, 0.5, "OUTN", "cms")], x0=bank.right + 3.0, y0=8.0, spacing=1.5,
                   first_level=2)
 
@@ -42,7 +42,7 @@ def draw_ota2(layout):
     units = [(17, 1.0, "AVSS", "tail", "nb"), (1, 0.13, "n1p", "n1n", "RST"), (17, 1.0, "AVSS", "tail", "nb")]
     row = mos_row(wiring, "nmos", 4.0, units, centred(53.5), y, ties="AVSS")
 
-    # input pair, ABBA with dummies on AVSS, which the substrate shares
+    # input pair, ABBA, its dummies on AVSS with the bulk so that LVS drops them
     y = row.top + 1.6
     a = (3, 3.0, "tail", "n1p", "INP")
     b = (3, 3.0, "tail", "n1n", "INN")
