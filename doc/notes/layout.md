@@ -127,6 +127,8 @@ The OTA2 bench (`bench/ota2.sp`, loaded by the capacitor banks at codes 8 and 60
 
 Merged is the netlist that the whole-circuit benches use, and Magic's is the unmerged one from the same extraction. As with OTA1, the merged netlist reads a little faster than Magic's (2 to 5 MHz and 1.2 to 1.3 degrees), because the kit's model gives a device of several fingers less gate capacitance than the same fingers as separate devices.
 
+The impulse bench at tt with CALEN low (`signoff sim signoff/gavia.toml impulse --corner tt --at calen_level=0` on d56e8ef), with OTA1, OTA2 and DAC1 extracted and merged, gives samples of 1.984, 2.974 and 3.963 against 2, 3 and 4, an error of 0.92 % of peak, against 0.91 % in the CI run of b998941 with OTA2 as schematic. No other whole-circuit bench has run on the drawn OTA2 yet.
+
 ## OTA2 DRC and LVS failures met
 
 ### Miller and sense capacitors too close
