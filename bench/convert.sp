@@ -17,9 +17,8 @@ vsclk sclk_a 0 0
 vfullscale fullscale 0 {dc_fs}
 rfullscale fullscale 0 1meg
 
-* the window holds codes 9 to 136 after the release at 0.571 us; by code 9 the
-* tracking checks that follow the search have let the code rest
-.tran 50p 4.86u 0 500p
+* the last code is read 144.25 periods after the release at 0.571 us
+.tran 50p 5.11u 0 500p
 .control
 set num_threads=1
 save v(fullscale) v(irst) v(dout1) v(dout0) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
@@ -30,9 +29,9 @@ let first = v(xdut.o1p) - v(xdut.o1n)
 let second = v(xdut.o2p) - v(xdut.o2n)
 meas tran input_fs find v(fullscale) at=0
 meas tran release when v(irst)=0.6 fall=1
-let k = 9
+let k = 17
 let total = 0
-while k lt 137
+while k lt 145
   let instant = release + (k + 0.25)*period
   meas tran bit1 find v(dout1) at=$&instant
   meas tran bit0 find v(dout0) at=$&instant
@@ -42,9 +41,9 @@ end
 let mean_code = total/128
 
 * loop state at the decisions that open and close the window, for the model
-let open_edge = release + 8.5*period
-let close_edge = release + 136.5*period
-let open_read = release + 9.25*period
+let open_edge = release + 16.5*period
+let close_edge = release + 144.5*period
+let open_read = release + 17.25*period
 meas tran first_open_v find first at=$&open_edge
 meas tran second_open_v find second at=$&open_edge
 meas tran first_close_v find first at=$&close_edge
@@ -59,8 +58,8 @@ meas tran trim4 find v(c4) at=$&open_edge
 meas tran trim5 find v(c5) at=$&open_edge
 let trim_code = (trim0 gt 0.6) + 2*(trim1 gt 0.6) + 4*(trim2 gt 0.6) + 8*(trim3 gt 0.6) + 16*(trim4 gt 0.6) + 32*(trim5 gt 0.6)
 let error_fs_pct = abs(mean_code/3 - input_fs)*100
-let start = release + 9*period
-let stop = release + 137*period
+let start = release + 17*period
+let stop = release + 145*period
 meas tran first_max max first from=$&start to=$&stop
 meas tran first_min min first from=$&start to=$&stop
 meas tran second_max max second from=$&start to=$&stop
