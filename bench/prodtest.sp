@@ -1,8 +1,8 @@
 prodtest: production test at both divider taps, result shifted out on sdo
 .include whole_chip.spice
 
-* tdone rises at 9.76 us at every locked corner
-.param sclk_start = 9.80u
+* tdone rises at 9.01 us at every locked corner
+.param sclk_start = 9.05u
 
 * signal inputs idle at the common mode
 vin in_src 0 0.30

@@ -47,7 +47,7 @@ module gavia_control #(
     } replica_t;
 
     localparam int HOLD_CLOCKS   = 2;
-    localparam int SETTLE_CLOCKS = 16;
+    localparam int SETTLE_CLOCKS = 4;
     localparam int SUM_CLOCKS    = 128;
     localparam int CHECK_CLOCKS  = 64;
     localparam int RUN_CLOCKS    = 32;

@@ -94,7 +94,7 @@ In the whole circuit at tt (`make overload` on 002a25b, outside CI), 64 clocks a
 codes read from 16 clocks after the step were within 0.42 % FS of the input.
 
 **Production test.** With TEST high the logic connects the divider taps at +0.4 FS, resets the
-integrators, waits 16 clocks and sums 128 codes. It then does the same at -0.4 FS. Each sum must lie
+integrators, waits 4 clocks and sums 128 codes. It then does the same at -0.4 FS. Each sum must lie
 within 154 +- 9 (2.5 % FS of 128 x 3). SDO then shifts out SUM_P and SUM_N (10-bit two's complement,
 MSB first), PASS and the integrators' code on the rising edges of SCLK, and TDONE is high.
 
