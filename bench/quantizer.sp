@@ -1,4 +1,4 @@
-quantizer thresholds, reset preset and supply current
+quantizer thresholds, reset preset, supply current and kickback
 
 .include ../circuit/quantizer.spice
 
@@ -46,6 +46,7 @@ ct0 t0 0 20f
 .control
 set num_threads=1
 save v(avdd) v(t2) v(t1) v(t0) v(xdut.tap_hi) v(xdut.tap_mid) v(xdut.tap_lo) i(vdd)
+save v(vp) v(vn) v(vp_src) v(vn_src)
 
 * preset under reset with the input below every threshold, then released
 run
@@ -122,5 +123,22 @@ foreach k 1 2 3
     echo threshold_t2_mv = $thr_v
   end
 end
+
+* kickback on the signal pins at every clock edge of the bisection, as the largest
+* excursion from the source. The input steps 3.4 ns after a falling edge, so each
+* window ends 3 ns after its edge.
+let dm_kick = abs((v(vp) - v(vn)) - (v(vp_src) - v(vn_src)))
+let cm_kick = abs(v(vp) + v(vn) - v(vp_src) - v(vn_src)) / 2
+let phase = time - 1e-9 - 31.25e-9 * floor((time - 1e-9) / 31.25e-9)
+let settled = time gt 60e-9
+let at_rise = settled * ((phase lt 3e-9) + (phase gt 31.15e-9))
+let at_fall = settled * (phase gt 15.525e-9) * (phase lt 18.625e-9)
+let kick_rise_dm_mv = vecmax(dm_kick * at_rise) * 1e3
+let kick_rise_cm_mv = vecmax(cm_kick * at_rise) * 1e3
+let kick_fall_dm_mv = vecmax(dm_kick * at_fall) * 1e3
+let kick_fall_cm_mv = vecmax(cm_kick * at_fall) * 1e3
+let kick_dm_mv = vecmax(dm_kick * (at_rise + at_fall)) * 1e3
+let kick_cm_mv = vecmax(cm_kick * (at_rise + at_fall)) * 1e3
+print kick_rise_dm_mv kick_rise_cm_mv kick_fall_dm_mv kick_fall_cm_mv kick_dm_mv kick_cm_mv
 .endc
 .end

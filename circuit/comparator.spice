@@ -1,25 +1,39 @@
 .subckt comparator INP INN REFP REFN CK PSET PCLR Q QB AVDD AVSS
 
-* CK drives the tail and the precharge devices directly, so it must come from a buffer
-* (the quantizer's own, or a bridge output for the calibration comparator)
+* CK drives the latch's tail and the precharge devices directly, so it must come from a
+* buffer (the quantizer's own, or a bridge output for the calibration comparator)
 
-* tail switch, wide enough to keep the decision within 1.4 ns at slow_cold
-xtail tail CK AVSS AVSS sg13_lv_nmos w=12u l=0.13u ng=4
+* preamplifier, biased at all times so that the input gates carry the same channel charge
+* in both clock phases and the latch's kick reaches them only through Cgd.
+* Input pairs 12 um2 each, for an offset sigma near 4 mV
+xsig_p dn INP src_sig AVSS sg13_lv_nmos w=12u l=1u ng=6
+xsig_n up INN src_sig AVSS sg13_lv_nmos w=12u l=1u ng=6
+xref_p up REFP src_ref AVSS sg13_lv_nmos w=12u l=1u ng=6
+xref_n dn REFN src_ref AVSS sg13_lv_nmos w=12u l=1u ng=6
 
-* input pairs, 12 um2 each so that the offset sigma stays near 5 mV; long enough
-* for 0.1 v overdrive at ss and 0 c
-xsig_p xa INP tail AVSS sg13_lv_nmos w=12u l=1u ng=6
-xsig_n xb INN tail AVSS sg13_lv_nmos w=12u l=1u ng=6
-xref_p xb REFP tail AVSS sg13_lv_nmos w=12u l=1u ng=6
-xref_n xa REFN tail AVSS sg13_lv_nmos w=12u l=1u ng=6
+* one tail for each pair, about 4 uA at tt. With a shared tail the pairs' currents follow
+* their common modes, and the taps' 4 mV under the signal moved the outer thresholds by 10 mV
+xrtail_sig src_sig AVSS AVSS rhigh w=0.5u l=24u
+xrtail_ref src_ref AVSS AVSS rhigh w=0.5u l=24u
 
-* regenerative latch, 0.3 um long because its mismatch reaches the input nearly undivided
+* loads for a gain near 4, which keeps the outputs near 0.9 V and the pole near 1.5 ns
+xrload_up AVDD up AVSS rhigh w=0.5u l=22u
+xrload_dn AVDD dn AVSS rhigh w=0.5u l=22u
+
+* latch tail, small because the preamplifier's outputs sit near 0.9 V; decision within 1.4 ns at slow_cold
+xtail tail CK AVSS AVSS sg13_lv_nmos w=4u l=0.13u ng=2
+
+* latch input pair, 2 um2, whose offset is divided by the preamplifier's gain
+xin_a xa up tail AVSS sg13_lv_nmos w=4u l=0.5u ng=2
+xin_b xb dn tail AVSS sg13_lv_nmos w=4u l=0.5u ng=2
+
+* regenerative latch, 0.3 um long for matching
 xlatn_a oa ob xa AVSS sg13_lv_nmos w=4u l=0.3u ng=1
 xlatn_b ob oa xb AVSS sg13_lv_nmos w=4u l=0.3u ng=1
 xlatp_a oa ob AVDD AVDD sg13_lv_pmos w=4u l=0.3u ng=1
 xlatp_b ob oa AVDD AVDD sg13_lv_pmos w=4u l=0.3u ng=1
 
-* precharge
+* precharge, minimum size
 xpre_oa oa CK AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
 xpre_ob ob CK AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1
 xpre_xa xa CK AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1

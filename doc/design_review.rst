@@ -296,8 +296,9 @@ Also measured in that review, with what covers each now:
 
 - At the CKQ rising edge the second integrator's outputs drop by 75 mV in common mode and 15 mV
   differentially, and at the falling edge (inside W2) rise by 60 mV and 25 mV, recovering in 2 to
-  3 ns. Not covered yet: the quantizer bench has no kickback row, and the comparator is to be
-  redesigned with its layout.
+  3 ns. Covered now by the quantizer bench's kick rows (``quantizer_kick_dm``,
+  ``quantizer_kick_cm``), after the comparator gained a preamplifier; whole-circuit figures before and
+  after are in the quantizer notes.
 - VREF stays within 0.3 mV: the whole-circuit run at tt recorded under "CPU time of the whole-circuit
   runs" in the integration notes (calibration comparator clocked only in the clocks that check).
 - The second integrator's common mode averages 0.597 V: no row; the OTA2 bench's common-mode loop rows

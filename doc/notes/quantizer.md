@@ -1,5 +1,55 @@
 # Design notes: comparator, quantizer and calibration cell
 
+## Comparator with a preamplifier
+
+The comparator is a preamplifier that is biased at all times, followed by the clocked latch and the SR latch on its precharged outputs. The preamplifier holds the four 12 um by 1 um input devices. The signal pair and the threshold pair each have their own rhigh tail (0.5 um by 24 um), and both pairs share two rhigh loads (0.5 um by 22 um), whose outputs (up and dn) drive the latch's 4 um by 0.5 um input pair. The latch's tail switch is 4 um wide, and the latch, its precharge devices and the SR latch are as before. The cell has 27 MOS and 6 resistors, against 25 MOS before.
+
+Because the input devices never switch, their gates carry the same channel charge in both clock phases, and the latch's own kick reaches the inputs only through the input devices' Cgd, from the preamplifier's outputs. The latch's offset is divided by the preamplifier's gain (about 4 at tt), so its input pair is small. The preamplifier draws about 4 uA a pair at tt, and its outputs follow the input with a time constant near 1.5 ns, which is settled long before the next decision.
+
+Each pair needs its own tail. With one shared tail the two pairs' currents follow their common modes, and the taps sit 4 mV under the signal's 0.60 V, so the outer thresholds read +-110.9 mV at tt and +-108.05 mV at slow_cold (quantizer bench, schematic).
+
+The kick on the signal pins, as the largest excursion of the two source nodes from their source value within 3 ns of each clock edge over the quantizer bench's whole bisection (three comparators, 200 Ohm and 1 pF a side, schematic):
+
+| Corner | Differential, rising / falling edge (mV), before | after | Common mode, rising / falling edge (mV), before | after |
+|---|---|---|---|---|
+| tt | 21.9 / 15.1 | 1.35 / 1.01 | 46.5 / 49.1 | 3.1 / 5.1 |
+| slow_cold | 20.3 / 13.2 | 1.18 / 1.10 | 35.9 / 33.3 | 2.3 / 3.5 |
+| fast_hot | 22.5 / 14.7 | 1.17 / 0.66 | 57.1 / 67.3 | 3.9 / 6.5 |
+
+The rows `quantizer_kick_dm` and `quantizer_kick_cm` hold these figures within 5 mV and 20 mV.
+
+A whole-circuit run at tt (the convert bench's circuit at 0.3 FS without input noise, 1.4 us, 24 clocks after release, schematic comparator with the extracted OTA1 and DAC1) gave these excursions of the second integrator's outputs within 3 ns of each CKQ edge, taken against a line fitted over the 1.5 ns before the edge:
+
+| CKQ edge | Common mode (mV), before / after | Differential, largest / mean (mV), before | after |
+|---|---|---|---|
+| rising | -77.4 / -4.7 | 36.0 / 15.3 | 1.6 / 1.1 |
+| falling | +90.3 / +8.0 | 31.7 / 14.7 | 1.5 / 1.0 |
+
+The other rows, before and after, at tt, slow_cold and fast_hot (schematic):
+
+| Figure | Before | After |
+|---|---|---|
+| quantizer thresholds (mV) | -119.8, 0.2, +123.5 / -119.8, 0.2, +125.9 / -119.8, 0.2, +120.2 | -116.5, 0.2, +114.1 / -112.7, 0.2, +112.7 / -119.3, 0.2, +118.4 |
+| comparator delay for 1 mV (ns) | 0.78 / 1.21 / 0.63 | 0.84 / 1.33 / 0.69 |
+| rotator delay (ns) | 1.05 / 1.72 / 0.80 | 1.12 / 1.80 / 0.88 |
+| comparator offset, 16 samples at tt (mV) | -10.5 to +5.5, sigma 5.2 | -9.5 to +5.5, sigma 3.8 |
+| quantizer supply current (uA) | 60.5 / 54.0 / 66.7 | 72.1 / 58.8 / 98.3 |
+| calibration cell supply current in the checking clock (uA) | 30.5 / 29.5 / 32.2 | 38.9 / 35.0 / 48.2 |
+| calibration code | 32 / 24 / 35 | 32 / 24 / 35 |
+
+The outer thresholds now sit 1 to 7 mV inside +-120 mV. The preamplifier's pairs see the threshold pair's tail current follow the taps' common mode, which lies 4 mV under the signal, and at 118 mV of difference the pairs are well into their limiting range, which enlarges the resulting error.
+The calibration comparator's preamplifier is biased at all times, so the calibration cell now draws its 8 uA (tt) in every clock, not only in the clocks that check.
+
+### Calibration code with the new comparator
+With the new comparator the calibration search landed on code 33 at tt, because at code 32 the plate ends 0.66 % above VREF. The old comparator had read that plate as low (at code 32 it was 0.90 % above VREF), so its kick had shifted the decision by more than 5 mV. The replica's nominal capacitance is now 1.20 pF, which puts the plate 0.91 % (about half a code) under VREF at code 32 and gives codes 32, 24 and 35 at tt, slow_cold and fast_hot, as before. With 1.19 pF the codes were 32, 24 and 36 and the plate only 0.13 % under VREF at code 32.
+
+### Kickback attempts that failed
+- Charge dummies. An nmos of the input devices' size on each input, with source and drain on CK, turns on in the low phase and off in the high phase, against the input devices, and its charge follows the same overdrive. At 12 um it doubled the common-mode kick (+72.6 mV at tt, with +-200 mV of input), and at 4 um and 5 um the kick became two pulses of opposite sign near 33 mV each. The dummies switch when CK passes about 0.2 V, and the input devices when the tail has fallen, about 0.15 ns later, while the source recovers in about 0.3 ns. Not kept.
+- Input sources at AVSS with a switch at each drain. The kick fell to 4.7 mV differential and 15.5 mV common mode at tt, but 6.9 and 21.5 mV at fast_hot, and 5 of 16 offset samples fell outside the offset bench's +-24 mV span. Charge sharing with xa left the drains at 80 mV, so the input devices stayed in triode with little gain, and the latch's mismatch reached the input undivided.
+- A latch clocked by a pmos switch at the top, with its outputs discharged in the reset phase and the input sources at AVSS. The common-mode kick was 1.7 mV and the differential 4.4 mV at tt, 6.4 mV at fast_hot, but the input devices' drains rose by only 17 mV, the offset bench found 15 of 16 samples outside its span, and one decision of the comparator bench came a clock late.
+- Preamplifier input devices of 6 um by 2 um, in stronger inversion, for a wider linear range. The outer thresholds rose to +-114.1 mV at slow_cold, but the delay there grew to 1.42 ns. Not kept.
+- The latch without the precharge devices on xa and xb (25 MOS). The quantizer, comparator and rotator benches read as well or better, but the calibration comparator, clocked once in a check, landed on codes 30, 23 and 33 instead of 32, 24 and 35. The cause was not traced, and the two devices stay.
+
 ## Comparator delay read one clock late
 
 The first comparator testbench gave delays of 20 and 31 ns.
