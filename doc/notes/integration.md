@@ -207,3 +207,11 @@ At slow_cold (1.5 us, against reltol 1e-4) the order turns round: the present se
 
 ## One transient function a source
 The first overload deck gave its input a PWL step and the convert bench's seeded noise on the same source (`pwl(...) trrandom(...)`). ngspice kept only one of the two functions, so the input never reached 1.2 FS, OVL never rose and the codes read -0.89 against +1.8. The noise now has a series source of its own, as a source takes one transient function.
+
+## Fewer whole-circuit clocks
+The production test now waits 4 clocks after each integrator reset instead of 16, which takes 24 clocks out of each production-test run (72 of CI's whole-circuit clocks). The specification fixes only the 128 codes of each sum. A production-test run at slow_cold with the shorter wait gave sums of 152 and -154 and PASS (154 and -154 before), with TDONE at 9.01 us instead of 9.76 us.
+
+The convert deck's window was also moved to codes 9 to 136 after the release. A conversion at tt and +0.6 FS read 0.417 % FS as before, and at fast_hot the capacitor code rested from 1.6 clocks before the release until a tracking move at clock 134 (inside either window). The change was reverted, because the specification's convert test holds each input for 128 clocks after 16 settling clocks, so the window stays at codes 17 to 144.
+
+## Charge tolerance of the whole-circuit decks
+With `chgtol=1e-13` in the shared supplies file (a third fewer Newton iterations in the accuracy study above), the convert bench stopped with "Timestep too small" at tt for all three inputs and at fast_hot for -0.6 FS, and the power bench stopped at tt (runs on 9ce8ea9, three locked corners). The runs that went through read within a code step of CI's (slow_cold 0.104, 0 and 0.625 % FS; fast_hot 0 and 0.417 % FS). Not kept. `.option newtrunc` left the time points and iterations of a 58-clock copy of the convert deck exactly as they were, so ngspice does not apply it to these devices.
