@@ -141,31 +141,32 @@ in the window, -0.17 V, and the first integrator stayed within 0.27 V there. The
 
 `make cross` runs the block benches at seven crossings of the specification's ranges (ss, ff, fs and
 sf at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse),
-with the extracted OTA1 and DAC1. Its last run, on 968517c (the circuit of the CI run above; 105 runs,
-39 CPU-minutes, 20 minutes with two jobs on an otherwise idle machine), met every row there except
-these, which `signoff/pending` lists:
+with the extracted OTA1, OTA2 and DAC1. Its last run, on e6fbd02 (drawn OTA2, the comparator with its
+preamplifier as schematic; 105 runs, 61 CPU-minutes, 16 minutes with four jobs while two other jobs
+ran), met every row there except these, which `signoff/pending` lists:
 
 | Row | Limit | Crossing | Figure |
 |---|---|---|---|
 | DAC2 drain excursion (mV) | 50 | ss, 1.08 V, 0 C, fast passives | 52.1 |
-| loop-filter samples (% of peak) | 6 | ss, 1.08 V, 100 C, slow passives (code 9) | 7.20 |
+| loop-filter samples (% of peak) | 6 | ss, 1.08 V, 100 C, slow passives (code 9) | 6.99 |
+| loop-filter samples (% of peak) | 6 | sf, 1.08 V, 100 C (code 20) | 6.11 |
 
-On f6d0ec8, before OTA2's input pair went from 130 to 170 uA, the loop filter read 8.45 % there and
-OTA2's unity-gain frequency missed 80 MHz at two crossings (74.0 and 79.1 MHz). It now reads 88.3 MHz
-at worst (ss, 1.08 V, 100 C, slow passives), with 60.5 degrees of phase margin at worst (ff, 1.32 V,
-0 C, fast passives). The noise row holds at every crossing, but not with the 10 uV to spare that the
-design aims at: 75.8 uV (ss, 1.08 V, 100 C, slow passives), 74.8 uV (ff, 1.32 V, 100 C, slow
-passives), 70.8 uV (fs, 1.08 V, 100 C) and 70.6 uV (sf, 1.08 V, 100 C); before the quieter DAC1 bias
-the first two read 80.9 and 80.3 uV. Elsewhere the loop filter stays within 4.81 % of peak (ff, 1.32
-V, 100 C, slow passives), OTA1 and OTA2 within 58.5 and 59.1 dB of gain and 64.4 and 60.5 degrees of
-phase margin, the thresholds within 127.3 mV, the divider taps within -0.13 to +0.18 % FS, the
-comparator's delay within 1.24 ns and the DAC1 cell selector's delay within 1.72 ns. The rows with a
-typical-only limit (loop filter at tt and at code 32) are printed there too and mean nothing at a
-crossing. On 439ba85 the model's bench stopped at three crossings, because its loop filter, fitted to
-the transistors' pulse responses, stays 2.0 to 2.9 % of peak from them where its own check allows 2
-%; with that check lifted for a look, it gave 65.0 to 65.4 dB of SNDR at -3 dBFS at ss, 1.08 V, 100 C
-with slow passives, sf, 1.08 V, 100 C and ff, 1.32 V, 100 C with slow passives. That look was not
-repeated since.
+At sf, 1.08 V, 100 C the search lands one code higher with the new comparator than with the former
+one (20 against 19, which read 3.48 % of peak on 9ce8ea9), since the replica's capacitance was set
+again at the three locked corners only. The noise row holds at every crossing, but not with the 10 uV
+to spare that the design aims at: 75.8 uV (ss, 1.08 V, 100 C, slow passives), 74.8 uV (ff, 1.32 V,
+100 C, slow passives), 70.8 uV (fs, 1.08 V, 100 C) and 70.6 uV (sf, 1.08 V, 100 C). Elsewhere the
+loop filter stays within 4.49 % of peak (ff, 1.32 V, 100 C, slow passives), OTA1 and OTA2 within 58.5
+and 59.2 dB of gain, 87.8 and 88.8 MHz and 64.4 and 60.8 degrees of phase margin, the thresholds
+within 112.7 to 119.3 mV, the comparators' kick on the second integrator within 1.6 mV differential
+and 6.9 mV common mode, the divider taps within -0.13 to +0.18 % FS, the comparator's delay within
+1.42 ns (limit 1.5, at ss, 1.08 V, 100 C) and the DAC1 cell selector's delay within 1.89 ns. The rows
+with a typical-only limit (loop filter at tt and at code 32) and the stretch noise row are printed there
+too and mean nothing at a crossing. On 439ba85 the model's bench stopped at three crossings, because its
+loop filter, fitted to the transistors' pulse responses, stays 2.0 to 2.9 % of peak from them where its
+own check allows 2 %; with that check lifted for a look, it gave 65.0 to 65.4 dB of SNDR at -3 dBFS at
+ss, 1.08 V, 100 C with slow passives, sf, 1.08 V, 100 C and ff, 1.32 V, 100 C with slow passives. That
+look was not repeated since.
 
 ### Run times
 
