@@ -8,7 +8,7 @@ export STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_s
 
 .PHONY: all python logic logic-bench logic-power flow layout extracted layout-pictures test check signoff convert noise coefficients plots track overload cross spectrum clean
 
-DRAWN = ota1 dac1
+DRAWN = ota1 dac1 comparator
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
