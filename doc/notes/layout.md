@@ -232,3 +232,11 @@ Checks made on the nominal sample at tt (even-order error 0.076 %, cells +0.040,
 
 ### Held codes in the mismatch bench
 The bench steps the codes -3, -1, +1 and +3 one a clock, so three of the four levels are read in the clock in which a cell has just changed its line, and -3 is read in a clock after the same code. A charge that follows each change would then read as an even-order error of half its size. A copy of the bench that held each code for two clocks and read the second was run on Magic's netlist at tt (nominal devices, after the equal source-node wire): the held levels gave an even-order error of +0.088 % of a unit against +0.076 % from the bench as it stands, and the clocks right after a change differed from the held ones by 0.03 % of a unit at most. The systematic part is therefore a property of the levels and not of the sequence, and the bench was left as it is.
+
+## Comparator
+
+The comparator is drawn by `layout/comparator.py` (42.0 um by 99.1 um, 4,160 um2, bounding box). From the bottom up lie the preamplifier's rhigh loads and tails (two segments each), the signal pair and the threshold pair (each ABBA with dummies, 2 um fingers), the latch's input pair with the two halves of its tail switch inside the ABBA, the latch nmos (ABBA with dummies), the SR latch nmos, and in the well the SR latch pmos, the latch pmos (ABBA with dummies) and the precharge devices. The tail switch sits inside the input pair's row so that its CK gate stripe lies between the up and dn stripes; at the row's end it coupled 1.14 fF to up against 0.31 fF to dn and gave an offset of about -5 mV.
+The stripe scheme leaves the halves' nodes unequal, and the latch's kick turns each fF of imbalance on xa and xb into about 4.5 mV of offset. Stubs on up (7.5 um) and xb (11 um) bring the comparator bench's offset on the extracted cell to +0.6 mV at tt.
+
+`signoff run signoff/comparator.toml` passes on Magic's netlist: DRC, LVS, the delay row at 0.86, 1.43 and 0.67 ns (tt, slow_cold, fast_hot) and the offset row at -2.5 to +7.5 mV over 16 samples at tt. The merged netlist has 27 MOS, as the schematic.
+With the merged cell in the whole-circuit benches the calibration search landed on code 31 at tt, because the drawn cell's gate and wiring on the plate moved it to 1.2 % under VREF at code 32. A replica of 1.195 pF gives codes 32, 23 and 35 (rccal bench, extracted comparator); that change is not yet in the circuit, which keeps 1.20 pF, and the CI run of 64aad9e ran with code 31 at tt.
