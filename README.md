@@ -176,6 +176,7 @@ system time of `time bash .ci/run`):
 
 | Revision | Run | Wall | CPU |
 |---|---|---|---|
+| 64aad9e (drawn OTA2 and comparator, the test's 4-clock wait) | eight cores, otherwise idle; red: gavia FAIL (a convert run at slow_cold stopped, two production tests gave no data, one planted fault did not apply; `signoff/pending`) | 63.5 min | 285 min |
 | 7c29804, before DAC1 rotation | two cores (`taskset -c 6,7`, so sign-off ran two jobs at a time) | 106 min | 181 min |
 | 7c29804 | eight cores, while the two-core run and one other job shared the machine | 46.7 min | 198 min |
 | ce8c02a | four cores (`taskset -c 4-7`), four one-core jobs beside it for its first 15 minutes | 60.4 min | 214.4 min |
