@@ -4,10 +4,14 @@ prodtest: production test at both divider taps, result shifted out on sdo
 * tdone rises at 9.01 us at every locked corner
 .param sclk_start = 9.05u
 
-* signal inputs idle at the common mode
+* signal inputs idle at the common mode, 1 mV apart. The logic's outputs start low, IRST
+* among them, so at the operating point both integrators are open: with the inputs equal
+* the Newton iteration sits on their balance point, and at tt it did not converge (CI run
+* of 64aad9e, integration notes). TEN takes the inputs off the loop for the test itself.
 vin in_src 0 0.30
+vdiff in_src in_n 1m
 rinp in_src inp 50
-rinn in_src inn 50
+rinn in_n inn 50
 
 * test asserted from the start, so the logic goes from its calibration straight
 * into the test, then shift clocks at 100 MHz; edges past the 27th leave the last bit

@@ -25,12 +25,13 @@ xcrst2_n crst_b crst_n AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrst TOP crst_b AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * replica bank
-* 1.20 pF in place of 1.25 pF, so that 32 is the smallest code that reaches 25 ns at
-* tt, with the plate half a code under VREF there: the plate also carries the comparator
-* gate (about 0.1 pF), switches and wiring, and Iref is 1.5 % low across the switch replica
+* 1.195 pF in place of 1.25 pF, so that 32 is the smallest code that reaches 25 ns at
+* tt with the drawn comparator, with the plate half a code under VREF there: the plate
+* also carries the comparator gate (about 0.1 pF), switches and wiring, and Iref is
+* 1.5 % low across the switch replica
 * park and bottom plate are both AVSS, so the park lines stay low and a unit out of
 * use floats on TOP
-xbank TOP AVSS AVSS R0 R1 R2 R3 R4 R5 AVSS AVSS AVSS AVSS AVSS AVSS AVSS capbank_n cnom=1.2p
+xbank TOP AVSS AVSS R0 R1 R2 R3 R4 R5 AVSS AVSS AVSS AVSS AVSS AVSS AVSS capbank_n cnom=1.195p
 
 * decision against a filtered copy of VREF, so that the comparator's kickback lands
 * on the local capacitor and not on the VREF pin that the reference cell regulates

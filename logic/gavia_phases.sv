@@ -40,6 +40,7 @@ module gavia_phases (
     logic       replica_reset_next;
     logic       rotation_clock;
     logic [1:0] rot_sync;
+    logic       ck_all;
 
     always_ff @(posedge clk20 or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
@@ -56,8 +57,8 @@ module gavia_phases (
     // clocked at fs by the counter's last bit and not at 640 MHz
     assign request_clock = ~johnson[9];
 
-    always_ff @(posedge request_clock or negedge running)
-        if (!running) begin
+    always_ff @(posedge request_clock or negedge rst_n)
+        if (!rst_n) begin
             irst_held          <= 1'b1;
             charge_held        <= 1'b0;
             replica_reset_held <= 1'b0;
@@ -71,10 +72,15 @@ module gavia_phases (
     assign charge_next        = period_start ? charge_request        : charge_held;
     assign replica_reset_next = period_start ? replica_reset_request : replica_reset_held;
 
-    // bit k of the counter is high for ticks k+1 to k+10
+    // bit k of the counter is high for ticks k+1 to k+10.
+    // ckq stops in the periods that IRST holds shut, as the windows do, so the quantizer
+    // decides nothing on the reset loop's equal outputs (the middle comparator would meet
+    // a zero input every clock) and stays quiet while the replica measures; ck_all runs
+    // in every period and clocks the calibration comparator through ckc.
     always_ff @(posedge clk20 or negedge running)
         if (!running) begin
             johnson            <= '0;
+            ck_all             <= 1'b0;
             ckq                <= 1'b0;
             w1                 <= 1'b0;
             w2                 <= 1'b0;
@@ -83,7 +89,8 @@ module gavia_phases (
             dclk               <= 1'b0;
         end else begin
             johnson            <= johnson_next;
-            ckq                <= ~johnson_next[9];
+            ck_all             <= ~johnson_next[9];
+            ckq                <= ~johnson_next[9] & ~irst_next;
             w1                 <= (johnson_next[1] | johnson_next[4]) & ~irst_next;
             w2                 <= (johnson_next[1] | johnson_next[6]) & ~irst_next;
             chg                <= (johnson_next[0] | johnson_next[6]) & charge_next;
@@ -95,28 +102,32 @@ module gavia_phases (
     // the codes taken at ticks 18 and 19 both hold the unit, park where neither does,
     // so a unit that changes line is left open for exactly the tick between them.
     // Counter bits clock the two registers, so they run at fs and not at 640 MHz.
+    // rst_n clears the registers on counter clocks, as it does the rotation pointer: their
+    // clocks first rise 18 to 20 ticks after running does, and a clear from running would
+    // release them at a clk20 edge with a removal check against counter-clock edges that
+    // never fall there.
     assign break_clock = ~johnson[7];
     assign make_clock  = ~johnson[8];
 
-    always_ff @(posedge break_clock or negedge running)
-        if (!running) code_break <= 6'd32;
+    always_ff @(posedge break_clock or negedge rst_n)
+        if (!rst_n) code_break <= 6'd32;
         else          code_break <= code;
 
-    always_ff @(posedge make_clock or negedge running)
-        if (!running) code_make <= 6'd32;
+    always_ff @(posedge make_clock or negedge rst_n)
+        if (!rst_n) code_make <= 6'd32;
         else          code_make <= code_break;
 
     assign trim_connect = code_break & code_make;
     assign trim_park    = ~(code_break | code_make);
 
-    // ckc is ckq gated by a window taken at tick 19 of a charge period, so it pulses
+    // ckc is ck_all gated by a window taken at tick 19 of a charge period, so it pulses
     // only when the search or a check reads the decision, and the gate's inputs
     // never switch together
-    always_ff @(posedge make_clock or negedge running)
-        if (!running) compare_window <= 1'b0;
+    always_ff @(posedge make_clock or negedge rst_n)
+        if (!rst_n) compare_window <= 1'b0;
         else          compare_window <= charge_held;
 
-    assign ckc = ckq & compare_window;
+    assign ckc = ck_all & compare_window;
 
     // DAC1 cell pointer, one-hot, moved at tick 17 as W2 closes, so never inside W1.
     // ones is the count that dclk took at tick 10 from this period's decision. A period

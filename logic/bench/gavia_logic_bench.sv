@@ -29,13 +29,24 @@ module gavia_logic_bench;
         return interval > expected - 50 && interval < expected + 50;
     endfunction
 
-    // window checks on every period after release
+    // window checks on every period after release. ckq_rise marks tick 0 of every
+    // period from the counter's own clock (ck_all), since ckq stops in reset periods
     realtime ckq_rise, w1_rise;
-    always @(posedge ckq) ckq_rise = $realtime;
+    always @(posedge dut.phases.ck_all) ckq_rise = $realtime;
     always @(posedge w1) begin
         w1_rise = $realtime;
         check(!irst, "w1 pulsed while irst is asserted");
+        check(ckq, "w1 opens without ckq");
         check(near($realtime - ckq_rise, 2 * TICK), "w1 does not open 0.10T after ckq");
+    end
+
+    // ckq pulses exactly in the periods whose windows open
+    int ckq_pulses = 0;
+    always @(posedge ckq) begin
+        ckq_pulses++;
+        #1 check(near($realtime - ckq_rise, 0), "ckq rises off tick 0");
+        #(2.5 * TICK - 1);
+        if (rst_n) check(w1, "ckq pulses in a period whose windows stay shut");
     end
     always @(negedge w1) if (rst_n) check(near($realtime - w1_rise, 13 * TICK), "w1 is not 0.65T wide");
     always @(negedge w2) if (rst_n) check(near($realtime - w1_rise, 15 * TICK), "w2 does not close 0.85T after ckq");
@@ -91,7 +102,7 @@ module gavia_logic_bench;
         ckc_fresh = 0;
         ckc_rise = $realtime;
         ckc_since_move++;
-        #1 check(ckq, "ckc rises without ckq");
+        #1 check(dut.phases.ck_all, "ckc rises off the counter's clock");
     end
     always @(negedge ckc) if (rst_n) check(near($realtime - ckc_rise, 10 * TICK), "ckc is not 0.50T wide");
 
@@ -145,7 +156,7 @@ module gavia_logic_bench;
 
     always @(posedge dclk) if (rst_n) rot_stages <= {rot_stages[0], rot};
 
-    always @(posedge ckq) begin
+    always @(posedge dut.phases.ck_all) begin
         #(17.5 * TICK);
         if (rst_n && dut.phases.running) begin
             if (!rot_stages[1]) begin
@@ -532,6 +543,7 @@ module gavia_logic_bench;
         $display("tracking_offset_steps = %0.2f", worst_offset);
         $display("rotation_windows = %0d", rotation_windows);
         $display("rotation_moves = %0d", rotation_moves);
+        $display("ckq_pulses = %0d", ckq_pulses);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

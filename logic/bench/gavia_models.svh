@@ -30,6 +30,14 @@
         return rho * (0.5 + code / 64.0);
     endfunction
 
+    // IRST empties both integrators and presets the code to +1 (011) by itself, and ckq
+    // stops while it holds the windows shut
+    always @(posedge irst) begin
+        first = 0.0;
+        second = 0.0;
+        thermometer <= #1000 3'b011;
+    end
+
     always @(posedge ckq) begin
         real drive;
         real gain;
@@ -37,11 +45,7 @@
         drive = ten ? (tapsel ? -tap_units : tap_units) : input_units;
         if (DITHER > 0.0) drive += DITHER * $dist_normal(dither_seed, 0, 1000) / 1000.0;
         gain = 1.0 / time_constant(trim_connect);
-        if (irst) begin
-            first = 0.0;
-            second = 0.0;
-            thermometer <= #1000 3'b011;
-        end else begin
+        if (!irst) begin
             decision = quantize(second);
             thermometer <= #1000 decision;
             feedback = 2 * (decision[2] + decision[1] + decision[0]) - 3;

@@ -37,7 +37,8 @@ set_output_delay -clock sclk -max 0 [get_ports sdo]
 set_output_delay -clock sclk -min 0 [get_ports sdo]
 
 # rst_n reaches only the asynchronous clears of the reset, calen and rot synchronisers and of
-# the rotation pointer, whose clock stays still until 17 ticks after the reset ends
+# the registers on counter clocks (held requests, bank codes, compare window, rotation
+# pointer), whose clocks stay still until 17 ticks after the reset ends
 set_false_path -from [get_ports rst_n]
 
 if {$roots_placed} {

@@ -40,7 +40,7 @@ CLK20 is divided by 20 in a Johnson counter. Only the counter and the phase regi
 
 | Phase | High from | To | Use |
 |---|---|---|---|
-| CKQ | 0 | 0.50T | quantizer comparators decide on the rising edge |
+| CKQ | 0 | 0.50T | quantizer comparators decide on the rising edge; held low in the periods that IRST holds shut |
 | W1 | 0.10T | 0.75T | DAC1 window |
 | W2 | 0.10T | 0.85T | DAC2 window |
 | CRST | 0.05T | 0.85T | replica reset, in the period before each charge |

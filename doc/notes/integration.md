@@ -215,3 +215,9 @@ The convert deck's window was also moved to codes 9 to 136 after the release. A 
 
 ## Charge tolerance of the whole-circuit decks
 With `chgtol=1e-13` in the shared supplies file (a third fewer Newton iterations in the accuracy study above), the convert bench stopped with "Timestep too small" at tt for all three inputs and at fast_hot for -0.6 FS, and the power bench stopped at tt (runs on 9ce8ea9, three locked corners). The runs that went through read within a code step of CI's (slow_cold 0.104, 0 and 0.625 % FS; fast_hot 0 and 0.417 % FS). Not kept. `.option newtrunc` left the time points and iterations of a 58-clock copy of the convert deck exactly as they were, so ngspice does not apply it to these devices.
+
+## The middle comparator regenerated from zero in every reset period
+In the CI run of 64aad9e (the drawn comparator with its preamplifier) the convert bench at slow_cold and +0.6 FS stopped with "Timestep too small" at 0.3995 us, inside the calibration search, and it repeats on that revision. The whole circuit's nodes at the stop showed the middle quantizer comparator (thresholds both at tap_mid) resolving slowly from an almost exact balance: in reset both integrators' outputs are shorted, so its input is zero in every clock, and the drawn cell's small asymmetries leave it a long, slow regeneration in which the solver failed. The same deck with the schematic comparator in place of the extracted one ran through (1.67 % FS), and so did the extracted one with the quantizer's clock held low by IRST through an ideal gate (0.625 % FS), run by hand on copies of the deck. Cause: the quantizer was clocked in reset periods, where its decisions are never used. Fix: the logic stops CKQ in the periods whose windows IRST holds shut, from the same registered condition as W1 and W2, and the calibration comparator takes CKC from a copy of the clock that runs in every period. The quantizer is then also quiet while the replica measures. The logic bench checks that CKQ rises only at tick 0 and only in periods whose W1 opens, and its loop model empties the integrators and presets the code on IRST itself.
+
+## The production test's operating point with equal inputs
+In the same CI run, the production test at tt and at one more corner gave no data: the operating point failed gmin stepping, source stepping and the transient fallback 54 times in 15 minutes ("Too many iterations without convergence"), with the last iterations differing by microvolts at OTA2's inner nodes and the quantizer comparator's preamplifier. At t = 0 the logic's outputs are low, IRST among them, so both integrators are open, and with the inputs tied to one 0.30 V source the operating point sits on their balance point, whose gain is the product of both OTAs'. The convert bench's inputs differ by the test level, so its operating point sits at a stop and converged. With 1 mV between the inputs, the same deck at tt found its operating point by dynamic gmin stepping at once (a copy of the deck run to 2 ns). The production test's inputs now stand 1 mV apart; TEN takes them off the loop for the test itself.

@@ -239,4 +239,4 @@ The comparator is drawn by `layout/comparator.py` (42.0 um by 99.1 um, 4,160 um2
 The stripe scheme leaves the halves' nodes unequal, and the latch's kick turns each fF of imbalance on xa and xb into about 4.5 mV of offset. Stubs on up (7.5 um) and xb (11 um) bring the comparator bench's offset on the extracted cell to +0.6 mV at tt.
 
 `signoff run signoff/comparator.toml` passes on Magic's netlist: DRC, LVS, the delay row at 0.86, 1.43 and 0.67 ns (tt, slow_cold, fast_hot) and the offset row at -2.5 to +7.5 mV over 16 samples at tt. The merged netlist has 27 MOS, as the schematic.
-With the merged cell in the whole-circuit benches the calibration search landed on code 31 at tt, because the drawn cell's gate and wiring on the plate moved it to 1.2 % under VREF at code 32. A replica of 1.195 pF gives codes 32, 23 and 35 (rccal bench, extracted comparator); that change is not yet in the circuit, which keeps 1.20 pF, and the CI run of 64aad9e ran with code 31 at tt.
+With the merged cell in the whole-circuit benches the calibration search landed on code 31 at tt, because the drawn cell's gate and wiring on the plate moved it to 1.2 % under VREF at code 32. A replica of 1.195 pF gives codes 32, 23 and 35 (rccal bench, extracted comparator), and the circuit now has it; the CI run of 64aad9e still ran with 1.20 pF and code 31 at tt.

@@ -29,7 +29,7 @@ One tick is a CLK20 period, T/20. The DCLK domain updates its registers at tick 
 
 | Tick | Event |
 |---|---|
-| 0 | CKQ rises, and CKC rises in a period that follows a charge. Requests of the DCLK domain are taken |
+| 0 | CKQ rises unless IRST holds the period's windows shut, and CKC rises in a period that follows a charge. Requests of the DCLK domain are taken |
 | 1 | CHG or CRST rises when requested |
 | 2 | W1 and W2 open unless IRST is asserted |
 | 10 | DCLK rises. CKQ and CKC fall. CAL is read, and the codes and requests change |
@@ -117,7 +117,7 @@ The logic testbench runs the RTL around a behavioural loop and replica model (`l
 | ROT low from reset, input 1.3 units | pointer 001 after 256 clocks |
 | overload flag: +0.95 and -0.95 FS from reset, each judged over 2,048 clocks after 64 of settling; a -1 dBFS tone at 250 kHz over 4,096 clocks after its first period; 64 clocks at 1.2 FS and a step back to 0.6 FS | no run of 32 equal full-scale codes, OVL low and both states under their 20-unit swing for the in-range inputs; OVL high after the 64 clocks at 1.2 FS and low again 128 to 160 clocks after the step; from a new reset, the 128 codes read 16 clocks after the step sum to within 4 of 230.4; OVL low at the end of each conversion and production-test case |
 
-Monitors run through every case. The bank lines change only at ticks 18 and 19 with W1, W2 and CHG low, are never high together, leave a unit open for exactly one tick, and are complementary at every DCLK. The replica code changes only while CRST is high and CHG is low. CKC pulses only in the period after a charge, rises with CKQ, is 0.50T wide, and its pulses are 2 or 62 clocks apart. Every move is a single step, comes after at least four comparisons, and never passes the ideal code.
+Monitors run through every case. The bank lines change only at ticks 18 and 19 with W1, W2 and CHG low, are never high together, leave a unit open for exactly one tick, and are complementary at every DCLK. The replica code changes only while CRST is high and CHG is low. CKQ rises only at tick 0 and only in periods whose W1 opens. CKC pulses only in the period after a charge, rises at tick 0 of the counter's clock, is 0.50T wide, and its pulses are 2 or 62 clocks apart. Every move is a single step, comes after at least four comparisons, and never passes the ideal code.
 The DAC1 cell pointer is compared in every period, half a tick after tick 17, with a reference that takes ROT through two DCLK stages, holds the static order while ROT is low, and moves by the count of thermometer ones seen at the opening of W1 in periods that had a window. It must be one-hot at every W1 and change only at tick 17 with W1 low. In rotation, each cell's positive windows are counted through the selector's mapping, and no two cells' counts may differ by more than one, which holds only for a pointer that moves by exactly n.
 
 Both states of the loop model stop at 20 units, so that an input beyond full scale winds them up only as far as the OTAs' swing would: in the whole circuit at 1.2 FS (`make overload`) the integrators' differential outputs stopped at 1.15 and 1.22 V, about 20 units of the second integrator's 60 mV. The first version stopped them at 12 units, a guess, and OVL then fell 141 clocks after the step back; at 20 units it falls after 149, as in the whole circuit. The prototype loop with its four-level quantizer is close to its stability limit at 0.95 FS. From empty integrators, -0.95 FS gives a first run of 32 codes before the loop settles, and +0.95 FS a first run of 23. After 64 clocks the longest runs are 14 and 18 (`overload_dc_*_start_run` and `overload_dc_*_longest_run` in the output). A start from reset near full scale can therefore raise OVL once, and the datasheet says so. OVL falls 149 clocks after the step back from 1.2 FS, since the loop model keeps the run going for 21 clocks while its states unwind.
@@ -153,7 +153,7 @@ The check now requires the local reset to be still released when it compares.
 
 The five divided clocks are generated clocks of clk20, each on a buffer that `clock_roots.tcl` puts in front of its registers' clock pins at floorplan. Defined on a counter register's output, a generated clock would also start the data paths that leave it, and the inverters after johnson[8] and DCLK feed the data pins of CKQ and johnson[0] as well. The buffers exist from the floorplan on, and the SDC leaves the divided clocks out before that. OpenSTA traces each one's latency through the register and the inverter, so the crossings to and from clk20 are timed with the real edges.
 
-The SDC adds three exceptions. Paths from dclk to clk20 get 10 ticks, because the requests change at tick 10 and pass the phase logic's multiplexers only at tick 0. Paths from dclk to sclk (TDONE and the result into SDO and the shift index) are bounded at one SCLK period without hold checks, because the result stands still while SCLK runs. RST_N is a false path, because it reaches only the clears of the synchronisers and of the DAC1 cell pointer. Every output must settle within one period of its clock into 10 fF. The inputs of the dclk domain arrive half to 0.7 of a DCLK period after its edge, because the comparators' latches change only after tick 0, CALEN and TEST pass synchronisers, and RCTRIM is static. The derate is also in the SDC, so the flow repairs against the derated timing.
+The SDC adds three exceptions. Paths from dclk to clk20 get 10 ticks, because the requests change at tick 10 and pass the phase logic's multiplexers only at tick 0. Paths from dclk to sclk (TDONE and the result into SDO and the shift index) are bounded at one SCLK period without hold checks, because the result stands still while SCLK runs. RST_N is a false path, because it reaches only the clears of the synchronisers and of the registers on the divided clocks, the DAC1 cell pointer among them. Every output must settle within one period of its clock into 10 fF. The inputs of the dclk domain arrive half to 0.7 of a DCLK period after its edge, because the comparators' latches change only after tick 0, CALEN and TEST pass synchronisers, and RCTRIM is static. The derate is also in the SDC, so the flow repairs against the derated timing.
 
 Each of these settings was tried in one full run:
 
@@ -178,6 +178,9 @@ The run of `signoff sim signoff/gavia.toml flow` on the revision that added the 
 With the DAC1 cell pointer the same flow gives no violation, 0.086 ns of setup and 0.267 ns of hold slack at the slow corner and 0.940 ns and 0.108 ns at the fast corner (`make flow` on the revision that added the pointer). The worst paths are the same kinds as above. The pointer lines reach their pins with 0.18 ns to spare at the slow corner without the derate, and the path from DOUT to the pointer has 8.7 ns. The run took 427 s of user and 22 s of system time (7.5 CPU-minutes) in 309 s of wall time, on a machine shared with other simulations.
 
 The removal checks on the registers of the divided clocks are pessimistic, because the counter is held at zero in reset and the first rising edge of its clocks comes 18 ticks after the reset ends. The flow repairs them all the same.
+
+## The removal of the bank code's clear missed hold
+With 4 settling clocks in place of 16 in the production test, the flow in the CI run of 64aad9e ended with hold slack of -0.0015 ns at the slow Liberty corner and -0.0098 ns at the fast one. The worst path was the removal check of code_break's clear, from the reset synchroniser at a clk20 edge against break_clock's edge at the same tick; the synthesised netlist and placement had moved, and the flow's hold repair does not reach the asynchronous path group. The check is against an edge that never comes there, because the counter clocks first rise 18 to 20 ticks after running does. The fix moves the clears of the registers on counter clocks (held requests, bank codes, compare window) from running to RST_N, as the DAC1 cell pointer already had, so they leave the timed paths with RST_N's false path. The logic bench gave 0 failures and the reset test 0 unknowns after the change, and `make flow` gave 0.048 ns of setup and 0.274 ns of hold slack at the slow corner and 0.926 and 0.115 ns at the fast one.
 
 ## An equivalent rewrite of the overload counter missed hold
 The overload counter was rewritten once so that its next run length is computed in one place and the flag reads it. The logic bench gave identical results (the same checks, runs and fall time), but the stock flow on that netlist ended with hold slack of -0.097 ns at the slow Liberty corner and -0.045 ns at the fast one, against 0.226 and 0.086 ns for the original. The cause was not traced beyond the different synthesised netlist and placement. The rewrite was reverted, and the counter stays as it was in the CI run of b998941.

@@ -43,6 +43,11 @@ The calibration comparator's preamplifier is biased at all times, so the calibra
 ### Calibration code with the new comparator
 With the new comparator the calibration search landed on code 33 at tt, because at code 32 the plate ends 0.66 % above VREF. The old comparator had read that plate as low (at code 32 it was 0.90 % above VREF), so its kick had shifted the decision by more than 5 mV. The replica's nominal capacitance is now 1.20 pF, which puts the plate 0.91 % (about half a code) under VREF at code 32 and gives codes 32, 24 and 35 at tt, slow_cold and fast_hot, as before. With 1.19 pF the codes were 32, 24 and 36 and the plate only 0.13 % under VREF at code 32.
 
+### The drawn cell
+The figures above are from the schematic. On Magic's extracted netlist of the drawn cell (layout notes), `signoff run signoff/comparator.toml` gave a delay for 1 mV of overdrive of 0.86, 1.43 and 0.67 ns at tt, slow_cold and fast_hot and an offset of -2.5 to +7.5 mV over 16 samples at tt, with 187 fF of wiring (run on the revision that put the 1.195 pF replica into the circuit). The whole-circuit benches and the quantizer bench of CI take the extracted cell, so their kick and threshold rows are the drawn cell's.
+
+In reset both integrators' outputs are shorted, so the middle comparator met a zero input in every clock. The drawn cell regenerated slowly from that balance and stopped the solver once (integration notes); the quantizer's clock CKQ now stops in the periods that IRST holds shut.
+
 ### Kickback attempts that failed
 - Charge dummies. An nmos of the input devices' size on each input, with source and drain on CK, turns on in the low phase and off in the high phase, against the input devices, and its charge follows the same overdrive. At 12 um it doubled the common-mode kick (+72.6 mV at tt, with +-200 mV of input), and at 4 um and 5 um the kick became two pulses of opposite sign near 33 mV each. The dummies switch when CK passes about 0.2 V, and the input devices when the tail has fallen, about 0.15 ns later, while the source recovers in about 0.3 ns. Not kept.
 - Input sources at AVSS with a switch at each drain. The kick fell to 4.7 mV differential and 15.5 mV common mode at tt, but 6.9 and 21.5 mV at fast_hot, and 5 of 16 offset samples fell outside the offset bench's +-24 mV span. Charge sharing with xa left the drains at 80 mV, so the input devices stayed in triode with little gain, and the latch's mismatch reached the input undivided.
