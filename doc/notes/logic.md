@@ -180,7 +180,7 @@ With the DAC1 cell pointer the same flow gives no violation, 0.086 ns of setup a
 The removal checks on the registers of the divided clocks are pessimistic, because the counter is held at zero in reset and the first rising edge of its clocks comes 18 ticks after the reset ends. The flow repairs them all the same.
 
 ## The removal of the bank code's clear missed hold
-With 4 settling clocks in place of 16 in the production test, the flow in the CI run of 64aad9e ended with hold slack of -0.0015 ns at the slow Liberty corner and -0.0098 ns at the fast one. The worst path was the removal check of code_break's clear, from the reset synchroniser at a clk20 edge against break_clock's edge at the same tick; the synthesised netlist and placement had moved, and the flow's hold repair does not reach the asynchronous path group. The check is against an edge that never comes there, because the counter clocks first rise 18 to 20 ticks after running does. The fix moves the clears of the registers on counter clocks (held requests, bank codes, compare window) from running to RST_N, as the DAC1 cell pointer already had, so they leave the timed paths with RST_N's false path. The logic bench gave 0 failures and the reset test 0 unknowns after the change, and `make flow` gave 0.048 ns of setup and 0.274 ns of hold slack at the slow corner and 0.926 and 0.115 ns at the fast one.
+With 4 settling clocks in place of 16 in the production test, the flow in the CI run of 64aad9e ended with hold slack of -0.0015 ns at the slow Liberty corner and -0.0098 ns at the fast one. The worst path was the removal check of code_break's clear, from the reset synchroniser at a clk20 edge against break_clock's edge at the same tick; the synthesised netlist and placement had moved, and the flow's hold repair does not reach the asynchronous path group. The check is against an edge that never comes there, because the counter clocks first rise 18 to 20 ticks after running does. The fix moves the clears of the registers on counter clocks (held requests, bank codes, compare window) from running to RST_N, as the DAC1 cell pointer already had, so they leave the timed paths with RST_N's false path. The logic bench gave 0 failures and the reset test 0 unknowns after the change, and `make flow` gave 0.048 ns of setup and 0.274 ns of hold slack at the slow corner and 0.926 and 0.115 ns at the fast one. With CKQ held in reset periods as well (integration notes), it gives no violation, 0.052 and 0.287 ns at the slow corner and 0.927 and 0.122 ns at the fast one.
 
 ## An equivalent rewrite of the overload counter missed hold
 The overload counter was rewritten once so that its next run length is computed in one place and the flag reads it. The logic bench gave identical results (the same checks, runs and fall time), but the stock flow on that netlist ended with hold slack of -0.097 ns at the slow Liberty corner and -0.045 ns at the fast one, against 0.226 and 0.086 ns for the original. The cause was not traced beyond the different synthesised netlist and placement. The rewrite was reverted, and the counter stays as it was in the CI run of b998941.
