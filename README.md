@@ -14,8 +14,8 @@ so that their mismatch leaves the band with first-order shaping.
 ```
             +-------+   R1   +-----------+   R2   +-----------+        +-------------+  T2..T0
  INP/INN -->| inmux |--/\/\--| int1      |--/\/\--| int2      |------->| quantizer   |---+--> logic: DOUT[1:0], DCLK
- TEST ----->| rppd  |        | ota1, C1  |        | ota2, C2  |        | 3 StrongARM |   |
- VREF --+-->| taps  |        | reset     |        | reset     |        | + SR latch  |   |
+ TEST ----->| rppd  |        | ota1, C1  |        | ota2, C2  |        | 3 preamp +  |   |
+ VREF --+-->| taps  |        | reset     |        | reset     |        | latch, SR   |   |
         |   +-------+        +-----------+        +-----------+        +-------------+   |
         |                      ^ DAC1 (W1)  ^ banks  ^ DAC2 (W2)              ^ CKQ      |
         +-->[refcell]--> VBP   |   [bankdrive: park levels, complements] <- connect, park lines
@@ -213,7 +213,7 @@ corner and prints the mean code (`DC_FS` and `CORNER` can be set):
     make convert
 
 The second runs the unit tests and the whole sign-off (`signoff run` on every configuration in
-`signoff/`: `gavia.toml` for the whole modulator, `ota1.toml` and `dac1.toml` for the drawn blocks), and
+`signoff/`: `gavia.toml` for the whole modulator, `ota1.toml`, `ota2.toml`, `dac1.toml` and `comparator.toml` for the drawn blocks), and
 is the command that CI runs:
 
     make check
@@ -223,9 +223,10 @@ Other targets: `make coefficients` refits the DAC2 current and R2 at tt and rewr
 Icarus, `make logic-power` synthesises the logic and reports its power from OpenSTA, `make noise` runs
 the .noise bench of the first integrator, and `make plots` redraws `doc/impulse_response.png` (a
 generated file, drawn by `gavia/plots.py`) from the last runs of `make coefficients`. `make layout`
-draws OTA1 and DAC1 with `layout/ota1.py` and `layout/dac1.py`, `make extracted` extracts both and merges their fingers
-(`gavia/fingers.py`), and `make layout-pictures` redraws `doc/ota1_layout.png` and
-`doc/dac1_layout.png` (generated files). `make flow` takes the logic through the stock OpenROAD flow
+draws OTA1, OTA2, DAC1 and the comparator, each with its own script in `layout/`, `make extracted`
+extracts them and merges their fingers (`gavia/fingers.py`), and `make layout-pictures` redraws
+`doc/ota1_layout.png`, `doc/ota2_layout.png`, `doc/dac1_layout.png` and `doc/comparator_layout.png`
+(generated files). `make flow` takes the logic through the stock OpenROAD flow
 and prints its violations and slack. `python3 -m gavia.plots sndr RUNS TITLE` redraws
 `doc/sndr_level.png` (generated) from the run folders of the model bench. Three targets run
 outside CI from `bench/outside_ci.toml`: `make track` starts the whole circuit at code 32 with CALEN
@@ -244,7 +245,7 @@ packages of `requirements.txt`, once.
 | Folder | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block; leaves are cells of `signoff/gavia.toml`, parents are included by the benches |
-| `layout/` | the klayout.db script that draws OTA1 and DAC1 from the kit's PCells |
+| `layout/` | one klayout.db script a drawn block (OTA1, OTA2, DAC1, comparator) and the module they share |
 | `bench/` | ngspice testbenches, one a figure group, and the configuration of the runs outside CI |
 | `logic/` | SystemVerilog logic, its d_cosim wrapper, testbenches, their shared loop and replica models, power scripts and the stock-flow script |
 | `gavia/` | Python: the error-and-noise model and its block runs, coefficient fit, deck runner, power sum, finger merge of extracted netlists |

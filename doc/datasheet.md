@@ -109,16 +109,20 @@ Every resistor is rsil except these, which are rppd:
 
 ## Layout
 
-OTA1 and DAC1 are drawn (`layout/ota1.py`, `layout/dac1.py`) from the kit's PCells, with OTA1's input pair and first-stage loads and DAC1's sources and sinks in common centroid with dummies at the ends. Both pass the kit's KLayout DRC deck and LVS, and their extracted netlists (Magic, capacitance only) stand in for the schematics in every bench of `signoff/gavia.toml`. The rest of the circuit is not drawn. Its area below is an estimate, not a layout: the sum of its device areas (gate, capacitor and resistor body areas, 48,700 um2) times the ratio of drawn area to device area of the two drawn blocks (3.3 for OTA1, 4.3 for DAC1 before its reference copy grew to 540 um by 18 um). DAC1 now carries its own copy of the reference current, 9,700 um2 of gate, which no other block needs.
+OTA1, OTA2, DAC1 and the comparator are drawn, each by its own script on the shared module `layout/common.py` (`layout/ota1.py`, `layout/ota2.py`, `layout/dac1.py`, `layout/comparator.py`), from the kit's PCells. The OTAs' input pairs and first-stage loads, DAC1's sources and sinks, and the comparator's input pairs and latch are in common centroid with dummies at the ends. One comparator cell serves the three quantizer comparators and the calibration comparator. Each block passes the kit's KLayout DRC deck and LVS in its own configuration, and its extracted netlist (Magic, capacitance only, fingers merged) stands in for the schematic in every bench of `signoff/gavia.toml`. The rest of the circuit is not drawn. Its area below is an estimate, not a layout: the sum of its device areas (gate, capacitor and resistor body areas, about 43,900 um2) times the ratio of drawn area to device area of OTA1 and DAC1 (3.3 for OTA1, 4.3 for DAC1 before its reference copy grew to 540 um by 18 um; OTA2 came out at 3.7). DAC1 carries its own copy of the reference current, 9,700 um2 of gate, which no other block needs.
 
 | Block | Area (um2) | Source |
 |---|---|---|
 | OTA1 | 16,359 | drawn, bounding box (90.6 um by 180.6 um, `make layout`) |
+| OTA2 | 16,496 | drawn, bounding box (93.0 um by 177.4 um, `make layout`) |
 | DAC1 | 79,861 | drawn, bounding box (288.9 um by 276.4 um, `make layout`) |
-| OTA2, DAC2, quantizer, calibration cell, reference, mux, banks, bank drive | 160,000 to 210,000 | estimate |
+| comparator, four instances | 4 x 4,160 | drawn, bounding box (42.0 um by 99.05 um, `make layout`) |
+| DAC2, quantizer string, calibration cell, reference, mux, banks, bank drive | 145,000 to 189,000 | estimate |
 
 ![OTA1 layout](ota1_layout.png)
+![OTA2 layout](ota2_layout.png)
 ![DAC1 layout](dac1_layout.png)
+![Comparator layout](comparator_layout.png)
 
 ## Performance
 
