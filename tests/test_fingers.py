@@ -62,3 +62,51 @@ def test_garbled_value_fails():
     lines[2] = lines[2].replace("ad=1p", "ad=1q")
     with pytest.raises(NetlistError):
         merge(lines)
+
+
+CHAIN = "tests/cases/resistor_chain.spice"
+
+
+def resistors(lines):
+    return {fields[0]: fields for fields in (line.split() for line in lines)
+            if len(fields) > 4 and fields[4] in ("rsil", "rppd", "rhigh")}
+
+
+def capacitance(lines):
+    return sum(float(line.split()[3]) for line in lines if line.startswith("C"))
+
+
+def test_rsil_chain_becomes_four_sections_with_its_end_resistance():
+    _, body, _ = merge(open(CHAIN).readlines())
+    found = resistors(body)
+    sections = [found[name] for name in ("X0", "X1", "X2", "X3")]
+    assert "X4" not in found and "X5" not in found
+    # six segments into four: two joints go, each worth 2 x 4.5 ohm of end resistance
+    extra = 2 * 2 * 4.5 * 1.01e-6 / 7.0
+    for fields in sections:
+        assert float(params(fields)["l"]) == pytest.approx((6 * 47e-6 + extra) / 4)
+    nets = [net for fields in sections for net in fields[1:3]]
+    assert nets.count("A") == 1 and nets.count("mid") == 1
+    assert not {"j1", "j2", "j3", "j4", "j5"} & set(nets)
+
+
+def test_wider_segment_and_device_terminal_stop_a_chain():
+    _, body, _ = merge(open(CHAIN).readlines())
+    found = resistors(body)
+    assert found["X6"][1:3] == ["mid", "B"]
+    assert params(found["X6"])["w"] == "2u"
+
+
+def test_two_segment_chain_keeps_its_joint_and_wiring_is_kept():
+    lines = open(CHAIN).readlines()
+    _, body, _ = merge(lines)
+    found = resistors(body)
+    assert found["X8"][1:3] == ["B", "k1"] and found["X9"][1:3] == ["k1", "OUT"]
+    assert capacitance(body) == pytest.approx(capacitance(lines[2:]))
+
+
+def test_joint_wiring_goes_to_the_section_nodes():
+    _, body, _ = merge(open(CHAIN).readlines())
+    nets = {net for line in body if line.startswith("C") for net in line.split()[1:3]}
+    assert not {"j1", "j2", "j3", "j4", "j5"} & nets
+    assert {"X0_section1", "X0_section2", "X0_section3", "k1"} <= nets
