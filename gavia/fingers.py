@@ -10,8 +10,9 @@ are summed.
 Magic also writes a long resistor as its straight segments in series. A chain of
 segments of one model, width and body, joined at nets that reach no other device
 terminal and no port, becomes fewer devices. Each joint that goes would have added
-the two end resistances of its segments, so the merged length grows by their
-equivalent at the kit's nominal sheet resistance. The chain is kept as at most four equal sections,
+the two end resistances of its segments, so the sections carry them in their own end
+resistance (rzspec, whose temperature coefficient is the ends'), and the drawn length
+is kept. The chain is kept as at most four equal sections,
 and the wiring capacitance of each joint is shared between the nodes of its section
 by its place along the chain, so that the distributed capacitance of a long resistor
 keeps its effect on an OTA's phase. Everything else passes through
@@ -24,13 +25,9 @@ from collections import OrderedDict
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
-# sheet resistance (ohm), end resistance times width (ohm m) and width offset (m) of
-# the kit's resistor subcircuits at their nominal values
-RESISTORS = {
-    "rsil": (7.0, 4.5e-6, 0.01e-6),
-    "rppd": (260.0, 35e-6, 0.006e-6),
-    "rhigh": (1360.0, 80e-6, -0.04e-6),
-}
+# end resistance times width (ohm m) of the kit's resistor subcircuits (rzspec)
+END_RESISTANCE = {"rsil": 4.5e-6, "rppd": 35e-6, "rhigh": 80e-6}
+RESISTORS = tuple(END_RESISTANCE)
 
 # sections that a merged resistor chain keeps, so that its distributed capacitance
 # still acts on phase as the segments' did
@@ -275,14 +272,12 @@ def series_chains(resistors, ports, terminals):
             continue
 
         model, width, bulk = kind(chain[0])
-        sheet, end, offset = RESISTORS[model]
-        extra = 2 * end / number(width) * (number(width) + offset) / sheet
         lengths = [number(resistor_params(resistors[n])["l"]) for n in chain]
-        length = sum(lengths) + extra * (len(chain) - SECTIONS)
         kept = sorted(chain, key=order.index)[:SECTIONS]
         along = [first_end] + [f"{kept[0]}_section{k}" for k in range(1, SECTIONS)] + [exit_net]
         params = resistor_params(resistors[kept[0]])
-        params["l"] = spice_number(length / SECTIONS)
+        params["l"] = spice_number(sum(lengths) / SECTIONS)
+        params["rzspec"] = spice_number(END_RESISTANCE[model] * len(chain) / SECTIONS)
         text = " ".join(f"{key}={value}" for key, value in params.items())
         for k, segment in enumerate(kept):
             lines[segment] = f"{segment} {along[k]} {along[k + 1]} {bulk} {model} {text}"

@@ -81,10 +81,10 @@ def test_rsil_chain_becomes_four_sections_with_its_end_resistance():
     found = resistors(body)
     sections = [found[name] for name in ("X0", "X1", "X2", "X3")]
     assert "X4" not in found and "X5" not in found
-    # six segments into four: two joints go, each worth 2 x 4.5 ohm of end resistance
-    extra = 2 * 2 * 4.5 * 1.01e-6 / 7.0
+    # six segments into four: the two joints that go add their end resistance
     for fields in sections:
-        assert float(params(fields)["l"]) == pytest.approx((6 * 47e-6 + extra) / 4)
+        assert float(params(fields)["l"]) == pytest.approx(6 * 47e-6 / 4)
+        assert float(params(fields)["rzspec"]) == pytest.approx(4.5e-6 * 6 / 4)
     nets = [net for fields in sections for net in fields[1:3]]
     assert nets.count("A") == 1 and nets.count("mid") == 1
     assert not {"j1", "j2", "j3", "j4", "j5"} & set(nets)

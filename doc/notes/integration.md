@@ -221,3 +221,17 @@ In the CI run of 64aad9e (the drawn comparator with its preamplifier) the conver
 
 ## The production test's operating point with equal inputs
 In the same CI run, the production test at tt and at one more corner gave no data: the operating point failed gmin stepping, source stepping and the transient fallback 54 times in 15 minutes ("Too many iterations without convergence"), with the last iterations differing by microvolts at OTA2's inner nodes and the quantizer comparator's preamplifier. At t = 0 the logic's outputs are low, IRST among them, so both integrators are open, and with the inputs tied to one 0.30 V source the operating point sits on their balance point, whose gain is the product of both OTAs'. The convert bench's inputs differ by the test level, so its operating point sits at a stop and converged. With 1 mV between the inputs, the same deck at tt found its operating point by dynamic gmin stepping at once (a copy of the deck run to 2 ns). The production test's inputs now stand 1 mV apart; TEN takes them off the loop for the test itself.
+
+## Resistor segments of the drawn blocks
+Magic writes each straight segment of a drawn resistor as a device, so the merged netlists carried 68 resistors for OTA1's 6, 54 for OTA2's 5 and 8 for DAC1's 1, each an r3_cmc instance with internal nodes. `gavia/fingers.py` now also merges a chain of segments of one model, width and body, joined at nets that reach no other device and no port, into four equal sections (OTA1 24, OTA2 20, DAC1 4; the comparator's two-segment chains stay as drawn). The drawn length is kept, because sign-off compares the summed length of a chain with the schematic's device. A joint that goes would have added its two segments' end resistances, so each section carries them in its own end resistance (the kit's rzspec, scaled by the segments a section stands for), which has the ends' temperature coefficient and no corner spread, as in the kit. Each joint's wiring capacitance is shared between the two nearest section nodes by its place along the chain.
+
+One section a chain, with its capacitance at the ends, cost OTA2 1.6 degrees of phase margin, because its nulling resistors' distributed capacitance sets part of the phase at the crossover. Merging only the rsil chains, with the end resistance of the joints counted as an equivalent length at that point, gave against the segmented netlist's 291.9 MHz and 66.97 degrees at tt (ota2_pex deck, both netlists side by side):
+
+| Sections | UGB (MHz) | PM (deg) |
+|---|---|---|
+| 1 | 293.1 | 65.33 |
+| 2 | 292.1 | 66.61 |
+| 4 | 291.8 | 66.92 |
+| 8 | 291.9 | 66.97 |
+
+With four sections for every chain and the end resistance in rzspec, OTA1 reads 67.94 dB, 153.0 MHz and 75.02 degrees against 67.94 dB, 153.0 MHz and 75.03 degrees segmented, and OTA2 63.63 dB, 292.1 MHz and 66.89 degrees against 63.63 dB, 291.9 MHz and 66.97 degrees. A 0.35 us copy of the convert deck at slow_cold took 20.0 and 22.1 s of one core against 21.4 and 23.3 s segmented (two runs each, side by side on a loaded machine), about 6 % less.
