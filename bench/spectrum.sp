@@ -7,7 +7,12 @@ spectrum: whole modulator with a -3 dBFS tone, codes written for the spectrum me
 .param tone_hz = 109375
 vinp tone_p 0 sin(0.30 {0.25*tone_fs} {tone_hz})
 vinn inn_src 0 sin(0.30 {-0.25*tone_fs} {tone_hz})
-xnoise inp_src tone_p input_noise
+
+* 1 mV between the inputs at t = 0 only: the logic's outputs start low, IRST among them,
+* and with equal inputs the operating point of the two open integrators did not converge
+* (integration notes); the step is gone 2 ns later, long before the integrators' release
+vstart tone_q tone_p pwl(0 1m 2n 0)
+xnoise inp_src tone_q input_noise
 rinp inp_src inp 50
 rinn inn_src inn 50
 

@@ -234,4 +234,6 @@ One section a chain, with its capacitance at the ends, cost OTA2 1.6 degrees of 
 | 4 | 291.8 | 66.92 |
 | 8 | 291.9 | 66.97 |
 
-With four sections for every chain and the end resistance in rzspec, OTA1 reads 67.94 dB, 153.0 MHz and 75.02 degrees against 67.94 dB, 153.0 MHz and 75.03 degrees segmented, and OTA2 63.63 dB, 292.1 MHz and 66.89 degrees against 63.63 dB, 291.9 MHz and 66.97 degrees. A 0.35 us copy of the convert deck at slow_cold took 20.0 and 22.1 s of one core against 21.4 and 23.3 s segmented (two runs each, side by side on a loaded machine), about 6 % less.
+With four sections for every chain and the end resistance in rzspec, OTA1 reads 67.94 dB, 153.0 MHz and 75.02 degrees against 67.94 dB, 153.0 MHz and 75.03 degrees segmented, and OTA2 63.63 dB, 292.1 MHz and 66.89 degrees against 63.63 dB, 291.9 MHz and 66.97 degrees. A 0.35 us copy of the convert deck at slow_cold took 20.0 and 22.1 s of one core against 21.4 and 23.3 s segmented (two runs each, side by side on a loaded machine), about 6 % less. The convert bench at tt and +0.6 FS read the same mean code (1.7969, 0.10 % FS) and model gap (0.52 % FS) as before, with 0.339 V of largest integrator output against 0.346 V and model terms of 0.004 % FS against 0.007 % FS (`signoff sim` runs on accdb55 and after this change).
+
+The spectrum deck's inputs carry the same tone on both sides around 0.30 V, so its operating point met the same balance: all four runs of `make spectrum` on accdb55 gave no data after 21 minutes of retries. Its inputs now stand 1 mV apart at t = 0 only, from a source that steps back to zero by 2 ns, long before the integrators' release, and a copy of the deck found its operating point by dynamic gmin stepping at once.
