@@ -222,6 +222,8 @@ In the CI run of 64aad9e (the drawn comparator with its preamplifier) the conver
 ## The production test's operating point with equal inputs
 In the same CI run, the production test at tt and at one more corner gave no data: the operating point failed gmin stepping, source stepping and the transient fallback 54 times in 15 minutes ("Too many iterations without convergence"), with the last iterations differing by microvolts at OTA2's inner nodes and the quantizer comparator's preamplifier. At t = 0 the logic's outputs are low, IRST among them, so both integrators are open, and with the inputs tied to one 0.30 V source the operating point sits on their balance point, whose gain is the product of both OTAs'. The convert bench's inputs differ by the test level, so its operating point sits at a stop and converged. With 1 mV between the inputs, the same deck at tt found its operating point by dynamic gmin stepping at once (a copy of the deck run to 2 ns). The production test's inputs now stand 1 mV apart; TEN takes them off the loop for the test itself.
 
+The spectrum deck's inputs carry the same tone on both sides around 0.30 V, so its operating point met the same balance: all four runs of `make spectrum` on accdb55 gave no data after 21 minutes of retries. Its inputs now stand 1 mV apart at t = 0 only, from a source that steps back to zero by 2 ns, long before the integrators' release, and a copy of the deck found its operating point by dynamic gmin stepping at once.
+
 ## Resistor segments of the drawn blocks
 Magic writes each straight segment of a drawn resistor as a device, so the merged netlists carried 68 resistors for OTA1's 6, 54 for OTA2's 5 and 8 for DAC1's 1, each an r3_cmc instance with internal nodes. `gavia/fingers.py` now also merges a chain of segments of one model, width and body, joined at nets that reach no other device and no port, into four equal sections (OTA1 24, OTA2 20, DAC1 4; the comparator's two-segment chains stay as drawn). The drawn length is kept, because sign-off compares the summed length of a chain with the schematic's device. A joint that goes would have added its two segments' end resistances, so each section carries them in its own end resistance (the kit's rzspec, scaled by the segments a section stands for), which has the ends' temperature coefficient and no corner spread, as in the kit. Each joint's wiring capacitance is shared between the two nearest section nodes by its place along the chain.
 
@@ -235,5 +237,3 @@ One section a chain, with its capacitance at the ends, cost OTA2 1.6 degrees of 
 | 8 | 291.9 | 66.97 |
 
 With four sections for every chain and the end resistance in rzspec, OTA1 reads 67.94 dB, 153.0 MHz and 75.02 degrees against 67.94 dB, 153.0 MHz and 75.03 degrees segmented, and OTA2 63.63 dB, 292.1 MHz and 66.89 degrees against 63.63 dB, 291.9 MHz and 66.97 degrees. A 0.35 us copy of the convert deck at slow_cold took 20.0 and 22.1 s of one core against 21.4 and 23.3 s segmented (two runs each, side by side on a loaded machine), about 6 % less. The convert bench at tt and +0.6 FS read the same mean code (1.7969, 0.10 % FS) and model gap (0.52 % FS) as before, with 0.339 V of largest integrator output against 0.346 V and model terms of 0.004 % FS against 0.007 % FS (`signoff sim` runs on accdb55 and after this change).
-
-The spectrum deck's inputs carry the same tone on both sides around 0.30 V, so its operating point met the same balance: all four runs of `make spectrum` on accdb55 gave no data after 21 minutes of retries. Its inputs now stand 1 mV apart at t = 0 only, from a source that steps back to zero by 2 ns, long before the integrators' release, and a copy of the deck found its operating point by dynamic gmin stepping at once.
