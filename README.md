@@ -27,60 +27,72 @@ so that their mismatch leaves the band with first-order shaping.
 
 ## Results
 
-Every figure below comes from the CI run of revision b998941 on a clean clone (`make check`, which
-runs `signoff run` on `signoff/gavia.toml`, `signoff/ota1.toml` and `signoff/dac1.toml`), at the
+Every figure below comes from the CI run of revision 48282de on a clean clone (`make check`, which
+runs `signoff run` on `signoff/gavia.toml` and on the drawn blocks' own configurations), at the
 three locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff,
-1.32 V, 100 C, fast passives). It ended in SIGNOFF PASS for `ota1.toml` and SIGNOFF OPEN for
-`gavia.toml` and `dac1.toml`, whose misses are listed in `signoff/pending`: sndr_margin misses 67 dB,
-and the DAC1 even-order row misses at 3 of 48 samples. Nothing here is signed off; only SIGNOFF PASS is. OTA1 and DAC1 are drawn: in
-`signoff/gavia.toml` every bench runs their extracted netlists with the fingers merged (marked
-extracted below), and the rest of the circuit is schematic; sign-off's own report calls these figures
-schematic. `signoff/ota1.toml` and `signoff/dac1.toml` judge Magic's own netlists of the two blocks.
+1.32 V, 100 C, fast passives). It ended in SIGNOFF PASS for `ota1.toml`, `ota2.toml` and
+`comparator.toml` and SIGNOFF OPEN for `gavia.toml` and `dac1.toml`, whose misses are listed in
+`signoff/pending`: sndr_margin misses 67 dB, and the DAC1 even-order row misses at 3 of 48 samples.
+Nothing here is signed off; only SIGNOFF PASS is. OTA1, OTA2, DAC1 and the comparator are drawn: in
+`signoff/gavia.toml` every bench runs their extracted netlists with the fingers and resistor segments
+merged (marked extracted below), and the rest of the circuit is schematic; sign-off's own report calls
+these figures schematic. The drawn blocks' own configurations judge Magic's own netlists.
 The resolution rows are from the model, with its parameters from block runs at each corner. The
 whole-circuit benches run with CALEN high and ROT high, so the search, the tracking checks and DAC1's
 cell rotation are active in them.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.42 / 0 / 0.42 | 0.63 / 0 / 0.63 | 1.46 / 0 / 1.46 |
-| Largest integrator output in that test (V), extracted core | 0.45 | 0.33 | 0.31 | 0.36 |
-| Model against transistors on the same 128 codes (% FS) | 1.0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| SNDR at -3 dBFS in 500 kHz (dB), model, ROT high, DAC1 cells at +-0.3 % | 64 (68 stretch) | 66.48 | 66.70 | 66.41 |
-| Same with 20 mVpp ripple at 300 kHz (dB), model | 61 | 64.87 | 65.11 | 64.88 |
-| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 0.91 | 0.72 | 2.23 |
-| Same with CALEN low at code 32 (% of peak) | 3 | 0.91 | | |
+| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.42 / 0 / 0.10 | 0.63 / 0.52 / 0.63 | 1.46 / 0 / 1.46 |
+| Largest integrator output in that test (V), extracted core | 0.45 | 0.35 | 0.35 | 0.34 |
+| Model against transistors on the same 128 codes (% FS) | 1.0 | 0.52 / 0.52 / 0.52 | 0 / 0.52 / 0 | 0 / 0 / 0 |
+| SNDR at -3 dBFS in 500 kHz (dB), model, ROT high, DAC1 cells at +-0.3 % | 64 (68 stretch) | 66.51 | 66.61 | 66.32 |
+| Same with 20 mVpp ripple at 300 kHz (dB), model | 61 | 64.77 | 65.11 | 64.66 |
+| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 1.66 (code 31) | 3.46 (code 22) | 2.11 (code 35) |
+| Same with CALEN low at code 32 (% of peak) | 3 | 0.77 | | |
 | OTA1 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 67.9 / 102 / 73.3 | 68.3 / 108 / 79.4 | 62.1 / 96.8 / 66.7 |
-| OTA2 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60 | 55 / 80 / 55 | 63.5 / 155 / 68.5 | 61.6 / 163 / 72.7 | 63.5 / 118 / 65.6 |
-| OTA1 / OTA2 common-mode loop PM (deg) | 45 | 72.5 / 64.2 | 79.9 / 71.3 | 66.8 / 60.0 |
+| OTA2 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 63.6 / 157 / 68.5 | 61.7 / 167 / 72.4 | 63.7 / 119 / 65.7 |
+| OTA1 / OTA2 common-mode loop PM (deg), extracted | 45 | 72.5 / 65.8 | 79.9 / 72.6 | 66.8 / 61.4 |
 | Reference loop PM (deg), VBP loaded with DAC1's reference copy | 45 | 89.0 | 88.9 | 89.2 |
 | Reference start-up after the supply ramp (us) | 5 | 0 | 0 | 0 |
-| First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB), extracted DAC1 and OTA1 | 40 | 77.4 | 76.3 | 77.0 |
-| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 154 / -154, 1 | 154 / -154, 1 | 158 / -158, 1 |
-| Power (mW), extracted core | 3.2 at tt | 2.97 | | |
+| First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB), extracted DAC1 and OTA1 | 40 | 77.1 | 75.6 | 75.1 |
+| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 154 / -156, 1 | 152 / -154, 1 | 158 / -160, 1 |
+| Power (mW), extracted core | 3.2 at tt | 3.04 | | |
 | OTA1 bandwidth lost to extraction (%), stretch | 15 | 1.6 | 1.1 | 2.1 |
 
-The whole circuit holds capacitor code 32 at tt, 23 at slow_cold and 34 at fast_hot in the
-production test. The logic's rows, at their own corners: the testbench and the reset test find no
+In the production test the whole circuit holds capacitor code 31 at tt, 22 at slow_cold and 35 at
+fast_hot, and the impulse bench's search lands on the same codes; the model's own search, on the
+calibration cell alone, lands on 32, 23 and 35. The search decides within a code of its threshold at
+tt (quantizer and layout notes), and in the whole circuit it ends one code lower there; the
+loop-filter row holds at code 31 with 1.66 % of peak. The logic's rows, at their own corners: the testbench and the reset test find no
 failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with worst
-setup and hold slack of 0.057 and 0.226 ns at the slow Liberty corner and 0.930 and 0.086 ns at the
+setup and hold slack of 0.052 and 0.287 ns at the slow Liberty corner and 0.927 and 0.122 ns at the
 fast one, each with a 5 % derate.
 
-The production-test deck now runs at TMAX 400 ps. At 500 ps its slow_cold run had stopped with
-"Timestep too small" at 3.52 us in the two CI runs before (integration notes). Since then OTA2's input
-pair runs at 170 uA instead of 130 uA, and the loop coefficients were fitted again (integrator notes),
-which moved the convert error at tt by one code step of the 128 (0.10 to 0.42 % FS).
+Since the CI run of b998941 the quantizer's clock CKQ stops in the periods that IRST holds shut, so
+the middle comparator no longer regenerates from a zero input in every reset clock (that had stopped
+the convert run at slow_cold and +0.6 FS in the red CI run of 64aad9e), the production test's inputs
+stand 1 mV apart so that its operating point converges, the counter-clock registers are cleared by
+RST_N, and the extracted blocks' resistor segments are merged into four sections a chain (integration
+and logic notes). The production-test deck runs at TMAX 400 ps, as since b998941.
 
 The drawn blocks' own configurations, on Magic's netlists:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | OTA1 gain (dB) / UGB (MHz) / PM (deg), 4.7 pF feedback | 55 / 80 / 55 | 67.9 / 154 / 73.0 | 68.3 / 151 / 79.0 | 62.1 / 147 / 66.2 |
+| OTA2 gain (dB) / UGB (MHz) / PM (deg), 2 pF feedback | 55 / 80 / 55 | 63.6 / 274 / 66.1 | 61.7 / 300 / 64.7 | 63.7 / 236 / 65.2 |
+| Comparator delay for 1 mV (ns) | 1.5 | 0.86 | 1.43 | 0.67 |
+| Comparator offset, 16 mismatch samples (mV) | +-15 | -2.5 to +7.5 | | |
 | DAC1 even-order error, 16 mismatch samples (% of a unit) | +-0.2 | -0.03 to +0.27 | -0.04 to +0.29 | -0.03 to +0.25 |
 | DAC1 cells 0 / 1 / 2, worst of 16 samples (% of a unit) | +-0.3 | +0.17 / +0.07 / -0.10 | +0.18 / +0.09 / -0.12 | +0.17 / -0.09 / -0.08 |
 
-Both pass the kit's DRC deck and LVS, and the planted fault that wires one DAC1 source unit to the
+All four pass the kit's DRC deck and LVS, and the planted fault that wires one DAC1 source unit to the
 wrong cell fails LVS. DAC1 is 288.9 um by 276.4 um (79,861 um2) with its own 540 um by 18 um copy of
-the reference current, and OTA1 90.6 um by 180.6 um (16,359 um2). The DAC1 even-order row misses at
+the reference current, OTA1 90.6 um by 180.6 um (16,359 um2), OTA2 93.0 um by 177.4 um (16,496 um2)
+and the comparator, one cell for the three quantizer comparators and the calibration comparator,
+42.0 um by 99.05 um (4,160 um2); their pictures are `doc/ota1_layout.png`, `doc/ota2_layout.png`,
+`doc/dac1_layout.png` and `doc/comparator_layout.png`. The DAC1 even-order row misses at
 one sample at each corner and is listed in `signoff/pending` with its attempts (`doc/notes/layout.md`):
 its mean is +0.09 to +0.13 % and its sigma 0.063 to 0.071 % over the corners. The per-cell rows that
 DAC1's rotation needs hold with the largest error at +0.18 %. The model takes the cell rows' bound of
@@ -90,19 +102,21 @@ The project's own rows of `signoff/gavia.toml`, from the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| SNDR with ROT high and the cells at +-0.3 % (dB), model (sndr_margin) | 67 | 66.48 | 66.70 | 66.41 |
-| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.062 | 0.099 | 0.085 |
+| SNDR with ROT high and the cells at +-0.3 % (dB), model (sndr_margin) | 67 | 66.51 | 66.61 | 66.32 |
+| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.048 | 0.090 | 0.018 |
 | Input-referred noise, 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1), extracted DAC1 and OTA1 | 80 (45 stretch) | 61.0 | 62.1 | 64.9 |
 | Output step, code 32 to 31 and back with 0.3 V held, first / second integrator (%) | 2 | 0.04 / 0.13 | 0.03 / 0.15 | 0.06 / 0.14 |
-| Comparator offset, 16 samples (mV) | +-15 | -10.5 to +5.5 | | |
-| Quantizer thresholds, clock running (mV) | +-120 within 12, 0 within 6 | 123.5 / -119.8, 0.2 | 125.9 / -119.8, 0.2 | 120.2 / -119.8, 0.2 |
-| Comparator delay for 1 mV (ns) | 1.5 | 0.78 | 1.21 | 0.63 |
-| DAC1 cell selector delay (ns) | 3.1 | 1.05 | 1.72 | 0.80 |
+| Comparator offset, 16 samples (mV), extracted | +-15 | -4.5 to +6.5 | | |
+| Quantizer thresholds, clock running (mV), extracted comparators | +-120 within 12, 0 within 6 | 119.8 / -112.7, 0.7 | 117.4 / -110.9, 0.7 | 120.7 / -113.2, 1.6 |
+| Quantizer kick on its source, differential / common mode (mV), extracted comparators | 5 / 20 | 0.79 / 3.37 | 0.45 / 2.28 | 1.18 / 4.50 |
+| Comparator delay for 1 mV (ns), extracted | 1.5 | 0.83 | 1.37 | 0.65 |
+| DAC1 cell selector delay, with the comparator's (ns) | 3.1 | 1.09 | 1.84 | 0.81 |
 | DAC1 / DAC2 drain excursion between windows (mV), extracted DAC1 | 50 | 2.6 / 25.7 | 5.1 / 39.8 | 2.0 / 21.7 |
 | Divider tap error under load (% FS) | +-0.25 | +0.03 | -0.02 | +0.09 |
 | Largest unit's switch, first / second bank (Ohm) | 3000 | 120 / 326 | 154 / 882 | 131 / 237 |
 
-The bank-against-replica rows hold within their +-0.78 % (mean +- 3 sigma of 16 samples). The logic
+The bank-against-replica rows hold within their +-0.78 % (mean +- 3 sigma of 16 samples), at
+-0.23 % and -0.28 % at worst. The logic
 testbench's tracking case keeps the code within one step of the ideal code while a replica's time
 constant drifts from 1.34 to 0.75 of nominal and back (`logic_tracking`), and its rotation checks
 compare DAC1's pointer with a reference model over a long code stream. The power is the analog supply
@@ -112,7 +126,7 @@ loop has settled, OVL set at 1.2 FS and cleared after the return). The four plan
 of `signoff/gavia.toml` are caught: OTA1's Miller capacitors halved in schematic and layout (phase
 margin), a window decoded one count late (logic bench), DAC2's mirror ratio doubled (the model's SNDR)
 and DAC1's pointer advanced one cell too far (logic bench). The stretch rows of noise (45 uV) and SNDR
-(68 dB) are not met, and sndr_margin misses 67 dB by 0.3 to 0.6 dB.
+(68 dB) are not met, and sndr_margin misses 67 dB by 0.39 to 0.68 dB.
 
 ### Tracking and crossed corners
 
@@ -168,6 +182,7 @@ system time of `time bash .ci/run`):
 
 | Revision | Run | Wall | CPU |
 |---|---|---|---|
+| 48282de (four drawn blocks, quantizer clock held in reset, resistor segments merged) | eight cores, nothing else running on the machine; green | 22.3 min | 121.3 min |
 | 64aad9e (drawn OTA2 and comparator, the test's 4-clock wait) | eight cores, otherwise idle; red: gavia FAIL (a convert run at slow_cold stopped, two production tests gave no data, one planted fault did not apply; `signoff/pending`) | 63.5 min | 285 min |
 | 7c29804, before DAC1 rotation | two cores (`taskset -c 6,7`, so sign-off ran two jobs at a time) | 106 min | 181 min |
 | 7c29804 | eight cores, while the two-core run and one other job shared the machine | 46.7 min | 198 min |
@@ -176,16 +191,29 @@ system time of `time bash .ci/run`):
 | b998941 | eight cores, nothing else running on the machine | 45.3 min | 250.0 min |
 | f9eeb3e, the same circuit and figures, later logic-bench model | eight cores, nothing else running on the machine | 43.7 min | 231.0 min |
 
-The runs of b998941 and f9eeb3e are the first on an otherwise idle machine (250.0 and 231.0 CPU-minutes for the same benches, so a single measurement is good to about 8 %), and both are over the budget,
-which `signoff/pending` keeps open (ci_cpu_budget). It is also the first in which the production test
-ran through at slow_cold (before, that run stopped at 3.52 of 10.1 us), now at TMAX 400 ps. A
-conversion of 164 clocks took 12.5 minutes of one core, 4.6 s a whole-circuit clock, and each
-production test about 24.5 minutes for its 322 clocks. The integration notes keep a ledger of each
-bench's time (CPU ledger with DAC1 rotation), and a study of what looser solver settings would save
-and cost in accuracy (accuracy of the whole-circuit solver settings). The largest shares in the run of
-b998941, in minutes of wall time summed over each bench's runs: convert 112.9 (9 runs), prodtest 73.4
-(3 runs), `signoff/dac1.toml` 12.2 (48 runs), impulse 8.2, model 7.7, flow 6.7, power 6.0, planted
-faults 5.6, the rest about 16.
+The run of 48282de is the first within the budget: 121.3 CPU-minutes (119.9 user, 1.4 system) in
+22.3 minutes on eight cores of an otherwise idle machine. A conversion of 164 clocks took 5.4 to 6.3
+minutes of one core (about 2.1 s a whole-circuit clock, model part included) and each production test
+10.4 to 10.9 minutes for its 298 clocks. In minutes of wall time summed over each bench's runs:
+convert 51.7 (9 runs), prodtest 31.9 (3 runs), model 3.9, impulse 3.5, power 2.5, and the drawn
+blocks' configurations and planted faults about 5. Most of the drop from b998941's 4.6 s a clock is
+the machine's and not the circuit's: on this machine the convert deck of accdb55, before the resistor
+segments were merged, already took 6.0 minutes at tt, against 12.5 minutes a conversion in the CI run
+of b998941. The circuit's own savings since then are 24 fewer clocks in each production test (4
+settling clocks instead of 16), no quantizer decisions in reset periods, and the merged resistor
+segments (about 6 % of a whole-circuit run, integration notes). On a machine as slow per clock as that
+of b998941's run the same CI would take roughly twice as long and miss the budget.
+
+The runs of b998941 and f9eeb3e were the first on an otherwise idle machine (250.0 and 231.0
+CPU-minutes for the same benches, so a single measurement is good to about 8 %). That of b998941 was
+also the first in which the production test ran through at slow_cold (before, that run stopped at
+3.52 of 10.1 us), now at TMAX 400 ps. A conversion of 164 clocks took 12.5 minutes of one core there,
+4.6 s a whole-circuit clock, and each production test about 24.5 minutes for its 322 clocks. The
+integration notes keep a ledger of each bench's time (CPU ledger with DAC1 rotation), and a study of
+what looser solver settings would save and cost in accuracy (accuracy of the whole-circuit solver
+settings). The largest shares in the run of b998941, in minutes of wall time summed over each bench's
+runs: convert 112.9 (9 runs), prodtest 73.4 (3 runs), `signoff/dac1.toml` 12.2 (48 runs), impulse
+8.2, model 7.7, flow 6.7, power 6.0, planted faults 5.6, the rest about 16.
 
 Outside CI: `make cross` on 968517c took 39 CPU-minutes for its 105 runs (20 minutes with two jobs
 on an otherwise idle machine), `make track` on the same circuit 31 CPU-minutes for its two runs, and
