@@ -44,7 +44,16 @@ The calibration comparator's preamplifier is biased at all times, so the calibra
 With the new comparator the calibration search landed on code 33 at tt, because at code 32 the plate ends 0.66 % above VREF. The old comparator had read that plate as low (at code 32 it was 0.90 % above VREF), so its kick had shifted the decision by more than 5 mV. The replica's nominal capacitance is now 1.20 pF, which puts the plate 0.91 % (about half a code) under VREF at code 32 and gives codes 32, 24 and 35 at tt, slow_cold and fast_hot, as before. With 1.19 pF the codes were 32, 24 and 36 and the plate only 0.13 % under VREF at code 32.
 
 ### The drawn cell
-The figures above are from the schematic. On Magic's extracted netlist of the drawn cell (layout notes), `signoff run signoff/comparator.toml` gave a delay for 1 mV of overdrive of 0.86, 1.43 and 0.67 ns at tt, slow_cold and fast_hot and an offset of -2.5 to +7.5 mV over 16 samples at tt, with 187 fF of wiring (run on the revision that put the 1.195 pF replica into the circuit). The whole-circuit benches and the quantizer bench of CI take the extracted cell, so their kick and threshold rows are the drawn cell's.
+The figures above are from the schematic. On Magic's extracted netlist of the drawn cell (layout notes), `signoff run signoff/comparator.toml` gave a delay for 1 mV of overdrive of 0.86, 1.43 and 0.67 ns at tt, slow_cold and fast_hot and an offset of -2.5 to +7.5 mV over 16 samples at tt, with 187 fF of wiring (run on the revision that put the 1.195 pF replica into the circuit). The whole-circuit benches and the quantizer bench of CI take the extracted cell, so their kick and threshold rows are the drawn cell's. In the CI run of 48282de the quantizer bench gave, at tt, slow_cold and fast_hot:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| thresholds (mV) | -112.7, 0.7, +119.8 | -110.9, 0.7, +117.4 | -113.2, 1.6, +120.7 |
+| kick, differential / common mode (mV) | 0.79 / 3.37 | 0.45 / 2.28 | 1.18 / 4.50 |
+| comparator delay for 1 mV (ns) | 0.83 | 1.37 | 0.65 |
+| quantizer supply current (uA) | 76.8 | 63.6 | 103.0 |
+
+and the comparator offset over 16 samples at tt read -4.5 to +6.5 mV. The lower threshold sits 2.9 to 5.2 mV inside its row's -108 mV at the locked corners, and at 108.5 mV at ff, 1.32 V, 0 C (make cross on accdb55).
 
 In reset both integrators' outputs are shorted, so the middle comparator met a zero input in every clock. The drawn cell regenerated slowly from that balance and stopped the solver once (integration notes); the quantizer's clock CKQ now stops in the periods that IRST holds shut.
 
