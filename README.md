@@ -98,6 +98,10 @@ its mean is +0.09 to +0.13 % and its sigma 0.063 to 0.071 % over the corners. Th
 DAC1's rotation needs hold with the largest error at +0.18 %. The model takes the cell rows' bound of
 0.3 % with ROT high, and the static row's 0.2 % with ROT low.
 
+| OTA1 | OTA2 | DAC1 | Comparator |
+|---|---|---|---|
+| ![OTA1 layout](doc/ota1_layout.png) | ![OTA2 layout](doc/ota2_layout.png) | ![DAC1 layout](doc/dac1_layout.png) | ![Comparator layout](doc/comparator_layout.png) |
+
 The project's own rows of `signoff/gavia.toml`, from the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot |
