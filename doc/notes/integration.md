@@ -171,21 +171,24 @@ The DAC1 cell selector adds 24 MOS to the whole circuit (495 with the extracted 
 ## CPU ledger with DAC1 rotation and the quieter DAC1 bias
 Each deck's time, before and after the DAC1 cell selector (24 MOS in every whole-circuit deck), DAC1's long reference copy and its larger drawing, and the model bench's rotation runs. Before: the two-core CI run of 7c29804 (`taskset`, two jobs at a time). After: the CI run of 133bb9c on six cores (`taskset -c 2-7`, six jobs at a time, the other two cores running two copies of the production-test deck for its first 30 minutes). Last: the CI run of b998941 on eight cores with nothing else on the machine (eight jobs at a time), with OTA2's 170 uA tail, the overload flag and the production test at TMAX 400 ps. All are minutes of wall time summed over each bench's runs, read from the run folders (start of each run's command file to the end of its log), so on a loaded machine they stand a little above the CPU time. They sum to 243 minutes for 133bb9c, against 229.7 CPU-minutes that `time bash .ci/run` measured for the whole run (51.3 minutes of wall time), and to 249.4 minutes for b998941, against 250.0 CPU-minutes (45.3 minutes of wall time).
 
-| Bench | Runs | Before (min) | After (min) | b998941 (min) |
-|---|---|---|---|---|
-| convert (whole circuit, then the model's block runs) | 9 | 79.4 | 110.7 | 112.9 |
-| prodtest | 3 | 65.6 | 57.1, with slow_cold stopping at 3.52 of 10.1 us | 73.4, all three through at TMAX 400 ps |
-| `signoff/dac1.toml` (Magic's DAC1 netlist, 16 samples at three corners) | 48 | 10.4 | 15.3 | 12.2 |
-| impulse | 4 | 9.0 | 7.9 | 8.2 |
-| flow (stock OpenROAD flow, two cores) | 1 | 7.7 | 6.3 | 6.7 |
-| power | 1 | 7.6 | 5.2 | 6.0 |
-| psrr | 48 | 3.4 | 1.9 | 2.0 |
-| model | 3 | 3.0 | 5.7 | 7.7 |
-| rotator (new) | 3 | | 2.1 | 2.4 |
-| all other benches | | about 17 | about 13 | about 13 |
-| planted faults of `signoff/gavia.toml` | 3 / 4 | 3.9 | about 6 | 5.6 |
+| Bench | Runs | Before (min) | After (min) | b998941 (min) | 48282de (min) |
+|---|---|---|---|---|---|
+| convert (whole circuit, then the model's block runs) | 9 | 79.4 | 110.7 | 112.9 | 52.5 |
+| prodtest | 3 | 65.6 | 57.1, with slow_cold stopping at 3.52 of 10.1 us | 73.4, all three through at TMAX 400 ps | 31.9, 4 settling clocks |
+| `signoff/dac1.toml` (Magic's DAC1 netlist, 16 samples at three corners) | 48 | 10.4 | 15.3 | 12.2 | 6.3 |
+| impulse | 4 | 9.0 | 7.9 | 8.2 | 3.5 |
+| flow (stock OpenROAD flow, two cores) | 1 | 7.7 | 6.3 | 6.7 | 2.5 |
+| power | 1 | 7.6 | 5.2 | 6.0 | 2.5 |
+| psrr | 48 | 3.4 | 1.9 | 2.0 | 1.0 |
+| model | 3 | 3.0 | 5.7 | 7.7 | 3.9 |
+| rotator (new) | 3 | | 2.1 | 2.4 | 1.0 |
+| `signoff/comparator.toml` and `signoff/ota2.toml` (new) | 22 | | | | 4.2 |
+| all other benches | | about 17 | about 13 | about 13 | about 6 |
+| planted faults of `signoff/gavia.toml` | 3 / 4 | 3.9 | about 6 | 5.6 | not read |
 
-A conversion now takes about 12.5 minutes of one core for its 164 clocks on the idle machine with eight jobs, 4.6 s a clock, against 3.1 s a clock in the two-core run of 7c29804 and 5.0 s in the single conversion measured after the selector went in (see "Whole circuit with DAC1 cell rotation" above). The load of the machine explains little of it: a copy of the convert deck alone on the machine took 4.1 s a clock over its first 48 clocks. The rest is the circuit: the selector's 24 MOS, the larger extracted DAC1 (320 MOS merged into 68, with the longer source-node wire) and its reference copy. Running the deck with ROT low gave the same number of Newton iterations, so rotation adds no time points. Each production test took about 24.5 minutes. The model bench's rotation runs (eight sign patterns, idle tones) add about 35 s of one core a corner.
+The last column is the CI run of 48282de on eight cores of an otherwise idle machine, 121.3 CPU-minutes in all (115.6 minutes summed over the bench folders). That machine ran the same convert deck (accdb55, before the resistor segments were merged) in 6.0 minutes at tt, about 2.1 s a clock, where the machine of b998941's run took 4.1 s a clock for the deck alone, so most of the halving is the machine's. The circuit's share is the production test's 24 fewer clocks, the quantizer idle in reset periods and about 6 % from the merged resistor segments.
+
+On the machine of b998941's run, a conversion took about 12.5 minutes of one core for its 164 clocks on the idle machine with eight jobs, 4.6 s a clock, against 3.1 s a clock in the two-core run of 7c29804 and 5.0 s in the single conversion measured after the selector went in (see "Whole circuit with DAC1 cell rotation" above). The load of the machine explains little of it: a copy of the convert deck alone on the machine took 4.1 s a clock over its first 48 clocks. The rest is the circuit: the selector's 24 MOS, the larger extracted DAC1 (320 MOS merged into 68, with the longer source-node wire) and its reference copy. Running the deck with ROT low gave the same number of Newton iterations, so rotation adds no time points. Each production test took about 24.5 minutes. The model bench's rotation runs (eight sign patterns, idle tones) add about 35 s of one core a corner.
 
 ## Production test stopped by the solver at slow_cold
 In both CI runs of the circuit with DAC1's long reference copy and cell rotation (ce8c02a and 133bb9c), the production-test deck at slow_cold stopped with "Timestep too small" at 3.52 us, inside the first sum, and ngspice named no node; tt and fast_hot ran through. The deck and its inputs are fixed, so the stop repeats. Copies of the deck run one core each, one with `.option rshunt=1e9` (1 nA/V, the whole-circuit decks' former node shunt) and one with TMAX 400 ps in place of 500 ps, both ran through at slow_cold with sums 152 and -152 and PASS, so the stop is a numerical accident of the time grid and not the circuit's. The cause inside the solver was not traced. The deck now runs at TMAX 400 ps, which only refines the grid; the node shunt would have leaked 1 nA/V from every node.
