@@ -192,8 +192,9 @@ with fast passives and the reverse).
      - Input-referred noise reaches 80.9 uV at slow transistors and slow passives at 1.08 V and 100 C,
        and 80.3 uV at fast transistors with slow passives at 1.32 V and 100 C (last ``make cross``).
      - the project's noise row at crossed corners
-     - Not mended yet.
-     - ``signoff/pending`` (cross_noise)
+     - DAC1's long copy of the reference current brought it to 75.8 and 74.8 uV there, inside the row
+       (``make cross`` on accdb55), but not with the 10 uV to spare that the design aims at.
+     - ``noise``; ``make cross``; ``signoff/pending`` (cross_noise)
    * - C2
      - Tap loading reaches -0.33 % FS with slow transistors and fast passives at 0 C.
      - the project's tap rows at crossed corners
@@ -206,7 +207,9 @@ with fast passives and the reverse).
      - the project's return row at crossed corners
      - The switches on the sink drains see only the 0.6 V of the summing node as gate drive, so a drain
        cut off at the close of a window recovers slowly. They are now twice as wide, which gives
-       39.8 mV at slow_cold and 51.9 mV at this crossing; the crossing is still 1.9 mV over.
+       39.8 mV at slow_cold and 51.9 mV at this crossing; the crossing is still 1.9 mV over. Shorter
+       switches (6 um by 0.3 um) gave 37.0 mV but moved the loop-filter samples, and wait for a refit
+       of the loop coefficients (quantizer notes).
      - ``dac2_return``; ``signoff/pending`` (cross_dac2_return)
    * - C4
      - The outer thresholds read 107.6 mV with slow transistors and fast passives at 0 C, 0.4 mV outside
@@ -227,8 +230,10 @@ with fast passives and the reverse).
        4.05 % there, but 8.27 % at slow transistors and slow passives at 1.08 V and 100 C (code 9),
        where the model, fitted to that corner's pulse responses, still gives 65.2 dB of SNDR. With
        OTA2's tail at 170 uA it reads 7.20 % there; DAC1's pulse arrives about 2 ns late at that
-       crossing (integrator notes). Not mended.
-     - ``make cross``; ``signoff/pending`` (cross_loop_filter)
+       crossing (integrator notes). With the drawn comparator, the replica at 1.195 pF and the
+       quantizer idle in reset periods, ``make cross`` on accdb55 reads 4.78 % there (code 8) and at
+       most 3.32 % at the other crossings, inside the 6 % row.
+     - ``loop_filter``; ``make cross``
    * - C6
      - Calibration lands on code 60 at ff, 1.32 V and 0 C with fast passives, above the code 56 of the
        OTA stability benches' light-load case.
