@@ -32,16 +32,18 @@ xka0 dna0 nc ma0 AVSS sg13_lv_nmos w={4u*iu2_scale} l=1u ng=4
 xkb0 dnb0 nc mb0 AVSS sg13_lv_nmos w={4u*iu2_scale} l=1u ng=4
 
 * cell 0 steering
-* The switches on the sink drains are twice as wide as those on the source drains:
-* their source is the summing node, so they see only 0.6 V of gate drive.
+* The switches on the sink drains are wider and shorter than those on the source drains:
+* their source is the summing node, so they see only 0.6 V of gate drive, and a drain cut
+* off at the close of a window recovers through them (52 mV at 8u by 0.5u, 37 mV here,
+* at ss, 1.08 V, 0 C with fast passives).
 xs00 dpa0 firen0 OUTP AVDD sg13_lv_pmos w=4u l=0.5u ng=1
 xs01 dpa0 holdn0 OUTN AVDD sg13_lv_pmos w=4u l=0.5u ng=1
 xs02 dpb0 holdp0 OUTP AVDD sg13_lv_pmos w=4u l=0.5u ng=1
 xs03 dpb0 firep0 OUTN AVDD sg13_lv_pmos w=4u l=0.5u ng=1
-xs04 dna0 firep0 OUTP AVDD sg13_lv_pmos w=8u l=0.5u ng=1
-xs05 dna0 holdp0 OUTN AVDD sg13_lv_pmos w=8u l=0.5u ng=1
-xs06 dnb0 firen0 OUTN AVDD sg13_lv_pmos w=8u l=0.5u ng=1
-xs07 dnb0 holdn0 OUTP AVDD sg13_lv_pmos w=8u l=0.5u ng=1
+xs04 dna0 firep0 OUTP AVDD sg13_lv_pmos w=6u l=0.3u ng=1
+xs05 dna0 holdp0 OUTN AVDD sg13_lv_pmos w=6u l=0.3u ng=1
+xs06 dnb0 firen0 OUTN AVDD sg13_lv_pmos w=6u l=0.3u ng=1
+xs07 dnb0 holdn0 OUTP AVDD sg13_lv_pmos w=6u l=0.3u ng=1
 
 * cell 0 drivers on DVDD
 xhpw0 holdp0 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -70,10 +72,10 @@ xs10 dpa1 firen1 OUTP AVDD sg13_lv_pmos w=4u l=0.5u ng=1
 xs11 dpa1 holdn1 OUTN AVDD sg13_lv_pmos w=4u l=0.5u ng=1
 xs12 dpb1 holdp1 OUTP AVDD sg13_lv_pmos w=4u l=0.5u ng=1
 xs13 dpb1 firep1 OUTN AVDD sg13_lv_pmos w=4u l=0.5u ng=1
-xs14 dna1 firep1 OUTP AVDD sg13_lv_pmos w=8u l=0.5u ng=1
-xs15 dna1 holdp1 OUTN AVDD sg13_lv_pmos w=8u l=0.5u ng=1
-xs16 dnb1 firen1 OUTN AVDD sg13_lv_pmos w=8u l=0.5u ng=1
-xs17 dnb1 holdn1 OUTP AVDD sg13_lv_pmos w=8u l=0.5u ng=1
+xs14 dna1 firep1 OUTP AVDD sg13_lv_pmos w=6u l=0.3u ng=1
+xs15 dna1 holdp1 OUTN AVDD sg13_lv_pmos w=6u l=0.3u ng=1
+xs16 dnb1 firen1 OUTN AVDD sg13_lv_pmos w=6u l=0.3u ng=1
+xs17 dnb1 holdn1 OUTP AVDD sg13_lv_pmos w=6u l=0.3u ng=1
 
 * cell 1 drivers on DVDD
 xhpw1 holdp1 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -102,10 +104,10 @@ xs20 dpa2 firen2 OUTP AVDD sg13_lv_pmos w=4u l=0.5u ng=1
 xs21 dpa2 holdn2 OUTN AVDD sg13_lv_pmos w=4u l=0.5u ng=1
 xs22 dpb2 holdp2 OUTP AVDD sg13_lv_pmos w=4u l=0.5u ng=1
 xs23 dpb2 firep2 OUTN AVDD sg13_lv_pmos w=4u l=0.5u ng=1
-xs24 dna2 firep2 OUTP AVDD sg13_lv_pmos w=8u l=0.5u ng=1
-xs25 dna2 holdp2 OUTN AVDD sg13_lv_pmos w=8u l=0.5u ng=1
-xs26 dnb2 firen2 OUTN AVDD sg13_lv_pmos w=8u l=0.5u ng=1
-xs27 dnb2 holdn2 OUTP AVDD sg13_lv_pmos w=8u l=0.5u ng=1
+xs24 dna2 firep2 OUTP AVDD sg13_lv_pmos w=6u l=0.3u ng=1
+xs25 dna2 holdp2 OUTN AVDD sg13_lv_pmos w=6u l=0.3u ng=1
+xs26 dnb2 firen2 OUTN AVDD sg13_lv_pmos w=6u l=0.3u ng=1
+xs27 dnb2 holdn2 OUTP AVDD sg13_lv_pmos w=6u l=0.3u ng=1
 
 * cell 2 drivers on DVDD
 xhpw2 holdp2 W DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1

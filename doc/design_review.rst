@@ -207,10 +207,10 @@ with fast passives and the reverse).
      - the project's return row at crossed corners
      - The switches on the sink drains see only the 0.6 V of the summing node as gate drive, so a drain
        cut off at the close of a window recovers slowly. They are now twice as wide, which gives
-       39.8 mV at slow_cold and 51.9 mV at this crossing; the crossing is still 1.9 mV over. Shorter
-       switches (6 um by 0.3 um) gave 37.0 mV but moved the loop-filter samples, and wait for a refit
-       of the loop coefficients (quantizer notes).
-     - ``dac2_return``; ``signoff/pending`` (cross_dac2_return)
+       39.8 mV at slow_cold and 51.9 mV at this crossing, still 1.9 mV over. Shorter switches
+       (6 um by 0.3 um) give 37.0 mV at this crossing and 30.9 mV at slow_cold, with the loop
+       coefficients fitted again for DAC2's faster return (quantizer notes).
+     - ``dac2_return``; the dac bench at the seven crossings
    * - C4
      - The outer thresholds read 107.6 mV with slow transistors and fast passives at 0 C, 0.4 mV outside
        their window. OTA2 held 48.9 dB at fs, 1.08 V and 100 C before the second stage was cascoded;

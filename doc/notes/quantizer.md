@@ -127,7 +127,7 @@ signoff writes only the cell's own subcircuit into a run's netlist, and a second
 DAC2's sink drains sat 29 mV under the summing node between windows at slow_cold, and 1 ns after a positive window closed they were still 47 mV under it (dac bench, schematic).
 The switches on the sink drains are pmos whose source is the 0.60 V summing node, so their gate drive is 0.60 V against a threshold near 0.5 V at ss and 0 C. At the close of a positive window holdp turns one switch off before firep turns the other on, and the gate edges kick the floating drain up to 0.79 V and then down to 0.52 V, from where the weak switch recovers with a time constant near 0.8 ns.
 The sink-drain switches are now 8 um wide, which gives 39.8 mV at slow_cold. At ss, 1.08 V, 0 C with fast passives the sink current is 32 % higher and the excursion is 51.9 mV, against 72.2 mV before.
-Shorter switches, 6 um by 0.3 um instead of 8 um by 0.5 um, carry less gate charge for more drive: the dac bench gave 37.0 mV at ss, 1.08 V, 0 C with fast passives and 26.9, 30.9 and 23.0 mV at tt, slow_cold and fast_hot, with the unit current unchanged within 0.03 %. DAC2 then returns its charge faster, and the impulse bench's samples rose by 0.5 to 0.8 % of peak (tt at code 31 from 1.66 to 2.17 %, slow_cold from 3.46 to 4.24 %, fast_hot from 2.11 to 1.64 %, code 32 with CALEN low from 0.77 to 0.34 %), which the loop coefficients, fitted at tt, would have to follow. The change was not kept in the revision whose CI run the README reports; it needs `make coefficients` and a CI run of its own.
+Shorter switches, 6 um by 0.3 um instead of 8 um by 0.5 um, carry less gate charge for more drive: the dac bench gave 37.0 mV at ss, 1.08 V, 0 C with fast passives and 26.9, 30.9 and 23.0 mV at tt, slow_cold and fast_hot, with the unit current unchanged within 0.03 %. DAC2 then returns its charge faster, and the impulse bench's samples rose by 0.5 to 0.8 % of peak (tt at code 31 from 1.66 to 2.17 %, slow_cold from 3.46 to 4.24 %). The loop coefficients were fitted again at tt (`make coefficients`: iu2_scale 1.19460 to 1.17262, r2_scale 0.93579 to 0.93457), after which the impulse bench reads 1.52, 3.57 and 2.25 % of peak at tt (code 31), slow_cold and fast_hot, 0.89 % at code 32 with CALEN low, and 1.10 to 4.90 % at the seven crossings (the largest at ss, 1.08 V, 100 C with slow passives, code 8), and the dac bench at most 37.0 mV of drain excursion at the crossings (`signoff sim` runs of the impulse and dac benches on the changed circuit). The shorter switches are kept.
 
 ## DAC2 window length follows W's edge
 The drivers now make firen from a nor of T and a complement of W shared by the three cells, so no cell needs its own complement of T (12 MOS a cell and 2 shared, against 14 a cell). With a small shared inverter the unit charge rose by 0.16 % at tt: W comes through a 1 kOhm bridge, the nand gates switch above mid-supply, and a lighter load on W lengthens every window. The inverter is sized to restore W's load.
