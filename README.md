@@ -27,7 +27,7 @@ so that their mismatch leaves the band with first-order shaping.
 
 ## Results
 
-Every figure below comes from the CI run of revision 48282de on a clean clone (`make check`, which
+Every figure below comes from the CI run of revision 8629d48 on a clean clone (`make check`, which
 runs `signoff run` on `signoff/gavia.toml` and on the drawn blocks' own configurations), at the
 three locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff,
 1.32 V, 100 C, fast passives). It ended in SIGNOFF PASS for `ota1.toml`, `ota2.toml` and
@@ -43,28 +43,28 @@ cell rotation are active in them.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.42 / 0 / 0.10 | 0.63 / 0.52 / 0.63 | 1.46 / 0 / 1.46 |
-| Largest integrator output in that test (V), extracted core | 0.45 | 0.35 | 0.35 | 0.34 |
-| Model against transistors on the same 128 codes (% FS) | 1.0 | 0.52 / 0.52 / 0.52 | 0 / 0.52 / 0 | 0 / 0 / 0 |
-| SNDR at -3 dBFS in 500 kHz (dB), model, ROT high, DAC1 cells at +-0.3 % | 64 (68 stretch) | 66.51 | 66.61 | 66.32 |
-| Same with 20 mVpp ripple at 300 kHz (dB), model | 61 | 64.77 | 65.11 | 64.66 |
-| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 1.66 (code 31) | 3.46 (code 22) | 2.11 (code 35) |
-| Same with CALEN low at code 32 (% of peak) | 3 | 0.77 | | |
+| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.42 / 0 / 0.10 | 0.63 / 0.52 / 0.63 | 0.94 / 0 / 1.46 |
+| Largest integrator output in that test (V), extracted core | 0.45 | 0.33 | 0.34 | 0.34 |
+| Model against transistors on the same 128 codes (% FS) | 1.0 | 0 / 0 / 0.52 | 0 / 0.52 / 0 | 0 / 0 / 0 |
+| SNDR at -3 dBFS in 500 kHz (dB), model, ROT high, DAC1 cells at +-0.3 % | 64 (68 stretch) | 66.58 | 67.00 | 66.54 |
+| Same with 20 mVpp ripple at 300 kHz (dB), model | 61 | 65.10 | 65.19 | 64.99 |
+| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 1.52 (code 31) | 3.57 (code 22) | 2.25 (code 35) |
+| Same with CALEN low at code 32 (% of peak) | 3 | 0.89 | | |
 | OTA1 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 67.9 / 102 / 73.3 | 68.3 / 108 / 79.4 | 62.1 / 96.8 / 66.7 |
 | OTA2 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 63.6 / 157 / 68.5 | 61.7 / 167 / 72.4 | 63.7 / 119 / 65.7 |
 | OTA1 / OTA2 common-mode loop PM (deg), extracted | 45 | 72.5 / 65.8 | 79.9 / 72.6 | 66.8 / 61.4 |
 | Reference loop PM (deg), VBP loaded with DAC1's reference copy | 45 | 89.0 | 88.9 | 89.2 |
 | Reference start-up after the supply ramp (us) | 5 | 0 | 0 | 0 |
 | First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB), extracted DAC1 and OTA1 | 40 | 77.1 | 75.6 | 75.1 |
-| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 154 / -156, 1 | 152 / -154, 1 | 158 / -160, 1 |
-| Power (mW), extracted core | 3.2 at tt | 3.04 | | |
+| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 154 / -156, 1 | 154 / -152, 1 | 158 / -158, 1 |
+| Power (mW), extracted core | 3.2 at tt | 3.03 | | |
 | OTA1 bandwidth lost to extraction (%), stretch | 15 | 1.6 | 1.1 | 2.1 |
 
 In the production test the whole circuit holds capacitor code 31 at tt, 22 at slow_cold and 35 at
 fast_hot, and the impulse bench's search lands on the same codes; the model's own search, on the
 calibration cell alone, lands on 32, 23 and 35. The search decides within a code of its threshold at
 tt (quantizer and layout notes), and in the whole circuit it ends one code lower there; the
-loop-filter row holds at code 31 with 1.66 % of peak. The logic's rows, at their own corners: the testbench and the reset test find no
+loop-filter row holds at code 31 with 1.52 % of peak. The logic's rows, at their own corners: the testbench and the reset test find no
 failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with worst
 setup and hold slack of 0.052 and 0.287 ns at the slow Liberty corner and 0.927 and 0.122 ns at the
 fast one, each with a 5 % derate.
@@ -74,7 +74,8 @@ the middle comparator no longer regenerates from a zero input in every reset clo
 the convert run at slow_cold and +0.6 FS in the red CI run of 64aad9e), the production test's inputs
 stand 1 mV apart so that its operating point converges, the counter-clock registers are cleared by
 RST_N, and the extracted blocks' resistor segments are merged into four sections a chain (integration
-and logic notes). The production-test deck runs at TMAX 400 ps, as since b998941.
+and logic notes). DAC2's sink-drain switches are 6 um by 0.3 um, with the loop coefficients fitted
+again (quantizer notes). The production-test deck runs at TMAX 400 ps, as since b998941.
 
 The drawn blocks' own configurations, on Magic's netlists:
 
@@ -106,8 +107,8 @@ The project's own rows of `signoff/gavia.toml`, from the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| SNDR with ROT high and the cells at +-0.3 % (dB), model (sndr_margin) | 67 | 66.51 | 66.61 | 66.32 |
-| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.048 | 0.090 | 0.018 |
+| SNDR with ROT high and the cells at +-0.3 % (dB), model (sndr_margin) | 67 | 66.58 | 67.00 | 66.54 |
+| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.056 | 0.095 | 0.017 |
 | Input-referred noise, 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1), extracted DAC1 and OTA1 | 80 (45 stretch) | 61.0 | 62.1 | 64.9 |
 | Output step, code 32 to 31 and back with 0.3 V held, first / second integrator (%) | 2 | 0.04 / 0.13 | 0.03 / 0.15 | 0.06 / 0.14 |
 | Comparator offset, 16 samples (mV), extracted | +-15 | -4.5 to +6.5 | | |
@@ -115,7 +116,7 @@ The project's own rows of `signoff/gavia.toml`, from the same run:
 | Quantizer kick on its source, differential / common mode (mV), extracted comparators | 5 / 20 | 0.79 / 3.37 | 0.45 / 2.28 | 1.18 / 4.50 |
 | Comparator delay for 1 mV (ns), extracted | 1.5 | 0.83 | 1.37 | 0.65 |
 | DAC1 cell selector delay, with the comparator's (ns) | 3.1 | 1.09 | 1.84 | 0.81 |
-| DAC1 / DAC2 drain excursion between windows (mV), extracted DAC1 | 50 | 2.6 / 25.7 | 5.1 / 39.8 | 2.0 / 21.7 |
+| DAC1 / DAC2 drain excursion between windows (mV), extracted DAC1 | 50 | 2.6 / 26.9 | 5.1 / 30.9 | 2.0 / 23.0 |
 | Divider tap error under load (% FS) | +-0.25 | +0.03 | -0.02 | +0.09 |
 | Largest unit's switch, first / second bank (Ohm) | 3000 | 120 / 326 | 154 / 882 | 131 / 237 |
 
@@ -130,7 +131,8 @@ loop has settled, OVL set at 1.2 FS and cleared after the return). The four plan
 of `signoff/gavia.toml` are caught: OTA1's Miller capacitors halved in schematic and layout (phase
 margin), a window decoded one count late (logic bench), DAC2's mirror ratio doubled (the model's SNDR)
 and DAC1's pointer advanced one cell too far (logic bench). The stretch rows of noise (45 uV) and SNDR
-(68 dB) are not met, and sndr_margin misses 67 dB by 0.39 to 0.68 dB.
+(68 dB) are not met, and sndr_margin misses 67 dB by 0.42 and 0.46 dB at tt and fast_hot (slow_cold
+reads 67.00 dB).
 
 ### Tracking and crossed corners
 
@@ -160,8 +162,11 @@ On 002a25b (schematic OTA2 and comparator) it gave the same rise, fall and error
 sf at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse),
 with the extracted OTA1, OTA2, DAC1 and comparator. Its last run, on accdb55 (105 runs, 27 CPU-minutes,
 14 minutes with two jobs while other runs shared the machine), met every row there except DAC2's drain
-excursion, 52.1 mV against 50 at ss, 1.08 V, 0 C with fast passives, which `signoff/pending` lists.
-The loop filter stays within 4.78 % of peak (limit 6, at ss, 1.08 V, 100 C with slow passives, code 8),
+excursion, 52.1 mV against 50 at ss, 1.08 V, 0 C with fast passives. On 8629d48, with DAC2's shorter
+sink switches and the loop coefficients fitted again, the dac and impulse benches were run again at the
+seven crossings: at most 37.0 mV of drain excursion and 1.10 to 4.90 % of peak for the loop filter (the
+other benches do not see DAC2 and were not run again). On accdb55
+the loop filter stays within 4.78 % of peak (limit 6, at ss, 1.08 V, 100 C with slow passives, code 8),
 where the run on e6fbd02, with the schematic comparator and 1.20 pF in the replica, had missed with 6.99
 and 6.11 % (code 9 there, and code 20 at sf, 1.08 V, 100 C, now 19 and 3.32 %). The noise row holds at
 every crossing, but not with the 10 uV to spare that the design aims at: 75.8 uV (ss, 1.08 V, 100 C,
@@ -186,6 +191,7 @@ system time of `time bash .ci/run`):
 
 | Revision | Run | Wall | CPU |
 |---|---|---|---|
+| 8629d48 (DAC2's shorter sink switches, loop coefficients fitted again) | eight cores, nothing else running on the machine; green | 24.8 min | 139.0 min |
 | 48282de (four drawn blocks, quantizer clock held in reset, resistor segments merged) | eight cores, nothing else running on the machine; green | 22.3 min | 121.3 min |
 | 64aad9e (drawn OTA2 and comparator, the test's 4-clock wait) | eight cores, otherwise idle; red: gavia FAIL (a convert run at slow_cold stopped, two production tests gave no data, one planted fault did not apply; `signoff/pending`) | 63.5 min | 285 min |
 | 7c29804, before DAC1 rotation | two cores (`taskset -c 6,7`, so sign-off ran two jobs at a time) | 106 min | 181 min |
@@ -195,8 +201,11 @@ system time of `time bash .ci/run`):
 | b998941 | eight cores, nothing else running on the machine | 45.3 min | 250.0 min |
 | f9eeb3e, the same circuit and figures, later logic-bench model | eight cores, nothing else running on the machine | 43.7 min | 231.0 min |
 
-The run of 48282de is the first within the budget: 121.3 CPU-minutes (119.9 user, 1.4 system) in
-22.3 minutes on eight cores of an otherwise idle machine. A conversion of 164 clocks took 5.4 to 6.3
+The runs of 48282de and 8629d48 are the first within the budget: 121.3 CPU-minutes (119.9 user, 1.4
+system) in 22.3 minutes and 139.0 CPU-minutes (137.6 user, 1.5 system) in 24.8 minutes, each on eight
+cores of an otherwise idle machine. DAC2's shorter switches cost about 3 % (two runs each of a 1.2 us
+copy of the convert deck side by side), so most of the 15 % between the two runs is the machine's
+spread. The figures below are those of 48282de. A conversion of 164 clocks took 5.4 to 6.3
 minutes of one core (about 2.1 s a whole-circuit clock, model part included) and each production test
 10.4 to 10.9 minutes for its 298 clocks. In minutes of wall time summed over each bench's runs:
 convert 51.7 (9 runs), prodtest 31.9 (3 runs), model 3.9, impulse 3.5, power 2.5, and the drawn

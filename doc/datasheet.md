@@ -126,25 +126,25 @@ OTA1, OTA2, DAC1 and the comparator are drawn, each by its own script on the sha
 
 ## Performance
 
-Every figure is from the CI run of revision 48282de (`signoff run signoff/gavia.toml`) at tt (1.2 V,
+Every figure is from the CI run of revision 8629d48 (`signoff run signoff/gavia.toml`) at tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff, 1.32 V, 100 C, fast passives),
 with ROT and CALEN high, OTA1, OTA2, DAC1 and the comparator as extracted from their layout (fingers
 and resistor segments merged) and the rest of the circuit as schematic. The README's results table gives each row with its limit.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.42 / 0 / 0.10 | 0.63 / 0.52 / 0.63 | 1.46 / 0 / 1.46 |
-| largest integrator output in that test (V differential) | 0.35 | 0.35 | 0.34 |
-| loop-filter samples against 2, 3, 4 (% of peak) | 1.66 | 3.46 | 2.11 |
+| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.42 / 0 / 0.10 | 0.63 / 0.52 / 0.63 | 0.94 / 0 / 1.46 |
+| largest integrator output in that test (V differential) | 0.33 | 0.34 | 0.34 |
+| loop-filter samples against 2, 3, 4 (% of peak) | 1.52 | 3.57 | 2.25 |
 | calibrated capacitor code (whole circuit, production test) | 31 | 22 | 35 |
 | input-referred noise in 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1) | 61.0 | 62.1 | 64.9 |
 | DAC1 even-order error over 16 samples, Magic's netlist (% of a unit) | -0.03 to +0.27 | -0.04 to +0.29 | -0.03 to +0.25 |
 | DAC1 cell errors over 16 samples, worst (% of a unit) | +0.17 | +0.18 | +0.17 |
 | DAC1 gain error, nominal (%, Magic's netlist, DAC notes) | -0.88 | +0.51 | -2.79 |
 | first-integrator PSRR at 300 kHz, worst of 16 samples (dB) | 77.1 | 75.6 | 75.1 |
-| production test sums at +0.4 / -0.4 FS, PASS | 154 / -156, 1 | 152 / -154, 1 | 158 / -160, 1 |
+| production test sums at +0.4 / -0.4 FS, PASS | 154 / -156, 1 | 154 / -152, 1 | 158 / -158, 1 |
 
-Power at 1.2 V and 27 C is 3.04 mW (CI run of 48282de): the analog supply from the transient at 0 FS
+Power at 1.2 V and 27 C is 3.03 mW (CI run of 8629d48): the analog supply from the transient at 0 FS
 (1.94 mW) plus the logic from OpenSTA on the synthesised netlist with gate-level activity (1.09 mW).
 
 | Block | Supply current at tt |
@@ -155,12 +155,12 @@ Power at 1.2 V and 27 C is 3.04 mW (CI run of 48282de): the analog supply from t
 | bank drive (park levels) | 20 uA |
 
 The block currents come from the block benches at tt, OTA1, OTA2 and the comparators extracted (CI
-run of 48282de for OTA1, OTA2 and the quantizer, an earlier revision's CI run for the bank drive). They are not a breakdown
+run of 8629d48 for OTA1, OTA2 and the quantizer, an earlier revision's CI run for the bank drive). They are not a breakdown
 of the whole-chip power run.
 
 The logic goes through the stock OpenROAD flow for the kit at 640 MHz with no routing, DRC or antenna
 violation. With a 5 % derate its worst setup and hold slack are 0.052 and 0.287 ns at the slow Liberty
-corner and 0.927 and 0.122 ns at the fast one (CI run of 48282de).
+corner and 0.927 and 0.122 ns at the fast one (CI run of 8629d48).
 
 ## Resolution
 
@@ -173,22 +173,23 @@ high, DAC1's three cells are set at the +-0.3 % of a unit that their row allows,
 that costs most of the eight; the quantizer thresholds sit at the bounds of their rows plus one
 comparator offset, the first integrator's rejection of supply ripple at the 40 dB of its row, and
 clock jitter at an assumed 5 ps rms on every DAC edge. The figures below are from the model bench in
-the CI run of 48282de, with a tone near 100 kHz.
+the CI run of 8629d48, with a tone near 100 kHz.
 
 | Figure (model) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR at -3 dBFS in 500 kHz, ROT high, cells at +-0.3 % (dB), against 64 | 66.51 | 66.61 | 66.32 |
-| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD (dB), against 61 | 64.77 | 65.11 | 64.66 |
-| SNDR at -3 dBFS, ROT low, DAC1 even-order error at its 0.2 % bound (dB) | 65.56 | 65.77 | 65.55 |
-| dynamic range (dB) | 68.4 | 68.4 | 68.1 |
+| SNDR at -3 dBFS in 500 kHz, ROT high, cells at +-0.3 % (dB), against 64 | 66.58 | 67.00 | 66.54 |
+| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD (dB), against 61 | 65.10 | 65.19 | 64.99 |
+| SNDR at -3 dBFS, ROT low, DAC1 even-order error at its 0.2 % bound (dB) | 65.87 | 66.00 | 65.59 |
+| dynamic range (dB) | 68.3 | 68.3 | 68.0 |
 | capacitor code of the model's search | 32 | 23 | 35 |
 | input-referred noise used (uV rms, .noise estimate, weighted between and inside W1) | 61.0 | 62.1 | 64.9 |
 
 The SNDR at -3 dBFS is from 2^18 clocks, where six seeds spread over 0.25 dB, and the sweep in the
-CI run from 2^16 clocks (at tt from -60 to -3 dBFS: 11.8, 17.8, 23.0, 28.7, 35.3, 41.4, 47.5, 53.6,
-59.3, 64.8 and 66.5 dB in 6 dB steps). At 0 dBFS the 2-bit loop overloads and the SNDR falls to 40.3 dB at tt. The design aims at
-67 dB (3 dB over the specification) with ROT high and the cells at their bound, and misses that by 0.39
-to 0.68 dB; the stretch figure of 68 dB is not reached either. With ideal blocks the loop gives 69.1 dB
+CI run from 2^16 clocks (at tt from -60 to -3 dBFS: 11.2, 17.2, 23.1, 29.3, 35.6, 41.2, 47.6, 53.3,
+59.1, 64.6 and 66.6 dB in 6 dB steps). At 0 dBFS the 2-bit loop overloads and the SNDR falls to 34 to
+46 dB. The design aims at
+67 dB (3 dB over the specification) with ROT high and the cells at their bound, and misses that by 0.42
+and 0.46 dB at tt and fast_hot (slow_cold reads 67.00 dB); the stretch figure of 68 dB is not reached either. With ideal blocks the loop gives 69.1 dB
 at 2^18 clocks; the input-referred noise takes most of the difference (`signoff/pending`,
 sndr_margin).
 
@@ -198,16 +199,16 @@ per bin around it (dB), from the same runs; a record of white noise of the same 
 
 | DC input (FS) | 0 | 0.1 | 1/3 | 0.5 |
 |---|---|---|---|---|
-| tt | 8.6 | 9.1 | 12.8 (61 kHz) | 9.9 |
-| slow_cold | 9.0 | 9.7 | 13.2 (313 kHz) | 9.4 |
-| fast_hot | 9.1 | 9.0 | 11.0 (362 kHz) | 9.1 |
+| tt | 9.6 | 8.8 | 13.1 (29 kHz) | 9.2 |
+| slow_cold | 8.9 | 9.1 | 11.8 (308 kHz) | 8.0 |
+| fast_hot | 8.8 | 8.7 | 14.9 (362 kHz) | 8.4 |
 
 ![SNDR against input level](sndr_level.png)
 
 The plot of SNDR against level above and the model's output spectrum at -3 dBFS at tt below are
 drawn from the model bench runs of 1d6f4d2, before OTA2's change, which gave the same figures as the
 CI run of 133bb9c (`python3 -m gavia.plots sndr` and `model_spectrum`; the spectrum from 2^16 clocks
-with seed 1). They were not redrawn from the run of 48282de, whose SNDR at -3 dBFS differs from 133bb9c's by at most 0.22 dB.
+with seed 1). They were not redrawn from the run of 8629d48, whose SNDR at -3 dBFS differs from 133bb9c's by at most 0.29 dB.
 
 ![model spectrum](model_spectrum.png)
 
