@@ -228,9 +228,8 @@ after OTA2's tail went to 170 uA and the loop coefficients were fitted again.
 ## Not yet characterised
 
 See `signoff/pending` for every figure that is not met. The SNDR with ROT high and the cells at their
-bound misses the design's own 67 dB by 0.3 to 0.6 dB; the DAC1 even-order row misses at 3 of 48 samples on the drawn
-block; the whole-circuit spectrum on transistors sits 1.1 dB under the model's; the CI run is over its
-CPU budget; and at crossings of the specification's ranges outside the locked corners DAC2's drain
-excursion and the loop-filter samples miss their rows, while the noise
-holds without the 10 uV of spare that the design aims at (README, crossed corners). The circuit
-beyond OTA1 and DAC1 is not drawn.
+bound misses the design's own 67 dB by 0.42 and 0.46 dB at tt and fast_hot; the DAC1 even-order row
+misses at 3 of 48 samples on the drawn block; the whole-circuit spectrum on transistors sat 1.1 dB
+under the model's in its last run; and at crossings of the specification's ranges outside the locked
+corners the noise holds without the 10 uV of spare that the design aims at (README, crossed corners).
+The circuit beyond OTA1, OTA2, DAC1 and the comparator is not drawn.
