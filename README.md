@@ -143,12 +143,16 @@ it to the end, within one step of the search's own codes (23 at slow_cold in a c
 revision, 35 at fast_hot in the rccal bench with the drawn comparator). The 128 codes at +0.6 FS gave 1.15 % FS and 0.94 % FS of error (limit 2.5) with 0.35
 and 0.33 V of largest integrator output (limit 0.45).
 
-`make spectrum` (outside CI) last ran on f6d0ec8, before OTA2's tail went to 170 uA and the loop
-coefficients were fitted again: four whole-circuit records at tt, ROT high, 2,048 codes each with a
--3 dBFS tone at 109.4 kHz and four noise seeds, gave a mean SNDR of 65.66 dB (64.19 to 66.94), against
-66.77 dB for the model over 16 seeds. The gap of 1.1 dB misses the 1 dB that the design allows and is
-listed (spectrum_gap); its excess is flat noise in bins 3 to 16 (model notes). It was not run again on
-this revision, because its four runs take about 2 h 40 min of one core each.
+`make spectrum` (outside CI) ran on 8629d48 (extracted OTA1, OTA2, DAC1 and comparator, ROT high,
+about 69 minutes of wall time for four whole-circuit runs in parallel and the model bench, 274
+CPU-minutes): four whole-circuit records at tt, 2,048 codes each with a -3 dBFS tone at 109.4 kHz and
+four noise seeds, gave a mean SNDR of 66.64 dB (65.71 to 67.63), and the model over 16 seeds under the
+same conditions 66.64 dB (62.77 to 68.16). The gap that the design allows is 1 dB; it was 1.1 dB on
+f6d0ec8 (65.66 against 66.77 dB), before OTA2's 170 uA tail, the drawn OTA2 and comparator, the
+quantizer idle in reset and DAC2's shorter switches with the loop coefficients fitted again. The second
+and third harmonics of the transistor records sit at -77.7 and -75.8 dBFS, 5.7 and 7.6 dB over the
+floor per bin (model: -81.2 and -75.3 dBFS). `doc/tone_spectrum.png` is redrawn from this run. Before
+the decks' inputs got their 1 mV at t = 0, the same target on accdb55 gave no data (integration notes).
 
 `make overload` (outside CI) ran the whole circuit of accdb55 at tt, with the extracted OTA1, OTA2,
 DAC1 and comparator and ROT high, through 64 clocks at 1.2 FS after the integrators' release and a

@@ -214,14 +214,12 @@ with seed 1). They were not redrawn from the run of 8629d48, whose SNDR at -3 dB
 
 ### On transistors
 
-`make spectrum` (outside CI) ran the whole circuit of f6d0ec8 at tt, ROT high, extracted OTA1 and
-DAC1 and the rest schematic, for 2,048 codes after 16 settling clocks with a -3 dBFS tone at 109.4 kHz
-and 70.6 uV of seeded input noise, four times with four noise seeds, and the model under the same
-conditions over 16 seeds. The transistor records gave a mean SNDR of 65.66 dB (64.19 to 66.94), the
-model 66.77 dB (64.52 to 71.17). Neither the second nor the third harmonic stands out of the noise
-(-77.5 and -77.6 dBFS, 5.4 and 5.3 dB over the floor per bin). The gap of 1.1 dB lies in flat noise
-below about 250 kHz, which the model lacks, and is listed (spectrum_gap). The run was not repeated
-after OTA2's tail went to 170 uA and the loop coefficients were fitted again.
+`make spectrum` (outside CI) ran the whole circuit of 8629d48 at tt, ROT high, OTA1, OTA2, DAC1 and
+the comparator extracted and the rest schematic, for 2,048 codes after 16 settling clocks with a
+-3 dBFS tone at 109.4 kHz and seeded input noise, four times with four noise seeds, and the model under
+the same conditions over 16 seeds. The transistor records gave a mean SNDR of 66.64 dB (65.71 to
+67.63), the model 66.64 dB (62.77 to 68.16). The second and third harmonics of the transistor records
+sit at -77.7 and -75.8 dBFS, 5.7 and 7.6 dB over the floor per bin.
 
 ![transistor and model spectra](tone_spectrum.png)
 
@@ -229,7 +227,6 @@ after OTA2's tail went to 170 uA and the loop coefficients were fitted again.
 
 See `signoff/pending` for every figure that is not met. The SNDR with ROT high and the cells at their
 bound misses the design's own 67 dB by 0.42 and 0.46 dB at tt and fast_hot; the DAC1 even-order row
-misses at 3 of 48 samples on the drawn block; the whole-circuit spectrum on transistors sat 1.1 dB
-under the model's in its last run; and at crossings of the specification's ranges outside the locked
+misses at 3 of 48 samples on the drawn block; and at crossings of the specification's ranges outside the locked
 corners the noise holds without the 10 uV of spare that the design aims at (README, crossed corners).
 The circuit beyond OTA1, OTA2, DAC1 and the comparator is not drawn.

@@ -122,7 +122,9 @@ Four whole-circuit runs of f6d0ec8 at tt (extracted OTA1 and DAC1, the rest sche
 | second / third harmonic over the floor (dB) | 5.4 / 5.3 | 2.5 / 7.4 |
 | second / third harmonic (dBFS) | -77.5 / -77.6 | -80.9 / -76.0 |
 
-The mean gap is 1.11 dB, over the 1 dB that the design allows, and neither harmonic stands 6 dB above the model's. The records' SNDRs have a standard deviation of 1.13 dB, so the mean of four is good to about 0.6 dB. A look outside the make target (the same records, the model over 64 seeds) gave a model mean of 66.57 dB on the f6d0ec8 blocks and 66.62 dB on the blocks of the corrected search at code 32 (model bench run on 1d6f4d2), gaps of 0.91 and 0.96 dB, and 2 and 1 of 16 groups of four model seeds averaged at or below the transistors' 65.66 dB. The gap is therefore about 1.6 standard errors from zero and not proven, but it has a shape. Against the 64-seed model the averaged transistor spectrum carries the same signal power (62.51 dB in both), 0.7 dB more noise in the top third of the band (bins 21 to 32), where the shaped quantization noise dominates, about 2.5 dB more in bins 3 to 16 (flat, bin by bin), where the model's floor is the deck's input noise, a second harmonic 5.5 dB above the model's bin 14, and much more power in bins 0 and 1 (+14 and +8 dB), which the SNDR leaves out, from a drift slower than the record. A flat excess at low frequencies acts like an input-referred white source of about 60 uV in band beside the deck's 70.6 uV. The model has no such source. The transient solver's charge error at reltol 1e-3 would act so (0.07 % of full scale a clock would do), and so would any clock-to-clock error in DAC1's charge; neither was tested, because a run at a tighter tolerance costs several CPU-hours. The gap stays listed (spectrum_gap in `signoff/pending`).
+The mean gap is 1.11 dB, over the 1 dB that the design allows, and neither harmonic stands 6 dB above the model's. The records' SNDRs have a standard deviation of 1.13 dB, so the mean of four is good to about 0.6 dB. A look outside the make target (the same records, the model over 64 seeds) gave a model mean of 66.57 dB on the f6d0ec8 blocks and 66.62 dB on the blocks of the corrected search at code 32 (model bench run on 1d6f4d2), gaps of 0.91 and 0.96 dB, and 2 and 1 of 16 groups of four model seeds averaged at or below the transistors' 65.66 dB. The gap is therefore about 1.6 standard errors from zero and not proven, but it has a shape. Against the 64-seed model the averaged transistor spectrum carries the same signal power (62.51 dB in both), 0.7 dB more noise in the top third of the band (bins 21 to 32), where the shaped quantization noise dominates, about 2.5 dB more in bins 3 to 16 (flat, bin by bin), where the model's floor is the deck's input noise, a second harmonic 5.5 dB above the model's bin 14, and much more power in bins 0 and 1 (+14 and +8 dB), which the SNDR leaves out, from a drift slower than the record. A flat excess at low frequencies acts like an input-referred white source of about 60 uV in band beside the deck's 70.6 uV. The model has no such source. The transient solver's charge error at reltol 1e-3 would act so (0.07 % of full scale a clock would do), and so would any clock-to-clock error in DAC1's charge; neither was tested, because a run at a tighter tolerance costs several CPU-hours. The gap was listed then (spectrum_gap).
+
+The run of `make spectrum` on 8629d48 (drawn OTA2 and comparator, OTA2's 170 uA tail, the quantizer idle in reset, DAC2's shorter sink switches and the loop coefficients fitted again) gave a transistor mean of 66.64 dB (65.71 to 67.63) over its four records and a model mean of 66.64 dB (62.77 to 68.16) over 16 seeds, so the gap is gone within the mean of four records' spread of about 0.5 dB. The transistor records' second and third harmonics read -77.7 and -75.8 dBFS (5.7 and 7.6 dB over the floor per bin). Which of the changes closed the gap was not separated, and the causes named above were not tested.
 
 ## Agreement runs
 
