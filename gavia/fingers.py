@@ -52,11 +52,9 @@ def spice_number(value):
     return f"{value:.6g}"
 
 
-def parse_mos(fields):
-    nets = fields[1:5]
-    model = fields[5]
+def parse_params(fields, first):
     params = OrderedDict()
-    for item in fields[6:]:
+    for item in fields[first:]:
         if "=" not in item:
             raise NetlistError(f"parameter without a value in {' '.join(fields)!r}")
         key, value = item.split("=", 1)
@@ -64,6 +62,13 @@ def parse_mos(fields):
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{fields[0]} has no {key}")
+    return params
+
+
+def parse_mos(fields):
+    nets = fields[1:5]
+    model = fields[5]
+    params = parse_params(fields, 6)
     if int(float(params.get("ng", "1"))) != 1:
         raise NetlistError(f"{fields[0]} already has several fingers")
     return nets, model, params
@@ -117,7 +122,8 @@ def merge(lines):
             continue
 
         if fields[0][0] in "Xx" and len(fields) > 4 and fields[4] in RESISTORS:
-            resistors[fields[0]] = {"nets": fields[1:4], "model": fields[4], "fields": fields}
+            resistors[fields[0]] = {"nets": fields[1:4], "model": fields[4], "fields": fields,
+                                    "params": parse_params(fields, 5)}
             body.append(("res", fields[0]))
             continue
 
@@ -141,10 +147,7 @@ def merge(lines):
 
     ports = set(header[-1].split()[2:])
     terminals = {}
-    for entry in devices.values():
-        for net in entry["nets"]:
-            terminals[net] = terminals.get(net, 0) + 1
-    for entry in resistors.values():
+    for entry in [*devices.values(), *resistors.values()]:
         for net in entry["nets"]:
             terminals[net] = terminals.get(net, 0) + 1
     for item in body:
@@ -198,21 +201,8 @@ def merge(lines):
     return header, out, footer
 
 
-def resistor_params(entry):
-    params = OrderedDict()
-    for item in entry["fields"][5:]:
-        if "=" not in item:
-            raise NetlistError(f"parameter without a value in {' '.join(entry['fields'])!r}")
-        key, value = item.split("=", 1)
-        params[key.lower()] = value
-    for key in ("w", "l"):
-        if key not in params:
-            raise NetlistError(f"{entry['fields'][0]} has no {key}")
-    return params
-
-
 def joinable(entry):
-    params = resistor_params(entry)
+    params = entry["params"]
     return number(params.get("b", "0")) == 0 and number(params.get("m", "1")) == 1
 
 
@@ -226,7 +216,7 @@ def series_chains(resistors, ports, terminals):
 
     def kind(name):
         entry = resistors[name]
-        return entry["model"], resistor_params(entry)["w"], entry["nets"][2]
+        return entry["model"], entry["params"]["w"], entry["nets"][2]
 
     joints = set()
     for net, names in at.items():
@@ -272,10 +262,10 @@ def series_chains(resistors, ports, terminals):
             continue
 
         model, width, bulk = kind(chain[0])
-        lengths = [number(resistor_params(resistors[n])["l"]) for n in chain]
+        lengths = [number(resistors[n]["params"]["l"]) for n in chain]
         kept = sorted(chain, key=order.index)[:SECTIONS]
         along = [first_end] + [f"{kept[0]}_section{k}" for k in range(1, SECTIONS)] + [exit_net]
-        params = resistor_params(resistors[kept[0]])
+        params = OrderedDict(resistors[kept[0]]["params"])
         params["l"] = spice_number(sum(lengths) / SECTIONS)
         params["rzspec"] = spice_number(END_RESISTANCE[model] * len(chain) / SECTIONS)
         text = " ".join(f"{key}={value}" for key, value in params.items())
