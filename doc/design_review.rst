@@ -193,7 +193,7 @@ with fast passives and the reverse).
        and 80.3 uV at fast transistors with slow passives at 1.32 V and 100 C (last ``make cross``).
      - the project's noise row at crossed corners
      - DAC1's long copy of the reference current brought it to 75.8 and 74.8 uV there, inside the row
-       (``make cross`` on accdb55), but not with the 10 uV to spare that the design aims at.
+       (``make cross`` on 8629d48), but not with the 10 uV to spare that the design aims at.
      - ``noise``; ``make cross``; ``signoff/pending`` (cross_noise)
    * - C2
      - Tap loading reaches -0.33 % FS with slow transistors and fast passives at 0 C.
@@ -231,8 +231,8 @@ with fast passives and the reverse).
        where the model, fitted to that corner's pulse responses, still gives 65.2 dB of SNDR. With
        OTA2's tail at 170 uA it reads 7.20 % there; DAC1's pulse arrives about 2 ns late at that
        crossing (integrator notes). With the drawn comparator, the replica at 1.195 pF and the
-       quantizer idle in reset periods, ``make cross`` on accdb55 reads 4.78 % there (code 8) and at
-       most 3.32 % at the other crossings, inside the 6 % row.
+       quantizer idle in reset periods, ``make cross`` on 8629d48 reads 4.90 % there (code 8) and at
+       most 2.87 % at the other crossings, inside the 6 % row.
      - ``loop_filter``; ``make cross``
    * - C6
      - Calibration lands on code 60 at ff, 1.32 V and 0 C with fast passives, above the code 56 of the
