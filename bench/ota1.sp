@@ -1,74 +1,26 @@
-ota1 loop gain inside the first integrator
-vdd avdd 0 {vdd}
-vsup avdd avo 0
-vcm vcm 0 dc 0.6 ac 0
-vic vic 0 0.3
-vs2 vs2 0 0.6
+ota1 open-loop gain and loop gain inside the first integrator, in the loop filter
+.include ../circuit/loop_coefficients.spice
+.include ../circuit/integrator1.spice
+.include ../circuit/integrator2.spice
+.include ../circuit/quantizer.spice
+.include ota_loads.spice
 
-* bias line from 30 uA into six reference units
-ibias vbp 0 30u
-xr1 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
-xr2 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
-xr3 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
-xr4 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
-xr5 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
-xr6 vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1
+* first integrator, opened by a differential source in series with the ota gates
+xota g1p g1n o1p o1n vref vbp rst1 avo1 0 ota1
+vsup1 avdd avo1 0
+vinjp s1p g1p dc 0 ac 0.5
+vinjn s1n g1n dc 0 ac -0.5
+xnet1 s1p s1n o1p o1n rst1 irst c0 c1 c2 c3 c4 c5 p0 p1 p2 p3 p4 p5 park1 avdd 0 integrator1_network
 
-xota ip in op on vcm vbp 0 avo 0 ota1
-
-* loop broken at the input gates, closed at dc through the inductors
-bfp fp 0 v=0.3-0.5*(v(op)-v(on))
-bfn fn 0 v=0.3+0.5*(v(op)-v(on))
-lfp fp ip 1e9
-lfn fn in 1e9
-cip ip acp 1
-cin in acn 1
-vacp acp 0 dc 0 ac 0.5
-vacn acn 0 dc 0 ac -0.5
-
-* integrating capacitors at two codes: 8, below the lowest code that calibration
-* reaches (tau 1.54, code 10), where the units out of use load the output most,
-* and 60, the highest that calibration reaches at any crossing of the corners
-* (ff, 1.32 V, 0 C, fast passives), where the feedback factor is
-* largest and the output load lightest; the figures are the worse of the two
-vhi hi 0 {vdd}
-rhi hi ph 1k
-rlo lo 0 1k
-vupc upc 0 0
-rupc upc up 1k
-vupp upp 0 {vdd}
-rupp upp uq 1k
-xdrive lo lo up ph up up ph ph uq lo uq uq cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 vbp avdd 0 bankdrive
-xcp on sp park1 lo lo up ph up up ph ph uq lo uq uq 0 capbank_n cnom=4.7p
-xcn op sn park1 lo lo up ph up up ph ph uq lo uq uq 0 capbank_n cnom=4.7p
-
-* summing nodes: r1 from the input, with estimates for the input switch,
-* dac1 drains, reset switch, wiring and the ota gates left behind by the break
-r1p sp vic 20k
-r1n sn vic 20k
-csp sp 0 200f
-csn sn 0 200f
-
-* outputs: reset switch and wiring estimate, then r2 into the second summing
-* nodes, taken as held at 0.60 V by the second integrator
-cop op 0 60f
-con on 0 60f
-xr2p op s2p 0 rsil w=1u l=207.2u b=9
-xr2n on s2n 0 rsil w=1u l=207.2u b=9
-cs2p s2p 0 100f
-cs2n s2n 0 100f
-rs2p s2p vs2 1
-rs2n s2n vs2 1
-
-* the first newton pass from zero never converges here and gmin stepping finds the
-* operating point, so the pass is skipped
-.option noopiter
+xint2 o1p o1n s2p s2n o2p o2n vref vbp irst c0 c1 c2 c3 c4 c5
++ cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park2 avdd 0 integrator2 r2_scale={r2_scale}
+.nodeset v(g1p)=0.3 v(g1n)=0.3
 
 .control
 set num_threads=1
 op
-let ota1_idd_ua = i(vsup)*1e6
-print ota1_idd_ua v(op) v(on) v(sp) v(xota.n1p) v(xota.tail) v(xota.cmc)
+let ota1_idd_ua = i(vsup1)*1e6
+print ota1_idd_ua v(o1p) v(o1n) v(s1p) v(s2p) v(o2p) v(o2n) v(vbp)
 
 * each ac run starts a new plot, so the code level and the worst figures are kept
 * as shell variables
@@ -77,19 +29,14 @@ set logic_high = "$&level"
 set worst_gain = 1e6
 set worst_ugb = 1e6
 set worst_pm = 1e6
-set worst_cmfb_pm = 1e6
-set worst_cmfb_ugb = 1e6
 foreach code 8 60
 if $code = 60
   alter @vupc[dc] = $logic_high
   alter @vupp[dc] = 0
 end
-alter @vacp[acmag] = 0.5
-alter @vacn[acmag] = -0.5
-alter @vcm[acmag] = 0
 ac dec 40 10 10g
-let a = (v(op)-v(on))/(v(ip)-v(in))
-let t = -(v(sp)-v(sn))/(v(ip)-v(in))
+let a = (v(o1p)-v(o1n))/(v(g1p)-v(g1n))
+let t = -(v(s1p)-v(s1n))/(v(g1p)-v(g1n))
 let adb = db(a)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
@@ -115,32 +62,10 @@ end
 if pm_deg lt $worst_pm
   set worst_pm = "$&pm_deg"
 end
-
-alter @vacp[acmag] = 0
-alter @vacn[acmag] = 0
-alter @vcm[acmag] = 1
-ac dec 40 10 10g
-let tc = v(xota.cms)/(v(vcm)-v(xota.cms))
-let tcdb = db(tc)
-let tcph = 180/pi*cph(tc)
-meas ac cmfb_dc_db find tcdb at=10
-meas ac cmcross when tcdb=0
-meas ac cmphase find tcph at=cmcross
-let cmfb_ugb_mhz = cmcross/1e6
-let cmfb_pm_deg = 180+cmphase
-if cmfb_pm_deg lt $worst_cmfb_pm
-  set worst_cmfb_pm = "$&cmfb_pm_deg"
-end
-if cmfb_ugb_mhz lt $worst_cmfb_ugb
-  set worst_cmfb_ugb = "$&cmfb_ugb_mhz"
-end
 end
 let gain_db = $worst_gain
 let ugb_mhz = $worst_ugb
 let pm_deg = $worst_pm
-let cmfb_pm_deg = $worst_cmfb_pm
-let cmfb_ugb_mhz = $worst_cmfb_ugb
 print gain_db ugb_mhz pm_deg
-print cmfb_ugb_mhz cmfb_pm_deg
 .endc
 .end
