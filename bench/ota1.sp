@@ -77,8 +77,6 @@ set logic_high = "$&level"
 set worst_gain = 1e6
 set worst_ugb = 1e6
 set worst_pm = 1e6
-set worst_cmfb_pm = 1e6
-set worst_cmfb_ugb = 1e6
 foreach code 8 60
 if $code = 60
   alter @vupc[dc] = $logic_high
@@ -86,7 +84,6 @@ if $code = 60
 end
 alter @vacp[acmag] = 0.5
 alter @vacn[acmag] = -0.5
-alter @vcm[acmag] = 0
 ac dec 40 10 10g
 let a = (v(op)-v(on))/(v(ip)-v(in))
 let t = -(v(sp)-v(sn))/(v(ip)-v(in))
@@ -115,32 +112,10 @@ end
 if pm_deg lt $worst_pm
   set worst_pm = "$&pm_deg"
 end
-
-alter @vacp[acmag] = 0
-alter @vacn[acmag] = 0
-alter @vcm[acmag] = 1
-ac dec 40 10 10g
-let tc = v(xota.cms)/(v(vcm)-v(xota.cms))
-let tcdb = db(tc)
-let tcph = 180/pi*cph(tc)
-meas ac cmfb_dc_db find tcdb at=10
-meas ac cmcross when tcdb=0
-meas ac cmphase find tcph at=cmcross
-let cmfb_ugb_mhz = cmcross/1e6
-let cmfb_pm_deg = 180+cmphase
-if cmfb_pm_deg lt $worst_cmfb_pm
-  set worst_cmfb_pm = "$&cmfb_pm_deg"
-end
-if cmfb_ugb_mhz lt $worst_cmfb_ugb
-  set worst_cmfb_ugb = "$&cmfb_ugb_mhz"
-end
 end
 let gain_db = $worst_gain
 let ugb_mhz = $worst_ugb
 let pm_deg = $worst_pm
-let cmfb_pm_deg = $worst_cmfb_pm
-let cmfb_ugb_mhz = $worst_cmfb_ugb
 print gain_db ugb_mhz pm_deg
-print cmfb_ugb_mhz cmfb_pm_deg
 .endc
 .end

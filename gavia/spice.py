@@ -120,6 +120,13 @@ def start(deck, corner, folder, name, parameters=None):
     else:
         spiceinit(folder)
         text = compose(deck, corner, parameters)
+    return launch(text, folder, name)
+
+
+def launch(text, folder, name):
+    """Starts ngspice on a composed deck, written to the folder under the name."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(local_models(text, folder))
     log = open(folder / f"{name}.log", "w")
