@@ -1,10 +1,8 @@
-"""An OTA's loop-gain deck as sign-off composes it, then its common-mode loop gain by double injection.
+"""An OTA's loop-gain deck as sign-off composes it, then its common-mode loop gain at the sense gate.
 
-The common-mode loop is broken at the gate of the sense device, the one MOS with its gate on the
-sense net (cms) and its drain or source on the common-mode amplifier's output (cmc), in a renamed
-copy of the cell that sign-off simulates. A voltage run and a current run at that break are combined
-into the loop gain as R. D. Middlebrook gives it in "Measurement of loop gain in feedback systems"
-(International Journal of Electronics, 1975), so that neither side's impedance needs to be known.
+The loop is broken at the gate of the sense device in a renamed copy of the cell, and a voltage run
+and a current run there are combined as in R. D. Middlebrook, "Measurement of loop gain in feedback
+systems" (International Journal of Electronics, 1975), so that neither side's impedance matters.
 """
 
 import argparse
@@ -217,6 +215,10 @@ def with_probe(text):
 def variant(text, netlist, cell):
     """The composed deck with the cell broken at its sense gate and the injection runs."""
     copy = f"{cell}_cmbreak"
+    taken = {word.lower() for line in probe_lines() if not line.startswith("*") for word in line.split()[:3]} - {"0"}
+    clashes = taken & {word.lower() for word in text.split()}
+    if clashes:
+        raise LoopError(f"the deck already uses {sorted(clashes)[0]}, which the injection needs for its own")
     cell_lines, device, count = broken_cell(subckt(netlist, cell), cell, copy)
     lines = text.split("\n")
     index = instance(lines, cell)

@@ -268,6 +268,7 @@ def test_variant_replaces_the_instance_and_adds_the_runs():
     (lambda deck: deck.replace("xota op on vcm avdd 0 amp_schematic", "xota op on vcm avdd 0 amp_extracted"), "not amp_schematic"),
     (lambda deck: deck.replace("ac dec 40 10 10g", "tran 1n 1u"), "no ac analysis"),
     (lambda deck: deck.replace(".endc\n", ""), "control"),
+    (lambda deck: deck.replace("vdd avdd 0 1.2", "vdd avdd 0 1.2\nrload avdd cmfb_x 1k"), "cmfb_x"),
 ])
 def test_variant_fails_on_a_deck_it_cannot_read(change, message):
     with pytest.raises(LoopError, match=message):

@@ -19,6 +19,24 @@ Every mirror now uses the reference finger width (4 um) so that the ratio is a f
 The first common-mode loop had 43 degrees at tt. The tail share and its diode were 1 um long, which put a pole near 40 MHz at their shared gate, close to the 31 MHz crossing.
 At 0.3 um the same currents give 68 to 81 degrees over the corners.
 
+## Common-mode loop gain read at the sense gate
+The OTA benches measure the common-mode loop as a loop gain, broken at the gate of the sense device (the one MOS with its gate on cms and its drain or source on cmc, xnc1 in the schematic). The break is made in a renamed copy of the cell that sign-off simulates, so an extracted OTA is broken in its own netlist, where the device has another name and may have drain and source swapped. A voltage source in series at the break and a current source into it give the ratios Tv and Ti, which are combined as T = (Tv Ti - 1)/(Tv + Ti + 2) (R. D. Middlebrook, "Measurement of loop gain in feedback systems"). Neither side's impedance needs to be known. The sense network and the wiring capacitance of cms stay on the return side, and the gate side carries the device's own gate alone. The runs are repeated at codes 8 and 60, and the lower figure of the two is printed.
+
+The earlier measure drove VCM and took cms/(vcm - cms) as the loop gain. VCM reaches cmc only through the pair's tail, because xnc2 drains into its own diode, so that ratio is not the loop gain. It read 15 to 22 dB at DC where the loop has 58 to 71 dB, and its phase margins were 9 to 14 degrees high. In the measurement's own test (an ideal transconductor into R and C, fed back through 10 kOhm into 1 pF) the voltage run alone never falls through 0 dB.
+
+Both measures on the extracted OTAs, with the benches' ideal 30 uA bias and estimated output loads (`signoff sim` of ota1 and ota2, the ratio on 4d5c087 and the loop gain on 1686303):
+
+| OTA | Corner | Ratio: DC (dB), crossing (MHz), PM (deg) | Loop gain: DC (dB), crossing (MHz), PM (deg) |
+|---|---|---|---|
+| OTA1 | tt | 21.6, 30.2, 72.5 | 69.7, 30.7, 63.5 |
+| OTA1 | slow_cold | 20.4, 24.8, 79.9 | 68.7, 25.7, 70.2 |
+| OTA1 | fast_hot | 22.0, 29.4, 66.8 | 58.1, 29.9, 58.1 |
+| OTA2 | tt | 16.7, 40.3, 65.8 | 70.6, 41.7, 53.2 |
+| OTA2 | slow_cold | 15.4, 38.2, 72.6 | 69.7, 40.2, 58.4 |
+| OTA2 | fast_hot | 16.5, 38.2, 61.4 | 68.8, 39.4, 48.8 |
+
+A deck for these benches has one line starting with `xota ` that instantiates the cell, one control section, and an ac analysis in it, and it prints gain_db, ugb_mhz and pm_deg but no cmfb_ figure. The common-mode runs keep everything in the control section ahead of its first ac line (the operating point and the settings of each pass of a foreach loop), switch off every top-level source that has an ac value, and run once for each value of the foreach loop around that line.
+
 ## Loop-gain measure caught the wrong crossing
 The integrator loop gain rises through 0 dB near 9 kHz, because R1 and C1 form a high-pass feedback factor, and the first phase-margin figure read 269 degrees from that crossing.
 The measure now takes the first falling crossing.
