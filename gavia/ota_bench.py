@@ -72,7 +72,11 @@ def mos_nets(line):
 
 def broken_cell(lines, cell, copy):
     """A copy of the cell whose sense device has its gate on a new port, with the sense net as a port too."""
-    ports = [port for port in lines[0].split()[2:] if "=" not in port]
+    ports = []
+    for word in lines[0].split()[2:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word)
     nets = set()
     devices = []
     for index, line in enumerate(lines[1:-1], 1):
@@ -116,7 +120,7 @@ def instance(lines, cell):
 
 # control section of the variant
 
-def block_depth(lines):
+def open_blocks(lines):
     """The control lines' open blocks, outermost first, each as its words."""
     stack = []
     for line in lines:
@@ -193,7 +197,7 @@ def with_probe(text):
     if first is None:
         raise LoopError("the deck's control section runs no ac analysis")
     kept = control[:first]
-    stack = block_depth(kept)
+    stack = open_blocks(kept)
     loops = [words for words in stack if words[0].lower() == "foreach"]
     if len(loops) > 1:
         raise LoopError("the deck's first ac analysis sits in nested foreach loops")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gavia import ota_bench
+from gavia import ota_bench, spice
 from gavia.ota_bench import LoopError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -220,6 +220,7 @@ def test_break_in_an_extracted_line_with_drain_and_source_swapped():
     original = ota_bench.subckt(NETLIST, "amp_extracted")
     lines, device, _ = ota_bench.broken_cell(original, "amp_extracted", "amp_cmbreak")
     assert device == "X18"
+    assert lines[0] == ".subckt amp_cmbreak OUTP OUTN VCM AVDD AVSS cms cmfb_gate params: trim=0"
     assert lines[2].startswith("X18 cmt cmfb_gate cmc AVSS sg13_lv_nmos ad=2.72e-12")
     changed = [(old, new) for old, new in zip(original, lines) if old != new]
     assert len(changed) == 2
@@ -347,3 +348,13 @@ def test_missed_measure_fails_the_run(tmp_path):
                       "ac dec 2 1k 1meg", "meas ac cross when vdb(b)=-100", ".endc", ".end", ""])
     with pytest.raises(LoopError, match="cross"):
         ota_bench.run(deck, tmp_path, "missed")
+
+
+@pytest.mark.parametrize("cell", ["ota1", "ota2"])
+def test_project_decks_break_at_their_sense_gate(cell):
+    root = Path(__file__).resolve().parents[1]
+    text = spice.body(root / "bench" / f"{cell}.sp", spice.leaves())
+    probed, labels, device = ota_bench.variant(text, (root / "circuit" / f"{cell}.spice").read_text(), cell)
+    assert device == "xnc1"
+    assert labels
+    assert f"{cell}_cmbreak" in probed

@@ -9,7 +9,7 @@ xpc1 cmc cmc AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
 xpc2 cmo cmo AVDD AVDD sg13_lv_pmos w=16u l=1u ng=4
 .ends amp_schematic
 
-.subckt amp_extracted OUTP OUTN VCM AVDD AVSS
+.subckt amp_extracted OUTP OUTN VCM AVDD AVSS params: trim=0
 X3 cmo VCM cmt AVSS sg13_lv_nmos ad=1.52e-12 pd=8.76e-06 as=2.72e-12 ps=1.736e-05 w=8e-06 l=1u pre_layout=0 ng=2
 X18 cmt cms cmc AVSS sg13_lv_nmos ad=2.72e-12 pd=1.736e-05 as=1.52e-12 ps=8.76e-06 w=8e-06 l=1u pre_layout=0 ng=2
 X20 cms X20_section1 AVSS rppd l=7.25025e-05 w=0.5u b=0 rzspec=5.25e-05
