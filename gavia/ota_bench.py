@@ -107,9 +107,26 @@ def broken_cell(lines, cell, copy):
     return [" ".join(header), *body, " ".join(footer)], device[0], len(ports)
 
 
+def top_level(lines):
+    """Indices of the netlist lines outside every .subckt, blank lines left out."""
+    found = []
+    depth = 0
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            depth += 1
+        elif words[0] == ".ends":
+            depth -= 1
+        elif depth == 0:
+            found.append(index)
+    return found
+
+
 def instance(lines, cell):
     """Index of the deck's one xota line, which must instantiate the cell."""
-    found = [index for index, line in enumerate(lines) if re.match(r"xota\s", line, re.IGNORECASE)]
+    found = [index for index in top_level(lines) if re.match(r"xota\s", lines[index], re.IGNORECASE)]
     if len(found) != 1:
         raise LoopError(f"the deck has {len(found)} lines starting with 'xota ', not one")
     words = [word for word in lines[found[0]].split() if "=" not in word]
@@ -139,16 +156,9 @@ def open_blocks(lines):
 def ac_sources(lines):
     """Top-level independent sources of the deck that carry an ac value."""
     names = []
-    depth = 0
-    for line in lines:
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            depth += 1
-        elif words[0] == ".ends":
-            depth -= 1
-        elif depth == 0 and words[0][0] in "vi" and any(word == "ac" or word.startswith("ac=") for word in words[3:]):
+    for index in top_level(lines):
+        words = lines[index].lower().split()
+        if words[0][0] in "vi" and any(word == "ac" or word.startswith("ac=") for word in words[3:]):
             names.append(words[0])
     return names
 
@@ -284,7 +294,13 @@ def loop_gain(voltage_path, current_path):
 
 def margins(frequency, gain):
     """Loop gain at the lowest frequency (dB), first 0 dB crossing (Hz) and the worst phase margin
-    over every crossing (deg)."""
+    over every crossing (deg).
+
+    The margin is the angle from -1 at each crossing, within -180 to 180 deg. A right-half-plane
+    pole pair of the opened loop (the common-mode loops have one near the reference loop's
+    crossing) turns the unwrapped phase up by 180 deg, so a margin taken from the phase alone
+    would read 360 deg too high.
+    """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     magnitude = 20 * np.log10(np.abs(gain))
@@ -304,7 +320,8 @@ def margins(frequency, gain):
     for index in crossings:
         share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
         places.append(10 ** (logs[index] + share * (logs[index + 1] - logs[index])))
-        margin = min(margin, 180 + phase[index] + share * (phase[index + 1] - phase[index]))
+        angle = 180 + phase[index] + share * (phase[index + 1] - phase[index])
+        margin = min(margin, (angle + 180) % 360 - 180)
     return float(magnitude[0]), float(places[0]), float(margin)
 
 

@@ -140,6 +140,19 @@ def test_second_crossing_with_less_margin_is_taken():
     assert margin < alone[2] - 30
 
 
+def test_right_half_plane_pair_reads_the_angle_from_minus_one():
+    s = 2j * np.pi * FREQUENCY
+    pair = 2 * np.pi * 3.3e5
+    # an all-pass of a right-half-plane pole pair and its mirror zeros adds 360 degrees of lead
+    lead = (s**2 + s * pair / 3 + pair**2) / (s**2 - s * pair / 3 + pair**2)
+    _, crossing, margin = ota_bench.margins(FREQUENCY, two_pole(FREQUENCY) * lead)
+    _, known_crossing, known_margin = known_margins()
+    at = 2j * np.pi * known_crossing
+    residue = math.degrees(np.angle((at**2 + at * pair / 3 + pair**2) / (at**2 - at * pair / 3 + pair**2)))
+    assert crossing == pytest.approx(known_crossing, rel=5e-3)
+    assert margin == pytest.approx(known_margin + residue, abs=0.3)
+
+
 def test_positive_feedback_fails():
     with pytest.raises(LoopError, match="not negative feedback"):
         ota_bench.margins(FREQUENCY, -two_pole(FREQUENCY))
