@@ -2,12 +2,10 @@ ota1 open-loop gain and loop gain inside the first integrator, in the loop filte
 .include ../circuit/loop_coefficients.spice
 .include ../circuit/integrator1.spice
 .include ../circuit/integrator2.spice
-.include ../circuit/quantizer.spice
 .include ota_loads.spice
 
 * first integrator, opened by a differential source in series with the ota gates
-xota g1p g1n o1p o1n vref vbp rst1 avo1 0 ota1
-vsup1 avdd avo1 0
+xota g1p g1n o1p o1n vref vbp rst1 avdd 0 ota1
 vinjp s1p g1p dc 0 ac 0.5
 vinjn s1n g1n dc 0 ac -0.5
 xnet1 s1p s1n o1p o1n rst1 irst c0 c1 c2 c3 c4 c5 p0 p1 p2 p3 p4 p5 park1 avdd 0 integrator1_network
@@ -18,13 +16,9 @@ xint2 o1p o1n s2p s2n o2p o2n vref vbp irst c0 c1 c2 c3 c4 c5
 
 .control
 set num_threads=1
-op
-let ota1_idd_ua = i(vsup1)*1e6
-print ota1_idd_ua v(o1p) v(o1n) v(s1p) v(s2p) v(o2p) v(o2n) v(vbp)
-
 * each ac run starts a new plot, so the code level and the worst figures are kept
 * as shell variables
-let level = v(hi)
+let level = @vhi[dc]
 set logic_high = "$&level"
 set worst_gain = 1e6
 set worst_ugb = 1e6

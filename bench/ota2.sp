@@ -8,23 +8,25 @@ ota2 open-loop gain and loop gain inside the second integrator, in the loop filt
 xint1 s1p s1n o1p o1n vref vbp irst c0 c1 c2 c3 c4 c5 p0 p1 p2 p3 p4 p5 park1 avdd 0 integrator1
 
 * second integrator, opened by a differential source in series with the ota gates
-xota g2p g2n o2p o2n vref vbp rst2 avo2 0 ota2
-vsup2 avdd avo2 0
+xota g2p g2n o2p o2n vref vbp rst2 avdd 0 ota2
 vinjp s2p g2p dc 0 ac 0.5
 vinjn s2n g2n dc 0 ac -0.5
 xnet2 o1p o1n s2p s2n o2p o2n rst2 irst c0 c1 c2 c3 c4 c5
 + cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park2 avdd 0 integrator2_network r2_scale={r2_scale}
-.nodeset v(g2p)=0.6 v(g2n)=0.6
+
+* quantizer on the outputs with its clock low
+vckq ckq 0 0
+xquant o2p o2n ckq irst vbp q2 q1 q0 avdd 0 quantizer
+cq2 q2 0 20f
+cq1 q1 0 20f
+cq0 q0 0 20f
+.nodeset v(g2p)=0.6 v(g2n)=0.6 v(q2)=0 v(q1)=0 v(q0)=0
 
 .control
 set num_threads=1
-op
-let ota2_idd_ua = i(vsup2)*1e6
-print ota2_idd_ua v(o1p) v(o1n) v(s1p) v(s2p) v(o2p) v(o2n) v(vbp)
-
 * each ac run starts a new plot, so the code level and the worst figures are kept
 * as shell variables
-let level = v(hi)
+let level = @vhi[dc]
 set logic_high = "$&level"
 set worst_gain = 1e6
 set worst_ugb = 1e6

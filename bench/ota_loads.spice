@@ -1,5 +1,5 @@
-* the loop filter around an opened ota: supplies, reference, input mux, dacs and quantizer
-* as the top level connects them, with static pins
+* the loop filter around an opened ota: supplies, reference, input mux and dacs as the top
+* level connects them, with static pins
 
 vdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -34,19 +34,14 @@ rp4 upp p4 1k
 rp5 upp p5 1k
 xdrive c0 c1 c2 c3 c4 c5 p0 p1 p2 p3 p4 p5 cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 vbp avdd 0 bankdrive
 
-* dacs at code +1 between windows, reset released, quantizer clock low
+* dacs at code +1 between windows, reset released
 vd2 d2 0 0
 vd1 d1 0 {dvdd}
 vd0 d0 0 {dvdd}
 vw w 0 0
 virst irst 0 0
-vckq ckq 0 0
 xdac1 s1n s1p d2 d1 d0 w vbp avdd 0 dvdd dac1
 xdac2 s2n s2p d2 d1 d0 w vbp avdd 0 dvdd dac2 iu2_scale={iu2_scale}
-xquant o2p o2n ckq irst vbp q2 q1 q0 avdd 0 quantizer
-cq2 q2 0 20f
-cq1 q1 0 20f
-cq0 q0 0 20f
 
 * wiring of the loop filter and the top level
 cw_s1p s1p 0 30f
@@ -68,5 +63,5 @@ bdc2 dc2 s2n v=v(o2n)-v(o2p)
 ldc2 s2p dc2 1e9
 
 * a start near the solution, without which newton fails and gmin stepping takes a minute
-.nodeset v(q2)=0 v(q1)=0 v(q0)=0 v(vref)=0.6 v(vbp)=0.69
+.nodeset v(vref)=0.6 v(vbp)=0.69
 .nodeset v(s1p)=0.3 v(s1n)=0.3 v(o1p)=0.6 v(o1n)=0.6 v(s2p)=0.6 v(s2n)=0.6 v(o2p)=0.6 v(o2n)=0.6
