@@ -10,7 +10,7 @@ carry: integrators move their code across 32 to 31 and back while holding 0.3 V
 vavdd avdd 0 {vdd}
 vref vref_pin 0 0.6
 rref vref_pin vref 10
-xref vref vbp avdd 0 refcell
+xref vref vbp vbo avdd 0 refcell
 
 * inputs: full scale for long enough to charge each integrator to about 0.3 V,
 * then back to the common mode, so that the state is held
@@ -42,8 +42,8 @@ rc5 c5_src c5 1k
 rp5 p5_src p5 1k
 
 xdrive cl cl cl cl cl c5 pl pl pl pl pl p5 cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 vbp avdd 0 bankdrive
-xint1 s1p s1n o1p_1 o1n_1 vref vbp irst cl cl cl cl cl c5 pl pl pl pl pl p5 park1 avdd 0 integrator1
-xint2 o1p o1n s2p s2n o2p o2n vref vbp irst cl cl cl cl cl c5
+xint1 s1p s1n o1p_1 o1n_1 vref vbo irst cl cl cl cl cl c5 pl pl pl pl pl p5 park1 avdd 0 integrator1
+xint2 o1p o1n s2p s2n o2p o2n vref vbo irst cl cl cl cl cl c5
 + cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park2 avdd 0 integrator2
 
 * loads: r2 and the second summing node after the first, three comparator gates after the second

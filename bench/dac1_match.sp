@@ -7,7 +7,7 @@ vdvdd dvdd 0 {dvdd}
 * vbp from the reference cell, loaded like the product's bias line
 vref vrefs 0 0.6
 rvref vrefs vref 1k
-xref vref vbp avdd 0 refcell
+xref vref vbp vbo avdd 0 refcell
 cwire vbp 0 60f
 xline dl vbp avdd avdd sg13_lv_pmos w=600u l=1u ng=150
 xline2 dl2 vbp avdd avdd sg13_lv_pmos w=96u l=2u ng=24

@@ -44,9 +44,9 @@ rw2b wb2_src wb2 1k
 vframe frame 0 {pulse_frame}
 rframe frame 0 1meg
 
-xref vref vbp avdd 0 refcell
+xref vref vbp vbo avdd 0 refcell
 xmux inp inn vref ten tapsel s1p s1n avdd 0 inmux
-xloop s1p s1n o1p o1n o2p o2n vref vbp irst c0 c1 c2 c3 c4 c5 p0 p1 p2 p3 p4 p5
+xloop s1p s1n o1p o1n o2p o2n vref vbp vbo irst c0 c1 c2 c3 c4 c5 p0 p1 p2 p3 p4 p5
 + tb2 tb1 tb0 tb2 tb1 tb0 wb1 wb2 avdd 0 dvdd loopfilter
 + r2_scale={r2_scale} iu2_scale={iu2_scale}
 xquant o2p o2n ckq irst vbp t2 t1 t0 avdd 0 quantizer

@@ -30,10 +30,10 @@ vlo lo 0 0
 vhi hi 0 {vdd}
 virst irst 0 0
 
-xref vref vbp avdd 0 refcell
+xref vref vbp vbo avdd 0 refcell
 xmux inp inn vref ten tapsel s1p s1n avdd 0 inmux
 xdrive lo lo lo lo lo hi hi hi hi hi hi lo cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 vbp avdd 0 bankdrive
-xint s1p s1n o1p o1n vref vbp irst lo lo lo lo lo hi hi hi hi hi hi lo park1 avdd 0 integrator1
+xint s1p s1n o1p o1n vref vbo irst lo lo lo lo lo hi hi hi hi hi hi lo park1 avdd 0 integrator1
 xdac s1n s1p t2 t1 t0 w vbp avdd 0 dvdd dac1
 cws1p s1p 0 30f
 cws1n s1n 0 30f

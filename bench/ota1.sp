@@ -5,12 +5,12 @@ ota1 open-loop gain and loop gain inside the first integrator, in the loop filte
 .include ota_loads.spice
 
 * first integrator, opened by a differential source in series with the ota gates
-xota g1p g1n o1p o1n vref vbp rst1 avdd 0 ota1
+xota g1p g1n o1p o1n vref vbo rst1 avdd 0 ota1
 vinjp s1p g1p dc 0 ac 0.5
 vinjn s1n g1n dc 0 ac -0.5
 xnet1 s1p s1n o1p o1n rst1 irst c0 c1 c2 c3 c4 c5 p0 p1 p2 p3 p4 p5 park1 avdd 0 integrator1_network
 
-xint2 o1p o1n s2p s2n o2p o2n vref vbp irst c0 c1 c2 c3 c4 c5
+xint2 o1p o1n s2p s2n o2p o2n vref vbo irst c0 c1 c2 c3 c4 c5
 + cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park2 avdd 0 integrator2 r2_scale={r2_scale}
 .nodeset v(g1p)=0.3 v(g1n)=0.3
 

@@ -5,10 +5,10 @@ ota2 open-loop gain and loop gain inside the second integrator, in the loop filt
 .include ../circuit/quantizer.spice
 .include ota_loads.spice
 
-xint1 s1p s1n o1p o1n vref vbp irst c0 c1 c2 c3 c4 c5 p0 p1 p2 p3 p4 p5 park1 avdd 0 integrator1
+xint1 s1p s1n o1p o1n vref vbo irst c0 c1 c2 c3 c4 c5 p0 p1 p2 p3 p4 p5 park1 avdd 0 integrator1
 
 * second integrator, opened by a differential source in series with the ota gates
-xota g2p g2n o2p o2n vref vbp rst2 avdd 0 ota2
+xota g2p g2n o2p o2n vref vbo rst2 avdd 0 ota2
 vinjp s2p g2p dc 0 ac 0.5
 vinjn s2n g2n dc 0 ac -0.5
 xnet2 o1p o1n s2p s2n o2p o2n rst2 irst c0 c1 c2 c3 c4 c5

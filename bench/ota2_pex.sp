@@ -59,6 +59,10 @@ cons ons 0 90f
 cope ope 0 90f
 cone one 0 90f
 
+* a start at the outputs' common mode: from zero, newton and gmin stepping fail at
+* slow_cold and only source stepping finds the operating point
+.nodeset v(ops)=0.6 v(ons)=0.6 v(ope)=0.6 v(one)=0.6 v(ips)=0.6 v(ins)=0.6 v(ipe)=0.6 v(ine)=0.6
+
 .control
 set num_threads=1
 ac dec 40 10 10g

@@ -5,7 +5,7 @@ vdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vref vref_pin 0 0.6
 rref vref_pin vref 50
-xref vref vbp avdd 0 refcell
+xref vref vbp vbo avdd 0 refcell
 
 * input at its common mode, test mux off
 vin in_src 0 0.30
@@ -63,5 +63,5 @@ bdc2 dc2 s2n v=v(o2n)-v(o2p)
 ldc2 s2p dc2 1e9
 
 * a start near the solution, without which newton fails and gmin stepping takes a minute
-.nodeset v(vref)=0.6 v(vbp)=0.69
+.nodeset v(vref)=0.6 v(vbp)=0.69 v(vbo)=0.69
 .nodeset v(s1p)=0.3 v(s1n)=0.3 v(o1p)=0.6 v(o1n)=0.6 v(s2p)=0.6 v(s2n)=0.6 v(o2p)=0.6 v(o2n)=0.6

@@ -7,7 +7,7 @@ vinp inp 0 dc 0.3 ac 0.5
 vinn inn 0 dc 0.3 ac -0.5
 
 * bias from the reference cell, as in the product
-xref vref vbp avdd 0 refcell
+xref vref vbp vbo avdd 0 refcell
 
 * input resistors, 20 kOhm rsil
 xr1p inp sp 0 rsil w=1u l=290u b=9
@@ -26,7 +26,7 @@ vhi his 0 {dvdd}
 rlo los lo 1k
 rhi his hi 1k
 xdrive lo lo lo lo lo hi hi hi hi hi hi lo cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 vbp avdd 0 bankdrive
-xint sp sn op on vref vbp lo lo lo lo lo lo hi hi hi hi hi hi lo park1 avdd 0 integrator1
+xint sp sn op on vref vbo lo lo lo lo lo lo hi hi hi hi hi hi lo park1 avdd 0 integrator1
 
 * the integrator has no dc path of its own, so a feedback source holds the
 * summing nodes through inductors that are open at 300 kHz

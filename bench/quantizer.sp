@@ -11,7 +11,7 @@ vddref avdd_ref 0 {vdd}
 * reference cell and VREF through 50 ohm
 vref vref_src 0 0.6
 rvref vref_src vref 50
-xref vref vbp avdd_ref 0 refcell
+xref vref vbp vbo avdd_ref 0 refcell
 
 * vbp line: wiring and the other mirrors, estimated as 24 units in saturation
 cw_vbp vbp 0 40f

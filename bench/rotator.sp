@@ -79,7 +79,7 @@ cw_cell0 cell0 0 10f
 * W stays low, as it is at every decision, since W1 opens only at 0.1T
 vbias vrefs 0 0.6
 rbias vrefs vref 1k
-xref vref vbp avdd 0 refcell
+xref vref vbp vbo avdd 0 refcell
 cw_vbp vbp 0 40f
 vsp sp 0 0.3
 vsn sn 0 0.3

@@ -1,5 +1,5 @@
-.subckt integrator1 SP SN OP ON VCM VBP IRST C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5 PARK AVDD AVSS
-xota SP SN OP ON VCM VBP rst AVDD AVSS ota1
+.subckt integrator1 SP SN OP ON VCM VBO IRST C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5 PARK AVDD AVSS
+xota SP SN OP ON VCM VBO rst AVDD AVSS ota1
 xnet SP SN OP ON rst IRST C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5 PARK AVDD AVSS integrator1_network
 .ends
 

@@ -1,6 +1,6 @@
-.subckt integrator2 VIP VIN SP SN OP ON VCM VBP IRST C0 C1 C2 C3 C4 C5
+.subckt integrator2 VIP VIN SP SN OP ON VCM VBO IRST C0 C1 C2 C3 C4 C5
 + CB0 CB1 CB2 CB3 CB4 CB5 PB0 PB1 PB2 PB3 PB4 PB5 PARK AVDD AVSS params: r2_scale=1
-xota SP SN OP ON VCM VBP rst AVDD AVSS ota2
+xota SP SN OP ON VCM VBO rst AVDD AVSS ota2
 xnet VIP VIN SP SN OP ON rst IRST C0 C1 C2 C3 C4 C5 CB0 CB1 CB2 CB3 CB4 CB5 PB0 PB1 PB2 PB3 PB4 PB5 PARK AVDD AVSS
 + integrator2_network r2_scale={r2_scale}
 .ends

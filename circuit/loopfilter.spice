@@ -2,12 +2,12 @@
 .include integrator2.spice
 .include bankdrive.spice
 
-.subckt loopfilter S1P S1N O1P O1N O2P O2N VREF VBP IRST C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5
+.subckt loopfilter S1P S1N O1P O1N O2P O2N VREF VBP VBO IRST C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5
 + T2 T1 T0 CELL2 CELL1 CELL0 W1 W2 AVDD AVSS DVDD params: r2_scale=1 iu2_scale=1
 
 xdrive C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5 cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park1 park2 VBP AVDD AVSS bankdrive
-xint1 S1P S1N O1P O1N VREF VBP IRST C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5 park1 AVDD AVSS integrator1
-xint2 O1P O1N s2p s2n O2P O2N VREF VBP IRST C0 C1 C2 C3 C4 C5
+xint1 S1P S1N O1P O1N VREF VBO IRST C0 C1 C2 C3 C4 C5 P0 P1 P2 P3 P4 P5 park1 AVDD AVSS integrator1
+xint2 O1P O1N s2p s2n O2P O2N VREF VBO IRST C0 C1 C2 C3 C4 C5
 + cb0 cb1 cb2 cb3 cb4 cb5 pb0 pb1 pb2 pb3 pb4 pb5 park2 AVDD AVSS integrator2 r2_scale={r2_scale}
 
 * feedback, a high code takes current from the positive side; DAC1's cells take

@@ -41,12 +41,13 @@ xp8 OUTN VBP AVDD AVDD sg13_lv_pmos w=200u l=1u ng=50
 * so the output and summing-node shorts of the integrator leave no residue
 xnclamp n1p RST n1n AVSS sg13_lv_nmos w=4u l=0.13u ng=1
 
-* miller compensation; the nulling zero sits near the second pole with the heaviest
+* miller compensation, 21.5 um square for 80 MHz at 1.08 V and 100 C with slow transistors
+* and passives at code 8; the nulling zero sits near the second pole with the heaviest
 * bank load, and a longer resistor lets the light load ring
 xrzp n1p zp AVSS rsil w=1u l=140u b=0
 xrzn n1n zn AVSS rsil w=1u l=140u b=0
-xccp zp OUTP cap_cmim w=23u l=23u
-xccn zn OUTN cap_cmim w=23u l=23u
+xccp zp OUTP cap_cmim w=21.5u l=21.5u
+xccn zn OUTN cap_cmim w=21.5u l=21.5u
 
 * common-mode sense, rppd because 150 kOhm of rsil would be 10 mm long
 xrsp OUTP cms AVSS rppd w=0.5u l=290u b=0
@@ -54,10 +55,11 @@ xrsn OUTN cms AVSS rppd w=0.5u l=290u b=0
 xcsp OUTP cms cap_cmim w=8u l=8u
 xcsn OUTN cms cap_cmim w=8u l=8u
 
-* common-mode amplifier, 20 uA, steering the tail share above
-* short mirror devices keep the pole at cmc well above the loop crossing
-xnc1 cmc cms cmt AVSS sg13_lv_nmos w=8u l=1u ng=2
-xnc2 cmo VCM cmt AVSS sg13_lv_nmos w=8u l=1u ng=2
+* common-mode amplifier, 20 uA, steering the tail share above; a one-finger pair keeps the
+* loop's crossing low enough for 45 degrees with the smaller miller capacitors, and short
+* mirror devices keep the pole at cmc well above it
+xnc1 cmc cms cmt AVSS sg13_lv_nmos w=4u l=1u ng=1
+xnc2 cmo VCM cmt AVSS sg13_lv_nmos w=4u l=1u ng=1
 xnct cmt nbd AVSS AVSS sg13_lv_nmos w=16u l=1u ng=4
 xpc1 cmc cmc AVDD AVDD sg13_lv_pmos w=2u l=0.3u ng=1
 xpc2 cmo cmo AVDD AVDD sg13_lv_pmos w=2u l=0.3u ng=1

@@ -1,4 +1,4 @@
-.subckt refcell VREF VBP AVDD AVSS
+.subckt refcell VREF VBP VBO AVDD AVSS
 
 * reference pmos, six units of 5 uA
 xref1 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
@@ -31,5 +31,23 @@ xsu VBP s AVSS AVSS sg13_lv_nmos w=1u l=1u ng=1
 
 * compensation
 xcc AVDD VBP cap_cmim w=30u l=30u
+
+* ota bias, six units of 5.3 uA with VREF across rppd: the OTAs need a current that holds
+* their bandwidth over temperature, where rsil's +3100 ppm/K would take a fifth of it at 100 C
+xbo1 y VBO AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xbo2 y VBO AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xbo3 y VBO AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xbo4 y VBO AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xbo5 y VBO AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xbo6 y VBO AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xro y AVSS AVSS rppd w=1u l=74.5u b=0
+
+* its error amplifier, on the same tail bias
+xio1 e1 y otail AVSS sg13_lv_nmos w=4u l=2u ng=1
+xio2 VBO VREF otail AVSS sg13_lv_nmos w=4u l=2u ng=1
+xlo1 e1 e1 AVDD AVDD sg13_lv_pmos w=2u l=1u ng=1
+xlo2 VBO e1 AVDD AVDD sg13_lv_pmos w=2u l=1u ng=1
+xto otail nb AVSS AVSS sg13_lv_nmos w=4u l=2u ng=1
+xcco AVDD VBO cap_cmim w=30u l=30u
 
 .ends

@@ -301,18 +301,18 @@ def mim(wiring, side, x0, y0, top_net, bottom_net, top_line, bottom_line):
 
 # what both OTAs share
 
-def miller_network(wiring, width, y, segments, length):
-    """the nulling rsil at both sides, the miller cmims inside them and the common-mode sense
-    cmims in the middle, above a row ending at y; returns the resistors' extent and the
-    height of the capacitors' top-plate lines"""
+def miller_network(wiring, width, y, segments, length, miller):
+    """the nulling rsil at both sides, the miller cmims (miller um square, in a band of 23 um)
+    inside them and the common-mode sense cmims in the middle, above a row ending at y; returns
+    the resistors' extent and the height of the capacitors' top-plate lines"""
     zero = resistor_bank(wiring, "rsil", [(segments, length, 1.0, "n1p", "zp")], x0=2.0, y0=y + 3.5, spacing=1.3)
     resistor_bank(wiring, "rsil", [(segments, length, 1.0, "zn", "n1n")], x0=width - 2.0 - zero.width(), y0=y + 3.5,
                   spacing=1.3)
     caps_y = y + 4.5
     lines_top = caps_y + 23.0 + 3.0
     inset = zero.right + 2.8
-    mim(wiring, 23.0, inset, caps_y, "zp", "OUTP", lines_top, y + 2.9)
-    mim(wiring, 23.0, width - inset - 23.0, caps_y, "zn", "OUTN", lines_top, y + 2.9)
+    mim(wiring, miller, inset, caps_y, "zp", "OUTP", lines_top, y + 2.9)
+    mim(wiring, miller, width - inset - miller, caps_y, "zn", "OUTN", lines_top, y + 2.9)
     mim(wiring, 8.0, width / 2 - 10.0, caps_y + 7.0, "OUTP", "cms", lines_top + 1.5, y + 1.7)
     mim(wiring, 8.0, width / 2 + 2.0, caps_y + 7.0, "OUTN", "cms", lines_top + 1.5, y + 1.7)
     return zero, lines_top

@@ -26,7 +26,7 @@ def draw_ota1(layout):
     # nmos bias, common-mode amplifier
     y = bank.top + 6.5
     bias_units = [(2, 0.5, "nr", "vbc", "vbc"), (2, 0.5, "nbs", "nbd", "vbc"), (4, 1.0, "AVSS", "nbs", "nbd"),
-                  (4, 1.0, "AVSS", "cmt", "nbd"), (2, 1.0, "cmt", "cmc", "cms"), (2, 1.0, "cmt", "cmo", "VCM")]
+                  (4, 1.0, "AVSS", "cmt", "nbd"), (1, 1.0, "cmt", "cmc", "cms"), (1, 1.0, "cmt", "cmo", "VCM")]
     row = mos_row(wiring, "nmos", 4.0, bias_units, centred(30.0), y, ties="AVSS")
 
     # first-stage loads, ABBA with dummies
@@ -52,7 +52,7 @@ def draw_ota1(layout):
 
     # miller networks and common-mode sense capacitors
     y = row.top + 2.0
-    zero, lines_top = miller_network(wiring, width, y, 4, 35.0)
+    zero, lines_top = miller_network(wiring, width, y, 4, 35.0, 21.5)
 
     # input pair in its own well at the tail, a palindrome so that both centroids sit
     # at the middle; the inner taps keep every active area within 20 um of a well tie

@@ -52,15 +52,15 @@ def draw_ota2(layout):
 
     # miller networks and common-mode sense capacitors
     y = row.top + 2.0
-    zero, lines_top = miller_network(wiring, width, y, 6, 41.665)
+    zero, lines_top = miller_network(wiring, width, y, 6, 41.665, 21.5)
 
     # first-stage loads: the loop's share ABBA, and the one-finger fixed share mirrored
     # at the middle, between inner taps that keep the row within 20 um of a well tie
     well_bottom = max(lines_top + 2.0, zero.top + 1.0)
     y = well_bottom + 2.5
-    a = (4, 1.0, "AVDD", "n1p", "cmc")
-    b = (4, 1.0, "AVDD", "n1n", "cmc")
-    dummy = (2, 1.0, "AVDD", "AVDD", None)
+    a = (2, 0.5, "AVDD", "n1p", "cmc")
+    b = (2, 0.5, "AVDD", "n1n", "cmc")
+    dummy = (2, 0.5, "AVDD", "AVDD", None)
     units = [dummy, a, b, "tap", (1, 1.0, "AVDD", "n1p", "VBP"), (1, 1.0, "AVDD", "n1n", "VBP"), "tap", b, a, dummy]
     row = mos_row(wiring, "pmos", 4.0, units, centred(45.6), y, ties="AVDD", order=["n1p", "AVDD", "n1n"],
                   matched=("n1p", "n1n"))
@@ -74,7 +74,7 @@ def draw_ota2(layout):
 
     # pmos bias and common-mode mirror
     y = row.top + 1.6
-    units = [(4, 1.0, "AVDD", "nb", "VBP"), (4, 1.0, "AVDD", "cmc", "cmc"), (4, 1.0, "AVDD", "cmo", "cmo"),
+    units = [(4, 1.0, "AVDD", "nb", "VBP"), (2, 0.5, "AVDD", "cmc", "cmc"), (2, 0.5, "AVDD", "cmo", "cmo"),
              (4, 1.0, "AVDD", "nsc", "VBP")]
     row = mos_row(wiring, "pmos", 4.0, units, centred(29.3), y, ties="AVDD")
     box(cell, "NWell", 1.0, well_bottom, width - 1.0, row.top - 1.4)

@@ -51,9 +51,9 @@ vw2 w2_src 0 pwl(0 0 {frame+0.1*tclk} 0 {frame+0.1*tclk+100p} {dac2_on*dvdd} {fr
 rw1 w1_src w1 1k
 rw2 w2_src w2 1k
 
-xref vref vbp avdd 0 refcell
+xref vref vbp vbo avdd 0 refcell
 xmux inp inn vref ten tapsel s1p s1n avdd 0 inmux
-xloop s1p s1n o1p o1n o2p o2n vref vbp irst c0 c1 c2 c3 c4 c5 p0 p1 p2 p3 p4 p5
+xloop s1p s1n o1p o1n o2p o2n vref vbp vbo irst c0 c1 c2 c3 c4 c5 p0 p1 p2 p3 p4 p5
 + t2 t1 t0 t2 t1 t0 w1 w2 avdd 0 dvdd loopfilter r2_scale={r2_scale} iu2_scale={iu2_scale}
 cw_vbp vbp 0 60f
 
