@@ -54,12 +54,16 @@ class Dac:
     cells holds the current error of each of the three cells (fraction of a unit). A cell adds its
     error when it goes positive and subtracts it when it goes negative, on top of levels, so with
     the static order the levels become static_levels(cells, levels).
+
+    supply_scale is the change of the whole DAC's scale per volt of supply ripple peak (fraction),
+    in phase with the ripple and a quarter period ahead of it, taken at the window's middle.
     """
 
     unit_current: float
     window: tuple
     levels: tuple = CODES
     cells: tuple = (0.0, 0.0, 0.0)
+    supply_scale: tuple = (0.0, 0.0)
 
 
 @dataclass
@@ -70,9 +74,10 @@ class Parameters:
     input-referred noise in uV rms over 1 kHz to 500 kHz, jitter_s_rms the timing error of every
     DAC pulse edge (s rms), and the supply ripple adds ripple_gain x ripple_volts x sin(2 pi
     ripple_hz t) to the input, with ripple_volts the peak on AVDD and DVDD together and
-    ripple_gain in V of differential input per V of supply. rotation is the ROT input: high takes
-    DAC1's positive cells from a pointer that steps by their count every clock, low keeps the static
-    order. DAC2 keeps the static order in both modes.
+    ripple_gain in V of differential input per V of supply. The same ripple moves each DAC's
+    scale by its supply_scale. rotation is the ROT input: high takes DAC1's positive cells from a
+    pointer that steps by their count every clock, low keeps the static order. DAC2 keeps the
+    static order in both modes.
     """
 
     first: Integrator
@@ -163,6 +168,7 @@ def _check_dac(dac, name):
     if not 0.0 <= start < stop <= 1.0:
         raise ModelError(f"{name}.window is ({start:g}, {stop:g}), must rise within 0 to 1 of the period")
     _sequence(dac.levels, f"{name}.levels", 4)
+    _sequence(dac.supply_scale, f"{name}.supply_scale", 2)
     for index, error in enumerate(_sequence(dac.cells, f"{name}.cells", CELLS)):
         # beyond half a unit the cell order would no longer rank the levels
         if abs(error) >= 0.5:
@@ -500,6 +506,10 @@ def simulate(parameters, input_volts, clocks, seed=1, start=None):
     feedback = [[(level1 * mapping.unit1 + level2 * mapping.unit2 + mapping.constant).tolist()
                  for level1, level2 in zip(row, levels2)] for row in levels1]
     steps = [(code + 3) // 2 if rotation else 0 for code in CODES]
+    scales = supply_scales(parameters, clocks)
+    if scales is not None:
+        scales = [change.tolist() for change in scales]
+        units = mapping.unit1.tolist(), mapping.unit2.tolist()
 
     # the clock loop runs on plain floats, because numpy's cost per call outweighs a 4 x 4 product
     rows = mapping.transition.tolist()
@@ -523,6 +533,10 @@ def simulate(parameters, input_volts, clocks, seed=1, start=None):
         if jitter1 is not None:
             fixed = [value + levels1[pointer][level] * edge1 + levels2[level] * edge2
                      for value, edge1, edge2 in zip(fixed, jitter1[clock], jitter2[clock])]
+        if scales is not None:
+            change1 = scales[0][clock] * levels1[pointer][level]
+            change2 = scales[1][clock] * levels2[level]
+            fixed = [value + change1 * unit1 + change2 * unit2 for value, unit1, unit2 in zip(fixed, *units)]
         x = [sum([weight * value for weight, value in zip(row, x)]) + own + code
              for row, own, code in zip(rows, fixed, feedback[pointer][level])]
         value = x[output2]
@@ -531,6 +545,19 @@ def simulate(parameters, input_volts, clocks, seed=1, start=None):
         level = (3 if value >= high else 2) if value >= middle else (1 if value >= low else 0)
     pointers[clocks] = pointer
     return Record(codes, v1, v2, thresholds, pointers)
+
+
+def supply_scales(parameters, clocks):
+    """Each DAC's change of scale in every clock under the supply ripple (fraction), or None without one."""
+    active = parameters.ripple_volts and any(parameters.dac1.supply_scale + parameters.dac2.supply_scale)
+    if not active:
+        return None
+    changes = []
+    for dac in (parameters.dac1, parameters.dac2):
+        in_phase, quadrature = dac.supply_scale
+        angle = 2 * np.pi * parameters.ripple_hz * (np.arange(clocks) + sum(dac.window) / 2) * parameters.period
+        changes.append(parameters.ripple_volts * (in_phase * np.sin(angle) + quadrature * np.cos(angle)))
+    return changes
 
 
 def dac1_levels(dac, rotation):

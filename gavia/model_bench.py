@@ -9,7 +9,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import model, spectrum, spice
+import numpy as np
+
+from . import model, spectrum, spice, supply_scale
 
 BENCH = spice.ROOT / "bench"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -45,6 +47,15 @@ IDLE_SETTLE = 256
 
 # the convert deck's seeded input noise, 400 uV a clock over the clock rate
 CONVERT_NOISE_UV = 70.0
+
+# dac scale under the supply ripple: codes +3 and -3 in turn, read over one period of the ripple
+# once the reference loop (near 0.5 MHz of unity gain) has left its start behind
+RIPPLE_SETTLE = 32
+RIPPLE_WINDOWS = 107
+RIPPLE_NAMES = [f"dac{dac}_ripple_scale_{kind}" for dac in (1, 2) for kind in ("pct", "deg")]
+
+# the ripple run's full-scale charge against that of the dac run, which has no ripple
+RIPPLE_FULL_SCALE_AGREEMENT = 0.01
 
 DACS = [f"dac{dac}_{kind}_{clock}" for dac in (1, 2) for kind in ("charge", "moment") for clock in range(2, 6)]
 RESPONSES = [f"dac{dac}_response_{clock}" for dac in (1, 2) for clock in (1, 2, 3)]
@@ -84,11 +95,12 @@ def simulate(deck, folder, name, names, parameters=None, corner=None):
     return figures(text, names, log)
 
 
-def blocks(folder, corner=None, noise=True, code=None):
+def blocks(folder, corner=None, noise=True, code=None, ripple=False):
     """Figures of the block runs that the model needs, at the sign-off run's corner.
 
     Without a capacitor code the calibration cell's search finds it; with one (read from the
     whole circuit) the pulse responses are not run, and the loop filter is left as measured.
+    ripple adds each DAC's change of scale under the supply ripple.
     """
     folder = Path(folder)
     if code is None:
@@ -101,6 +113,8 @@ def blocks(folder, corner=None, noise=True, code=None):
     found |= simulate(BENCH / "model" / "passives.sp", folder, "passives", ["r1_ohm", "r2_ohm", "c1_pf", "c2_pf"],
                       {"code": code}, corner)
     found |= simulate(BENCH / "model" / "dacs.sp", folder, "dacs", DACS, corner=corner)
+    if ripple:
+        found |= ripple_scales(found, folder, corner)
     if noise:
         found |= simulate(BENCH / "model" / "pulses.sp", folder, "pulses", RESPONSES, {"code": code}, corner)
     for ota in ("ota1", "ota2"):
@@ -109,6 +123,49 @@ def blocks(folder, corner=None, noise=True, code=None):
     if noise:
         found |= simulate(BENCH / "noise.sp", folder, "noise", ["input_uv_rms"], corner=corner)
     return found
+
+
+def ripple_scales(found, folder, corner=None):
+    """Each DAC's change of scale under the supply ripple: size at the ripple's peak (%) and phase against it (deg)."""
+    settings = {"ripple": RIPPLE_VOLTS, "ripple_hz": model.RIPPLE_HZ, "settle": RIPPLE_SETTLE, "windows": RIPPLE_WINDOWS}
+    try:
+        process, log = spice.start(BENCH / "model" / "ripple.sp", corner, folder, "ripple", settings)
+        text = spice.finish(process, log)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+
+    # code +3 in even clocks
+    clocks = np.arange(RIPPLE_SETTLE, RIPPLE_SETTLE + RIPPLE_WINDOWS)
+    signs = np.where(clocks % 2 == 0, 1, -1)
+    scales = {}
+    for number, width in ((1, WIDTH1), (2, WIDTH2)):
+        try:
+            charges = supply_scale.read_windows(text, number, RIPPLE_SETTLE, RIPPLE_WINDOWS, log)
+            result = supply_scale.modulation(charges, signs, (clocks + 0.1 + width / 2) * PERIOD, model.RIPPLE_HZ,
+                                             RIPPLE_VOLTS)
+        except supply_scale.ScaleError as error:
+            raise BenchError(f"dac{number} under ripple: {error}") from None
+        reference = (found[f"dac{number}_charge_5"] - found[f"dac{number}_charge_2"]) / 2
+        if abs(result.full_scale / reference - 1) > RIPPLE_FULL_SCALE_AGREEMENT:
+            raise BenchError(f"dac{number}: the ripple run's full scale of {result.full_scale:.4g} C stands "
+                             f"{100 * abs(result.full_scale / reference - 1):.3g} % from the dac run's {reference:.4g} C")
+        scales[f"dac{number}_ripple_scale_pct"] = 100 * result.magnitude * RIPPLE_VOLTS
+        scales[f"dac{number}_ripple_scale_deg"] = result.phase_deg
+    return scales
+
+
+def rippled(chosen, found):
+    """The specification's supply ripple: the PSRR row's bound at the input, and each DAC's scale as measured."""
+    missing = [name for name in RIPPLE_NAMES if name not in found]
+    if missing:
+        raise BenchError(f"no figure {missing[0]} from the ripple run")
+    dacs = {}
+    for number in (1, 2):
+        size = found[f"dac{number}_ripple_scale_pct"] / 100 / RIPPLE_VOLTS
+        angle = math.radians(found[f"dac{number}_ripple_scale_deg"])
+        dac = getattr(chosen, f"dac{number}")
+        dacs[f"dac{number}"] = dataclasses.replace(dac, supply_scale=(size * math.cos(angle), size * math.sin(angle)))
+    return dataclasses.replace(chosen, ripple_volts=RIPPLE_VOLTS, **dacs)
 
 
 def dac(found, number, width, even_order=None):
@@ -226,7 +283,7 @@ def static_sndr(found, clocks=None):
 
 def resolution(folder):
     """SNDR of the model at this corner with ROT high and the cells at their bound, and with ROT low."""
-    found = blocks(folder)
+    found = blocks(folder, ripple=True)
     report(found)
 
     cells, search = worst_cells(found)
@@ -245,7 +302,7 @@ def resolution(folder):
         print(f"idle_tone_{name}_db = {level:.3g}")
 
     clean = model.model_sndr(chosen, clocks=CLOCKS)
-    rippled = model.model_sndr(dataclasses.replace(chosen, ripple_volts=RIPPLE_VOLTS), clocks=CLOCKS)
+    ripple = model.model_sndr(rippled(chosen, found), clocks=CLOCKS)
     # the sweep at 2^16 clocks, with the -3 dBFS point from the longer run
     sweep = model.level_sweep(chosen, list(range(-60, 1, 6))) + [(-3.0, clean)]
     for level, value in sorted(sweep):
@@ -253,7 +310,7 @@ def resolution(folder):
     print(f"peak_sndr_db = {model.peak_sndr(sweep):.4g}")
     print(f"dynamic_range_db = {model.dynamic_range(sweep):.4g}")
     print(f"sndr_db = {clean:.4g}")
-    print(f"sndr_ripple_db = {rippled:.4g}")
+    print(f"sndr_ripple_db = {ripple:.4g}")
 
 
 def mean_sndr(chosen, seeds):

@@ -67,8 +67,11 @@ def body(deck, drop=()):
 
 
 def expand(text, folder, seen=(), drop=()):
-    """Reads the deck's includes in, leaving out those of the cells in drop, which come from elsewhere."""
+    """Reads the deck's includes in, leaving out those of the cells in drop, which come from elsewhere, and
+    names the kit's own files through $PDK_ROOT."""
     text = re.sub(r"\$ROOT\b", str(ROOT), text)
+    if "$PDK_ROOT" in text:
+        text = text.replace("$PDK_ROOT", str(kit_models().parents[2]))
 
     def include(match):
         path = (folder / match[2]).resolve()

@@ -366,6 +366,47 @@ def test_ripple_enters_as_an_input_tone(ideal):
     assert level == pytest.approx(20 * math.log10(0.010 / 0.5), abs=0.1)
 
 
+def test_dac1_scale_ripple_gives_sidebands_of_half_its_size(ideal):
+    # the loop divides the input by DAC1's scale, so a 1 % change gives each sideband 0.5 % of the tone
+    count = CLOCKS
+    ripple_hz = 615 / (count * PERIOD)
+    rippled = replace(with_dac1(ideal, supply_scale=(1.0, 0.0)), ripple_volts=0.010, ripple_hz=ripple_hz)
+    signal, frequency = tone(-3.0, count)
+    codes = simulate(rippled, signal, count).codes
+    window = np.hanning(count + 1)[:-1]
+    spectrum = np.abs(np.fft.rfft(codes * window)) ** 2
+    tone_bin = round(frequency * count * PERIOD)
+
+    def power(centre):
+        return spectrum[centre - 2:centre + 3].sum()
+
+    for sideband in (615 - tone_bin, 615 + tone_bin):
+        assert 10 * math.log10(power(sideband) / power(tone_bin)) == pytest.approx(20 * math.log10(0.005), abs=0.3)
+    assert 10 * math.log10(power(615) / power(tone_bin)) < -70
+
+
+@pytest.mark.parametrize("supply_scale, along, across", [((1.0, 0.0), -1.0, 0.0), ((-1.0, 0.0), 1.0, 0.0),
+                                                          ((0.0, 1.0), 0.0, -1.0)])
+def test_dac1_scale_moves_a_dc_code_against_itself(ideal, supply_scale, along, across):
+    count = 16384
+    ripple_hz = 153 / (count * PERIOD)
+    rippled = replace(with_dac1(ideal, supply_scale=supply_scale), ripple_volts=0.010, ripple_hz=ripple_hz)
+    codes = simulate(rippled, 0.3, count).codes
+    angle = 2 * np.pi * ripple_hz * (np.arange(count) + 0.5) * PERIOD
+    mean = codes.mean()
+    in_phase = 2 * np.mean(codes * np.sin(angle)) / (0.010 * mean)
+    quadrature = 2 * np.mean(codes * np.cos(angle)) / (0.010 * mean)
+    assert mean == pytest.approx(1.8, abs=0.01)
+    assert in_phase == pytest.approx(along, abs=0.15)
+    assert quadrature == pytest.approx(across, abs=0.15)
+
+
+def test_dac_scale_needs_the_ripple(ideal):
+    plain = simulate(ideal, 0.3, 1024).codes
+    scaled = simulate(with_dac1(ideal, supply_scale=(1.0, 1.0)), 0.3, 1024).codes
+    assert np.array_equal(plain, scaled)
+
+
 def test_swapped_thresholds_are_an_error(ideal):
     with pytest.raises(ModelError, match="rising order"):
         simulate(replace(ideal, thresholds=(0.12, 0.0, -0.12)), 0.0, 16)
@@ -484,6 +525,8 @@ def test_clock_map_against_direct_integration(ideal):
     (lambda p: with_dac1(p, cells=(0.003, float("nan"), 0.0)), r"dac1.cells\[1\]"),
     (lambda p: with_dac1(p, cells=(0.003, 0.0, -0.6)), r"dac1.cells\[2\] is -0.6"),
     (lambda p: with_dac2(p, cells="0.3%"), "dac2.cells"),
+    (lambda p: with_dac1(p, supply_scale=(0.1,)), "dac1.supply_scale needs 2"),
+    (lambda p: with_dac2(p, supply_scale=(0.1, float("nan"))), r"dac2.supply_scale\[1\]"),
     (lambda p: replace(p, rotation="high"), "rotation is 'high'"),
     (lambda p: replace(p, rotation=1), "rotation is 1"),
     (lambda p: replace(p, thresholds=(-0.12, 0.12, 0.0)), "rising order"),

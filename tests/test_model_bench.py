@@ -189,9 +189,9 @@ def test_rot_low_takes_the_worse_sign(monkeypatch, values, sign):
 
 
 def short_runs(monkeypatch):
-    found = ideal_figures()
+    found = ideal_figures() | ripple_figures()
     found["input_uv_rms"] = 60.0
-    monkeypatch.setattr(bench, "blocks", lambda folder: found)
+    monkeypatch.setattr(bench, "blocks", lambda folder, ripple=False: found)
     monkeypatch.setattr(bench, "CLOCKS", 8192)
     monkeypatch.setattr(bench, "SEARCH_CLOCKS", 4096)
     monkeypatch.setattr(bench, "IDLE_CLOCKS", 16384)
@@ -222,7 +222,7 @@ def test_garbled_block_output_fails_the_bench(monkeypatch, tmp_path, capsys):
 
 
 def test_block_failure_fails_the_bench(monkeypatch, tmp_path, capsys):
-    def failing(*arguments):
+    def failing(*arguments, **keywords):
         raise bench.BenchError("passives.log: ngspice failed: Error: no such vector c1_pf")
 
     monkeypatch.setattr(bench, "blocks", failing)
@@ -256,3 +256,30 @@ def test_code_step_reruns_the_code_dependent_blocks(monkeypatch, tmp_path, capsy
 def test_code_step_needs_a_seed_count(tmp_path):
     with pytest.raises(bench.BenchError, match="seeds"):
         bench.code_step(tmp_path, seeds=0)
+
+
+def ripple_figures():
+    return {"dac1_ripple_scale_pct": 0.1, "dac1_ripple_scale_deg": 180.0,
+            "dac2_ripple_scale_pct": 0.05, "dac2_ripple_scale_deg": 90.0}
+
+
+def test_rippled_takes_each_dac_scale_from_its_figures():
+    found = ideal_figures() | ripple_figures()
+    chosen = bench.rippled(bench.parameters(found), found)
+    assert chosen.ripple_volts == pytest.approx(0.010)
+    assert chosen.ripple_gain == pytest.approx(0.01)
+    assert chosen.dac1.supply_scale == pytest.approx((-0.1, 0.0), abs=1e-12)
+    assert chosen.dac2.supply_scale == pytest.approx((0.0, 0.05), abs=1e-12)
+
+
+def test_rippled_needs_the_ripple_run():
+    found = ideal_figures() | ripple_figures()
+    del found["dac2_ripple_scale_deg"]
+    with pytest.raises(bench.BenchError, match="dac2_ripple_scale_deg"):
+        bench.rippled(bench.parameters(found), found)
+
+
+def test_ripple_deck_outside_sign_off_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER"):
+        bench.ripple_scales(ideal_figures(), tmp_path)
