@@ -296,6 +296,12 @@ more. Each finding was reproduced before the plan was changed.
      - P changes at W2's closing edge, where time points are already taken. The whole-circuit benches
        of CI run with ROT high only, and ROT low is shown by the DAC1 rows and the model.
      - CPU time of CI in the README; the CPU ledger in the integration notes
+   * - R27
+     - DAC1's full-scale charge moves 0.1 % with 10 mV of 300 kHz supply ripple, which the model left
+       out: 60.4 dB against 61.
+     - misses ``sndr_ripple``
+     - Measured by the model bench at each corner. The circuit mend is open.
+     - ``sndr_ripple``, ``signoff/pending``
 
 Also measured in that review, with what covers each now:
 

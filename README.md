@@ -32,7 +32,7 @@ runs `signoff run` on `signoff/gavia.toml` and on the drawn blocks' own configur
 three locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff,
 1.32 V, 100 C, fast passives). It ended in SIGNOFF PASS for `ota1.toml`, `ota2.toml` and
 `comparator.toml` and SIGNOFF OPEN for `gavia.toml` and `dac1.toml`, whose misses are listed in
-`signoff/pending`: sndr_margin misses 67 dB, and the DAC1 even-order row misses at 3 of 48 samples.
+`signoff/pending`: sndr_margin misses 67 dB, and the DAC1 even-order row misses at 3 of 48 samples. Since 80e6e0a the model also takes each DAC's change of scale under supply ripple from a block run at the corner, and sndr_ripple misses 61 dB at tt and slow_cold (`signoff sim` of the model bench, one corner at a time, on 80e6e0a); that row is listed in `signoff/pending` too.
 Nothing here is signed off; only SIGNOFF PASS is. OTA1, OTA2, DAC1 and the comparator are drawn: in
 `signoff/gavia.toml` every bench runs their extracted netlists with the fingers and resistor segments
 merged (marked extracted below), and the rest of the circuit is schematic; sign-off's own report calls
@@ -47,7 +47,7 @@ cell rotation are active in them.
 | Largest integrator output in that test (V), extracted core | 0.45 | 0.33 | 0.34 | 0.34 |
 | Model against transistors on the same 128 codes (% FS) | 1.0 | 0 / 0 / 0.52 | 0 / 0.52 / 0 | 0 / 0 / 0 |
 | SNDR at -3 dBFS in 500 kHz (dB), model, ROT high, DAC1 cells at +-0.3 % | 64 (68 stretch) | 66.58 | 67.00 | 66.54 |
-| Same with 20 mVpp ripple at 300 kHz (dB), model | 61 | 65.10 | 65.19 | 64.99 |
+| Same with 20 mVpp ripple at 300 kHz, at the input and on each DAC's scale (dB), model bench of 80e6e0a | 61 | 60.91 | 60.40 | 61.54 |
 | Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 1.52 (code 31) | 3.57 (code 22) | 2.25 (code 35) |
 | Same with CALEN low at code 32 (% of peak) | 3 | 0.89 | | |
 | OTA1 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 67.9 / 102 / 73.3 | 68.3 / 108 / 79.4 | 62.1 / 96.8 / 66.7 |

@@ -171,14 +171,19 @@ each DAC level's charge and pulse centre, each DAC's pulse through the transisto
 OTAs' gain and bandwidth, and the input-referred noise, which is an estimate from .noise. With ROT
 high, DAC1's three cells are set at the +-0.3 % of a unit that their row allows, in the sign pattern
 that costs most of the eight; the quantizer thresholds sit at the bounds of their rows plus one
-comparator offset, the first integrator's rejection of supply ripple at the 40 dB of its row, and
-clock jitter at an assumed 5 ps rms on every DAC edge. The figures below are from the model bench in
-the CI run of 8629d48, with a tone near 100 kHz.
+comparator offset, and every DAC edge carries an assumed 5 ps rms of clock jitter. Supply ripple
+enters twice: as an input term at the 40 dB of the first integrator's PSRR row, and as a change of
+each DAC's scale, which a block run measures at the corner with the ripple on AVDD and DVDD. The
+figures below are from the model bench in the CI run of 8629d48, with a tone near 100 kHz, except
+the two ripple rows, which are from `signoff sim` of the model bench on 80e6e0a (same extracted
+blocks). With DAC1's change of scale the ripple figure misses 61 dB at tt and slow_cold, and the row
+is listed in `signoff/pending`.
 
 | Figure (model) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | SNDR at -3 dBFS in 500 kHz, ROT high, cells at +-0.3 % (dB), against 64 | 66.58 | 67.00 | 66.54 |
-| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD (dB), against 61 | 65.10 | 65.19 | 64.99 |
+| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD, at the input and on each DAC's scale (dB), against 61, model bench of 80e6e0a | 60.91 | 60.40 | 61.54 |
+| DAC1's change of scale under that ripple (%), model bench of 80e6e0a | 0.100 | 0.107 | 0.089 |
 | SNDR at -3 dBFS, ROT low, DAC1 even-order error at its 0.2 % bound (dB) | 65.87 | 66.00 | 65.59 |
 | dynamic range (dB) | 68.3 | 68.3 | 68.0 |
 | capacitor code of the model's search | 32 | 23 | 35 |

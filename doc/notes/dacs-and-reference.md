@@ -208,3 +208,31 @@ The long copy tracks the 1 um reference units less well, so DAC1's gain moves mo
 
 The figures after were taken with xpd at 106.65 um. The retrim to 106.56 um moved the DAC testbench's unit current at tt from 6.321 to 6.326 uA. The gain now moves by +1.4 % and -1.9 % about tt, against -0.35 % and +0.53 % before, which moves the convert error at +-0.6 FS by up to about 1.1 % FS at the corners. Conversions with this DAC1 and cell rotation (`signoff sim ... convert`, one corner and input at a time, extracted OTA1 and DAC1) gave 0.625 % FS at -0.6 and +0.6 FS at slow_cold and 1.458 and 0.9375 % FS at fast_hot, against the 2.5 % FS limit; the README's CI run gives the figures that the rows judge.
 
+
+## DAC1 scale followed the supply ripple
+With 10 mV peak at 300 kHz on AVDD and DVDD, DAC1's full-scale charge moves by 0.100, 0.107 and 0.089 % at tt, slow_cold and fast_hot, 38 to 59 degrees ahead of the supply (ripple run of the model's bench on 80e6e0a, extracted DAC1). The model then gives 60.91, 60.40 and 61.54 dB for sndr_ripple against 61 (model notes, DAC scale under ripple). DAC2's own term (0.050 to 0.059 %) costs under 0.1 dB.
+
+The term is mostly dynamic. At DC the same cells move much less (operating points 10 mV apart, W held open, code +3, tt):
+
+| Response to the supply, tt (schematic reference cell, extracted DAC1) | DC | 300 kHz |
+|---|---|---|
+| DAC1 full scale, per 10 mV | -0.031 % | 0.100 % at +50 deg |
+| DAC2 full scale, per 10 mV | +0.006 % | 0.059 % at +49 deg |
+| a 4 um by 1 um copy of VBP with its drain at 0.6 V, per 10 mV | +0.013 % | 0.064 % at +49 deg |
+| VSG of VBP, per 10 mV | -0.057 mV | 0.054 mV at +123 deg |
+| DAC1 with VBP forced to follow AVDD exactly, per 10 mV | +0.026 % | 0.058 % at +39 deg |
+
+At DC the reference loop lowers VSG so that its 1 um units hold their current while their drain-source voltage follows AVDD, and DAC1's 18 um copy, whose output conductance is far lower, loses 0.031 %. At 300 kHz the loop, whose unity-gain frequency is 0.38 to 0.53 MHz, no longer holds the units' current, and VSG moves nearly in quadrature. AC runs with DAC1's schematic split the rest: the copy's current carries 0.064 % at +105 deg, the chain from the copy to the source halves passes it with a gain of 0.81 at -52 deg (the PMOS diode's node with the halves' gates is a pole near 0.3 MHz), and with an ideal current in place of the copy the chain alone gives 0.026 % at +32 deg, mostly the halves' own output conductance.
+
+Attempts, none kept:
+- The reference cell's error amplifier with five times its tail current (pair 16 um, tail 20 um, loads 8 um). VSG then follows the units' output conductance at 300 kHz (0.063 mV at 174 deg), and DAC2 falls to 0.008 %, but DAC1 only to 0.086, 0.099 and 0.078 % (AC at tt, slow_cold, fast_hot, extracted DAC1), for which the model gives 60.8 dB at slow_cold. Ten times the tail gave 0.084, 0.106 and 0.075 %.
+- A PMOS cascode on DAC1's copy (48 um by 0.5 um, gate on the diode node pg), which takes the copy's drain junction and output conductance off the supply: 0.072 % at tt (AC, schematic), 0.057 % with the faster reference amplifier, and the copy is left with 0.15 V of drain-source voltage and 5.6 % less current.
+- A low-pass filter on the source halves' gate line: the halves' gates on their own node, joined to the diode's node by an NMOS in triode (1 um by 10 um, gate on AVDD, about 180 kOhm at tt). The halves then follow AVDD through their own gate capacitance above the filter's corner. The model bench on the schematic of every block gave DAC1 terms of 0.050 and 0.056 % at tt and slow_cold (table below). The gate current of the halves drops 0.71 mV across the filter at tt (DAC1 0.5 % lower), which the diode would have to be retrimmed for, and the drawn source array, whose diode fingers share one gate sheet with the halves in each row, would need split gates. The layout was not changed, so this filter is not in the circuit.
+
+| Low-pass filter on the halves' gate line (model bench, every block schematic, run on 80e6e0a with the filter in a working copy) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| DAC1 scale change at 10 mV peak (%) and phase (deg) | 0.050, +11 | 0.056, +13 | 0.049, +6 |
+| `sndr_ripple_db` (dB), against 61 | 63.72 | 63.45 | 63.79 |
+| `sndr_db` (dB) | 66.80 | 66.86 | 66.83 |
+
+A fourth variant, the diode fingers on the filtered gate line beside a small unfiltered diode, gave 0.062 % at tt (AC, schematic), because the small diode's node then swings in proportion.

@@ -41,11 +41,12 @@ where u(n) holds the nine input samples of clock n. P, G and the four vectors D(
 | jitter_s_rms | timing error of every DAC pulse edge | assumed 5 ps rms |
 | ripple_volts, ripple_hz | supply ripple peak on AVDD and DVDD together, and its frequency | specification's 20 mVpp (10 mV peak) at 300 kHz |
 | ripple_gain | input-referred differential V per V of supply | the locked PSRR row's bound of 40 dB. Without mismatch the first integrator rejects the ripple almost entirely, and the row holds 40 dB on its worst sample |
+| dac1, dac2: supply_scale | change of each DAC's scale per volt of ripple peak, in phase with the ripple and a quarter period ahead of it | the ripple run of the model's bench at the corner (see Benches) |
 | period, full_scale | T and the differential peak of full scale | 31.25 ns and 0.5 V |
 
 `ideal_parameters()` gives R1 = 20 kOhm, C1 = 4.7 pF, C2 = 2 pF and Iu1 = 0.5 V/(3 x 0.65 x R1) = 12.82 uA, so that the input current balances DAC1's mean current at full scale. R2 and Iu2 follow from the ideal fit (k1 = 1.538, k2 = 1.900). A unit DAC1 pulse gives (Iu1 T/C1)(T/(R2 C2)) times the normalised double integral of the pulse at V2, and a unit DAC2 pulse moves V2 by Iu2 T/C2 times the normalised pulse width. The loop-filter samples are then -2, -3 and -4 units of 60 mV at t = 1, 2 and 3. This gives R2 = 14.43 kOhm and Iu2 = 7.296 uA (3.65 uA per side).
 
-Noise enters as one Gaussian sample per clock added to the input and held over the clock. Its sigma is noise_uv_rms x sqrt(fs/(2 x 499 kHz)), so that the sequence has the stated rms over 1 kHz to 500 kHz. Each of the four DAC edges of a clock gets its own timing error, and the charge error (current times timing error, lost at a late opening edge and gained at a late closing edge) is injected at the edge and carried to the end of the clock. The ripple adds ripple_gain x ripple_volts x sin(2 pi ripple_hz t) to the input. Noise and jitter are seeded separately from the run's seed.
+Noise enters as one Gaussian sample per clock added to the input and held over the clock. Its sigma is noise_uv_rms x sqrt(fs/(2 x 499 kHz)), so that the sequence has the stated rms over 1 kHz to 500 kHz. Each of the four DAC edges of a clock gets its own timing error, and the charge error (current times timing error, lost at a late opening edge and gained at a late closing edge) is injected at the edge and carried to the end of the clock. The ripple adds ripple_gain x ripple_volts x sin(2 pi ripple_hz t) to the input, and it scales each DAC's pulses of clock n by 1 + ripple_volts (p sin(2 pi ripple_hz t) + q cos(2 pi ripple_hz t)), with (p, q) its supply_scale and t the middle of its window. Because the loop divides the input by DAC1's scale, a change m of that scale gives a -3 dBFS tone two sidebands of m/2 of the tone at the tone's frequency plus and minus ripple_hz (`tests/test_model.py`). Noise and jitter are seeded separately from the run's seed.
 
 A finite GBW shortens the loop-filter samples even where the integrator settles, because the summing node then rises by i/(C wu) during a pulse and a share 1/(1 + wu R C) of the DAC charge leaves through the integrator's own input resistor. At 80 MHz this is 6.4 % in the second integrator. With a DC gain of 55 dB and 80 MHz in both OTAs and the ideal R2 and Iu2, the samples are 1.74, 2.65 and 3.56 units against 2, 3 and 4, so R2 and Iu2 must come from the fit to the transistor integrators at the corner, as `make coefficients` does.
 
@@ -140,7 +141,7 @@ where u is the input in code units (3 ud / 0.5 V) and unit_v1 = Iu1 x 0.65T / C1
 
 Two command benches of `signoff/gavia.toml` run the model, both through `gavia/model_bench.py`, which composes each block deck with sign-off's header and netlist for the corner (so the drawn OTA1 and DAC1 enter as extracted) and fails on any ngspice error, missing or garbled figure.
 
-The `model` bench runs the calibration cell's search (`bench/rccal.sp`), the input resistors and banks at the code found (`bench/model/passives.sp`), one clock of each DAC level into held summing nodes (`bench/model/dacs.sp`), one clock of each DAC through the open-loop transistor integrators (`bench/model/pulses.sp`), and the ota1, ota2 and noise benches. It prints the block figures it used, then the model's figures:
+The `model` bench runs the calibration cell's search (`bench/rccal.sp`), the input resistors and banks at the code found (`bench/model/passives.sp`), one clock of each DAC level into held summing nodes (`bench/model/dacs.sp`), both DACs' full-scale charge under the supply ripple (`bench/model/ripple.sp`), one clock of each DAC through the open-loop transistor integrators (`bench/model/pulses.sp`), and the ota1, ota2 and noise benches. It prints the block figures it used, then the model's figures:
 
 | Figures | Mode and parameters | Clocks |
 |---|---|---|
@@ -149,6 +150,21 @@ The `model` bench runs the calibration cell's search (`bench/rccal.sp`), the inp
 | `even_order_pct`, `sndr_rot_low_db` | ROT low, DAC1's even-order error at the worse sign of its 0.2 % bound, cells at zero | 2^18, both signs |
 | `idle_tone_NAME_db`, `idle_tone_NAME_khz` | ROT high, cells as for `sndr_db`, DC inputs of 0, 0.1, 1/3 and 0.5 FS (NAME 0, 0p1, 0p33, 0p5) | 2^18 after 256 |
 | `sndr_at_LEVEL_dbfs`, `peak_sndr_db`, `dynamic_range_db` | ROT high, cells as for `sndr_db`, -60 to 0 dBFS in 6 dB steps, with the -3 dBFS point from `sndr_db` | 2^16 |
+
+### DAC scale under ripple
+
+The ripple run holds both summing nodes of each DAC at their common mode (0.30 V and 0.60 V) and puts 10 mV peak at 300 kHz on AVDD and DVDD together. VBP comes from the reference cell with VREF through 50 Ohm, the windows come through kit buffers (sg13g2_buf_4) on the rippled DVDD at the logic's timing, and the codes are +3 and -3 in turn. After 32 settling clocks the charge of each of 107 windows (one period of the ripple) is printed, and `gavia/supply_scale.py` fits it by least squares with a full scale and an offset, each with a part in phase and in quadrature with the ripple. The scale's part is printed as `dacN_ripple_scale_pct` (its size at 10 mV peak) and `dacN_ripple_scale_deg` (its phase against the supply's sine), and the model takes it as supply_scale. The offset's part is the additive term that the PSRR row bounds, and it is not printed. The run fails if a window is missing or not a number, if the fit leaves more than 1 % of full scale unexplained, or if its full scale stands more than 1 % from that of `bench/model/dacs.sp`.
+
+A run of 214 windows at tt showed the scale term within 1 % of its final value from clock 32 on, and an AC run of the same cells agreed with the transient within 0.3 % and 1 degree. The ripple run took 114, 117 and 145 s of one core at tt, slow_cold and fast_hot, beside other runs on the machine.
+
+| Ripple run (model bench, 80e6e0a, extracted DAC1) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| DAC1 scale change at 10 mV peak (%) and phase (deg) | 0.100, +51 | 0.107, +59 | 0.089, +38 |
+| DAC2 scale change at 10 mV peak (%) and phase (deg) | 0.053, +55 | 0.059, +52 | 0.050, +48 |
+| `sndr_ripple_db` (dB), against 61 | 60.91 | 60.40 | 61.54 |
+| same before the scale term (CI run of 8629d48) | 65.10 | 65.19 | 64.99 |
+
+DAC2's term costs little: at tt the model gives 65.03 dB with DAC2's term alone and 60.84 dB with DAC1's alone. The cause and the attempts to remove it are in the design notes on the DACs (DAC1 scale followed the supply ripple).
 
 The rows sndr, sndr_ripple and sndr_stretch and the project's row sndr_margin (67 dB) read `sndr_db` and `sndr_ripple_db`, so they judge ROT high, the mode of the whole-circuit benches. ROT low keeps the figure of the first build, which `sndr_rot_low_db` reproduces to the last digit at the three corners.
 
