@@ -229,6 +229,8 @@ settings). The largest shares in the run of b998941, in minutes of wall time sum
 runs: convert 112.9 (9 runs), prodtest 73.4 (3 runs), `signoff/dac1.toml` 12.2 (48 runs), impulse
 8.2, model 7.7, flow 6.7, power 6.0, planted faults 5.6, the rest about 16.
 
+Since 80e6e0a the model bench also runs each DAC under supply ripple (`bench/model/ripple.sp`, 139 clocks), which took 114, 117 and 145 s of one core at tt, slow_cold and fast_hot beside other runs, so CI will spend about 6 CPU-minutes more than the runs above.
+
 Outside CI: `make cross` on 968517c took 39 CPU-minutes for its 105 runs (20 minutes with two jobs
 on an otherwise idle machine), `make track` on the same circuit 31 CPU-minutes for its two runs, and
 on f6d0ec8, with eight jobs on the machine for part of the time, `make spectrum` four runs of about 2 h

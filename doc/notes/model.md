@@ -155,7 +155,7 @@ The `model` bench runs the calibration cell's search (`bench/rccal.sp`), the inp
 
 The ripple run holds both summing nodes of each DAC at their common mode (0.30 V and 0.60 V) and puts 10 mV peak at 300 kHz on AVDD and DVDD together. VBP comes from the reference cell with VREF through 50 Ohm, the windows come through kit buffers (sg13g2_buf_4) on the rippled DVDD at the logic's timing, and the codes are +3 and -3 in turn. After 32 settling clocks the charge of each of 107 windows (one period of the ripple) is printed, and `gavia/supply_scale.py` fits it by least squares with a full scale and an offset, each with a part in phase and in quadrature with the ripple. The scale's part is printed as `dacN_ripple_scale_pct` (its size at 10 mV peak) and `dacN_ripple_scale_deg` (its phase against the supply's sine), and the model takes it as supply_scale. The offset's part is the additive term that the PSRR row bounds, and it is not printed. The run fails if a window is missing or not a number, if the fit leaves more than 1 % of full scale unexplained, or if its full scale stands more than 1 % from that of `bench/model/dacs.sp`.
 
-A run of 214 windows at tt showed the scale term within 1 % of its final value from clock 32 on, and an AC run of the same cells agreed with the transient within 0.3 % and 1 degree. The ripple run took 114, 117 and 145 s of one core at tt, slow_cold and fast_hot, beside other runs on the machine.
+A run of 214 windows at tt showed the scale term within 1 % of its final value from clock 32 on, and an AC run of the same cells agreed with the transient within 1 % and 1.3 degrees. The ripple run took 114, 117 and 145 s of one core at tt, slow_cold and fast_hot, beside other runs on the machine.
 
 | Ripple run (model bench, 80e6e0a, extracted DAC1) | tt | slow_cold | fast_hot |
 |---|---|---|---|
