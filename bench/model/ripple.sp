@@ -17,7 +17,7 @@ vdvdd dvdd 0 sin({dvdd} {ripple} {ripple_hz})
 * vbp from the reference cell with its line load
 vref vrefs 0 0.6
 rvref vrefs vref 50
-xref vref vbp avdd 0 refcell
+xref vref vbp vbo avdd 0 refcell
 cwire vbp 0 40f
 xload dl vbp avdd avdd sg13_lv_pmos w=4u l=1u ng=1 m=20
 vdl dl 0 0.6
