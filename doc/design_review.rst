@@ -302,6 +302,21 @@ more. Each finding was reproduced before the plan was changed.
      - misses ``sndr_ripple``
      - Measured by the model bench at each corner. The circuit mend is open.
      - ``sndr_ripple``, ``signoff/pending``
+   * - R28
+     - Every OTA current copied VBP, VREF over rsil, which falls 19 % at 100 C and 29 % there with slow
+       passives; both OTAs then missed 80 MHz there (57.6 and 61.3 MHz), unseen by benches with an
+       ideal 30 uA.
+     - misses ``ota1_ugb`` and ``ota2_ugb`` at crossings
+     - The OTAs take VBO, a second reference loop with VREF across rppd, and 21.5 um Miller
+       capacitors. The OTA benches use the reference cell and the loop filter's loads.
+     - ``ota1_ugb_crossed``, ``ota2_ugb_crossed`` and the other crossed OTA rows
+   * - R29
+     - The common-mode margin was read from cms/(vcm - cms), which is not this loop's gain. As a loop
+       gain in the loop filter, OTA2 had 34 to 46 degrees, from a pole at the 1 um mirror's gate.
+     - misses ``ota2_cmfb_pm``
+     - Double injection at the sense gate of the cell as simulated. OTA2's common-mode mirror is
+       0.5 um long.
+     - ``ota1_cmfb_pm``, ``ota2_cmfb_pm``, printed crossed rows; the measurement's tests
 
 Also measured in that review, with what covers each now:
 

@@ -106,6 +106,7 @@ Every resistor is rsil except these, which are rppd:
 |---|---|---|
 | OTA1 and OTA2 common-mode sense | 150 kOhm a side | 10 mm of rsil at 0.5 um width |
 | input mux divider | about 3 kOhm in three segments of 1 kOhm | the specification names an rppd divider |
+| OTA bias reference in the reference cell | 19.3 kOhm | the OTAs' bias must hold over temperature, and rppd has the kit's smallest temperature coefficient (+170 ppm/K against rsil's +3100) |
 
 ## Layout
 
@@ -126,41 +127,50 @@ OTA1, OTA2, DAC1 and the comparator are drawn, each by its own script on the sha
 
 ## Performance
 
-Every figure is from the CI run of revision 8629d48 (`signoff run signoff/gavia.toml`) at tt (1.2 V,
+Every figure is from the CI run of revision 2e26591 (`signoff run signoff/gavia.toml`) at tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff, 1.32 V, 100 C, fast passives),
 with ROT and CALEN high, OTA1, OTA2, DAC1 and the comparator as extracted from their layout (fingers
 and resistor segments merged) and the rest of the circuit as schematic. The README's results table gives each row with its limit.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.42 / 0 / 0.10 | 0.63 / 0.52 / 0.63 | 0.94 / 0 / 1.46 |
-| largest integrator output in that test (V differential) | 0.33 | 0.34 | 0.34 |
-| loop-filter samples against 2, 3, 4 (% of peak) | 1.52 | 3.57 | 2.25 |
+| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.42 / 0 / 0.10 | 0.63 / 0 / 0.63 | 1.46 / 0 / 0.94 |
+| largest integrator output in that test (V differential) | 0.35 | 0.34 | 0.34 |
+| loop-filter samples against 2, 3, 4 (% of peak) | 1.60 | 3.52 | 1.47 |
 | calibrated capacitor code (whole circuit, production test) | 31 | 22 | 35 |
-| input-referred noise in 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1) | 61.0 | 62.1 | 64.9 |
-| DAC1 even-order error over 16 samples, Magic's netlist (% of a unit) | -0.03 to +0.27 | -0.04 to +0.29 | -0.03 to +0.25 |
-| DAC1 cell errors over 16 samples, worst (% of a unit) | +0.17 | +0.18 | +0.17 |
+| input-referred noise in 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1) | 61.0 | 62.1 | 65.0 |
+| DAC1 even-order error over 16 samples, Magic's netlist (% of a unit) | -0.08 to +0.18 | -0.10 to +0.23 | -0.08 to +0.16 |
+| DAC1 cell errors over 16 samples, worst (% of a unit) | -0.12 | -0.14 | -0.11 |
 | DAC1 gain error, nominal (%, Magic's netlist, DAC notes) | -0.88 | +0.51 | -2.79 |
-| first-integrator PSRR at 300 kHz, worst of 16 samples (dB) | 77.1 | 75.6 | 75.1 |
-| production test sums at +0.4 / -0.4 FS, PASS | 154 / -156, 1 | 154 / -152, 1 | 158 / -158, 1 |
+| first-integrator PSRR at 300 kHz, worst of 16 samples (dB) | 77.7 | 75.7 | 73.6 |
+| production test sums at +0.4 / -0.4 FS, PASS | 156 / -156, 1 | 152 / -154, 1 | 160 / -160, 1 |
+| OTA1 gain / UGB / PM, worst of codes 8 and 60, loop filter's loads (dB / MHz / deg) | 77.1 / 101 / 72.2 | 76.3 / 98.6 / 76.4 | 70.0 / 100 / 66.2 |
+| OTA2 the same | 62.4 / 118 / 79.0 | 60.5 / 113 / 82.6 | 62.3 / 110 / 76.9 |
+| OTA1 / OTA2 common-mode loop PM, loop gain (deg) | 58.3 / 59.8 | 57.7 / 63.8 | 54.2 / 56.4 |
+| OTA1 / OTA2 worst UGB over 1.08 and 1.32 V with 0 and 100 C (MHz) | 89.0 / 94.3 | 81.7 / 87.0 | 100 / 104 |
 
-Power at 1.2 V and 27 C is 3.03 mW (CI run of 8629d48): the analog supply from the transient at 0 FS
-(1.94 mW) plus the logic from OpenSTA on the synthesised netlist with gate-level activity (1.09 mW).
+The OTAs are biased by the reference cell's second output VBO, a current of VREF over rppd, which
+holds within about 10 % over temperature and the passives' corners, while the DACs, the quantizer
+string and the calibration cell take VBP, VREF over rsil, which tracks the input resistors.
+
+Power at 1.2 V and 27 C is 3.15 mW (CI run of 2e26591): the analog supply from the transient at 0 FS
+(2.06 mW) plus the logic from OpenSTA on the synthesised netlist with gate-level activity (1.09 mW).
 
 | Block | Supply current at tt |
 |---|---|
-| OTA1 | 689 uA |
-| OTA2 | 644 uA (input pair 170 uA, common-mode amplifier 80 uA) |
+| OTA1 | 689 uA (on VBP; about 5 % more on VBO) |
+| OTA2 | 644 uA (input pair 170 uA, common-mode amplifier 80 uA; about 5 % more on VBO) |
 | quantizer (three comparators with their preamplifiers and the threshold string) | 77 uA |
 | bank drive (park levels) | 20 uA |
 
 The block currents come from the block benches at tt, OTA1, OTA2 and the comparators extracted (CI
-run of 8629d48 for OTA1, OTA2 and the quantizer, an earlier revision's CI run for the bank drive). They are not a breakdown
-of the whole-chip power run.
+run of 8629d48 for OTA1, OTA2 and the quantizer, an earlier revision's CI run for the bank drive).
+The OTA benches no longer print their current, and since then the OTAs' bias line VBO carries 5.30
+against 5.05 uA a unit at tt (reference-cell bench). They are not a breakdown of the whole-chip power run.
 
 The logic goes through the stock OpenROAD flow for the kit at 640 MHz with no routing, DRC or antenna
 violation. With a 5 % derate its worst setup and hold slack are 0.052 and 0.287 ns at the slow Liberty
-corner and 0.927 and 0.122 ns at the fast one (CI run of 8629d48).
+corner and 0.927 and 0.122 ns at the fast one (CI run of 2e26591).
 
 ## Resolution
 
@@ -174,27 +184,26 @@ that costs most of the eight; the quantizer thresholds sit at the bounds of thei
 comparator offset, and every DAC edge carries an assumed 5 ps rms of clock jitter. Supply ripple
 enters twice: as an input term at the 40 dB of the first integrator's PSRR row, and as a change of
 each DAC's scale, which a block run measures at the corner with the ripple on AVDD and DVDD. The
-figures below are from the model bench in the CI run of 8629d48, with a tone near 100 kHz, except
-the two ripple rows, which are from `signoff sim` of the model bench on 80e6e0a (same extracted
-blocks). With DAC1's change of scale the ripple figure misses 61 dB at tt and slow_cold, and the row
-is listed in `signoff/pending`.
+figures below are from the model bench in the CI run of 2e26591, with a tone near 100 kHz. With
+DAC1's change of scale the ripple figure misses 61 dB at tt and slow_cold, and the row is listed in
+`signoff/pending`.
 
 | Figure (model) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR at -3 dBFS in 500 kHz, ROT high, cells at +-0.3 % (dB), against 64 | 66.58 | 67.00 | 66.54 |
-| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD, at the input and on each DAC's scale (dB), against 61, model bench of 80e6e0a | 60.91 | 60.40 | 61.54 |
-| DAC1's change of scale under that ripple (%), model bench of 80e6e0a | 0.100 | 0.107 | 0.089 |
-| SNDR at -3 dBFS, ROT low, DAC1 even-order error at its 0.2 % bound (dB) | 65.87 | 66.00 | 65.59 |
-| dynamic range (dB) | 68.3 | 68.3 | 68.0 |
+| SNDR at -3 dBFS in 500 kHz, ROT high, cells at +-0.3 % (dB), against 64 | 66.85 | 66.85 | 66.63 |
+| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD, at the input and on each DAC's scale (dB), against 61 | 60.89 | 60.45 | 61.53 |
+| DAC1's change of scale under that ripple (%) | 0.100 | 0.107 | 0.089 |
+| SNDR at -3 dBFS, ROT low, DAC1 even-order error at its 0.2 % bound (dB) | 65.76 | 66.17 | 65.83 |
+| dynamic range (dB) | 68.5 | 68.4 | 68.1 |
 | capacitor code of the model's search | 32 | 23 | 35 |
-| input-referred noise used (uV rms, .noise estimate, weighted between and inside W1) | 61.0 | 62.1 | 64.9 |
+| input-referred noise used (uV rms, .noise estimate, weighted between and inside W1) | 61.0 | 62.1 | 65.0 |
 
 The SNDR at -3 dBFS is from 2^18 clocks, where six seeds spread over 0.25 dB, and the sweep in the
-CI run from 2^16 clocks (at tt from -60 to -3 dBFS: 11.2, 17.2, 23.1, 29.3, 35.6, 41.2, 47.6, 53.3,
-59.1, 64.6 and 66.6 dB in 6 dB steps). At 0 dBFS the 2-bit loop overloads and the SNDR falls to 34 to
+CI run from 2^16 clocks (at tt from -60 to -3 dBFS: 11.4, 17.6, 23.3, 29.3, 35.6, 41.9, 47.3, 53.8,
+59.3, 65.3 and 66.9 dB in 6 dB steps). At 0 dBFS the 2-bit loop overloads and the SNDR falls to 34 to
 46 dB. The design aims at
-67 dB (3 dB over the specification) with ROT high and the cells at their bound, and misses that by 0.42
-and 0.46 dB at tt and fast_hot (slow_cold reads 67.00 dB); the stretch figure of 68 dB is not reached either. With ideal blocks the loop gives 69.1 dB
+67 dB (3 dB over the specification) with ROT high and the cells at their bound, and misses that by 0.15,
+0.15 and 0.37 dB at tt, slow_cold and fast_hot; the stretch figure of 68 dB is not reached either. With ideal blocks the loop gives 69.1 dB
 at 2^18 clocks; the input-referred noise takes most of the difference (`signoff/pending`,
 sndr_margin).
 
@@ -204,22 +213,22 @@ per bin around it (dB), from the same runs; a record of white noise of the same 
 
 | DC input (FS) | 0 | 0.1 | 1/3 | 0.5 |
 |---|---|---|---|---|
-| tt | 9.6 | 8.8 | 13.1 (29 kHz) | 9.2 |
-| slow_cold | 8.9 | 9.1 | 11.8 (308 kHz) | 8.0 |
-| fast_hot | 8.8 | 8.7 | 14.9 (362 kHz) | 8.4 |
+| tt | 9.3 | 8.5 | 13.4 (96 kHz) | 8.9 |
+| slow_cold | 8.5 | 9.2 | 9.7 | 9.2 |
+| fast_hot | 9.0 | 9.3 | 13.5 (367 kHz) | 7.8 |
 
 ![SNDR against input level](sndr_level.png)
 
 The plot of SNDR against level above and the model's output spectrum at -3 dBFS at tt below are
 drawn from the model bench runs of 1d6f4d2, before OTA2's change, which gave the same figures as the
 CI run of 133bb9c (`python3 -m gavia.plots sndr` and `model_spectrum`; the spectrum from 2^16 clocks
-with seed 1). They were not redrawn from the run of 8629d48, whose SNDR at -3 dBFS differs from 133bb9c's by at most 0.29 dB.
+with seed 1). They were not redrawn from the runs of 8629d48 and 2e26591. The SNDR at -3 dBFS of 8629d48 differs from 133bb9c's by at most 0.29 dB, and that of 2e26591 from 8629d48's by at most 0.27 dB.
 
 ![model spectrum](model_spectrum.png)
 
 ### On transistors
 
-`make spectrum` (outside CI) ran the whole circuit of 8629d48 at tt, ROT high, OTA1, OTA2, DAC1 and
+`make spectrum` (outside CI) was not run on 2e26591, whose OTA bias and Miller capacitors differ. It ran the whole circuit of 8629d48 at tt, ROT high, OTA1, OTA2, DAC1 and
 the comparator extracted and the rest schematic, for 2,048 codes after 16 settling clocks with a
 -3 dBFS tone at 109.4 kHz and seeded input noise, four times with four noise seeds, and the model under
 the same conditions over 16 seeds. The transistor records gave a mean SNDR of 66.64 dB (65.71 to
@@ -230,8 +239,9 @@ sit at -77.7 and -75.8 dBFS, 5.7 and 7.6 dB over the floor per bin.
 
 ## Not yet characterised
 
-See `signoff/pending` for every figure that is not met. The SNDR with ROT high and the cells at their
-bound misses the design's own 67 dB by 0.42 and 0.46 dB at tt and fast_hot; the DAC1 even-order row
-misses at 3 of 48 samples on the drawn block; and at crossings of the specification's ranges outside the locked
+See `signoff/pending` for every figure that is not met. The SNDR with 20 mVpp of supply ripple misses
+61 dB at tt and slow_cold, because DAC1's scale follows the supply; the SNDR with ROT high and the
+cells at their bound misses the design's own 67 dB by 0.15 to 0.37 dB; the DAC1 even-order row
+misses at 2 of 48 samples on the drawn block; and at crossings of the specification's ranges outside the locked
 corners the noise holds without the 10 uV of spare that the design aims at (README, crossed corners).
 The circuit beyond OTA1, OTA2, DAC1 and the comparator is not drawn.

@@ -35,6 +35,8 @@ Both measures on the extracted OTAs, with the benches' ideal 30 uA bias and esti
 | OTA2 | slow_cold | 15.4, 38.2, 72.6 | 69.7, 40.2, 58.4 |
 | OTA2 | fast_hot | 16.5, 38.2, 61.4 | 68.8, 39.4, 48.8 |
 
+The margin is the angle of T from -1 at each 0 dB crossing, within -180 to 180 degrees. With the reference cell's bias in the benches, the opened common-mode loop has a pair of right-half-plane poles (at 330 kHz, where the reference loop crosses, while VBP biased the OTAs): the phase rises through them by 180 degrees, and 180 plus that phase read 400.3 degrees for OTA2 at tt where the angle from -1 is 40.3.
+
 A deck for these benches has one line starting with `xota ` that instantiates the cell, one control section, and an ac analysis in it, and it prints gain_db, ugb_mhz and pm_deg but no cmfb_ figure. The common-mode runs keep everything in the control section ahead of its first ac line (the operating point and the settings of each pass of a foreach loop), switch off every top-level source that has an ac value, and run once for each value of the foreach loop around that line.
 
 ## Loop-gain measure caught the wrong crossing
@@ -114,3 +116,27 @@ The common-mode loop's phase margin stays at 54.0 degrees at the worst crossing 
 The impulse bench was run at tt and at ss, 1.08 V, 100 C with slow passives with one DAC at a time (`dac1_on`, `dac2_on`; 130 uA OTA2, coefficients of 133bb9c). DAC2's part of the three samples reads 1.43 there against 1.54 at tt, 7 % low, which is more than the share of its charge that leaves through R2 while OTA2 settles (from 4.6 % to 7.4 % as OTA2's bandwidth falls from 122 to 74 MHz). DAC1's part rises with the same slope, but its first sample reads 0.309 against 0.434. The first integrator's output shows why: there its ramp starts about 2 ns later than at tt and ends about 2 ns later, with the same step at the end. DAC1's switch drivers run on DVDD, here 1.08 V at ss and 100 C, and they turn the switches on and off later, so the DAC1 pulse is late, not short. The second integrator has integrated less of it by the first sample.
 
 The loop coefficients are fitted at tt, and every corner's samples except two fall below the prototype, so a fit that sits between the corners would help the hot crossings. With DAC2's current raised 7.5 % on the 130 uA OTA2 (iu2_scale 1.29443, a scratch copy), the crossing read 5.59 % and tt 2.25 %, against 8.45 % and 1.63 %. Raising it was not kept. It gives up a third of tt's figure for one crossing, and the coefficients are fitted at tt by their generator.
+
+## OTA bandwidth followed the reference resistor
+Every OTA current was a copy of VBP, which carries VREF over the rsil reference resistor. That current falls with rsil's +3100 ppm/K and with slow passives: a 4 um by 1 um unit on VBP carries 5.05 uA at tt, 4.10 uA at tt, 1.08 V, 100 C and 3.60 uA at ss, 1.08 V, 100 C with slow passives. The OTA benches then biased each OTA from an ideal 30 uA and loaded it with estimates, so they never saw the fall. Rebuilt with the reference cell's bias and the loop filter's own loads (below), they read OTA1 at 65.5 and 57.6 MHz and OTA2 at 70.5 and 61.3 MHz at those two crossings against 80 (`signoff sim` of ota1 and ota2 on 15ba165, extracted, worse of codes 8 and 60).
+
+The reference cell now has a second loop that forces VREF across rppd (+170 ppm/K), and its output VBO biases the OTAs alone (refcell notes). That alone gave 70.3 and 76.5 MHz at ss, 1.08 V, 100 C with slow passives, because the devices, the wcs Miller capacitors and rppd's own corner still take about 20 % from tt. The Miller capacitors are therefore 21.5 um square instead of 23 in both OTAs, and VBO's unit carries 5.30 uA instead of 5.05 at tt. Smaller capacitors were tried and not kept: 20 um took OTA1's own drawn-block margin (4.7 pF cmim feedback, light load) to 49.3 degrees at fast_hot, and 21 um took OTA2's to 54.5 degrees at slow_cold. Neither nulling resistor helped (OTA1 110 and 185 um of rsil gave 47.0 and 47.4 degrees at 20 um, OTA2 200 to 230 um gave at most 58.2 at 21 um, schematic).
+
+| At the crossings of 1.08 and 1.32 V with 0 and 100 C, over the locked corners | worst UGB (MHz) | worst PM (deg) | worst gain (dB) | worst common-mode PM (deg) |
+|---|---|---|---|---|
+| OTA1 on 15ba165, VBP bias, 23 um | 57.6 | 70.1 | 70.6 | 51.0 |
+| OTA1 on 2e26591, VBO bias, 21.5 um | 81.7 | 66.2 | 67.8 | 52.9 |
+| OTA2 on 15ba165 | 61.3 | 79.3 | 59.3 | 34.4 |
+| OTA2 on 2e26591 | 87.0 | 72.8 | 57.7 | 54.5 |
+
+All from `signoff sim` of ota1 and ota2 at the three locked corners with the crossings, extracted OTAs, worse of codes 8 and 60. The worst UGB sits at ss, 1.08 V, 100 C with slow passives, the worst common-mode margins at ff with fast passives. The power at tt rose from 3.03 to 3.15 mW (`signoff sim` of the power bench on c689dc5, before the loop coefficients were fitted again), the extra 0.12 mW being the second loop and the 5 % more OTA current.
+
+## OTA benches with the loop filter's loads
+Each OTA bench places its OTA in the loop filter as the top level connects it: the reference cell from VREF through 50 Ohm, the input mux with its inputs at 0.30 V through 100 Ohm, DAC1 and DAC2 between windows, the bank drive, the other integrator, and the loop filter's and top level's wiring estimates. The integrators are split into the OTA and the network around it (`integrator1_network`, `integrator2_network`), so that the bench opens the loop with a differential source between the summing nodes and the OTA gates and keeps every load. The integrators have no DC path of their own, so a differential servo through 1 GH holds each output pair balanced at DC.
+
+The quantizer sits in OTA2's deck only. It loads OTA1 only through the second integrator's closed loop and took half of every operating point. The calibration cell is left out of both, because its comparator with the clock low leaves a node with no DC path, and it loads neither OTA. A start near the solution (`.nodeset` of the summing nodes, outputs and bias lines) takes the operating point from about a minute of gmin stepping to 5 s. One bench costs about 55 s of one core a run (the differential runs and the common-mode runs at two codes), and CI runs each 15 times.
+
+## OTA2's common-mode margin in the loop filter
+Measured as a loop gain with the loop filter's loads and the reference cell's bias, OTA2's common-mode loop had 40.3 degrees at tt and 35.2 at fast_hot, and 34.4 at ff, 1.32 V, 0 C with fast passives (15ba165). The common-mode mirror (the cmc diode and the 80 uA load share) was 1 um long, and its 80 um2 of gate put a pole at cmc close to the 40 MHz crossing. The mirror now keeps its W/L at 0.5 um length (diode 8 um in two fingers, each load share 16 um in four), which gives 54.5 degrees at the worst crossing and 56.4 at fast_hot, and OTA2's gain still holds 57.7 dB at the worst crossing.
+
+Tried first on the broken copy at slow_cold (schematic, 21 um Miller capacitors) and not kept: common-mode pairs of 4 um by 1 um, 2 um by 1 um and 4 um by 0.5 um (37.9 to 41.7 degrees; a lower crossing does not help, because the phase there is no better, and 4 um by 2 um read 34.0 degrees at tt, 1.08 V, 100 C), sense capacitors of 16 um square (35.6) and a diode of twice the width (50.5, but the load share then runs at half the amplifier's current, and the output common mode must move to make up the rest).
