@@ -124,7 +124,7 @@ The schematic OTA1 and DAC1 give the same counts (2214 accepted, 496 rejected, 1
 None of these settings was taken. Each one that saves time also moves the loop state, and a moved state changes the code sum sooner or later. The operating points of the whole-circuit runs cost little in comparison: 4 to 29 s for each conversion point, 11 to 46 s for each production test and 26 s for the power run, about 200 s of one core in all for a CI run.
 
 ## CPU time of the OTA benches
-The OTA benches place their OTA in the loop filter with the reference cell, the input mux, both DACs and, for OTA2, the quantizer, so that each of their ac analyses spends most of its time in its own operating point: 5 s of one core for OTA1's deck and about twice that for OTA2's, against about 3.5 s for a 361-point sweep (on c689dc5 at tt). A run makes six operating points (two codes for the differential loop, and two codes times two injections for the common-mode loop). Without a start near the solution, the operating point went to gmin stepping for about a minute, and KLU and a shunt on every node found none. With the crossing rows each bench runs 15 times, so the two take about 27 CPU-minutes of a CI run (`signoff sim` of ota1 and ota2 on 2e26591 with eight jobs).
+The OTA benches place their OTA in the loop filter with the reference cell, the input mux, both DACs and, for OTA2, the quantizer, so that each of their ac analyses spends most of its time in its own operating point: 5 s of one core for OTA1's deck and about twice that for OTA2's, against about 3.5 s for a 361-point sweep (on c689dc5 at tt). A run makes six operating points (two codes for the differential loop, and two codes times two injections for the common-mode loop). Without a start near the solution, the operating point went to gmin stepping for about a minute, and KLU, with or without a 0.1 nA/V shunt on every node, found none within two minutes. With the crossing rows each bench runs 15 times, so the two take about 27 CPU-minutes of a CI run (`signoff sim` of ota1 and ota2 on 2e26591 with eight jobs).
 
 ## Solver settings of the benches
 The psrr, ota1, noise and capbank benches spent half or more of their analysis time in a first Newton pass from zero that never converges, before gmin stepping found the operating point. These decks now skip that pass (`.option noopiter`), and at every corner and sample of a CI run their figures agree with the former runs to better than 2e-8 of each value.
