@@ -157,12 +157,12 @@ fast_hot.
 ### Tracking and crossed corners
 
 `make track` (outside CI) starts the whole circuit, with the extracted OTA1, OTA2, DAC1 and comparator
-and ROT high, at code 32 with CALEN low and raises CALEN 300 ns after reset. On 8629d48 the code
-reached 22 at slow_cold and 35 at fast_hot by the window's start and held it to the end, within one
-step of the search's own codes (22 and 35 in the production test of the CI run of 8629d48). The 128
-codes at +0.6 FS gave 0.63 % FS and 1.46 % FS of error (limit 2.5) with 0.32 V of largest integrator
-output at both corners (limit 0.45). On accdb55, before DAC2's shorter switches, the same run gave 1.15
-and 0.94 % FS (19 CPU-minutes for the two runs).
+and ROT high, at code 32 with CALEN low and raises CALEN 300 ns after reset. On 2e26591 the code
+reached 22 at slow_cold and 35 at fast_hot by the window's start and held it to the end, the
+search's own codes in the production test of the CI run of 2e26591. The 128 codes at +0.6 FS gave
+0.63 % FS and 0.94 % FS of error (limit 2.5) with 0.35 V of largest integrator output at both
+corners (limit 0.45). On 8629d48, before the OTAs' new bias and Miller capacitors, the same run gave
+0.63 and 1.46 % FS with 0.32 V.
 
 `make spectrum` (outside CI) ran on 8629d48 (extracted OTA1, OTA2, DAC1 and comparator, ROT high,
 about 69 minutes of wall time for four whole-circuit runs in parallel and the model bench, 274
@@ -175,30 +175,36 @@ and third harmonics of the transistor records sit at -77.7 and -75.8 dBFS, 5.7 a
 floor per bin (model: -81.2 and -75.3 dBFS). `doc/tone_spectrum.png` is redrawn from this run. Before
 the decks' inputs got their 1 mV at t = 0, the same target on accdb55 gave no data (integration notes).
 
-`make overload` (outside CI) ran the whole circuit of 8629d48 at tt, with the extracted OTA1, OTA2,
+`make overload` (outside CI) ran the whole circuit of 2e26591 at tt, with the extracted OTA1, OTA2,
 DAC1 and comparator and ROT high, through 64 clocks at 1.2 FS after the integrators' release and a
 step back to 0.6 FS. OVL rose 34 clocks after the release and fell 149 clocks after the step. The 128
-codes read from 16 clocks after the step gave a mean of 1.8125, 0.42 % FS of error against the convert
-limit of 1.0 at tt. During the overload the integrators' differential outputs reached 1.15 and 1.20 V,
-and in the read window the first integrator stayed within 0.26 V. The run took about 10 minutes of one
-core. On accdb55 and on 002a25b (schematic OTA2 and comparator) it gave the same rise, fall and error.
+codes read from 16 clocks after the step gave a mean of 1.8281, 0.94 % FS of error against the convert
+limit of 1.0 at tt (0.42 % FS on 8629d48, one step of the sum of 128 odd codes lower, 0.52 % FS). During the
+overload the integrators' differential outputs reached 1.16 and 1.20 V, and in the read window the
+first integrator stayed within 0.28 V. On accdb55, 002a25b and 8629d48 it gave the same rise and fall.
 
 `make cross` runs the block benches at seven crossings of the specification's ranges (ss, ff, fs and
 sf at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse),
-with the extracted OTA1, OTA2, DAC1 and comparator. Its last run, on 8629d48 (105 runs, about 14
-minutes with two jobs while two other outside runs shared the machine), met every row there. DAC2's
-drain excursion stays within 37.0 mV (limit 50, at ss, 1.08 V, 0 C with fast passives; it read 52.1 mV
-on accdb55 and before, with the former sink switches), and the loop filter within 4.90 % of peak
-(limit 6, at ss, 1.08 V, 100 C with slow passives, code 8; it missed with 6.99 % on e6fbd02). The
-noise row holds at every crossing, but not with the 10 uV to spare that the design aims at: 75.8 uV
-(ss, 1.08 V, 100 C, slow passives), 74.8 uV (ff, 1.32 V, 100 C, slow passives), 70.8 uV (fs, 1.08 V,
-100 C) and 70.6 uV (sf, 1.08 V, 100 C). Elsewhere OTA1 and OTA2 stay within 58.5 and 59.2 dB of gain,
-87.8 and 88.8 MHz and 64.4 and 60.8 degrees of phase margin, the thresholds within 108.5 to 121.6 mV
-of their nominal +-120 mV (the lower one at -108.5 mV at ff, 1.32 V, 0 C, 0.5 mV inside its limit),
-the comparators' kick within 1.25 mV differential and 4.7 mV common mode, the divider taps within
--0.13 to +0.18 % FS, the comparator's delay within 1.40 ns (limit 1.5, at ss, 1.08 V, 100 C) and the
-DAC1 cell selector's delay within 1.85 ns. The rows with a typical-only limit (loop filter at tt and
-at code 32) and the stretch noise row are printed there too and mean nothing at a crossing. On 439ba85 the model's bench stopped at three crossings, because its
+with the extracted OTA1, OTA2, DAC1 and comparator; the OTA benches add their rows' four supply and
+temperature crossings at each. Its run on 2e26591 (`signoff sim` of the target's benches and corners
+with four jobs beside `make track`, `make overload` and `make spectrum`, about 30 minutes of wall
+time) failed two rows, both listed
+in `signoff/pending`. OTA1's unity-gain frequency reads 74.5 MHz at ff, 1.32 V, 100 C with slow
+passives at code 8 (94.5 MHz at code 60), against 80, and the impulse bench stopped with "timestep
+too small" at ss, 1.08 V, 0 C with fast passives 2 clocks before its pulse, so the loop filter has no
+figure there. Elsewhere the loop filter reads at most 2.88 % of peak (ss, 1.08 V, 100 C with slow
+passives, code 8; it read 4.90 % on 8629d48), OTA1 holds 66.2 dB, 66.1 degrees and 46.5 degrees of
+common-mode margin, OTA2 56.8 dB, 87.0 MHz, 72.5 degrees and 52.6 degrees, and the reference cell
+84.6 degrees. The noise row holds at every crossing, but not with the 10 uV to spare that the design
+aims at: 75.9 uV at ss, 1.08 V, 100 C with slow passives, 74.9 uV at ff, 1.32 V, 100 C with slow
+passives, 70.9 uV at fs, 1.08 V, 100 C and 70.7 uV at sf, 1.08 V, 100 C. The thresholds stay within 116.5 to
+121.6 mV and -114.1 to -108.5 mV (the lower one 0.5 mV inside its limit at ff, 1.32 V, 0 C), the
+comparators' kick within 1.25 mV differential and 4.7 mV common mode, the divider taps within -0.13
+to +0.18 % FS, the comparator's delay within 1.40 ns (limit 1.5, at ss, 1.08 V, 100 C), the DAC1
+cell selector's delay within 1.85 ns, and DAC2's drain excursion within 37.0 mV. The rows with a
+typical-only limit (loop filter at tt and at code 32) and the stretch noise row are printed there too
+and mean nothing at a crossing. The OTA figures of `make cross` on 8629d48 and before came from
+benches biased by an ideal 30 uA with estimated loads, and are withdrawn. On 439ba85 the model's bench stopped at three crossings, because its
 loop filter, fitted to the transistors' pulse responses, stays 2.0 to 2.9 % of peak from them where its
 own check allows 2 %; with that check lifted for a look, it gave 65.0 to 65.4 dB of SNDR at -3 dBFS at
 ss, 1.08 V, 100 C with slow passives, sf, 1.08 V, 100 C and ff, 1.32 V, 100 C with slow passives. That
