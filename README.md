@@ -192,7 +192,7 @@ time) failed two rows, both listed
 in `signoff/pending`. OTA1's unity-gain frequency reads 74.5 MHz at ff, 1.32 V, 100 C with slow
 passives at code 8 (94.5 MHz at code 60), against 80, and the impulse bench stopped with "timestep
 too small" at ss, 1.08 V, 0 C with fast passives 2 clocks before its pulse, so the loop filter has no
-figure there. Elsewhere the loop filter reads at most 2.88 % of peak (ss, 1.08 V, 100 C with slow
+figure there (with every block schematic the deck runs through there and reads 0.73 % of peak). Elsewhere the loop filter reads at most 2.88 % of peak (ss, 1.08 V, 100 C with slow
 passives, code 8; it read 4.90 % on 8629d48), OTA1 holds 66.2 dB, 66.1 degrees and 46.5 degrees of
 common-mode margin, OTA2 56.8 dB, 87.0 MHz, 72.5 degrees and 52.6 degrees, and the reference cell
 84.6 degrees. The noise row holds at every crossing, but not with the 10 uV to spare that the design
