@@ -164,16 +164,16 @@ search's own codes in the production test of the CI run of 2e26591. The 128 code
 corners (limit 0.45). On 8629d48, before the OTAs' new bias and Miller capacitors, the same run gave
 0.63 and 1.46 % FS with 0.32 V.
 
-`make spectrum` (outside CI) ran on 8629d48 (extracted OTA1, OTA2, DAC1 and comparator, ROT high,
-about 69 minutes of wall time for four whole-circuit runs in parallel and the model bench, 274
-CPU-minutes): four whole-circuit records at tt, 2,048 codes each with a -3 dBFS tone at 109.4 kHz and
-four noise seeds, gave a mean SNDR of 66.64 dB (65.71 to 67.63), and the model over 16 seeds under the
-same conditions 66.64 dB (62.77 to 68.16). The gap that the design allows is 1 dB; it was 1.1 dB on
-f6d0ec8 (65.66 against 66.77 dB), before OTA2's 170 uA tail, the drawn OTA2 and comparator, the
-quantizer idle in reset and DAC2's shorter switches with the loop coefficients fitted again. The second
-and third harmonics of the transistor records sit at -77.7 and -75.8 dBFS, 5.7 and 7.6 dB over the
-floor per bin (model: -81.2 and -75.3 dBFS). `doc/tone_spectrum.png` is redrawn from this run. Before
-the decks' inputs got their 1 mV at t = 0, the same target on accdb55 gave no data (integration notes).
+`make spectrum` (outside CI) ran on 2e26591 (extracted OTA1, OTA2, DAC1 and comparator, ROT high,
+about 88 minutes of wall time for four whole-circuit runs in parallel and the model bench, each
+whole-circuit run about 80 minutes of one core, beside `make cross` for its first half hour): four
+whole-circuit records at tt, 2,048 codes each with a -3 dBFS tone at 109.4 kHz and four noise seeds,
+gave a mean SNDR of 67.65 dB (66.78 to 68.58), and the model over 16 seeds under the same conditions
+66.76 dB (64.53 to 70.22), so the transistors read 0.9 dB above the model, within the 1 dB that the
+design allows. On 8629d48, before the OTAs' new bias and Miller capacitors, both read 66.64 dB. The
+second and third harmonics of the transistor records sit at -76.4 and -77.3 dBFS, 9.1 and 8.2 dB
+over the floor per bin (model: -80.9 and -76.2 dBFS). `doc/tone_spectrum.png` is redrawn from this
+run.
 
 `make overload` (outside CI) ran the whole circuit of 2e26591 at tt, with the extracted OTA1, OTA2,
 DAC1 and comparator and ROT high, through 64 clocks at 1.2 FS after the integrators' release and a

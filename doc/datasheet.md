@@ -228,12 +228,12 @@ with seed 1). They were not redrawn from the runs of 8629d48 and 2e26591. The SN
 
 ### On transistors
 
-`make spectrum` (outside CI) was not run on 2e26591, whose OTA bias and Miller capacitors differ. It ran the whole circuit of 8629d48 at tt, ROT high, OTA1, OTA2, DAC1 and
+`make spectrum` (outside CI) ran the whole circuit of 2e26591 at tt, ROT high, OTA1, OTA2, DAC1 and
 the comparator extracted and the rest schematic, for 2,048 codes after 16 settling clocks with a
 -3 dBFS tone at 109.4 kHz and seeded input noise, four times with four noise seeds, and the model under
-the same conditions over 16 seeds. The transistor records gave a mean SNDR of 66.64 dB (65.71 to
-67.63), the model 66.64 dB (62.77 to 68.16). The second and third harmonics of the transistor records
-sit at -77.7 and -75.8 dBFS, 5.7 and 7.6 dB over the floor per bin.
+the same conditions over 16 seeds. The transistor records gave a mean SNDR of 67.65 dB (66.78 to
+68.58), the model 66.76 dB (64.53 to 70.22). The second and third harmonics of the transistor records
+sit at -76.4 and -77.3 dBFS, 9.1 and 8.2 dB over the floor per bin.
 
 ![transistor and model spectra](tone_spectrum.png)
 
