@@ -32,7 +32,7 @@ xsu VBP s AVSS AVSS sg13_lv_nmos w=1u l=1u ng=1
 * compensation
 xcc AVDD VBP cap_cmim w=30u l=30u
 
-* ota bias, six units of 5.3 uA with VREF across rppd: the OTAs need a current that holds
+* ota bias, six units of 5.2 uA with VREF across rppd: the OTAs need a current that holds
 * their bandwidth over temperature, where rsil's +3100 ppm/K would take a fifth of it at 100 C
 xbo1 y VBO AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
 xbo2 y VBO AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1

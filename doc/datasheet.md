@@ -165,8 +165,8 @@ Power at 1.2 V and 27 C is 3.15 mW (CI run of 2e26591): the analog supply from t
 
 The block currents come from the block benches at tt, OTA1, OTA2 and the comparators extracted (CI
 run of 8629d48 for OTA1, OTA2 and the quantizer, an earlier revision's CI run for the bank drive).
-The OTA benches no longer print their current, and since then the OTAs' bias line VBO carries 5.30
-against 5.05 uA a unit at tt (reference-cell bench). They are not a breakdown of the whole-chip power run.
+The OTA benches no longer print their current, and since then the OTAs' bias line VBO carries 5 % more than VBP
+at tt (5.20 against 4.96 uA a unit with the drain at 0.6 V, reference-cell bench in the CI run of 2e26591). They are not a breakdown of the whole-chip power run.
 
 The logic goes through the stock OpenROAD flow for the kit at 640 MHz with no routing, DRC or antenna
 violation. With a 5 % derate its worst setup and hold slack are 0.052 and 0.287 ns at the slow Liberty

@@ -120,7 +120,7 @@ The loop coefficients are fitted at tt, and every corner's samples except two fa
 ## OTA bandwidth followed the reference resistor
 Every OTA current was a copy of VBP, which carries VREF over the rsil reference resistor. That current falls with rsil's +3100 ppm/K and with slow passives: a 4 um by 1 um unit on VBP carries 5.05 uA at tt, 4.10 uA at tt, 1.08 V, 100 C and 3.60 uA at ss, 1.08 V, 100 C with slow passives. The OTA benches then biased each OTA from an ideal 30 uA and loaded it with estimates, so they never saw the fall. Rebuilt with the reference cell's bias and the loop filter's own loads (below), they read OTA1 at 65.5 and 57.6 MHz and OTA2 at 70.5 and 61.3 MHz at those two crossings against 80 (`signoff sim` of ota1 and ota2 on 15ba165, extracted, worse of codes 8 and 60).
 
-The reference cell now has a second loop that forces VREF across rppd (+170 ppm/K), and its output VBO biases the OTAs alone (refcell notes). That alone gave 70.3 and 76.5 MHz at ss, 1.08 V, 100 C with slow passives, because the devices, the wcs Miller capacitors and rppd's own corner still take about 20 % from tt. The Miller capacitors are therefore 21.5 um square instead of 23 in both OTAs, and VBO's unit carries 5.30 uA instead of 5.05 at tt. With 21.5 um OTA2's drawn-block deck reached its slow_cold operating point only through source stepping, which the deck's script takes as a failure, so the deck now starts its nodes at the common mode. Smaller capacitors were tried and not kept: 20 um took OTA1's own drawn-block margin (4.7 pF cmim feedback, light load) to 49.3 degrees at fast_hot, and 21 um took OTA2's to 54.5 degrees at slow_cold. Neither nulling resistor helped (OTA1 110 and 185 um of rsil gave 47.0 and 47.4 degrees at 20 um, OTA2 200 to 230 um gave at most 58.2 at 21 um, schematic).
+The reference cell now has a second loop that forces VREF across rppd (+170 ppm/K), and its output VBO biases the OTAs alone (refcell notes). That alone gave 70.3 and 76.5 MHz at ss, 1.08 V, 100 C with slow passives, because the devices, the wcs Miller capacitors and rppd's own corner still take about 20 % from tt. The Miller capacitors are therefore 21.5 um square instead of 23 in both OTAs, and VBO's unit carries 5 % more than VBP's at tt (5.20 against 4.96 uA with the drain at 0.6 V, refcell bench in the CI run of 2e26591). With 21.5 um OTA2's drawn-block deck reached its slow_cold operating point only through source stepping, which the deck's script takes as a failure, so the deck now starts its nodes at the common mode. Smaller capacitors were tried and not kept: 20 um took OTA1's own drawn-block margin (4.7 pF cmim feedback, light load) to 49.3 degrees at fast_hot, and 21 um took OTA2's to 54.5 degrees at slow_cold. Neither nulling resistor helped (OTA1 110 and 185 um of rsil gave 47.0 and 47.4 degrees at 20 um, OTA2 200 to 230 um gave at most 58.2 at 21 um, schematic).
 
 | At the crossings of 1.08 and 1.32 V with 0 and 100 C, over the locked corners | worst UGB (MHz) | worst PM (deg) | worst gain (dB) | worst common-mode PM (deg) |
 |---|---|---|---|---|
