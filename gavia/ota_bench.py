@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import spice, waveform
 from .model_bench import NUMBER, BenchError, figures
 
 SENSE_NET = "cms"
@@ -250,23 +250,12 @@ def variant(text, netlist, cell):
 
 def read_complex(path):
     """Frequency and two complex vectors from an ngspice wrdata file of an ac run."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.split():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not ngspice wrdata output: {line.strip()[:60]!r}") from None
-        if len(values) != 6:
-            raise LoopError(f"{path}:{number}: {len(values)} columns, where two complex vectors give 6")
-        rows.append(values)
-    if len(rows) < 2:
-        raise LoopError(f"{path}: fewer than two frequencies")
-    table = np.array(rows)
+    try:
+        table = waveform.read_table(path)
+    except waveform.WaveformError as error:
+        raise LoopError(str(error)) from None
+    if table.shape[1] != 6:
+        raise LoopError(f"{path}: {table.shape[1]} columns, where two complex vectors give 6")
     if not np.all(np.isfinite(table)):
         raise LoopError(f"{path}: a value is not a finite number")
     frequency = table[:, 0]

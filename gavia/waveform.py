@@ -8,8 +8,8 @@ class WaveformError(ValueError):
     pass
 
 
-def read_wrdata(path):
-    """Time and value columns of an ngspice wrdata file, one value column per vector."""
+def read_table(path):
+    """The numbers of an ngspice wrdata file, one row a line, every row of the same length."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such file")
@@ -27,7 +27,12 @@ def read_wrdata(path):
         rows.append(values)
     if len(rows) < 2:
         raise WaveformError(f"{path}: fewer than two points")
-    table = np.array(rows)
+    return np.array(rows)
+
+
+def read_wrdata(path):
+    """Time and value columns of an ngspice wrdata file, one value column per vector."""
+    table = read_table(path)
     if table.shape[1] < 2 or table.shape[1] % 2:
         raise WaveformError(f"{path}: wrdata writes time and value pairs, found {table.shape[1]} columns")
     time = table[:, 0]
