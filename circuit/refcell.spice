@@ -1,17 +1,27 @@
 .subckt refcell VREF VBP VBO AVDD AVSS
 
 * reference pmos, six units of 5 uA
-xref1 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
-xref2 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
-xref3 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
-xref4 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
-xref5 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
-xref6 x VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xref1 u VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xref2 u VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xref3 u VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xref4 u VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xref5 u VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+xref6 u VBP AVDD AVDD sg13_lv_pmos w=4u l=1u ng=1
+
+* cascode on the units
+* Without it the loop trims VSG for the units' own output conductance, which DAC1's
+* 18 um copy does not share, and at 300 kHz only part of the trim arrives. The gate
+* sits a narrow diode's VSG below AVDD, so the units' drain follows AVDD. Wide and in
+* weak inversion, the cascode keeps 0.14 V at ff, 1.08 V, 100 C, where it has least.
+xrc x vcp u u sg13_lv_pmos w=96u l=0.5u ng=24
+xcd vcp vcp AVDD AVDD sg13_lv_pmos w=1u l=1u ng=1
+xcn vcp nb AVSS AVSS sg13_lv_nmos w=4u l=2u ng=1
 
 * rref, input switch replica at the 0.30 V midpoint
-xr1 x mid AVSS rsil w=1u l=1454u
+* 1501.5 um halves put VBP where the units held it with their drains at 0.6 V
+xr1 x mid AVSS rsil w=1u l=1501.5u
 xsw mid AVDD low AVSS sg13_lv_nmos w=13u l=0.5u ng=1
-xr2 low AVSS AVSS rsil w=1u l=1454u
+xr2 low AVSS AVSS rsil w=1u l=1501.5u
 
 * error amplifier
 xin1 d1 x tail AVSS sg13_lv_nmos w=4u l=2u ng=1
