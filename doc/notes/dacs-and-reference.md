@@ -237,5 +237,25 @@ Attempts, none kept:
 
 A fourth variant, the diode fingers on the filtered gate line beside a small unfiltered diode, gave 0.062 % at tt (AC, schematic), because the small diode's node then swings in proportion.
 
+The fix is at the reference cell. Its six units now feed rsil through a PMOS cascode (96 um by 0.5 um in 24 fingers, its bulk on its source), whose gate sits the VSG of a 1 um by 1 um diode below AVDD, fed by a copy of the tail bias. The units' drain then follows AVDD, so the loop no longer moves VSG to correct their output conductance. The cascode is wide so that it stays in weak inversion with little headroom. At 1.08 V only 0.48 V lies between AVDD and the 0.6 V across rsil, and the units take 0.27 V of it at slow_cold, the cascode 0.21 V (0.14 V at ff, 1.08 V, 100 C, where it has least). With the units' drain at 0.31 V from AVDD instead of 0.6 V at tt, a copy with its drain at 0.6 V carried 1.0 % more, and the rsil halves went from 1454 to 1501.5 um to take that back. That copy then reads 4.962, 4.732 and 4.682 uA at tt, slow_cold and fast_hot, against 4.960, 4.740 and 4.698 uA before (operating point with the reference cell bench's loads, schematic).
+
+| At 300 kHz, per 10 mV on AVDD and DVDD (AC, schematic reference cell and DAC1, W held open, code +3) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| the six units at a fixed VSG, without and with the cascode (%) | 0.073, 0.013 | 0.101, 0.019 | 0.051, 0.008 |
+| DAC1's copy of the reference current, before and after (%) | 0.061, 0.032 | 0.072, 0.037 | 0.051, 0.032 |
+| DAC1 full scale, before and after (%) | 0.075, 0.050 | 0.088, 0.059 | 0.063, 0.045 |
+| DAC1 full scale with VBP forced to follow AVDD exactly (%) | 0.039 | | |
+
+What remains of DAC1's term is mostly its own: the copy's output conductance and drain junction, the pole at pg, and the halves' output conductance (0.018 % at tt with an ideal current into xpd). DAC2's term grew at slow_cold (0.089 % against 0.059 %), because its 1 um halves now meet their own output conductance, which the loop's trim of VSG used to cancel.
+
+| Model bench with the cascode (signoff sim on 1147647, extracted OTA1, OTA2, DAC1 and comparator) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| DAC1 scale change at 10 mV peak (%) and phase (deg) | 0.071, +32 | 0.068, +32 | 0.068, +26 |
+| DAC2 scale change at 10 mV peak (%) and phase (deg) | 0.068, +9 | 0.089, +3 | 0.055, +12 |
+| `sndr_ripple_db` (dB), against 61 | 62.35 | 62.52 | 62.58 |
+| `sndr_db` (dB) | 66.83 | 67.19 | 66.70 |
+
+At three crossings outside the locked corners the same bench (signoff sim of `bench/outside_ci.toml` on 1147647) gave 61.68 dB at ss, 1.08 V, 100 C with slow passives (DAC1 0.084 %), 62.16 dB at sf, 1.08 V, 100 C and 62.60 dB at ff, 1.08 V, 100 C with fast passives.
+
 ## A second loop for the OTA bias
 VBP's current is VREF over rsil, which the DACs, the quantizer string, the park levels and the calibration cell need, but it falls by a fifth from 27 to 100 C and the OTAs lost their bandwidth with it (integrator notes). The reference cell therefore forces VREF across rppd in a second loop of the same form: six 4 um by 1 um units into 74.5 um of 1 um rppd, a 4 um by 2 um NMOS pair with a 2 um by 1 um PMOS mirror, its tail on the first loop's tail bias, and 30 um by 30 um of cmim from AVDD to its output VBO. The tail bias comes from the first loop, so the second needs no start-up of its own. rppd is the kit's resistor with the smallest temperature coefficient (+170 ppm/K, against +3100 for rsil and -2300 for rhigh), and its corners are +-10 %. A VBO unit carries 5.20, 4.75 and 5.69 uA at tt, slow_cold and fast_hot, against a VBP unit's 4.96, 4.74 and 4.70 uA (refcell bench, drains at 0.6 V, CI run of 2e26591), and the loop has 85 to 87 degrees of margin at 4.7 to 6.9 MHz, against the first loop's 89 degrees at 0.4 to 0.5 MHz. Both currents settle within the 10 us supply ramp of the start-up bench (on c689dc5, `signoff sim` of refcell and startup).
