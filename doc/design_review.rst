@@ -297,11 +297,11 @@ more. Each finding was reproduced before the plan was changed.
        of CI run with ROT high only, and ROT low is shown by the DAC1 rows and the model.
      - CPU time of CI in the README; the CPU ledger in the integration notes
    * - R27
-     - DAC1's full-scale charge moves 0.1 % with 10 mV of 300 kHz supply ripple, which the model left
-       out: 60.4 dB against 61.
-     - misses ``sndr_ripple``
-     - Measured by the model bench at each corner. The circuit mend is open.
-     - ``sndr_ripple``, ``signoff/pending``
+     - VBP trimmed the 1 um reference units' output conductance, so DAC1's scale followed 300 kHz
+       ripple by 0.1 %.
+     - misses ``sndr_ripple`` (60.4 dB)
+     - A cascode holds the units' drain. DAC1's term is 0.07 %.
+     - ``sndr_ripple``, model bench ripple run
    * - R28
      - Every OTA current copied VBP, VREF over rsil, which falls 19 % at 100 C and 29 % there with slow
        passives; both OTAs then missed 80 MHz there (57.6 and 61.3 MHz), unseen by benches with an

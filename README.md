@@ -31,13 +31,13 @@ OTAs from a second loop of the reference cell with VREF over rppd, which holds t
 
 ## Results
 
-Every figure below comes from the CI run of revision 2e26591 on a clean clone (`make check`, which
+Every figure below comes from the CI run of revision 3070a8f on a clean clone (`make check`, which
 runs `signoff run` on `signoff/gavia.toml` and on the drawn blocks' own configurations), at the
 three locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff,
 1.32 V, 100 C, fast passives). It ended in SIGNOFF PASS for `ota1.toml`, `ota2.toml` and
 `comparator.toml` and SIGNOFF OPEN for `gavia.toml` and `dac1.toml`, whose misses are listed in
-`signoff/pending`: sndr_ripple misses 61 dB at tt and slow_cold, sndr_margin misses 67 dB, and the
-DAC1 even-order row misses at 2 of 48 samples.
+`signoff/pending`: sndr_margin misses 67 dB at tt and fast_hot, and the DAC1 even-order row misses
+at 1 of 48 samples.
 Nothing here is signed off; only SIGNOFF PASS is. OTA1, OTA2, DAC1 and the comparator are drawn: in
 `signoff/gavia.toml` every bench runs their extracted netlists with the fingers and resistor segments
 merged (marked extracted below), and the rest of the circuit is schematic; sign-off's own report calls
@@ -48,28 +48,28 @@ cell rotation are active in them.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.42 / 0 / 0.10 | 0.63 / 0 / 0.63 | 1.46 / 0 / 0.94 |
-| Largest integrator output in that test (V), extracted core | 0.45 | 0.35 | 0.34 | 0.34 |
-| Model against transistors on the same 128 codes (% FS) | 1.0 | 0 / 0 / 0.52 | 0.52 / 0 / 0 | 0 / 0 / 0.52 |
-| SNDR at -3 dBFS in 500 kHz (dB), model, ROT high, DAC1 cells at +-0.3 % | 64 (68 stretch) | 66.85 | 66.85 | 66.63 |
-| Same with 20 mVpp ripple at 300 kHz, at the input and on each DAC's scale (dB), model | 61 | 60.89 | 60.45 | 61.53 |
-| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 1.60 (code 31) | 3.52 (code 22) | 1.47 (code 35) |
-| Same with CALEN low at code 32 (% of peak) | 3 | 0.85 | | |
+| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.10 / 0 / 0.10 | 0.63 / 0 / 0.63 | 1.46 / 0 / 1.46 |
+| Largest integrator output in that test (V), extracted core | 0.45 | 0.35 | 0.34 | 0.37 |
+| Model against transistors on the same 128 codes (% FS) | 1.0 | 0.52 / 0 / 0 | 0.52 / 0 / 0 | 0 / 0 / 0.52 |
+| SNDR at -3 dBFS in 500 kHz (dB), model, ROT high, DAC1 cells at +-0.3 % | 64 (68 stretch) | 66.83 | 67.19 | 66.70 |
+| Same with 20 mVpp ripple at 300 kHz, at the input and on each DAC's scale (dB), model | 61 | 62.35 | 62.52 | 62.58 |
+| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 1.65 (code 31) | 3.35 (code 22) | 0.53 (code 34) |
+| Same with CALEN low at code 32 (% of peak) | 3 | 0.83 | | |
 | OTA1 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 77.1 / 101 / 72.2 | 76.3 / 98.6 / 76.4 | 70.0 / 100 / 66.2 |
 | OTA2 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 62.4 / 118 / 79.0 | 60.5 / 113 / 82.6 | 62.3 / 110 / 76.9 |
 | OTA1 / OTA2 common-mode loop PM (deg), loop gain by double injection, extracted | 45 | 58.3 / 59.8 | 57.7 / 63.8 | 54.2 / 56.4 |
 | Reference cell, worse of its two loops' PM (deg), VBP loaded with DAC1's reference copy | 45 | 85.6 | 85.1 | 86.9 |
 | Reference currents within 1 % after a 10 us supply ramp (us after its end) | 5 | 0 | 0 | 0 |
-| First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB), extracted DAC1 and OTA1 | 40 | 77.7 | 75.7 | 73.6 |
-| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 156 / -156, 1 | 152 / -154, 1 | 160 / -160, 1 |
-| Power (mW), extracted core | 3.2 at tt | 3.15 | | |
+| First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB), extracted DAC1 and OTA1 | 40 | 79.3 | 78.8 | 76.8 |
+| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 154 / -156, 1 | 152 / -154, 1 | 158 / -160, 1 |
+| Power (mW), extracted core | 3.2 at tt | 3.16 | | |
 | OTA1 bandwidth lost to extraction (%), stretch | 15 | 2.5 | 1.9 | 3.0 |
 
-In the production test the whole circuit holds capacitor code 31 at tt, 22 at slow_cold and 35 at
-fast_hot, and the impulse bench's search lands on the same codes; the model's own search, on the
+In the production test the whole circuit holds capacitor code 32 at tt, 22 at slow_cold and 34 at
+fast_hot, and the impulse bench's search lands on 31, 22 and 34; the model's own search, on the
 calibration cell alone, lands on 32, 23 and 35. The search decides within a code of its threshold at
-tt (quantizer and layout notes), and in the whole circuit it ends one code lower there; the
-loop-filter row holds at code 31 with 1.60 % of peak. The logic's rows, at their own corners: the testbench and the reset test find no
+tt (quantizer and layout notes), so whole-circuit runs there may end a code apart; the loop-filter
+row holds at code 31 with 1.65 % of peak. The logic's rows, at their own corners: the testbench and the reset test find no
 failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with worst
 setup and hold slack of 0.052 and 0.287 ns at the slow Liberty corner and 0.927 and 0.122 ns at the
 fast one, each with a 5 % derate.
@@ -90,8 +90,8 @@ The drawn blocks' own configurations, on Magic's netlists:
 | OTA2 gain (dB) / UGB (MHz) / PM (deg), 2 pF feedback | 55 / 80 / 55 | 62.5 / 286 / 57.8 | 60.7 / 308 / 57.2 | 62.1 / 251 / 56.8 |
 | Comparator delay for 1 mV (ns) | 1.5 | 0.86 | 1.43 | 0.67 |
 | Comparator offset, 16 mismatch samples (mV) | +-15 | -2.5 to +7.5 | | |
-| DAC1 even-order error, 16 mismatch samples (% of a unit) | +-0.2 | -0.08 to +0.18 | -0.10 to +0.23 | -0.08 to +0.16 |
-| DAC1 cells 0 / 1 / 2, worst of 16 samples (% of a unit) | +-0.3 | +0.10 / -0.10 / -0.12 | +0.12 / -0.11 / -0.14 | +0.09 / -0.11 / -0.09 |
+| DAC1 even-order error, 16 mismatch samples (% of a unit) | +-0.2 | -0.00 to +0.19 | +0.01 to +0.24 | -0.02 to +0.17 |
+| DAC1 cells 0 / 1 / 2, worst of 16 samples (% of a unit) | +-0.3 | +0.13 / -0.10 / -0.11 | +0.16 / -0.13 / -0.14 | +0.12 / -0.11 / -0.09 |
 
 All four pass the kit's DRC deck and LVS, and the planted fault that wires one DAC1 source unit to the
 wrong cell fails LVS. DAC1 is 288.9 um by 276.4 um (79,861 um2) with its own 540 um by 18 um copy of
@@ -99,12 +99,12 @@ the reference current, OTA1 90.6 um by 180.6 um (16,359 um2), OTA2 93.0 um by 17
 and the comparator, one cell for the three quantizer comparators and the calibration comparator,
 42.0 um by 99.05 um (4,160 um2); their pictures are `doc/ota1_layout.png`, `doc/ota2_layout.png`,
 `doc/dac1_layout.png` and `doc/comparator_layout.png`. The DAC1 even-order row misses at
-two samples at slow_cold and is listed in `signoff/pending` with its attempts (`doc/notes/layout.md`):
-its mean is +0.06 to +0.11 % and its sigma 0.055 to 0.080 % over the corners. The per-cell rows that
-DAC1's rotation needs hold with the largest error at -0.14 %. DAC1 is unchanged since the CI run of
-8629d48 (3 of 48 outside, worst +0.286 %). The reference cell in its bench gained a second loop,
-whose devices are drawn among the mismatch samples too, and whether the figures moved through the
-draws or through the bias line was not separated. The model takes the cell rows' bound of
+one sample at slow_cold and is listed in `signoff/pending` with its attempts (`doc/notes/layout.md`):
+its mean is +0.07 to +0.10 % and its sigma 0.052 to 0.068 % over the corners. The per-cell rows that
+DAC1's rotation needs hold with the largest error at +0.16 %. DAC1 is unchanged since the CI run of
+8629d48 (3 of 48 outside, worst +0.286 %). The reference cell in its bench has since gained a second
+loop and a cascode on its units, whose devices are drawn among the mismatch samples too, and whether
+the figures moved through the draws or through the bias line was not separated. The model takes the cell rows' bound of
 0.3 % with ROT high, and the static row's 0.2 % with ROT low.
 
 | OTA1 | OTA2 | DAC1 | Comparator |
@@ -115,21 +115,21 @@ The project's own rows of `signoff/gavia.toml`, from the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| SNDR with ROT high and the cells at +-0.3 % (dB), model (sndr_margin) | 67 | 66.85 | 66.85 | 66.63 |
-| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.032 | 0.071 | 0.010 |
-| Input-referred noise, 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1), extracted DAC1 and OTA1 | 80 (45 stretch) | 61.0 | 62.1 | 65.0 |
+| SNDR with ROT high and the cells at +-0.3 % (dB), model (sndr_margin) | 67 | 66.83 | 67.19 | 66.70 |
+| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.032 | 0.063 | 0.029 |
+| Input-referred noise, 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1), extracted DAC1 and OTA1 | 80 (45 stretch) | 60.8 | 61.7 | 64.7 |
 | Output step, code 32 to 31 and back with 0.3 V held, first / second integrator (%) | 2 | 0.04 / 0.15 | 0.03 / 0.16 | 0.07 / 0.16 |
 | Comparator offset, 16 samples (mV), extracted | +-15 | -4.5 to +6.5 | | |
-| Quantizer thresholds, clock running (mV), extracted comparators | +-120 within 12, 0 within 6 | 119.8 / -112.7, 0.7 | 117.4 / -110.9, 0.7 | 120.7 / -113.2, 1.6 |
-| Quantizer kick on its source, differential / common mode (mV), extracted comparators | 5 / 20 | 0.79 / 3.37 | 0.45 / 2.28 | 1.18 / 4.50 |
+| Quantizer thresholds, clock running (mV), extracted comparators | +-120 within 12, 0 within 6 | 119.8 / -112.7, 0.7 | 116.0 / -108.5, 0.7 | 119.8 / -112.7, 1.6 |
+| Quantizer kick on its source, differential / common mode (mV), extracted comparators | 5 / 20 | 0.79 / 3.37 | 0.46 / 2.27 | 1.18 / 4.50 |
 | Comparator delay for 1 mV (ns), extracted | 1.5 | 0.83 | 1.37 | 0.65 |
 | DAC1 cell selector delay, with the comparator's (ns) | 3.1 | 1.09 | 1.84 | 0.81 |
-| DAC1 / DAC2 drain excursion between windows (mV), extracted DAC1 | 50 | 2.6 / 26.9 | 5.1 / 30.9 | 2.0 / 23.0 |
+| DAC1 / DAC2 drain excursion between windows (mV), extracted DAC1 | 50 | 2.6 / 26.9 | 5.1 / 30.8 | 2.0 / 22.9 |
 | Divider tap error under load (% FS) | +-0.25 | +0.03 | -0.02 | +0.09 |
 | Largest unit's switch, first / second bank (Ohm) | 3000 | 120 / 326 | 154 / 882 | 131 / 237 |
-| OTA1 worst gain (dB) / UGB (MHz) / PM (deg) over 1.08 and 1.32 V with 0 and 100 C, extracted | 55 / 80 / 55 | 71.3 / 89.0 / 71.6 | 73.5 / 81.7 / 76.4 | 67.8 / 100 / 66.2 |
-| OTA2 the same | 55 / 80 / 55 | 58.2 / 94.3 / 77.7 | 58.5 / 87.0 / 82.6 | 57.7 / 104 / 72.8 |
-| OTA1 / OTA2 worst common-mode loop PM there (deg), printed | 45 | 56.2 / 59.2 | 57.7 / 63.8 | 52.9 / 54.5 |
+| OTA1 worst gain (dB) / UGB (MHz) / PM (deg) over 1.08 and 1.32 V with 0 and 100 C, extracted | 55 / 80 / 55 | 71.3 / 88.9 / 71.6 | 73.5 / 81.6 / 76.4 | 67.8 / 100 / 66.2 |
+| OTA2 the same | 55 / 80 / 55 | 58.2 / 95.2 / 77.7 | 58.5 / 87.7 / 82.6 | 57.7 / 105 / 72.8 |
+| OTA1 / OTA2 worst common-mode loop PM there (deg), printed | 45 | 56.3 / 59.2 | 57.7 / 63.8 | 52.9 / 54.5 |
 
 The OTA benches bias each OTA from the reference cell (VREF 0.6 V through 50 Ohm) and load it with the
 loop filter as the top level connects it: the input mux, both DACs between windows, the banks, reset
@@ -138,10 +138,11 @@ differential source in series with the OTA gates, and the common-mode loop is me
 by double injection at the gate of its sense device. In the three crossed rows the columns name the
 transistors and passives of the locked corners, and each figure is the worst over 1.08 and 1.32 V with
 0 and 100 C; the common-mode row there is printed and gates nothing. The worst bandwidths sit at ss,
-1.08 V, 100 C with slow passives, with 81.7 and 87.0 MHz.
+1.08 V, 100 C with slow passives, with 81.6 and 87.7 MHz.
 
 The bank-against-replica rows hold within their +-0.78 % (mean +- 3 sigma of 16 samples), at
--0.23 % and -0.28 % at worst. The logic
+-0.23 % and -0.28 % at worst. The quantizer's lower threshold at slow_cold reads -108.5 mV, 0.5 mV inside its
+limit, against -110.9 mV before the reference cell's cascode (quantizer notes). The logic
 testbench's tracking case keeps the code within one step of the ideal code while a replica's time
 constant drifts from 1.34 to 0.75 of nominal and back (`logic_tracking`), and its rotation checks
 compare DAC1's pointer with a reference model over a long code stream. The power is the analog supply
@@ -151,8 +152,8 @@ loop has settled, OVL set at 1.2 FS and cleared after the return). The four plan
 of `signoff/gavia.toml` are caught: OTA1's Miller capacitors halved in schematic and layout (phase
 margin), a window decoded one count late (logic bench), DAC2's mirror ratio doubled (the model's SNDR)
 and DAC1's pointer advanced one cell too far (logic bench). The stretch rows of noise (45 uV) and SNDR
-(68 dB) are not met, and sndr_margin misses 67 dB by 0.15, 0.15 and 0.37 dB at tt, slow_cold and
-fast_hot.
+(68 dB) are not met, and sndr_margin misses 67 dB by 0.17 and 0.30 dB at tt and fast_hot and
+holds it at slow_cold with 67.19 dB.
 
 ### Tracking and crossed corners
 
@@ -218,6 +219,7 @@ system time of `time bash .ci/run`):
 
 | Revision | Run | Wall | CPU |
 |---|---|---|---|
+| 3070a8f (cascode on the reference cell's units) | eight cores, nothing else running on the machine; green | 23.7 min | 140.3 min |
 | 2e26591 (OTA benches with the reference cell and the loop filter's loads at every supply and temperature crossing, ripple run of the model) | eight cores, outside runs not yet started; green | 30.7 min | 181.8 min |
 | 8629d48 (DAC2's shorter sink switches, loop coefficients fitted again) | eight cores, nothing else running on the machine; green | 24.8 min | 139.0 min |
 | 48282de (four drawn blocks, quantizer clock held in reset, resistor segments merged) | eight cores, nothing else running on the machine; green | 22.3 min | 121.3 min |
@@ -229,7 +231,10 @@ system time of `time bash .ci/run`):
 | b998941 | eight cores, nothing else running on the machine | 45.3 min | 250.0 min |
 | f9eeb3e, the same circuit and figures, later logic-bench model | eight cores, nothing else running on the machine | 43.7 min | 231.0 min |
 
-The run of 2e26591 took 181.8 CPU-minutes (180.2 user, 1.6 system), 9 % inside the budget. Most of
+The run of 3070a8f took 140.3 CPU-minutes (139.0 user, 1.3 system), 30 % inside the budget, on an
+otherwise idle machine. The circuit's change since 2e26591 adds three MOS to an undrawn cell, and
+why that run took 41 CPU-minutes more, beyond the 8 % spread of single runs noted below, was not
+traced. The run of 2e26591 took 181.8 CPU-minutes (180.2 user, 1.6 system). Most of
 the 43 minutes more than 8629d48 go to the OTA benches, which now run 15 times each (the locked
 corners and the four supply and temperature crossings of each) at about 55 s of one core a run, 27
 CPU-minutes for the two in `signoff sim` with eight jobs on 2e26591. The model bench's ripple run adds

@@ -258,4 +258,4 @@ What remains of DAC1's term is mostly its own: the copy's output conductance and
 At three crossings outside the locked corners the same bench (signoff sim of `bench/outside_ci.toml` on 1147647) gave 61.68 dB at ss, 1.08 V, 100 C with slow passives (DAC1 0.084 %), 62.16 dB at sf, 1.08 V, 100 C and 62.60 dB at ff, 1.08 V, 100 C with fast passives.
 
 ## A second loop for the OTA bias
-VBP's current is VREF over rsil, which the DACs, the quantizer string, the park levels and the calibration cell need, but it falls by a fifth from 27 to 100 C and the OTAs lost their bandwidth with it (integrator notes). The reference cell therefore forces VREF across rppd in a second loop of the same form: six 4 um by 1 um units into 74.5 um of 1 um rppd, a 4 um by 2 um NMOS pair with a 2 um by 1 um PMOS mirror, its tail on the first loop's tail bias, and 30 um by 30 um of cmim from AVDD to its output VBO. The tail bias comes from the first loop, so the second needs no start-up of its own. rppd is the kit's resistor with the smallest temperature coefficient (+170 ppm/K, against +3100 for rsil and -2300 for rhigh), and its corners are +-10 %. A VBO unit carries 5.20, 4.75 and 5.69 uA at tt, slow_cold and fast_hot, against a VBP unit's 4.96, 4.74 and 4.70 uA (refcell bench, drains at 0.6 V, CI run of 2e26591), and the loop has 85 to 87 degrees of margin at 4.7 to 6.9 MHz, against the first loop's 89 degrees at 0.4 to 0.5 MHz. Both currents settle within the 10 us supply ramp of the start-up bench (on c689dc5, `signoff sim` of refcell and startup).
+VBP's current is VREF over rsil, which the DACs, the quantizer string, the park levels and the calibration cell need, but it falls by a fifth from 27 to 100 C and the OTAs lost their bandwidth with it (integrator notes). The reference cell therefore forces VREF across rppd in a second loop of the same form: six 4 um by 1 um units into 74.5 um of 1 um rppd, a 4 um by 2 um NMOS pair with a 2 um by 1 um PMOS mirror, its tail on the first loop's tail bias, and 30 um by 30 um of cmim from AVDD to its output VBO. The tail bias comes from the first loop, so the second needs no start-up of its own. rppd is the kit's resistor with the smallest temperature coefficient (+170 ppm/K, against +3100 for rsil and -2300 for rhigh), and its corners are +-10 %. A VBO unit carries 5.20, 4.75 and 5.69 uA at tt, slow_cold and fast_hot, against a VBP unit's 4.96, 4.73 and 4.68 uA (refcell bench, drains at 0.6 V, CI run of 3070a8f), and the loop has 85 to 87 degrees of margin at 4.7 to 6.9 MHz, against the first loop's 88 to 89 degrees at 0.4 to 0.6 MHz. Both currents settle within the 10 us supply ramp of the start-up bench (same run).

@@ -155,16 +155,15 @@ The `model` bench runs the calibration cell's search (`bench/rccal.sp`), the inp
 
 The ripple run holds both summing nodes of each DAC at their common mode (0.30 V and 0.60 V) and puts 10 mV peak at 300 kHz on AVDD and DVDD together. VBP comes from the reference cell with VREF through 50 Ohm, the windows come through kit buffers (sg13g2_buf_4) on the rippled DVDD at the logic's timing, and the codes are +3 and -3 in turn. After 32 settling clocks the charge of each of 107 windows (one period of the ripple) is printed, and `gavia/supply_scale.py` fits it by least squares with a full scale and an offset, each with a part in phase and in quadrature with the ripple. The scale's part is printed as `dacN_ripple_scale_pct` (its size at 10 mV peak) and `dacN_ripple_scale_deg` (its phase against the supply's sine), and the model takes it as supply_scale. The offset's part is the additive term that the PSRR row bounds, and it is not printed. The run fails if a window is missing or not a number, if the fit leaves more than 1 % of full scale unexplained, or if its full scale stands more than 1 % from that of `bench/model/dacs.sp`.
 
-A run of 214 windows at tt showed the scale term within 1 % of its final value from clock 32 on, and an AC run of the same cells agreed with the transient within 1 % and 1.3 degrees. The ripple run took 114, 117 and 145 s of one core at tt, slow_cold and fast_hot, beside other runs on the machine.
+A run of 214 windows at tt showed the scale term within 1 % of its final value from clock 32 on, and an AC run of the same cells agreed with the transient within 1 % and 1.3 degrees. On 80e6e0a the ripple run took 114, 117 and 145 s of one core at tt, slow_cold and fast_hot, beside other runs on the machine.
 
-| Ripple run (model bench, 80e6e0a, extracted DAC1) | tt | slow_cold | fast_hot |
+| Ripple run (model bench, CI run of 3070a8f, extracted DAC1) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| DAC1 scale change at 10 mV peak (%) and phase (deg) | 0.100, +51 | 0.107, +59 | 0.089, +38 |
-| DAC2 scale change at 10 mV peak (%) and phase (deg) | 0.053, +55 | 0.059, +52 | 0.050, +48 |
-| `sndr_ripple_db` (dB), against 61 | 60.91 | 60.40 | 61.54 |
-| same before the scale term (CI run of 8629d48) | 65.10 | 65.19 | 64.99 |
+| DAC1 scale change at 10 mV peak (%) and phase (deg) | 0.071, +32 | 0.068, +32 | 0.068, +26 |
+| DAC2 scale change at 10 mV peak (%) and phase (deg) | 0.068, +9 | 0.089, +3 | 0.055, +12 |
+| `sndr_ripple_db` (dB), against 61 | 62.35 | 62.52 | 62.58 |
 
-DAC2's term costs little: at tt the model gives 65.03 dB with DAC2's term alone and 60.84 dB with DAC1's alone. The cause and the attempts to remove it are in the design notes on the DACs (DAC1 scale followed the supply ripple).
+Before the reference cell's cascode, DAC1's term was 0.100 to 0.107 % and the row missed with 60.40 dB at slow_cold; the cause and the fix are in the design notes on the DACs (DAC1 scale followed the supply ripple).
 
 The rows sndr, sndr_ripple and sndr_stretch and the project's row sndr_margin (67 dB) read `sndr_db` and `sndr_ripple_db`, so they judge ROT high, the mode of the whole-circuit benches. ROT low keeps the figure of the first build, which `sndr_rot_low_db` reproduces to the last digit at the three corners.
 

@@ -135,3 +135,6 @@ The drivers now make firen from a nor of T and a complement of W shared by the t
 ## ngspice control traps
 `stop at 10n` gives "Syntax error parsing breakpoint specification"; `stop when time > 10e-9` works. A stop condition stays true after `resume`, so `delete all` must come before the next one.
 As with `run`, vectors made with `let` after the first analysis are not found once a later `tran` opens its plot, so the bisection keeps its state in shell variables.
+
+## Lower threshold moved with the reference cell's cascode
+With the cascode on the reference cell's units, the quantizer bench's lower threshold at slow_cold moved from -110.9 to -108.5 mV, 0.5 mV inside its limit, and the upper one from 117.4 to 116.0 mV (CI runs of 2e26591 and 3070a8f, extracted comparators). The static tap spacing moved by 0.14 % only (tap_hi less tap_lo, 118.07 and 117.90 mV). With DAC1's 540 um by 18 um copy added to the bench's bias line, which then carries the top level's load, the old and new reference cells still read -110.9 and -108.5 mV (signoff sim at slow_cold, scratch copies of the bench), so the line's lighter load in the bench does not explain the move. The bisection runs in one transient in which the taps carry the kickback of every decision, and a 2.3 mV move is five of its steps. The cause was not traced further; tt and fast_hot did not move.
