@@ -158,51 +158,55 @@ holds it at slow_cold with 67.19 dB.
 ### Tracking and crossed corners
 
 `make track` (outside CI) starts the whole circuit, with the extracted OTA1, OTA2, DAC1 and comparator
-and ROT high, at code 32 with CALEN low and raises CALEN 300 ns after reset. On 2e26591 the code
-reached 22 at slow_cold and 35 at fast_hot by the window's start and held it to the end, the
-search's own codes in the production test of the CI run of 2e26591. The 128 codes at +0.6 FS gave
-0.63 % FS and 0.94 % FS of error (limit 2.5) with 0.35 V of largest integrator output at both
-corners (limit 0.45). On 8629d48, before the OTAs' new bias and Miller capacitors, the same run gave
-0.63 and 1.46 % FS with 0.32 V.
+and ROT high, at code 32 with CALEN low and raises CALEN 300 ns after reset. On 3070a8f the code
+reached 22 at slow_cold and 34 at fast_hot by the window's start and held it to the end, the
+search's own codes in the production test of the CI run of 3070a8f. The 128 codes at +0.6 FS gave
+1.15 % FS and 1.46 % FS of error (limit 2.5) with 0.31 and 0.35 V of largest integrator output
+(limit 0.45). On 2e26591, before the reference cell's cascode, the same run gave 0.63 and 0.94 % FS
+with 0.35 V; a sum of 128 codes moves in steps of 0.52 % FS.
 
-`make spectrum` (outside CI) ran on 2e26591 (extracted OTA1, OTA2, DAC1 and comparator, ROT high,
-about 88 minutes of wall time for four whole-circuit runs in parallel and the model bench, each
-whole-circuit run about 80 minutes of one core, beside `make cross` for its first half hour): four
-whole-circuit records at tt, 2,048 codes each with a -3 dBFS tone at 109.4 kHz and four noise seeds,
-gave a mean SNDR of 67.65 dB (66.78 to 68.58), and the model over 16 seeds under the same conditions
-66.76 dB (64.53 to 70.22), so the transistors read 0.9 dB above the model, within the 1 dB that the
-design allows. On 8629d48, before the OTAs' new bias and Miller capacitors, both read 66.64 dB. The
-second and third harmonics of the transistor records sit at -76.4 and -77.3 dBFS, 9.1 and 8.2 dB
-over the floor per bin (model: -80.9 and -76.2 dBFS). `doc/tone_spectrum.png` is redrawn from this
-run.
+`make spectrum` (outside CI) ran on 3070a8f (extracted OTA1, OTA2, DAC1 and comparator, ROT high,
+four whole-circuit runs in parallel and the model bench, beside `make cross`, `make track` and
+`make overload` for their first hour, about 2 h 25 min of wall time): four whole-circuit records at
+tt, 2,048 codes each with a -3 dBFS tone at 109.4 kHz and four noise seeds, gave a mean SNDR of
+66.90 dB (65.75 to 68.60), and the model over 16 seeds under the same conditions 67.44 dB (64.52 to
+69.46), so the transistors read 0.5 dB below the model, within the 1 dB that the design allows. On
+2e26591 they read 67.65 and 66.76 dB. The second and third harmonics of the transistor records sit
+at -78.9 and -75.3 dBFS, 6.6 and 10.2 dB over the floor per bin (model: -80.2 and -76.0 dBFS).
+`doc/tone_spectrum.png` is redrawn from this run.
 
-`make overload` (outside CI) ran the whole circuit of 2e26591 at tt, with the extracted OTA1, OTA2,
+`make overload` (outside CI) ran the whole circuit of 3070a8f at tt, with the extracted OTA1, OTA2,
 DAC1 and comparator and ROT high, through 64 clocks at 1.2 FS after the integrators' release and a
 step back to 0.6 FS. OVL rose 34 clocks after the release and fell 149 clocks after the step. The 128
 codes read from 16 clocks after the step gave a mean of 1.8281, 0.94 % FS of error against the convert
-limit of 1.0 at tt (0.42 % FS on 8629d48, one step of the sum of 128 odd codes lower, 0.52 % FS). During the
-overload the integrators' differential outputs reached 1.16 and 1.20 V, and in the read window the
-first integrator stayed within 0.28 V. On accdb55, 002a25b and 8629d48 it gave the same rise and fall.
+limit of 1.0 at tt. During the overload the integrators' differential outputs reached 1.16 and 1.20 V,
+and in the read window the first integrator stayed within 0.27 V. On 2e26591, accdb55, 002a25b and
+8629d48 it gave the same rise and fall.
 
 `make cross` runs the block benches at seven crossings of the specification's ranges (ss, ff, fs and
 sf at 1.08 V and 100 C; ff at 1.32 V and 0 C; slow transistors with fast passives and the reverse),
 with the extracted OTA1, OTA2, DAC1 and comparator; the OTA benches add their rows' four supply and
-temperature crossings at each. Its run on 2e26591 (`signoff sim` of the target's benches and corners
-with four jobs beside `make track`, `make overload` and `make spectrum`, about 30 minutes of wall
-time) failed two rows, both listed
+temperature crossings at each. Its run on 3070a8f (`signoff sim` of the target's benches and corners
+with two jobs beside `make track`, `make overload` and `make spectrum`) failed two rows, both listed
 in `signoff/pending`. OTA1's unity-gain frequency reads 74.5 MHz at ff, 1.32 V, 100 C with slow
-passives at code 8 (94.5 MHz at code 60), against 80, and the impulse bench stopped with "timestep
-too small" at ss, 1.08 V, 0 C with fast passives 2 clocks before its pulse, so the loop filter has no
-figure there (with every block schematic the deck runs through there and reads 0.73 % of peak). Elsewhere the loop filter reads at most 2.88 % of peak (ss, 1.08 V, 100 C with slow
-passives, code 8; it read 4.90 % on 8629d48), OTA1 holds 66.2 dB, 66.1 degrees and 46.5 degrees of
-common-mode margin, OTA2 56.8 dB, 87.0 MHz, 72.5 degrees and 52.6 degrees, and the reference cell
-84.6 degrees. The noise row holds at every crossing, but not with the 10 uV to spare that the design
-aims at: 75.9 uV at ss, 1.08 V, 100 C with slow passives, 74.9 uV at ff, 1.32 V, 100 C with slow
-passives, 70.9 uV at fs, 1.08 V, 100 C and 70.7 uV at sf, 1.08 V, 100 C. The thresholds stay within 116.5 to
-121.6 mV and -114.1 to -108.5 mV (the lower one 0.5 mV inside its limit at ff, 1.32 V, 0 C), the
-comparators' kick within 1.25 mV differential and 4.7 mV common mode, the divider taps within -0.13
-to +0.18 % FS, the comparator's delay within 1.40 ns (limit 1.5, at ss, 1.08 V, 100 C), the DAC1
-cell selector's delay within 1.85 ns, and DAC2's drain excursion within 37.0 mV. The rows with a
+passives at code 8, against 80, and the quantizer's lower threshold reads -106.6 mV at ss, 1.08 V,
+0 C with fast passives, against -108. With the reference cell's cascode, the bias line's copies carry
+up to 1.6 % less at the hot crossings at 1.08 V, 0.7 % less at that crossing and 0.7 % more at ff,
+1.32 V, 0 C (operating points with the reference cell bench's loads, schematic), and the measured
+thresholds move by several times that (quantizer notes). The impulse bench, which stopped with
+"timestep too small" at ss, 1.08 V, 0 C with fast passives on 2e26591, runs through there and reads
+1.48 % of peak. The loop filter reads at most 3.49 % of peak (ss, 1.08 V, 100 C with slow passives,
+code 8; 2.88 % on 2e26591), OTA1 holds 67.8 dB, 66.1 degrees and 46.7 degrees of common-mode margin,
+OTA2 57.5 dB, 87.7 MHz, 72.5 degrees and 52.6 degrees, and the reference cell 84.5 degrees. The noise
+row holds at every crossing, but not with the 10 uV to spare that the design aims at: 75.2 uV at ss,
+1.08 V, 100 C with slow passives, 74.7 uV at ff, 1.32 V, 100 C with slow passives, 70.2 uV at fs,
+1.08 V, 100 C and 70.0 uV at sf, 1.08 V, 100 C. The upper threshold stays within 112.7 to 127.3 mV
+and the lower one elsewhere within -113.2 to -109.0 mV, the comparators' kick within 1.26 mV
+differential and 4.7 mV common mode, the divider taps within -0.13 to +0.18 % FS, the comparator's
+delay within 1.40 ns (limit 1.5, at ss, 1.08 V, 100 C), the DAC1 cell selector's delay within 1.85
+ns, and DAC2's drain excursion within 36.8 mV. The model bench, run at three of the hot crossings at 1.08 V by
+`signoff sim` on 1147647, holds sndr_ripple there with 61.68 dB at worst (ss, 1.08 V, 100 C with slow
+passives). The rows with a
 typical-only limit (loop filter at tt and at code 32) and the stretch noise row are printed there too
 and mean nothing at a crossing. The OTA figures of `make cross` on 8629d48 and before came from
 benches biased by an ideal 30 uA with estimated loads, and are withdrawn. On 439ba85 the model's bench stopped at three crossings, because its

@@ -226,12 +226,12 @@ with seed 1). They were not redrawn from the runs of 8629d48, 2e26591 and 3070a8
 
 ### On transistors
 
-`make spectrum` (outside CI) ran the whole circuit of 2e26591 at tt, ROT high, OTA1, OTA2, DAC1 and
+`make spectrum` (outside CI) ran the whole circuit of 3070a8f at tt, ROT high, OTA1, OTA2, DAC1 and
 the comparator extracted and the rest schematic, for 2,048 codes after 16 settling clocks with a
 -3 dBFS tone at 109.4 kHz and seeded input noise, four times with four noise seeds, and the model under
-the same conditions over 16 seeds. The transistor records gave a mean SNDR of 67.65 dB (66.78 to
-68.58), the model 66.76 dB (64.53 to 70.22). The second and third harmonics of the transistor records
-sit at -76.4 and -77.3 dBFS, 9.1 and 8.2 dB over the floor per bin.
+the same conditions over 16 seeds. The transistor records gave a mean SNDR of 66.90 dB (65.75 to
+68.60), the model 67.44 dB (64.52 to 69.46). The second and third harmonics of the transistor records
+sit at -78.9 and -75.3 dBFS, 6.6 and 10.2 dB over the floor per bin.
 
 ![transistor and model spectra](tone_spectrum.png)
 
@@ -240,5 +240,6 @@ sit at -76.4 and -77.3 dBFS, 9.1 and 8.2 dB over the floor per bin.
 See `signoff/pending` for every figure that is not met. The SNDR with ROT high and the cells at their
 bound misses the design's own 67 dB by 0.17 and 0.30 dB at tt and fast_hot; the DAC1 even-order row
 misses at 1 of 48 samples on the drawn block; and at crossings of the specification's ranges outside the locked
-corners the noise holds without the 10 uV of spare that the design aims at (README, crossed corners).
+corners OTA1's bandwidth and the quantizer's lower threshold miss at one crossing each, and the noise
+holds without the 10 uV of spare that the design aims at (README, crossed corners).
 The circuit beyond OTA1, OTA2, DAC1 and the comparator is not drawn.

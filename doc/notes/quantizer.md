@@ -137,4 +137,4 @@ The drivers now make firen from a nor of T and a complement of W shared by the t
 As with `run`, vectors made with `let` after the first analysis are not found once a later `tran` opens its plot, so the bisection keeps its state in shell variables.
 
 ## Lower threshold moved with the reference cell's cascode
-With the cascode on the reference cell's units, the quantizer bench's lower threshold at slow_cold moved from -110.9 to -108.5 mV, 0.5 mV inside its limit, and the upper one from 117.4 to 116.0 mV (CI runs of 2e26591 and 3070a8f, extracted comparators). The static tap spacing moved by 0.14 % only (tap_hi less tap_lo, 118.07 and 117.90 mV). With DAC1's 540 um by 18 um copy added to the bench's bias line, which then carries the top level's load, the old and new reference cells still read -110.9 and -108.5 mV (signoff sim at slow_cold, scratch copies of the bench), so the line's lighter load in the bench does not explain the move. The bisection runs in one transient in which the taps carry the kickback of every decision, and a 2.3 mV move is five of its steps. The cause was not traced further; tt and fast_hot did not move.
+With the cascode on the reference cell's units, the quantizer bench's lower threshold at slow_cold moved from -110.9 to -108.5 mV, 0.5 mV inside its limit, and the upper one from 117.4 to 116.0 mV (CI runs of 2e26591 and 3070a8f, extracted comparators). The static tap spacing moved by 0.14 % only (tap_hi less tap_lo, 118.07 and 117.90 mV). With DAC1's 540 um by 18 um copy added to the bench's bias line, which then carries the top level's load, the old and new reference cells still read -110.9 and -108.5 mV (signoff sim at slow_cold, scratch copies of the bench), so the line's lighter load in the bench does not explain the move. The bisection runs in one transient in which the taps carry the kickback of every decision, and a 2.3 mV move is five of its steps. With the string's PMOS made 0.15 % wider in a scratch copy, the new reference cell reads -110.9 and 116.5 mV again, with the same decisions at every bisection step as the old one. A 0.15 % change of the string current (0.9 mV on the taps' common mode, 0.18 mV on their spacing) thus moves the lower threshold by 2.3 mV, because one decision at -108.75 mV flips and the bisection then takes another path; why the comparators' decision near that input is so sensitive was not traced. tt and fast_hot did not move. At the crossings of `make cross` on 3070a8f the bias line's copies move by -1.6 to +0.7 %, and the lower threshold misses with -106.6 mV at ss, 1.08 V, 0 C with fast passives (`signoff/pending`, cross_quantizer_lower).
