@@ -237,7 +237,7 @@ Attempts, none kept:
 
 A fourth variant, the diode fingers on the filtered gate line beside a small unfiltered diode, gave 0.062 % at tt (AC, schematic), because the small diode's node then swings in proportion.
 
-The fix is at the reference cell. Its six units now feed rsil through a PMOS cascode (96 um by 0.5 um in 24 fingers, its bulk on its source), whose gate sits the VSG of a 1 um by 1 um diode below AVDD, fed by a copy of the tail bias. The units' drain then follows AVDD, so the loop no longer moves VSG to correct their output conductance. The cascode is wide so that it stays in weak inversion with little headroom. At 1.08 V only 0.48 V lies between AVDD and the 0.6 V across rsil, and the units take 0.27 V of it at slow_cold, the cascode 0.21 V (0.14 V at ff, 1.08 V, 100 C, where it has least). With the units' drain at 0.31 V from AVDD instead of 0.6 V at tt, a copy with its drain at 0.6 V carried 1.0 % more, and the rsil halves went from 1454 to 1501.5 um to take that back. That copy then reads 4.962, 4.732 and 4.682 uA at tt, slow_cold and fast_hot, against 4.960, 4.740 and 4.698 uA before (operating point with the reference cell bench's loads, schematic).
+The fix is at the reference cell. Its six units now feed rsil through a PMOS cascode (96 um by 0.5 um in 24 fingers, its bulk on its source), whose gate sits the VSG of a 1 um by 1 um diode below AVDD, fed by a copy of the tail bias. The units' drain then follows AVDD, so the loop no longer moves VSG to correct their output conductance. The cascode is wide so that it stays in weak inversion with little headroom. At 1.08 V only 0.48 V lies between AVDD and the 0.6 V across rsil, and the units take 0.27 V of it at slow_cold, the cascode 0.21 V (0.14 V at ff, 1.08 V, 100 C, where it has least). With the units' drain at 0.31 V from AVDD instead of 0.6 V at tt, a copy with its drain at 0.6 V carried about 3.3 % more, and the rsil halves went from 1454 to 1501.5 um to take that back. That copy then reads 4.962, 4.732 and 4.682 uA at tt, slow_cold and fast_hot, against 4.960, 4.740 and 4.698 uA before (operating point with the reference cell bench's loads, schematic).
 
 | At 300 kHz, per 10 mV on AVDD and DVDD (AC, schematic reference cell and DAC1, W held open, code +3) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -256,6 +256,8 @@ What remains of DAC1's term is mostly its own: the copy's output conductance and
 | `sndr_db` (dB) | 66.83 | 67.19 | 66.70 |
 
 At three crossings outside the locked corners the same bench (signoff sim of `bench/outside_ci.toml` on 1147647) gave 61.68 dB at ss, 1.08 V, 100 C with slow passives (DAC1 0.084 %), 62.16 dB at sf, 1.08 V, 100 C and 62.60 dB at ff, 1.08 V, 100 C with fast passives.
+
+The trim holds the copies at the locked corners within 0.4 %, but with the units cascoded the 1 um copies of VBP now follow their own output conductance, and at the crossings of `make cross` they carry -1.6 % (hot, 1.08 V) to +0.7 % (ff, 1.32 V, 0 C) against before (operating points with the reference cell bench's loads, schematic). The quantizer's lower threshold then misses at one crossing (quantizer notes). Without DAC1's copy on VBP the first loop's margin at slow_cold falls from 60.8 to 49.6 degrees at about 15 MHz with the cascode (refcell bench with that load removed, schematic); in the top level the copy is always on the line, and the margin is 85 to 89 degrees.
 
 ## A second loop for the OTA bias
 VBP's current is VREF over rsil, which the DACs, the quantizer string, the park levels and the calibration cell need, but it falls by a fifth from 27 to 100 C and the OTAs lost their bandwidth with it (integrator notes). The reference cell therefore forces VREF across rppd in a second loop of the same form: six 4 um by 1 um units into 74.5 um of 1 um rppd, a 4 um by 2 um NMOS pair with a 2 um by 1 um PMOS mirror, its tail on the first loop's tail bias, and 30 um by 30 um of cmim from AVDD to its output VBO. The tail bias comes from the first loop, so the second needs no start-up of its own. rppd is the kit's resistor with the smallest temperature coefficient (+170 ppm/K, against +3100 for rsil and -2300 for rhigh), and its corners are +-10 %. A VBO unit carries 5.20, 4.75 and 5.69 uA at tt, slow_cold and fast_hot, against a VBP unit's 4.96, 4.73 and 4.68 uA (refcell bench, drains at 0.6 V, CI run of 3070a8f), and the loop has 85 to 87 degrees of margin at 4.7 to 6.9 MHz, against the first loop's 88 to 89 degrees at 0.4 to 0.6 MHz. Both currents settle within the 10 us supply ramp of the start-up bench (same run).
