@@ -42,12 +42,13 @@ def draw_ota2(layout):
     units = [(17, 1.0, "AVSS", "tail", "nb"), (1, 0.13, "n1p", "n1n", "RST"), (17, 1.0, "AVSS", "tail", "nb")]
     row = mos_row(wiring, "nmos", 4.0, units, centred(53.5), y, ties="AVSS")
 
-    # input pair, ABBA, its dummies on AVSS with the bulk so that LVS drops them
+    # input pair, ABBA, its dummies on AVSS with the bulk so that LVS drops them, and a
+    # substrate tap at its middle that keeps every part of the row within 20 um of a tie
     y = row.top + 1.6
     a = (3, 3.0, "tail", "n1p", "INP")
     b = (3, 3.0, "tail", "n1n", "INN")
     dummy = (2, 3.0, "AVSS", "AVSS", None)
-    row = mos_row(wiring, "nmos", 6.0, [dummy, a, b, b, a, dummy], centred(63.5), y, ties="AVSS",
+    row = mos_row(wiring, "nmos", 6.0, [dummy, a, b, "tap", b, a, dummy], centred(65.3), y, ties="AVSS",
                   order=["AVSS", None, "n1p", "tail", "n1n"], matched=("n1p", "n1n"))
 
     # miller networks and common-mode sense capacitors

@@ -93,7 +93,7 @@ The drawn blocks' own configurations, on Magic's netlists:
 | DAC1 even-order error, 16 mismatch samples (% of a unit) | +-0.2 | -0.00 to +0.19 | +0.01 to +0.24 | -0.02 to +0.17 |
 | DAC1 cells 0 / 1 / 2, worst of 16 samples (% of a unit) | +-0.3 | +0.13 / -0.10 / -0.11 | +0.16 / -0.13 / -0.14 | +0.12 / -0.11 / -0.09 |
 
-All four pass the kit's DRC deck and LVS, and the planted fault that wires one DAC1 source unit to the
+All four pass the kit's DRC deck and LVS. The deck tests the latch-up rule LU.b on whole active shapes; measured point by point outside the project, every part of the four blocks' N+ active areas lies within 20 um of a substrate tie, OTA2's within 14.75 um through a tap at the middle of its input pair (layout notes). The planted fault that wires one DAC1 source unit to the
 wrong cell fails LVS. DAC1 is 288.9 um by 276.4 um (79,861 um2) with its own 540 um by 18 um copy of
 the reference current, OTA1 90.6 um by 180.6 um (16,359 um2), OTA2 93.0 um by 177.4 um (16,496 um2)
 and the comparator, one cell for the three quantizer comparators and the calibration comparator,

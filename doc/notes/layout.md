@@ -94,12 +94,12 @@ The Miller network and the common-mode sense capacitors are drawn by the same fu
 
 | Devices | Units | Row pattern |
 |---|---|---|
-| xn1 (A), xn2 (B) | 4 of 18 um, ng = 3 | D A B B A D |
+| xn1 (A), xn2 (B) | 4 of 18 um, ng = 3 | D A B T B A D |
 | xp3c (A), xp4c (B), xp3 (a), xp4 (b) | A and B 4 of 16 um, ng = 4, a and b one finger of 4 um | D A B T a b T B A D |
 | xp5 (A), xp6 (B) | 8 of 16 um, ng = 4 | A B B A T A B B A |
 | xn7 (A), xn8 (B) | 4 of 40 um, ng = 10 | B T A in the sink row, A B in the row above |
 
-D is a dummy of the same finger width and length with every terminal on the row's supply. The pair's dummies are on AVSS, because the pair's bulk is the substrate, so that both LVS and `gavia/fingers.py` drop them. T is a tap. xp3 and xp4 are one finger each, so they cannot share a centroid without a split that the schematic does not have. They are placed side by side at the row's centre, mirrored, and carry 5 uA of the 85 uA load of each side. The load row's two inner taps keep every PMOS active area within 20 um of a well tie.
+D is a dummy of the same finger width and length with every terminal on the row's supply. The pair's dummies are on AVSS, because the pair's bulk is the substrate, so that both LVS and `gavia/fingers.py` drop them. T is a tap. xp3 and xp4 are one finger each, so they cannot share a centroid without a split that the schematic does not have. They are placed side by side at the row's centre, mirrored, and carry 5 uA of the 85 uA load of each side. The load row's two inner taps keep every PMOS active area within 20 um of a well tie, and the pair row's substrate tap at its middle keeps every part of the NMOS active areas within 20 um of a substrate tie (LU.b). The kit's deck tests LU.b on whole active shapes, and passes a shape of which any part lies within 20 um of a tie. Measured point by point, with a KLayout script that is not part of the project (a disc of 20 um, drawn as a 128-sided polygon, around each substrate tie), no part of OTA2's NMOS active areas lies more than 14.75 um from a substrate tie. The same measure finds no part of a P+ active area more than 20 um from a well tie in any of the four drawn blocks, and no part of an N+ active area more than 20 um from a substrate tie in OTA1, DAC1 or the comparator.
 
 Each ABBA row first put the outer device's stripe over the whole row and the inner device's over its middle half, and the stripe order put n1p between tail and n1n. Magic then read 53.6 fF on n1p against 44.0 fF on n1n, and 54.6 fF on OUTP against 49.5 fF on OUTN. `mos_row` therefore takes an order of the stripes and a set of matched nets whose stripes run over the same span. The pair row has its stripes in the order AVSS, an empty level, n1p, tail, n1n, the load row n1p, AVDD, n1n, and the PMOS second stage OUTP, AVDD, OUTN. The common-mode sense resistors lie on either side of xrsc, so that OUTP and OUTN run equal stripes to their tracks, and the clamp sits between the tail halves.
 
