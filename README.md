@@ -31,7 +31,7 @@ OTAs from a second loop of the reference cell with VREF over rppd, which holds t
 
 ## Results
 
-Every figure below comes from the CI run of revision 3070a8f on a clean clone (`make check`, which
+Every figure below comes from the CI run of revision bc16981 on a clean clone (`make check`, which
 runs `signoff run` on `signoff/gavia.toml` and on the drawn blocks' own configurations), at the
 three locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff,
 1.32 V, 100 C, fast passives). It ended in SIGNOFF PASS for `ota1.toml`, `ota2.toml` and
@@ -48,12 +48,12 @@ cell rotation are active in them.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.10 / 0 / 0.10 | 0.63 / 0 / 0.63 | 1.46 / 0 / 1.46 |
-| Largest integrator output in that test (V), extracted core | 0.45 | 0.35 | 0.34 | 0.37 |
-| Model against transistors on the same 128 codes (% FS) | 1.0 | 0.52 / 0 / 0 | 0.52 / 0 / 0 | 0 / 0 / 0.52 |
-| SNDR at -3 dBFS in 500 kHz (dB), model, ROT high, DAC1 cells at +-0.3 % | 64 (68 stretch) | 66.83 | 67.19 | 66.70 |
-| Same with 20 mVpp ripple at 300 kHz, at the input and on each DAC's scale (dB), model | 61 | 62.35 | 62.52 | 62.58 |
-| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 1.65 (code 31) | 3.35 (code 22) | 0.53 (code 34) |
+| Convert error at -0.6 / 0 / +0.6 FS (% FS), extracted core | 1.0 at tt, 2.5 | 0.42 / 0 / 0.10 | 1.15 / 0 / 0.63 | 1.46 / 0 / 1.46 |
+| Largest integrator output in that test (V), extracted core | 0.45 | 0.36 | 0.34 | 0.36 |
+| Model against transistors on the same 128 codes (% FS) | 1.0 | 0.52 / 0 / 0 | 0.52 / 0 / 0 | 0 / 0 / 0 |
+| SNDR at -3 dBFS in 500 kHz (dB), model, ROT high, DAC1 cells at +-0.3 % | 64 (68 stretch) | 66.71 | 67.14 | 66.85 |
+| Same with 20 mVpp ripple at 300 kHz, at the input and on each DAC's scale (dB), model | 61 | 62.44 | 62.46 | 62.54 |
+| Loop-filter samples against 2, 3, 4 (% of peak), extracted core | 3 at tt, 6 | 1.62 (code 31) | 3.34 (code 22) | 0.53 (code 34) |
 | Same with CALEN low at code 32 (% of peak) | 3 | 0.83 | | |
 | OTA1 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 77.1 / 101 / 72.2 | 76.3 / 98.6 / 76.4 | 70.0 / 100 / 66.2 |
 | OTA2 gain (dB) / UGB (MHz) / PM (deg), worse of codes 8 and 60, extracted | 55 / 80 / 55 | 62.4 / 118 / 79.0 | 60.5 / 113 / 82.6 | 62.3 / 110 / 76.9 |
@@ -61,15 +61,15 @@ cell rotation are active in them.
 | Reference cell, worse of its two loops' PM (deg), VBP loaded with DAC1's reference copy | 45 | 85.6 | 85.1 | 86.9 |
 | Reference currents within 1 % after a 10 us supply ramp (us after its end) | 5 | 0 | 0 | 0 |
 | First-integrator PSRR at 300 kHz, worst of 16 mismatch samples (dB), extracted DAC1 and OTA1 | 40 | 79.3 | 78.8 | 76.8 |
-| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 154 / -156, 1 | 152 / -154, 1 | 158 / -160, 1 |
+| Production test sums at +0.4 / -0.4 FS, and PASS, extracted core | 154 +- 9, 1 | 156 / -156, 1 | 152 / -152, 1 | 158 / -160, 1 |
 | Power (mW), extracted core | 3.2 at tt | 3.16 | | |
 | OTA1 bandwidth lost to extraction (%), stretch | 15 | 2.5 | 1.9 | 3.0 |
 
-In the production test the whole circuit holds capacitor code 32 at tt, 22 at slow_cold and 34 at
+In the production test the whole circuit holds capacitor code 31 at tt, 22 at slow_cold and 34 at
 fast_hot, and the impulse bench's search lands on 31, 22 and 34; the model's own search, on the
 calibration cell alone, lands on 32, 23 and 35. The search decides within a code of its threshold at
 tt (quantizer and layout notes), so whole-circuit runs there may end a code apart; the loop-filter
-row holds at code 31 with 1.65 % of peak. The logic's rows, at their own corners: the testbench and the reset test find no
+row holds at code 31 with 1.62 % of peak. The logic's rows, at their own corners: the testbench and the reset test find no
 failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with worst
 setup and hold slack of 0.052 and 0.287 ns at the slow Liberty corner and 0.927 and 0.122 ns at the
 fast one, each with a 5 % derate.
@@ -87,7 +87,7 @@ The drawn blocks' own configurations, on Magic's netlists:
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | OTA1 gain (dB) / UGB (MHz) / PM (deg), 4.7 pF feedback | 55 / 80 / 55 | 67.9 / 181 / 66.0 | 68.2 / 179 / 72.4 | 62.1 / 172 / 58.7 |
-| OTA2 gain (dB) / UGB (MHz) / PM (deg), 2 pF feedback | 55 / 80 / 55 | 62.5 / 286 / 57.8 | 60.7 / 308 / 57.2 | 62.1 / 251 / 56.8 |
+| OTA2 gain (dB) / UGB (MHz) / PM (deg), 2 pF feedback | 55 / 80 / 55 | 62.5 / 285 / 57.8 | 60.7 / 307 / 57.2 | 62.1 / 251 / 56.7 |
 | Comparator delay for 1 mV (ns) | 1.5 | 0.86 | 1.43 | 0.67 |
 | Comparator offset, 16 mismatch samples (mV) | +-15 | -2.5 to +7.5 | | |
 | DAC1 even-order error, 16 mismatch samples (% of a unit) | +-0.2 | -0.00 to +0.19 | +0.01 to +0.24 | -0.02 to +0.17 |
@@ -115,8 +115,8 @@ The project's own rows of `signoff/gavia.toml`, from the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| SNDR with ROT high and the cells at +-0.3 % (dB), model (sndr_margin) | 67 | 66.83 | 67.19 | 66.70 |
-| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.032 | 0.063 | 0.029 |
+| SNDR with ROT high and the cells at +-0.3 % (dB), model (sndr_margin) | 67 | 66.71 | 67.14 | 66.85 |
+| Model against transistors, corrected for the two end states (% FS), worst of three inputs | 0.2 | 0.034 | 0.066 | 0.038 |
 | Input-referred noise, 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1), extracted DAC1 and OTA1 | 80 (45 stretch) | 60.8 | 61.7 | 64.7 |
 | Output step, code 32 to 31 and back with 0.3 V held, first / second integrator (%) | 2 | 0.04 / 0.15 | 0.03 / 0.16 | 0.07 / 0.16 |
 | Comparator offset, 16 samples (mV), extracted | +-15 | -4.5 to +6.5 | | |
@@ -152,10 +152,16 @@ loop has settled, OVL set at 1.2 FS and cleared after the return). The four plan
 of `signoff/gavia.toml` are caught: OTA1's Miller capacitors halved in schematic and layout (phase
 margin), a window decoded one count late (logic bench), DAC2's mirror ratio doubled (the model's SNDR)
 and DAC1's pointer advanced one cell too far (logic bench). The stretch rows of noise (45 uV) and SNDR
-(68 dB) are not met, and sndr_margin misses 67 dB by 0.17 and 0.30 dB at tt and fast_hot and
-holds it at slow_cold with 67.19 dB.
+(68 dB) are not met, and sndr_margin misses 67 dB by 0.29 and 0.15 dB at tt and fast_hot and
+holds it at slow_cold with 67.14 dB.
 
 ### Tracking and crossed corners
+
+The four runs below are from 3070a8f, before the substrate tap in the middle of OTA2's input pair, and
+were not run again on bc16981. Between the CI runs of 3070a8f and bc16981 the tap moved OTA2's own
+rows by at most 1 MHz and 0.1 degree, left the whole circuit's OTA rows unchanged at the printed
+digits, and moved the convert errors by up to 0.52 % FS (slow_cold, -0.6 FS) and the model's SNDR by
+up to 0.15 dB.
 
 `make track` (outside CI) starts the whole circuit, with the extracted OTA1, OTA2, DAC1 and comparator
 and ROT high, at code 32 with CALEN low and raises CALEN 300 ns after reset. On 3070a8f the code

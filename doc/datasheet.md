@@ -127,23 +127,23 @@ OTA1, OTA2, DAC1 and the comparator are drawn, each by its own script on the sha
 
 ## Performance
 
-Every figure is from the CI run of revision 3070a8f (`signoff run signoff/gavia.toml`) at tt (1.2 V,
+Every figure is from the CI run of revision bc16981 (`signoff run signoff/gavia.toml`) at tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C, slow passives) and fast_hot (ff, 1.32 V, 100 C, fast passives),
 with ROT and CALEN high, OTA1, OTA2, DAC1 and the comparator as extracted from their layout (fingers
 and resistor segments merged) and the rest of the circuit as schematic. The README's results table gives each row with its limit.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.10 / 0 / 0.10 | 0.63 / 0 / 0.63 | 1.46 / 0 / 1.46 |
-| largest integrator output in that test (V differential) | 0.35 | 0.34 | 0.37 |
-| loop-filter samples against 2, 3, 4 (% of peak) | 1.65 | 3.35 | 0.53 |
-| calibrated capacitor code (whole circuit, production test) | 32 | 22 | 34 |
+| mean of 128 codes against DC input at -0.6 / 0 / +0.6 FS (% FS) | 0.42 / 0 / 0.10 | 1.15 / 0 / 0.63 | 1.46 / 0 / 1.46 |
+| largest integrator output in that test (V differential) | 0.36 | 0.34 | 0.36 |
+| loop-filter samples against 2, 3, 4 (% of peak) | 1.62 | 3.34 | 0.53 |
+| calibrated capacitor code (whole circuit, production test) | 31 | 22 | 34 |
 | input-referred noise in 1 kHz to 500 kHz (uV rms, .noise estimate, weighted between and inside W1) | 60.8 | 61.7 | 64.7 |
 | DAC1 even-order error over 16 samples, Magic's netlist (% of a unit) | -0.00 to +0.19 | +0.01 to +0.24 | -0.02 to +0.17 |
 | DAC1 cell errors over 16 samples, worst (% of a unit) | +0.13 | +0.16 | +0.12 |
 | DAC1 gain error, nominal (%, Magic's netlist, DAC notes) | -0.88 | +0.51 | -2.79 |
 | first-integrator PSRR at 300 kHz, worst of 16 samples (dB) | 79.3 | 78.8 | 76.8 |
-| production test sums at +0.4 / -0.4 FS, PASS | 154 / -156, 1 | 152 / -154, 1 | 158 / -160, 1 |
+| production test sums at +0.4 / -0.4 FS, PASS | 156 / -156, 1 | 152 / -152, 1 | 158 / -160, 1 |
 | OTA1 gain / UGB / PM, worst of codes 8 and 60, loop filter's loads (dB / MHz / deg) | 77.1 / 101 / 72.2 | 76.3 / 98.6 / 76.4 | 70.0 / 100 / 66.2 |
 | OTA2 the same | 62.4 / 118 / 79.0 | 60.5 / 113 / 82.6 | 62.3 / 110 / 76.9 |
 | OTA1 / OTA2 common-mode loop PM, loop gain (deg) | 58.3 / 59.8 | 57.7 / 63.8 | 54.2 / 56.4 |
@@ -153,7 +153,7 @@ The OTAs are biased by the reference cell's second output VBO, a current of VREF
 holds within about 10 % over temperature and the passives' corners, while the DACs, the quantizer
 string and the calibration cell take VBP, VREF over rsil, which tracks the input resistors.
 
-Power at 1.2 V and 27 C is 3.16 mW (CI run of 3070a8f): the analog supply from the transient at 0 FS
+Power at 1.2 V and 27 C is 3.16 mW (CI run of bc16981): the analog supply from the transient at 0 FS
 (2.06 mW) plus the logic from OpenSTA on the synthesised netlist with gate-level activity (1.09 mW).
 
 | Block | Supply current at tt |
@@ -170,7 +170,7 @@ at tt (5.20 against 4.96 uA a unit with the drain at 0.6 V, reference-cell bench
 
 The logic goes through the stock OpenROAD flow for the kit at 640 MHz with no routing, DRC or antenna
 violation. With a 5 % derate its worst setup and hold slack are 0.052 and 0.287 ns at the slow Liberty
-corner and 0.927 and 0.122 ns at the fast one (CI run of 3070a8f).
+corner and 0.927 and 0.122 ns at the fast one (CI run of bc16981).
 
 ## Resolution
 
@@ -184,24 +184,24 @@ that costs most of the eight; the quantizer thresholds sit at the bounds of thei
 comparator offset, and every DAC edge carries an assumed 5 ps rms of clock jitter. Supply ripple
 enters twice: as an input term at the 40 dB of the first integrator's PSRR row, and as a change of
 each DAC's scale, which a block run measures at the corner with the ripple on AVDD and DVDD. The
-figures below are from the model bench in the CI run of 3070a8f, with a tone near 100 kHz.
+figures below are from the model bench in the CI run of bc16981, with a tone near 100 kHz.
 
 | Figure (model) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR at -3 dBFS in 500 kHz, ROT high, cells at +-0.3 % (dB), against 64 | 66.83 | 67.19 | 66.70 |
-| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD, at the input and on each DAC's scale (dB), against 61 | 62.35 | 62.52 | 62.58 |
+| SNDR at -3 dBFS in 500 kHz, ROT high, cells at +-0.3 % (dB), against 64 | 66.71 | 67.14 | 66.85 |
+| same with 20 mVpp of ripple at 300 kHz on AVDD and DVDD, at the input and on each DAC's scale (dB), against 61 | 62.44 | 62.46 | 62.54 |
 | DAC1's change of scale under that ripple (%) | 0.071 | 0.068 | 0.068 |
-| SNDR at -3 dBFS, ROT low, DAC1 even-order error at its 0.2 % bound (dB) | 65.90 | 66.11 | 65.83 |
-| dynamic range (dB) | 68.4 | 68.5 | 68.3 |
+| SNDR at -3 dBFS, ROT low, DAC1 even-order error at its 0.2 % bound (dB) | 65.90 | 66.10 | 65.73 |
+| dynamic range (dB) | 68.3 | 68.4 | 68.1 |
 | capacitor code of the model's search | 32 | 23 | 35 |
 | input-referred noise used (uV rms, .noise estimate, weighted between and inside W1) | 60.8 | 61.7 | 64.7 |
 
 The SNDR at -3 dBFS is from 2^18 clocks, where six seeds spread over 0.25 dB, and the sweep in the
-CI run from 2^16 clocks (at tt from -60 to -3 dBFS: 11.2, 17.3, 23.6, 28.6, 35.8, 41.5, 47.6, 53.1,
-59.3, 64.8 and 66.8 dB in 6 dB steps). At 0 dBFS the 2-bit loop overloads and the SNDR falls to 33 to
+CI run from 2^16 clocks (at tt from -60 to -3 dBFS: 10.9, 17.4, 23.0, 29.4, 35.8, 41.5, 47.1, 53.8,
+59.5, 64.6 and 66.7 dB in 6 dB steps). At 0 dBFS the 2-bit loop overloads and the SNDR falls to 33 to
 45 dB. The design aims at
 67 dB (3 dB over the specification) with ROT high and the cells at their bound, holds it at
-slow_cold and misses it by 0.17 and 0.30 dB at tt and fast_hot; the stretch figure of 68 dB is not reached either. With ideal blocks the loop gives 69.1 dB
+slow_cold and misses it by 0.29 and 0.15 dB at tt and fast_hot; the stretch figure of 68 dB is not reached either. With ideal blocks the loop gives 69.1 dB
 at 2^18 clocks; the input-referred noise takes most of the difference (`signoff/pending`,
 sndr_margin).
 
@@ -211,22 +211,22 @@ per bin around it (dB), from the same runs; a record of white noise of the same 
 
 | DC input (FS) | 0 | 0.1 | 1/3 | 0.5 |
 |---|---|---|---|---|
-| tt | 9.2 | 8.8 | 13.2 (60 kHz) | 9.2 |
-| slow_cold | 8.2 | 8.9 | 10.4 | 9.3 |
-| fast_hot | 8.3 | 8.8 | 16.1 (386 kHz) | 9.1 |
+| tt | 9.2 | 8.9 | 14.1 (4.9 kHz) | 8.9 |
+| slow_cold | 8.5 | 9.3 | 10.1 | 8.9 |
+| fast_hot | 9.0 | 8.9 | 15.9 (419 kHz) | 9.8 |
 
 ![SNDR against input level](sndr_level.png)
 
 The plot of SNDR against level above and the model's output spectrum at -3 dBFS at tt below are
 drawn from the model bench runs of 1d6f4d2, before OTA2's change, which gave the same figures as the
 CI run of 133bb9c (`python3 -m gavia.plots sndr` and `model_spectrum`; the spectrum from 2^16 clocks
-with seed 1). They were not redrawn from the runs of 8629d48, 2e26591 and 3070a8f. The SNDR at -3 dBFS of 8629d48 differs from 133bb9c's by at most 0.29 dB, that of 2e26591 from 8629d48's by at most 0.27 dB, and that of 3070a8f from 2e26591's by at most 0.34 dB.
+with seed 1). They were not redrawn from the runs of 8629d48, 2e26591, 3070a8f and bc16981. The SNDR at -3 dBFS of 8629d48 differs from 133bb9c's by at most 0.29 dB, that of 2e26591 from 8629d48's by at most 0.27 dB, that of 3070a8f from 2e26591's by at most 0.34 dB, and that of bc16981 from 3070a8f's by at most 0.15 dB.
 
 ![model spectrum](model_spectrum.png)
 
 ### On transistors
 
-`make spectrum` (outside CI) ran the whole circuit of 3070a8f at tt, ROT high, OTA1, OTA2, DAC1 and
+`make spectrum` (outside CI) ran the whole circuit of 3070a8f (before the substrate tap in OTA2's input pair; not run again since) at tt, ROT high, OTA1, OTA2, DAC1 and
 the comparator extracted and the rest schematic, for 2,048 codes after 16 settling clocks with a
 -3 dBFS tone at 109.4 kHz and seeded input noise, four times with four noise seeds, and the model under
 the same conditions over 16 seeds. The transistor records gave a mean SNDR of 66.90 dB (65.75 to
