@@ -229,6 +229,9 @@ system time of `time bash .ci/run`):
 
 | Revision | Run | Wall | CPU |
 |---|---|---|---|
+| f2cfa7b (the circuit of bc16981, documents changed only) | eight cores, nothing else running on the machine, right after the run below; green | 29.2 min | 177.7 min |
+| 3070a8f, again, on the machine of the runs of bc16981 and f2cfa7b | eight cores, nothing else running on the machine, between those two runs; green | 29.7 min | 179.7 min |
+| bc16981 (substrate tap in OTA2's input pair) | eight cores, nothing else running on the machine; green | 34.1 min | 202.8 min |
 | 3070a8f (cascode on the reference cell's units) | eight cores, nothing else running on the machine; green | 23.7 min | 140.3 min |
 | 2e26591 (OTA benches with the reference cell and the loop filter's loads at every supply and temperature crossing, ripple run of the model) | eight cores, outside runs not yet started; green | 30.7 min | 181.8 min |
 | 8629d48 (DAC2's shorter sink switches, loop coefficients fitted again) | eight cores, nothing else running on the machine; green | 24.8 min | 139.0 min |
@@ -240,6 +243,17 @@ system time of `time bash .ci/run`):
 | 133bb9c | six cores (`taskset -c 2-7`), two one-core jobs beside it for its first 30 minutes | 51.3 min | 229.7 min |
 | b998941 | eight cores, nothing else running on the machine | 45.3 min | 250.0 min |
 | f9eeb3e, the same circuit and figures, later logic-bench model | eight cores, nothing else running on the machine | 43.7 min | 231.0 min |
+
+The three runs of bc16981, 3070a8f and f2cfa7b ran one after another on one machine with nothing else
+running. bc16981's took 202.8 CPU-minutes (200.9 user, 1.8 system), 1.4 % over the budget, and
+f2cfa7b's, with the same circuit and the same figures to the last digit, 177.7 (176.2 user, 1.6
+system); 3070a8f, before the tap, took 179.7 (178.1 user, 1.7 system) there, against 140.3 on another
+day. With identical results, the conversions of bc16981's run took 16 to 32 % longer than those of
+f2cfa7b's and the production tests 7 to 12 % longer, so a whole run on this machine is good to about
+14 %, and the budget holds with about 11 % to spare in two of the three runs and is missed in one (`signoff/pending`, ci_cpu_time).
+A copy of the convert deck at tt and 0 FS, run for each of 3070a8f and bc16981 side by side, took 432 and 466 s of one core; the
+tap adds two wiring capacitors to OTA2's merged netlist, and whether those 8 % are the circuit's or
+the machine's was not separated.
 
 The run of 3070a8f took 140.3 CPU-minutes (139.0 user, 1.3 system), 30 % inside the budget, on an
 otherwise idle machine. The circuit's change since 2e26591 adds three MOS to an undrawn cell, and
