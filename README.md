@@ -249,7 +249,7 @@ running. bc16981's took 202.8 CPU-minutes (200.9 user, 1.8 system), 1.4 % over t
 f2cfa7b's, with the same circuit and the same figures to the last digit, 177.7 (176.2 user, 1.6
 system); 3070a8f, before the tap, took 179.7 (178.1 user, 1.7 system) there, against 140.3 on another
 day. With identical results, the conversions of bc16981's run took 16 to 32 % longer than those of
-f2cfa7b's and the production tests 7 to 12 % longer, so a whole run on this machine is good to about
+f2cfa7b's and the production tests 7 to 12 % longer (wall time of each run's folder), so a whole run on this machine is good to about
 14 %, and the budget holds with about 11 % to spare in two of the three runs and is missed in one (`signoff/pending`, ci_cpu_time).
 A copy of the convert deck at tt and 0 FS, run for each of 3070a8f and bc16981 side by side, took 432 and 466 s of one core; the
 tap adds two wiring capacitors to OTA2's merged netlist, and whether those 8 % are the circuit's or
