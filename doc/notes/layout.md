@@ -137,7 +137,10 @@ With six segments the nulling resistors are 2.6 um wider than OTA1's, and the Mi
 ### Resistor segments shortened
 The rsil segments were once shortened to cancel the contact resistance of the extra segments (46.41 um and 40.585 um). LVS compares the summed length of series resistors and reported xrsc at 1392.3 um against 1430 um and each nulling resistor at 243.51 um against 250 um. The segments are back at the schematic's lengths, and the extracted resistors read about 2.6 % above the schematic's, as OTA1's do.
 
-DRC found nothing else, and LVS matched once the short was gone.
+### Substrate ties only at the pair row's ends
+The kit's deck passes an active shape of which any part lies within 20 um of a tie (LU.b), so it passes an NMOS row with substrate taps only at its ends. Such a pair row leaves its inner units up to 26.0 um from a tie, measured point by point. The pair row has a tap at its middle (D A B T B A D), which keeps the pattern a palindrome and brings the worst distance to 14.75 um.
+
+The kit's deck found nothing else, and LVS matched once the short was gone.
 
 ## DAC1 floorplan
 
