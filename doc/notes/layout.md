@@ -99,7 +99,7 @@ The Miller network and the common-mode sense capacitors are drawn by the same fu
 | xp5 (A), xp6 (B) | 8 of 16 um, ng = 4 | A B B A T A B B A |
 | xn7 (A), xn8 (B) | 4 of 40 um, ng = 10 | B T A in the sink row, A B in the row above |
 
-D is a dummy of the same finger width and length with every terminal on the row's supply. The pair's dummies are on AVSS, because the pair's bulk is the substrate, so that both LVS and `gavia/fingers.py` drop them. T is a tap. xp3 and xp4 are one finger each, so they cannot share a centroid without a split that the schematic does not have. They are placed side by side at the row's centre, mirrored, and carry 5 uA of the 85 uA load of each side. The load row's two inner taps keep every PMOS active area within 20 um of a well tie, and the pair row's substrate tap at its middle keeps every part of the NMOS active areas within 20 um of a substrate tie (LU.b). The kit's deck tests LU.b on whole active shapes, and passes a shape of which any part lies within 20 um of a tie. Measured point by point, with a KLayout script that is not part of the project (a disc of 20 um, drawn as a 128-sided polygon, around each substrate tie), no part of OTA2's NMOS active areas lies more than 14.75 um from a substrate tie. The same measure finds no part of a P+ active area more than 20 um from a well tie in any of the four drawn blocks, and no part of an N+ active area more than 20 um from a substrate tie in OTA1, DAC1 or the comparator.
+D is a dummy of the same finger width and length with every terminal on the row's supply. The pair's dummies are on AVSS, because the pair's bulk is the substrate, so that both LVS and `gavia/fingers.py` drop them. T is a tap. xp3 and xp4 are one finger each, so they cannot share a centroid without a split that the schematic does not have. They are placed side by side at the row's centre, mirrored, and carry 5 uA of the 85 uA load of each side. The load row's two inner taps keep every PMOS active area within 20 um of a well tie, and the pair row's substrate tap at its middle keeps every part of the NMOS active areas within 20 um of a substrate tie (LU.b; see the failure notes below).
 
 Each ABBA row first put the outer device's stripe over the whole row and the inner device's over its middle half, and the stripe order put n1p between tail and n1n. Magic then read 53.6 fF on n1p against 44.0 fF on n1n, and 54.6 fF on OUTP against 49.5 fF on OUTN. `mos_row` therefore takes an order of the stripes and a set of matched nets whose stripes run over the same span. The pair row has its stripes in the order AVSS, an empty level, n1p, tail, n1n, the load row n1p, AVDD, n1n, and the PMOS second stage OUTP, AVDD, OUTN. The common-mode sense resistors lie on either side of xrsc, so that OUTP and OUTN run equal stripes to their tracks, and the clamp sits between the tail halves.
 
@@ -138,7 +138,7 @@ With six segments the nulling resistors are 2.6 um wider than OTA1's, and the Mi
 The rsil segments were once shortened to cancel the contact resistance of the extra segments (46.41 um and 40.585 um). LVS compares the summed length of series resistors and reported xrsc at 1392.3 um against 1430 um and each nulling resistor at 243.51 um against 250 um. The segments are back at the schematic's lengths, and the extracted resistors read about 2.6 % above the schematic's, as OTA1's do.
 
 ### Substrate ties only at the pair row's ends
-The kit's deck passes an active shape of which any part lies within 20 um of a tie (LU.b), so it passes an NMOS row with substrate taps only at its ends. Such a pair row leaves its inner units up to 26.0 um from a tie, measured point by point. The pair row has a tap at its middle (D A B T B A D), which keeps the pattern a palindrome and brings the worst distance to 14.75 um.
+The kit's deck passes an active shape of which any part lies within 20 um of a tie (LU.b), so it passes an NMOS row with substrate taps only at its ends. Such a pair row leaves its inner units up to 26.0 um from a tie. The pair row has a tap at its middle (D A B T B A D), which keeps the pattern a palindrome and brings the worst distance to 14.75 um. The distances were measured point by point with a KLayout script that is not part of the project (a disc around each substrate tie, drawn as a 128-sided polygon, its radius searched to 0.02 um). The same measure finds no part of a P+ active area more than 20 um from a well tie in any of the four drawn blocks, and no part of an N+ active area more than 20 um from a substrate tie in OTA1, DAC1 or the comparator. The taps are placed by hand in each script; `mos_row` does not check the distance, because a row may rely on the ties of its neighbours (OTA2's tail row on the sink row's middle tap).
 
 The kit's deck found nothing else, and LVS matched once the short was gone.
 
